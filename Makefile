@@ -1,0 +1,47 @@
+# eggtimer-pierce build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+GDS := build/gds/pierce_core.gds
+NETLIST := design/pierce_core.spice
+
+.PHONY: all venv rc layout test unit signoff clean
+
+all: venv rc layout
+
+# Python package and test tools
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ngspice and xschem set-up kept in build/, never in the home folder
+rc: build/rc/.spiceinit build/rc/xschemrc
+build/rc/.spiceinit: $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+	mkdir -p build/rc
+	cp $< $@
+build/rc/xschemrc: $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+	mkdir -p build/rc
+	cp $< $@
+
+# layout from the netlist
+layout: $(GDS)
+$(GDS): $(NETLIST) $(wildcard layout/*.py) | venv
+	$(PY) -m layout.pierce_core $(NETLIST) $@
+
+unit: all
+	$(PY) -m pytest tests
+
+signoff: all
+	signoff run signoff/pierce.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

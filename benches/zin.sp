@@ -1,0 +1,29 @@
+zin: negative resistance at the resonator port
+* The motional branch of the 1.05 GHz resonator is left out and its C0 stays
+* across XI and XO. C0 = 130.1 fF, R_M = 82 ohm and f_s = 1.05 GHz are the
+* 1.05 GHz row of the reference paper's Table I, until the resonator models
+* generate them.
+
+.param c0 = 130.1f
+.csparam rm = 82
+.csparam fs = 1.05g
+
+VDD1 VDD1 0 {vdd}
+VDD VDD 0 {vdd}
+VEN EN 0 {vdd}
+XDUT XI XO EN VDD1 VDD 0 pierce_core
+
+CRES XI XO {c0}
+IAC XO XI dc 0 ac 1
+
+.option num_threads=1
+.control
+op
+ac lin 1 $&fs $&fs
+let zin = v(xi) - v(xo)
+let rezin = real(zin)
+let margin = -rezin / $&rm
+echo "rezin_ohm = $&rezin"
+echo "gain_margin = $&margin"
+.endc
+.end

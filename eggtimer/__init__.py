@@ -1,0 +1,1 @@
+"""Sizing tool for Pierce oscillators with AlN contour-mode resonators."""

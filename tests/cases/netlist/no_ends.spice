@@ -1,0 +1,3 @@
+* reader case: the subcircuit is never closed
+.subckt core XI XO VDD VSS
+XM1 XO XI VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 m=1

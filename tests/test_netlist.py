@@ -1,0 +1,66 @@
+"""Netlist reader tests"""
+
+from pathlib import Path
+
+import pytest
+
+from eggtimer.netlist import NetlistError, read_subcircuit, spice_number
+
+CASES = Path(__file__).parent / "cases" / "netlist"
+
+
+def test_reads_sizes_and_continuation():
+    print("reading good.spice")
+    core = read_subcircuit(CASES / "good.spice", "core")
+    assert core.pins == ["XI", "XO", "VDD", "VSS"]
+    assert (core.device("XM1").w_um, core.device("XM1").l_um, core.device("XM1").fingers) == (40.0, 0.13, 8)
+    assert (core.device("XM2").w_um, core.device("XM2").l_um, core.device("XM2").fingers) == (70.0, 0.13, 14)
+    assert core.device("XC1").nets == {"plus": "XI", "minus": "VSS"}
+
+
+def test_reads_the_project_netlist():
+    print("reading design/pierce_core.spice")
+    core = read_subcircuit(Path(__file__).parents[1] / "design" / "pierce_core.spice", "pierce_core")
+    assert core.pins == ["XI", "XO", "EN", "VDD1", "VDD", "VSS"]
+    assert core.device("XM1").model == "sg13_lv_nmos"
+    assert core.device("XM2").model == "sg13_lv_pmos"
+
+
+@pytest.mark.parametrize("case, line, words", [
+    ("garbled_size", 3, "cannot read w=4Ou"),
+    ("unknown_device", 4, "unknown device sg13_lv_pfet"),
+    ("multiplier", 3, "repeat the instance"),
+    ("missing_size", 3, "has no l"),
+    ("no_ends", 2, "has no .ends"),
+])
+def test_bad_netlist_names_the_line(case, line, words):
+    print(f"reading {case}.spice")
+    with pytest.raises(NetlistError) as error:
+        read_subcircuit(CASES / f"{case}.spice", "core")
+    assert f"{case}.spice:{line}:" in str(error.value)
+    assert words in str(error.value)
+
+
+def test_missing_device_names_the_subcircuit_line():
+    print("asking missing_device.spice for XM2")
+    core = read_subcircuit(CASES / "missing_device.spice", "core")
+    with pytest.raises(NetlistError) as error:
+        core.device("XM2")
+    assert "missing_device.spice:2:" in str(error.value)
+    assert "no device XM2" in str(error.value)
+
+
+def test_missing_file_and_subcircuit_fail():
+    print("reading a file that is not there")
+    with pytest.raises(NetlistError, match="no such netlist"):
+        read_subcircuit(CASES / "absent.spice", "core")
+    with pytest.raises(NetlistError, match="no subcircuit other"):
+        read_subcircuit(CASES / "good.spice", "other")
+
+
+def test_spice_numbers():
+    assert spice_number("130n") == pytest.approx(1.3e-7)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("16.28u") == pytest.approx(16.28e-6)
+    with pytest.raises(ValueError):
+        spice_number("4Ou")
