@@ -1,0 +1,64 @@
+# eggtimer-pierce
+
+eggtimer-pierce sizes Pierce oscillator cores for piezoelectric AlN contour-mode resonators on IHP SG13G2, and proves the method on a 1.05 GHz core that is laid out and signed off. The core is the current-reuse Pierce amplifier of Zuo, Van der Spiegel and Piazza, "1.05-GHz CMOS Oscillator Based on Lateral-Field-Excited Piezoelectric AlN Contour-Mode MEMS Resonators" (Section III). It is meant for duty-cycled wake-up radios, so it must start quickly after enable and draw almost nothing while disabled.
+
+## The core
+
+The resonator is bonded between XI and XO. M1 (sg13_lv_nmos) and M2 (sg13_lv_pmos) form one inverter from XI to XO, so the bias current of M1 is reused in M2 and the two transconductances add. M3, a long and narrow nMOS with its gate on VDD1, is always on and biases XI and XO at the inverter's trip point. C1 and C2 are cap_cmim capacitors from XI and XO to VSS, with the top plate on the resonator node.
+
+When EN is low, the header switch MSW cuts the inverter from VDD1, and the hold devices MHI and MHO pull XI and XO to VSS, so that nothing floats in sleep and every start begins from the same state. The enable inverter runs on VDD. V_DD1 must stay within |V_tp| of VDD so that the header is off while EN is low.
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| XI | analog | VDD1 | resonator terminal, inverter input |
+| XO | analog | VDD1 | resonator terminal, inverter output |
+| EN | input | VDD | enable, active high |
+| VDD1 | supply | | core supply, 1.2 V for the 1.05 GHz core |
+| VDD | supply | | enable logic, 1.2 V |
+| VSS | ground | | substrate and ground |
+
+| device | kind | W (um) | L (um) | fingers |
+|---|---|---|---|---|
+| XM1 | sg13_lv_nmos | 40 | 0.13 | 8 |
+| XM2 | sg13_lv_pmos | 70 | 0.13 | 14 |
+| XM3 | sg13_lv_nmos | 0.15 | 4 | 1 |
+| XMSW | sg13_lv_pmos | 60 | 0.13 | 12 |
+| XMHI, XMHO | sg13_lv_nmos | 1 | 0.13 | 1 |
+| XMENP | sg13_lv_pmos | 2 | 0.13 | 1 |
+| XMENN | sg13_lv_nmos | 1 | 0.13 | 1 |
+| XC1 | cap_cmim | 16.28 | 16.28 | |
+| XC2 | cap_cmim | 23.04 | 23.04 | |
+
+The netlist in design/pierce_core.spice is the hand-written first version. The sizing tool will replace it. The output buffer, the OUT pin and the amplitude regulation loop are not built yet (see signoff/pending).
+
+## Getting started
+
+You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending.
+
+On a fresh machine, two commands build and test everything:
+
+    make          # Python package in .venv, layout in build/gds/pierce_core.gds
+    make test     # everything in make, the unit tests, then signoff run signoff/pierce.toml
+
+CI runs .ci/run, which installs the packages it needs, calls `make test` and prints signoff/pending.
+
+## Layout
+
+The layout is drawn by klayout.db scripts in layout/ from the project's own primitives: a multi-finger MOS with contacted source and drain and a gate strap, a cap_cmim between Metal5 and TopMetal1, p+ and n+ guard rings, and via stacks. The core generator reads every device size from design/pierce_core.spice, so a change of the netlist reaches the layout.
+
+    .venv/bin/python -m layout.pierce_core design/pierce_core.spice build/gds/pierce_core.gds
+
+XI and XO are routed apart with no parallel run, because every femtofarad between them lowers the gain margin.
+
+## Testbenches
+
+The testbenches are plain ngspice decks in benches/. `signoff` runs them on the extracted netlist at every corner of the specification, and `signoff sim signoff/pierce.toml BENCH --schematic` runs them on the schematic while you design.
+
+| testbench | analysis | figures |
+|---|---|---|
+| zin | AC current across XI and XO at f_s, with the resonator's C0 in place and its motional branch left out | gain_margin, rezin_ohm |
+| leakage | operating point with EN low | ipd_na, the current from VDD1 and VDD |
+
+## Sign-off
+
+signoff/pierce.limits.toml is the locked specification, and signoff/pierce.toml names the cell, its netlist, its GDS and the testbenches. A row of the specification that is not met, and every part of the statement of work not built yet, stands in signoff/pending with its figure and reason.
