@@ -104,4 +104,4 @@ These cases came from a reading of the plan and the specification, without simul
 CI time
 -------
 
-The CI time of each landing is printed at the end of .ci/run.
+The CI time of each landing is printed at the end of .ci/run. For the first core, .ci/run on a clean clone with an empty HOME took 41 s with the run held to two cores (taskset) and 29 s on eight cores. Extraction, the 12 zin corners, the 40 mismatch samples and the 24 leakage runs take about 10 s of that. The transient slow-down after extraction (DR-12) is not measured yet, because the startup testbench does not exist.
