@@ -1,4 +1,4 @@
-* core case: M1 at half width, to show that the layout follows the netlist
+* core case: design/pierce_core.spice with XM1 at w=20u, to show that the layout follows the netlist
 
 .subckt pierce_core XI XO EN VDD1 VDD VSS
 

@@ -1,4 +1,4 @@
-* core case: M3 left out
+* core case: design/pierce_core.spice with XM3 left out
 
 .subckt pierce_core XI XO EN VDD1 VDD VSS
 
