@@ -38,10 +38,6 @@ BAR_MIN_UM = 0.35
 BAR_MAX_UM = 1.0
 
 
-def _snap_down(value, grid=5):
-    return (value // grid) * grid
-
-
 def _check(kind, w_um, l_um, fingers):
     if kind not in DEVICES:
         raise ValueError(f"kind must be one of {sorted(DEVICES)}, not {kind!r}")
@@ -99,7 +95,7 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers):
 
     # draw Activ, with contact pads on narrow fingers
     if padded:
-        pad_bottom = _snap_down((width - dbu(PAD_UM)) // 2)
+        pad_bottom = tech.snap_down((width - dbu(PAD_UM)) // 2)
         pad_top = pad_bottom + dbu(PAD_UM)
         inset = dbu(DIFF_TO_POLY_UM)
         shapes("Activ").insert(db.Box(inset, 0, total - inset, width))
@@ -135,7 +131,7 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers):
     # stretch a short poly bar to fit a contact and its Metal1
     bar_left, bar_right = gates[0].left, gates[-1].right
     if bar_right - bar_left < dbu(POLY_BAR_MIN_LENGTH_UM):
-        bar_left = _snap_down((bar_left + bar_right) // 2 - dbu(POLY_BAR_MIN_LENGTH_UM) // 2)
+        bar_left = tech.snap_down((bar_left + bar_right) // 2 - dbu(POLY_BAR_MIN_LENGTH_UM) // 2)
         bar_right = bar_left + dbu(POLY_BAR_MIN_LENGTH_UM)
     poly_bar = db.Box(bar_left, bar_bottom, bar_right, bar_top)
     shapes("GatPoly").insert(poly_bar)
@@ -147,7 +143,7 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers):
     min_length = -(-int(METAL1_MIN_AREA_UM2 / layout.dbu ** 2) // gate_metal.height())
     if gate_metal.width() < min_length:
         grow = -(-(min_length - gate_metal.width()) // 2)
-        gate_metal = gate_metal.enlarged(-(-grow // 5) * 5, 0)
+        gate_metal = gate_metal.enlarged(tech.snap_up(grow), 0)
     shapes("Metal1").insert(gate_metal)
 
     # place the drain bar at the top of the fingers and the source bar below it

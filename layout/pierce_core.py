@@ -38,10 +38,6 @@ RING_TOP_ROOM_UM = 0.6
 METAL1_SPACE_UM = 0.18
 
 
-def snap(value):
-    return int(round(value / 5.0)) * 5
-
-
 class Core:
     def __init__(self, netlist):
         self.netlist = netlist
@@ -114,8 +110,7 @@ class Core:
 
         # ring tie at a bottom corner, below every bar of the device
         tie_net = device.nets["b"]
-        ring_bottom = [box.transformed(shift) for _, box in ring_terminals["tie"]][0]
-        ring_left = [box.transformed(shift) for _, box in ring_terminals["tie"]][2]
+        ring_bottom, _, ring_left, _ = [box.transformed(shift) for _, box in ring_terminals["tie"]]
         side = ring_left.width()
         if self.side_of(tie_net) == "left":
             tie_box = db.Box(ring_bottom.left, ring_bottom.bottom, ring_bottom.left + side, ring_bottom.top)
@@ -150,7 +145,7 @@ class Core:
         self.trunks = {}
         for net, boxes in self.stubs.items():
             x = self.trunk_x[net]
-            half = snap(self.trunk_width(net) / 2)
+            half = tech.snap(self.trunk_width(net) / 2)
             low = min(box.bottom for box in boxes)
             high = max(box.top for box in boxes)
             trunk = db.Box(x - half, low, x + half, high)
@@ -187,20 +182,17 @@ class Core:
                 x = edge + gap + stack + gap - outline.left
             # centre the plate on its trunk, clear of the VSS bus
             trunk = self.trunks[device.nets["plus"]]
-            y = max(snap(trunk.center().y - outline.height() / 2), bus_top + self.um(1.0))
+            y = max(tech.snap(trunk.center().y - outline.height() / 2), bus_top + self.um(1.0))
             shift = db.Trans(db.Vector(x, y - outline.bottom))
             self.top.insert(db.CellInstArray(cell.cell_index(), shift))
             plates[name] = {key: box.transformed(shift) for key, [(_, box)] in terminals.items()}
 
             # resonator node: via stack on its trunk, TopMetal1 strap to the plate
-            net = device.nets["plus"]
-            trunk = self.trunks[net]
             top_plate = plates[name]["top"]
-            y = snap(top_plate.center().y - stack / 2)
+            y = tech.snap(top_plate.center().y - stack / 2)
             y = max(trunk.bottom, min(y, trunk.top - stack))
-            centre = trunk.center().x
-            landing = db.Box(centre - stack // 2, y, centre - stack // 2 + stack, y + stack)
-            landing = db.Box(snap(landing.left), landing.bottom, snap(landing.left) + stack, landing.top)
+            left = tech.snap(trunk.center().x - stack // 2)
+            landing = db.Box(left, y, left + stack, y + stack)
             vias.via_stack(self.layout, self.top, "Metal3", "TopMetal1", landing)
             if side == "left":
                 strap = db.Box(top_plate.right - stack, landing.bottom, landing.right, landing.top)
@@ -212,8 +204,8 @@ class Core:
             bottom_plate = plates[name]["bottom"]
             middle = bottom_plate.center().x
             width = self.um(BUS_STRAP_UM)
-            self.shapes("Metal5").insert(db.Box(snap(middle - width / 2), bus_bottom,
-                                                snap(middle - width / 2) + width, bottom_plate.bottom))
+            self.shapes("Metal5").insert(db.Box(tech.snap(middle - width / 2), bus_bottom,
+                                                tech.snap(middle - width / 2) + width, bottom_plate.bottom))
 
         # VSS bus on Metal5 under the column, joined to the VSS trunk
         left = plates[CAPS[0]]["bottom"].left
@@ -225,7 +217,7 @@ class Core:
         self.shapes("Metal3").insert(drop)
         half = stack // 2
         centre = vss.center().x
-        landing = db.Box(snap(centre - half), bus_bottom, snap(centre - half) + stack, bus_bottom + stack)
+        landing = db.Box(tech.snap(centre - half), bus_bottom, tech.snap(centre - half) + stack, bus_bottom + stack)
         vias.via_stack(self.layout, self.top, "Metal3", "Metal5", landing)
 
     def label_pins(self):

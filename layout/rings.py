@@ -11,16 +11,6 @@ CONT_ENCLOSURE_UM = 0.07
 PSD_ENCLOSURE_UM = 0.03
 NWELL_ENCLOSURE_UM = 0.24
 
-GRID_DBU = 5
-
-
-def _snap_up(value):
-    return -((-value) // GRID_DBU) * GRID_DBU
-
-
-def _snap_down(value):
-    return (value // GRID_DBU) * GRID_DBU
-
 
 def draw_guard_ring(layout, name, kind, inner_box, width_um=0.5, clearance_um=0.4):
     """Draw a closed, contacted tap ring around inner_box and return (cell, terminals).
@@ -39,7 +29,7 @@ def draw_guard_ring(layout, name, kind, inner_box, width_um=0.5, clearance_um=0.
         return tech.to_dbu(layout, um)
 
     width = dbu(width_um)
-    if width % GRID_DBU:
+    if width % tech.GRID_DBU:
         raise ValueError(f"guard ring width {width_um} um is off the 5 nm grid")
     cell = layout.create_cell(name)
 
@@ -48,8 +38,8 @@ def draw_guard_ring(layout, name, kind, inner_box, width_um=0.5, clearance_um=0.
 
     # snap the hole and outline to the grid
     clearance = dbu(clearance_um)
-    inner = db.Box(_snap_down(inner_box.left - clearance), _snap_down(inner_box.bottom - clearance),
-                   _snap_up(inner_box.right + clearance), _snap_up(inner_box.top + clearance))
+    inner = db.Box(tech.snap_down(inner_box.left - clearance), tech.snap_down(inner_box.bottom - clearance),
+                   tech.snap_up(inner_box.right + clearance), tech.snap_up(inner_box.top + clearance))
     outer = inner.enlarged(width, width)
     ring = db.Region(outer) - db.Region(inner)
 
@@ -66,8 +56,8 @@ def draw_guard_ring(layout, name, kind, inner_box, width_um=0.5, clearance_um=0.
     high = vias.cut_array(layout, cell, "Cont", top_side, enclosure_um=CONT_ENCLOSURE_UM)
     if not low or not high:
         raise ValueError(f"{name}: no contact fits in a ring {width_um} um wide")
-    side_bottom = _snap_up(max(cut.top for cut in low) + space - enclosure)
-    side_top = _snap_down(min(cut.bottom for cut in high) - space + enclosure)
+    side_bottom = tech.snap_up(max(cut.top for cut in low) + space - enclosure)
+    side_top = tech.snap_down(min(cut.bottom for cut in high) - space + enclosure)
     left_side = db.Box(outer.left, side_bottom, inner.left, side_top)
     right_side = db.Box(inner.right, side_bottom, outer.right, side_top)
     for side in (left_side, right_side):

@@ -1,6 +1,8 @@
 # SG13G2 layers and grid
 
 GRID_UM = 0.005
+# the grid in database units, at the dbu of 0.001 um that every layout uses
+GRID_DBU = 5
 
 LAYERS = {
     "Activ": (1, 0),
@@ -52,3 +54,15 @@ def layer_index(layout, name):
 
 def to_dbu(layout, um):
     return int(round(um / layout.dbu))
+
+
+def snap_down(value):
+    return (value // GRID_DBU) * GRID_DBU
+
+
+def snap_up(value):
+    return -((-value) // GRID_DBU) * GRID_DBU
+
+
+def snap(value):
+    return int(round(value / GRID_DBU)) * GRID_DBU

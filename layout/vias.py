@@ -31,23 +31,13 @@ CONT_BASE_ENCLOSURE_UM = 0.07
 METAL1_MIN_AREA_UM2 = 0.09
 BASE_MIN_AREA_UM2 = {"Activ": 0.122, "GatPoly": 0.09}
 
-GRID_DBU = 5
-
-
-def _snap_down(value):
-    return (value // GRID_DBU) * GRID_DBU
-
-
-def _snap_up(value):
-    return -((-value) // GRID_DBU) * GRID_DBU
-
 
 def _count(length, size, space, enclosure):
     return max(0, (length - 2 * enclosure + space) // (size + space))
 
 
 def _on_grid(box):
-    return all(value % GRID_DBU == 0 for value in (box.left, box.bottom, box.right, box.top))
+    return all(value % tech.GRID_DBU == 0 for value in (box.left, box.bottom, box.right, box.top))
 
 
 def cut_array(layout, cell, cut, box, enclosure_um=None):
@@ -73,8 +63,8 @@ def cut_array(layout, cell, cut, box, enclosure_um=None):
     # centre the array on the grid
     span_x = columns * size + (columns - 1) * space
     span_y = rows * size + (rows - 1) * space
-    left = box.left + _snap_down((box.width() - span_x) // 2)
-    bottom = box.bottom + _snap_down((box.height() - span_y) // 2)
+    left = box.left + tech.snap_down((box.width() - span_x) // 2)
+    bottom = box.bottom + tech.snap_down((box.height() - span_y) // 2)
 
     shapes = cell.shapes(tech.layer_index(layout, cut))
     placed = []
@@ -113,7 +103,7 @@ def via_stack(layout, cell, bottom, top, box):
             f"{box.height() * layout.dbu:.3f} um is below the minimum "
             f"{minimum * layout.dbu:.2f} x {minimum * layout.dbu:.2f} um")
     if not _on_grid(box):
-        raise ValueError(f"via_stack: box {box} is off the {GRID_DBU * layout.dbu:.3f} um grid")
+        raise ValueError(f"via_stack: box {box} is off the {tech.GRID_DBU * layout.dbu:.3f} um grid")
 
     # draw the metals and the cuts between them
     drawn = {}
@@ -136,7 +126,7 @@ def contacts(layout, cell, base, box):
     if base not in ("Activ", "GatPoly"):
         raise ValueError(f"contacts: base must be Activ or GatPoly, not {base!r}")
     if not _on_grid(box):
-        raise ValueError(f"contacts: box {box} is off the {GRID_DBU * layout.dbu:.3f} um grid")
+        raise ValueError(f"contacts: box {box} is off the {tech.GRID_DBU * layout.dbu:.3f} um grid")
     minimum = tech.to_dbu(layout, CUT_RULES["Cont"][0] + 2 * CONT_BASE_ENCLOSURE_UM)
     if box.width() < minimum or box.height() < minimum:
         raise ValueError(
@@ -160,9 +150,9 @@ def contacts(layout, cell, base, box):
     if metal.area() < min_area:
         if box.height() > box.width():
             missing = int(-(-min_area // metal.width())) - metal.height()
-            metal = metal.enlarged(0, _snap_up(-(-missing // 2)))
+            metal = metal.enlarged(0, tech.snap_up(-(-missing // 2)))
         else:
             missing = int(-(-min_area // metal.height())) - metal.width()
-            metal = metal.enlarged(_snap_up(-(-missing // 2)), 0)
+            metal = metal.enlarged(tech.snap_up(-(-missing // 2)), 0)
     cell.shapes(tech.layer_index(layout, "Metal1")).insert(metal)
     return metal
