@@ -8,10 +8,11 @@ export PDK := ihp-sg13g2
 
 GDS := build/gds/pierce_core.gds
 NETLIST := design/pierce_core.spice
+TABLE := data/resonators.csv
 
-.PHONY: all venv rc layout test unit signoff clean
+.PHONY: all venv rc models layout test unit signoff clean
 
-all: venv rc layout
+all: venv rc models layout
 
 # Python package and test tools
 venv: $(VENV)/.installed
@@ -29,6 +30,10 @@ build/rc/.spiceinit: $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 build/rc/xschemrc: $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 	mkdir -p build/rc
 	cp $< $@
+
+# resonator includes and their AC check, rerun every time because they take a second
+models: venv
+	$(PY) -m eggtimer models --table $(TABLE) --out build/resonators
 
 # layout from the netlist
 layout: $(GDS)

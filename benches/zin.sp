@@ -1,12 +1,9 @@
 zin: negative resistance at the resonator port
 * The motional branch of the 1.05 GHz resonator is left out and its C0 stays
-* across XI and XO. C0 = 130.1 fF, R_M = 82 ohm and f_s = 1.05 GHz are the
-* 1.05 GHz row of the reference paper's Table I, until the resonator models
-* generate them.
+* across XI and XO. fs, rm and c0 come from the include that make models
+* writes from the resonator table.
 
-.param c0 = 130.1f
-.csparam rm = 82
-.csparam fs = 1.05g
+.include $ROOT/build/resonators/resonator_1p05.inc
 
 VDD1 VDD1 0 {vdd}
 VDD VDD 0 {vdd}

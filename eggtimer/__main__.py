@@ -1,0 +1,5 @@
+import sys
+
+from eggtimer.cli import main
+
+sys.exit(main())

@@ -1,0 +1,62 @@
+"""eggtimer command line"""
+
+import argparse
+import sys
+
+from eggtimer import bvd_ac
+from eggtimer import resonator as bvd
+
+HEAD = ("f_s GHz", "Q_s", "k_t^2 %", "R_M ohm", "L_m uH", "C_m fF", "C0 fF", "C0 small fF",
+        "1/(2wC0) ohm", "bound/R_M", "f_s sweep GHz", "f_s error %", "Q sweep", "Q error %")
+
+
+def model_row(resonator, recovery):
+    r = resonator
+    return (r.name, f"{r.q_s:.0f}", f"{r.kt2 * 100:.2f}", f"{r.r_m:.0f}", f"{r.l_m * 1e6:.4g}",
+            f"{r.c_m * 1e15:.5g}", f"{r.c0 * 1e15:.4g}", f"{r.c0_small_coupling * 1e15:.4g}",
+            f"{r.bound_ohm:.4g}", f"{r.bound_ratio:.3g}", f"{recovery.f_s / 1e9:.6f}",
+            f"{recovery.f_s_error * 100:+.4f}", f"{recovery.q:.1f}", f"{recovery.q_error * 100:+.4f}")
+
+
+def print_table(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    for row in rows:
+        print("  ".join(text.rjust(width) for text, width in zip(row, widths)))
+
+
+def models(arguments):
+    try:
+        resonators = bvd.read_table(arguments.table)
+        recoveries = bvd_ac.check_table(resonators, arguments.out, arguments.table, arguments.ngspice)
+    except (bvd.ResonatorError, bvd_ac.SweepError) as error:
+        print(f"eggtimer models: {error}", file=sys.stderr)
+        return 1
+
+    # report every row and the worst error
+    print_table([HEAD] + [model_row(r, recovery) for r, recovery in zip(resonators, recoveries)])
+    chosen, figure = bvd_ac.worst(recoveries)
+    print(f"worst error: {chosen.worst * 100:.4f} % ({figure} of the {chosen.name} GHz model), "
+          f"limit {bvd_ac.TOLERANCE * 100:g} %")
+    print(f"includes written to {arguments.out}")
+    misses = [recovery.name for recovery in recoveries if not recovery.passes()]
+    if misses:
+        print(f"FAIL: {', '.join(misses)} GHz outside {bvd_ac.TOLERANCE * 100:g} %")
+        return 1
+    print(f"PASS: all {len(recoveries)} models within {bvd_ac.TOLERANCE * 100:g} %")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="eggtimer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    parser_models = commands.add_parser("models", help="resonator models, their includes and their AC check")
+    parser_models.add_argument("--table", default="data/resonators.csv")
+    parser_models.add_argument("--out", default="build/resonators")
+    parser_models.add_argument("--ngspice", default="ngspice")
+    parser_models.set_defaults(run=models)
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

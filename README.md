@@ -31,13 +31,19 @@ When EN is low, the header switch MSW cuts the inverter from VDD1, and the hold 
 
 The netlist in design/pierce_core.spice is the hand-written first version. The sizing tool will replace it. The output buffer, the OUT pin and the amplitude regulation loop are not built yet (see signoff/pending).
 
+## Resonator models
+
+The five resonators of the paper's Table I are kept in data/resonators.csv, extracted from the paper's text by data/extract_table.py. `eggtimer models` turns each row into a Butterworth-van Dyke model, prints L_m, C_m, C0 and the gain-margin bound 1/(2 omega C0) of each, checks every model with an ngspice AC sweep of its admittance (f_s and Q within 2 % of the table), and writes one SPICE include a resonator into build/resonators. The derivation of C0 and the sweep are described in doc/resonator_models.rst.
+
+    .venv/bin/eggtimer models     # or make models
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending.
 
 On a fresh machine, two commands build and test everything:
 
-    make          # Python package in .venv, layout in build/gds/pierce_core.gds
+    make          # Python package in .venv, resonator includes in build/resonators, layout in build/gds/pierce_core.gds
     make test     # everything in make, the unit tests, then signoff run signoff/pierce.toml
 
 CI runs .ci/run, which installs the packages it needs, calls `make test` and prints signoff/pending.
@@ -56,7 +62,7 @@ The testbenches are plain ngspice decks in benches/. `signoff` runs them on the 
 
 | testbench | analysis | figures |
 |---|---|---|
-| zin | AC current across XI and XO at f_s, with the resonator's C0 in place and its motional branch left out | gain_margin, rezin_ohm |
+| zin | AC current across XI and XO at f_s, with the resonator's C0 in place and its motional branch left out (C0, R_M and f_s from build/resonators/resonator_1p05.inc) | gain_margin, rezin_ohm |
 | leakage | operating point with EN low | ipd_na, the current from VDD1 and VDD |
 
 ## Sign-off
