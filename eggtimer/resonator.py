@@ -106,6 +106,9 @@ def read_table(path):
         if len(fields) != len(COLUMNS):
             raise ResonatorError(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
         f_s_ghz = table_number(fields[0], "f_s", where)
+        if abs(round(f_s_ghz, 2) - f_s_ghz) > 1e-9:
+            raise ResonatorError(f"{where}: f_s of {fields[0]} GHz has more than two decimals, "
+                                 "so it cannot name the resonator")
         resonator = Resonator(
             f_s=f_s_ghz * 1e9,
             q_s=table_number(fields[1], "Q_s", where),

@@ -51,6 +51,7 @@ def test_c0_returns_the_coupling():
     ("kt2_one", "k_t^2 of 1 is 1 or more"),
     ("missing_column", "5 fields, expected 6"),
     ("repeated", "a second resonator at 0.50 GHz"),
+    ("three_decimals", "f_s of 2.005 GHz has more than two decimals"),
 ])
 def test_bad_row_is_named(case, words):
     print(f"reading {case}.csv")
