@@ -58,7 +58,7 @@ The static capacitance sets the largest negative resistance that any core can pr
 Models
 ------
 
-The table below is the output of ``eggtimer models`` on data/resonators.csv, in the run of ``make models`` that was made when this page was written. Every build prints it again.
+The table below is the output of ``eggtimer models`` on data/resonators.csv, from the ``make models`` run at the commit that added this page. Every build prints it again.
 
 .. list-table::
    :header-rows: 1
