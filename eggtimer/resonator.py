@@ -74,7 +74,7 @@ def coupling(text, where):
     """Read k_t^2 as printed in the table (1.20%) or as a fraction."""
     text = text.strip()
     percent = text.endswith("%")
-    value = table_number(text.rstrip("%").strip(), "k_t^2", where)
+    value = table_number(text.removesuffix("%").strip(), "k_t^2", where)
     if percent:
         value /= 100
     if value >= 1:

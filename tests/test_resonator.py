@@ -49,6 +49,7 @@ def test_c0_returns_the_coupling():
     ("negative_q", "Q_s of '-1450' is not positive"),
     ("kt2_percent_hundred", "k_t^2 of 100% is 1 or more"),
     ("kt2_one", "k_t^2 of 1 is 1 or more"),
+    ("kt2_two_signs", "k_t^2 of '1.20%' is not a number"),
     ("missing_column", "5 fields, expected 6"),
     ("repeated", "a second resonator at 0.50 GHz"),
     ("three_decimals", "f_s of 2.005 GHz has more than two decimals"),
