@@ -10,9 +10,9 @@ GDS := build/gds/pierce_core.gds
 NETLIST := design/pierce_core.spice
 TABLE := data/resonators.csv
 
-.PHONY: all venv rc models layout test unit signoff clean
+.PHONY: all venv models layout test unit signoff clean
 
-all: venv rc models layout
+all: venv models layout
 
 # Python package and test tools
 venv: $(VENV)/.installed
@@ -21,15 +21,6 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
-
-# ngspice and xschem set-up kept in build/, never in the home folder
-rc: build/rc/.spiceinit build/rc/xschemrc
-build/rc/.spiceinit: $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
-	mkdir -p build/rc
-	cp $< $@
-build/rc/xschemrc: $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-	mkdir -p build/rc
-	cp $< $@
 
 # resonator includes and their AC check, rerun every time because they take a second
 models: venv

@@ -16,6 +16,8 @@ IAC XO XI dc 0 ac 1
 .option num_threads=1
 .control
 op
+let idd = -i(vdd1) * 1e3
+echo "idd_op_ma = $&idd"
 ac lin 1 $&fs $&fs
 let zin = v(xi) - v(xo)
 let rezin = real(zin)

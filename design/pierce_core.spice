@@ -12,7 +12,7 @@ XMENN ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMSW VP ENB VDD1 VDD1 sg13_lv_pmos w=60u l=0.13u ng=12 m=1
 
 * current-reuse inverter
-XM1 XO XI VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XM1 XO XI VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 XM2 XO XI VP VDD1 sg13_lv_pmos w=70u l=0.13u ng=14 m=1
 
 * feedback bias, always on

@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from eggtimer import bvd_ac
+from eggtimer import coupling
 from eggtimer import resonator as bvd
 
 HEAD = ("f_s GHz", "Q_s", "k_t^2 %", "R_M ohm", "L_m uH", "C_m fF", "C0 fF", "C0 small fF",
@@ -46,6 +47,28 @@ def models(arguments):
     return 0
 
 
+def coupling_report(arguments):
+    if arguments.net_b is None and (arguments.net_a is not None or not arguments.pairs):
+        print("eggtimer coupling: name two nets, or give --pairs", file=sys.stderr)
+        return 1
+    found = None
+    try:
+        if arguments.net_b is not None:
+            found = coupling.between(arguments.netlist, arguments.net_a, arguments.net_b)
+        pairs = coupling.all_pairs(arguments.netlist) if arguments.pairs else []
+    except coupling.CouplingError as error:
+        print(f"eggtimer coupling: {error}", file=sys.stderr)
+        return 1
+
+    # one pair, then every pair when asked
+    if found is not None:
+        print(found.describe())
+    if pairs:
+        print_table([("net", "net", "fF", "capacitors")] +
+                    [(pair.net_a, pair.net_b, f"{pair.farads * 1e15:.3f}", str(pair.count)) for pair in pairs])
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="eggtimer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -54,6 +77,12 @@ def main(argv=None):
     parser_models.add_argument("--out", default="build/resonators")
     parser_models.add_argument("--ngspice", default="ngspice")
     parser_models.set_defaults(run=models)
+    parser_coupling = commands.add_parser("coupling", help="extracted capacitance between two nets")
+    parser_coupling.add_argument("netlist")
+    parser_coupling.add_argument("net_a", nargs="?")
+    parser_coupling.add_argument("net_b", nargs="?")
+    parser_coupling.add_argument("--pairs", action="store_true", help="print every pair of nets, largest first")
+    parser_coupling.set_defaults(run=coupling_report)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

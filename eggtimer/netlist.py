@@ -73,7 +73,7 @@ def spice_number(text):
     return float(value) * SUFFIXES.get((suffix or "").lower(), 1.0)
 
 
-def logical_lines(text):
+def logical_lines(text, where="netlist"):
     """Yield (first line number, joined text) with continuations and comments handled."""
     current, start = None, 0
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -83,7 +83,7 @@ def logical_lines(text):
             continue
         if stripped.startswith("+"):
             if current is None:
-                raise NetlistError(f"line {number}: continuation with nothing before it")
+                raise NetlistError(f"{where}:{number}: continuation with nothing before it")
             current += " " + stripped[1:]
             continue
         if current is not None:
@@ -110,7 +110,7 @@ def parse_device(words, where, number):
         raise NetlistError(f"{where}:{number}: {name} has {len(nets)} nets, {model} needs {len(pins)}")
 
     # read sizes
-    params = {}
+    params, written = {}, {}
     for setting in settings:
         key, _, value = setting.partition("=")
         key = key.lower()
@@ -118,13 +118,14 @@ def parse_device(words, where, number):
             params[key] = spice_number(value)
         except ValueError:
             raise NetlistError(f"{where}:{number}: cannot read {key}={value} in {name}") from None
+        written[key] = value
     for key in DEVICE_SIZES[model]:
         if key not in params:
             raise NetlistError(f"{where}:{number}: {name} has no {key}")
         if params[key] <= 0:
-            raise NetlistError(f"{where}:{number}: {name} has {key} of {params[key]:g}, not positive")
+            raise NetlistError(f"{where}:{number}: {name} has {key}={written[key]}, not positive")
     if "ng" in params and params["ng"] != int(params["ng"]):
-        raise NetlistError(f"{where}:{number}: {name} has a fractional finger count")
+        raise NetlistError(f"{where}:{number}: {name} has ng={written['ng']}, a fractional finger count")
 
     # repeated instances stand in for m, which ngspice can drop
     if params.get("m", 1) != 1:
@@ -138,8 +139,12 @@ def read_subcircuit(path, name):
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
     where = str(path)
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise NetlistError(f"{where}: not a text netlist") from None
     found = None
-    for number, line in logical_lines(path.read_text()):
+    for number, line in logical_lines(text, where):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -30,12 +30,19 @@ POLY_BAR_OFFSET_UM = 0.18
 # metal rules (um)
 METAL1_ENDCAP_UM = 0.05
 METAL1_MIN_AREA_UM2 = 0.09
+METAL1_SPACE_UM = 0.18
 VIA1_UM = 0.19
+VIA1_SPACE_UM = 0.22
 METAL2_ENDCAP_UM = 0.05
-METAL2_SPACE_UM = 0.24
-# The shortest drain finger spans just its bar, so the bar also meets M1.d.
-BAR_MIN_UM = 0.35
-BAR_MAX_UM = 1.0
+METAL2_SPACE_UM = 0.21
+
+# The shortest source finger is stretched away from the gate to meet M1.d.
+FINGER_MIN_UM = 0.35
+BAR_MIN_UM = 0.40
+# room between the gate Metal1 and the source bar for the gate's Via1 landing
+SOURCE_BAR_GAP_UM = 0.40
+# drain bar below the gate endcaps, to keep gate to drain overlap out
+DRAIN_BAR_GAP_UM = 0.20
 
 
 def _check(kind, w_um, l_um, fingers):
@@ -63,13 +70,20 @@ def _check(kind, w_um, l_um, fingers):
     return finger_um
 
 
-def draw_mos(layout, name, kind, w_um, l_um, fingers):
+def _cut_count(layout, bar):
+    columns, rows, _ = vias.array_shape(layout, "Via1", bar, METAL2_ENDCAP_UM)
+    return columns * rows
+
+
+def draw_mos(layout, name, kind, w_um, l_um, fingers, current_ma=0.0):
     """Draw a multi-finger sg13_lv_nmos or sg13_lv_pmos and return (cell, terminals).
 
     Gates run vertically over one Activ strip, with diffusions S D S D from the left.
-    Source and drain Metal1 fingers are strapped by two Metal2 bars, drains on the
-    upper bar and sources on the lower one. The gates join in a GatPoly bar above
-    the Activ, contacted and covered by Metal1. Terminals are
+    The gates join in a contacted GatPoly bar above the Activ. Drain fingers run
+    down on Metal1 into a Metal1 and Metal2 drain bar below the gate endcaps.
+    Source fingers rise on Metal2 over the gate strap into a Metal2 source bar
+    above it, so the two bars lie on opposite sides. Fingers, bars and cuts are
+    sized for current_ma of DC current. Terminals are
     {"S": [(metal, box)], "D": [...], "G": [...]} in the cell's coordinates.
     """
     finger_um = _check(kind, w_um, l_um, fingers)
@@ -85,11 +99,20 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers):
     length = dbu(l_um)
     padded = width < dbu(PAD_UM)
 
-    # size the diffusions between gates
+    # widen the Metal1 fingers to carry the busiest finger's current
+    finger_ma = current_ma * min(2, fingers) / fingers
+    least_strip_um = CONT_UM + 2 * METAL1_ENDCAP_UM
+    strip = dbu(tech.width_for(finger_ma, least_strip_um))
+    strip += strip % (2 * tech.GRID_DBU)
+    if padded and strip > dbu(least_strip_um):
+        raise ValueError(f"{name}: fingers of {finger_um} um are too narrow for {finger_ma:.3f} mA each")
+    finger_cuts = tech.cuts_for(finger_ma)
+
+    # size the diffusions between gates around the fingers
     if padded:
         diffusion = 2 * dbu(DIFF_TO_POLY_UM) + dbu(PAD_UM)
     else:
-        diffusion = dbu(CONT_UM) + 2 * dbu(CONT_TO_GATE_UM)
+        diffusion = strip + 2 * (dbu(CONT_TO_GATE_UM) - dbu(METAL1_ENDCAP_UM))
     pitch = diffusion + length
     total = fingers * pitch + diffusion
 
@@ -116,7 +139,7 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers):
             gap = dbu(CONT_TO_GATE_UM)
             area = db.Box(left + gap, dbu(CONT_ENCLOSURE_UM),
                           left + diffusion - gap, width - dbu(CONT_ENCLOSURE_UM))
-        placed = vias.cut_array(layout, cell, "Cont", area, 0)
+        placed = vias.cut_array(layout, cell, "Cont", area, 0, owner=name, least=finger_cuts)
         columns.append(db.Region(placed).bbox())
 
     # run the gate fingers up into the poly bar
@@ -138,7 +161,7 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers):
 
     # contact the poly bar and cover it with Metal1
     enclosure = dbu(CONT_ENCLOSURE_UM)
-    placed = vias.cut_array(layout, cell, "Cont", poly_bar.enlarged(-enclosure, -enclosure), 0)
+    placed = vias.cut_array(layout, cell, "Cont", poly_bar.enlarged(-enclosure, -enclosure), 0, owner=name)
     gate_metal = db.Region(placed).bbox().enlarged(dbu(METAL1_ENDCAP_UM), dbu(METAL1_ENDCAP_UM))
     min_length = -(-int(METAL1_MIN_AREA_UM2 / layout.dbu ** 2) // gate_metal.height())
     if gate_metal.width() < min_length:
@@ -146,41 +169,47 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers):
         gate_metal = gate_metal.enlarged(tech.snap_up(grow), 0)
     shapes("Metal1").insert(gate_metal)
 
-    # place the drain bar at the top of the fingers and the source bar below it
+    # cover each contact column with a Metal1 finger
     endcap = dbu(METAL1_ENDCAP_UM)
     finger_top = columns[0].top + endcap
-    finger_bottom = columns[0].bottom - endcap
-    bar_height = min(max(finger_top - finger_bottom, dbu(BAR_MIN_UM)), dbu(BAR_MAX_UM))
-    drain_bar_y = (finger_top - bar_height, finger_top)
-    source_top = drain_bar_y[0] - dbu(METAL2_SPACE_UM)
-    source_bar_y = (source_top - bar_height, source_top)
-
-    # run each Metal1 finger down to its own bar
-    fingers_metal = {"S": [], "D": []}
+    finger_bottom = min(columns[0].bottom - endcap, finger_top - dbu(FINGER_MIN_UM))
+    strips = {"S": [], "D": []}
     for index, column in enumerate(columns):
         net = "S" if index % 2 == 0 else "D"
-        strap_bottom = source_bar_y[0] if net == "S" else drain_bar_y[0]
-        bottom = min(finger_bottom, strap_bottom)
-        strip = db.Box(column.left - endcap, bottom, column.right + endcap, finger_top)
-        shapes("Metal1").insert(strip)
-        fingers_metal[net].append(strip)
+        middle = index * pitch + diffusion // 2
+        half = max(strip, column.width() + 2 * endcap) // 2
+        strips[net].append(db.Box(middle - half, finger_bottom, middle + half, finger_top))
 
-    # lay both Metal2 bars across all fingers, with Via1 only on their own net
-    left = min(strip.left for strips in fingers_metal.values() for strip in strips)
-    right = max(strip.right for strips in fingers_metal.values() for strip in strips)
-    terminals = {"G": [("Metal1", gate_metal)]}
-    half_via = dbu(VIA1_UM) // 2
-    via_endcap = dbu(METAL2_ENDCAP_UM)
-    for net, (bottom, top) in (("D", drain_bar_y), ("S", source_bar_y)):
-        bar = db.Box(left, bottom, right, top)
-        shapes("Metal2").insert(bar)
-        terminals[net] = [("Metal2", bar)]
-        for strip in fingers_metal[net]:
-            centre = strip.center().x
-            area = db.Box(centre - half_via, bottom + via_endcap,
-                          centre + dbu(VIA1_UM) - half_via, top - via_endcap)
-            if not vias.cut_array(layout, cell, "Via1", area, 0):
-                raise ValueError(f"{name}: no Via1 fits on a {net} finger")
+    # place the drain bar below the gate endcaps and the source bar above the gate strap
+    bar_height = dbu(tech.width_for(current_ma, BAR_MIN_UM))
+    drain_top = min(finger_bottom - dbu(max(METAL1_SPACE_UM, METAL2_SPACE_UM)), -dbu(GATE_ENDCAP_UM) - dbu(DRAIN_BAR_GAP_UM))
+    drain_bar = db.Box(strips["D"][0].left, drain_top - bar_height, strips["D"][-1].right, drain_top)
+    source_bottom = gate_metal.top + dbu(SOURCE_BAR_GAP_UM)
+    source_bar = db.Box(strips["S"][0].left, source_bottom, strips["S"][-1].right, source_bottom + bar_height)
+    for bar in (drain_bar, source_bar):
+        if bar.width() < dbu(BAR_MIN_UM):
+            grow = tech.snap_up(-(-(dbu(BAR_MIN_UM) - bar.width()) // 2))
+            bar.left, bar.right = bar.left - grow, bar.right + grow
+
+    # grow a short drain bar away from the channel until its Via1 cuts carry the current
+    while _cut_count(layout, drain_bar) < tech.cuts_for(current_ma):
+        drain_bar.bottom -= dbu(VIA1_UM + VIA1_SPACE_UM)
+
+    # run the drain fingers down into the drain bar on Metal1 and Metal2
+    for strip in strips["D"]:
+        shapes("Metal1").insert(db.Box(strip.left, drain_bar.bottom, strip.right, strip.top))
+    shapes("Metal1").insert(drain_bar)
+    shapes("Metal2").insert(drain_bar)
+    vias.cut_array(layout, cell, "Via1", drain_bar, METAL2_ENDCAP_UM, owner=name,
+                   least=tech.cuts_for(current_ma))
+
+    # lift the source fingers to Metal2 and run them up into the source bar
+    for strip in strips["S"]:
+        shapes("Metal1").insert(strip)
+        shapes("Metal2").insert(db.Box(strip.left, strip.bottom, strip.right, source_bar.top))
+        area = db.Box(strip.left, strip.bottom + endcap, strip.right, strip.top - endcap)
+        vias.cut_array(layout, cell, "Via1", area, 0, owner=name, least=finger_cuts)
+    shapes("Metal2").insert(source_bar)
 
     # add the pmos implant and well
     if kind == "pmos":
@@ -188,4 +217,5 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers):
         shapes("pSD").insert(active.enlarged(dbu(PSD_ENCLOSURE_UM), dbu(PSD_ENCLOSURE_UM)))
         shapes("NWell").insert(active.enlarged(dbu(NWELL_ENCLOSURE_UM), dbu(NWELL_ENCLOSURE_UM)))
 
+    terminals = {"G": [("Metal1", gate_metal)], "S": [("Metal2", source_bar)], "D": [("Metal2", drain_bar)]}
     return cell, terminals

@@ -10,21 +10,35 @@ from eggtimer.netlist import NetlistError, read_subcircuit
 from layout import mim, mos, rings, tech, vias
 
 CELL = "pierce_core"
-PINS = ("XI", "XO", "EN", "VDD1", "VDD", "VSS")
 MOS_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+CAP_MODEL = "cap_cmim"
+SUBSTRATE = "VSS"
 
-# Rows from the bottom up. XI and XO devices sit in the middle, next to the caps.
-ROWS = ["XMENN", "XMENP", "XMHO", "XMHI", "XM1", "XM3", "XM2", "XMSW"]
+# Rows from the bottom up. M1, M2 and MSW stack so that the core current runs
+# straight through Metal2 plates between their facing bars.
+ROWS = ["XMENN", "XMENP", "XMHI", "XMHO", "XM3", "XM1", "XM2", "XMSW"]
 CAPS = ("XC1", "XC2")
+
+# M1 is turned upside down so that its drain bar faces the drain bar of M2.
+FLIPPED = {"XM1"}
+
+# facing bars joined by a plate, lower device first
+JOINS = [(("XM1", "d"), ("XM2", "d")), (("XM2", "s"), ("XMSW", "d"))]
 
 # Vertical trunks on Metal3, nearest the devices first. XI and everything it
 # meets stay left, XO right, so that the two never run side by side.
 LEFT_TRUNKS = ["XI", "VSS", "ENB", "EN"]
-RIGHT_TRUNKS = ["XO", "VP", "VDD1", "VDD"]
+RIGHT_TRUNKS = ["XO", "VDD1", "VDD"]
 
-TRUNK_WIDTH_UM = {"VSS": 1.0, "VDD1": 1.0, "VDD": 1.0}
-SIGNAL_TRUNK_UM = 0.5
-TRUNK_PITCH_UM = 3.0
+# DC current of the core path, at the specification's core current limit
+CORE_CURRENT_MA = 2.5
+DEVICE_CURRENT_MA = {"XM1": CORE_CURRENT_MA, "XM2": CORE_CURRENT_MA, "XMSW": CORE_CURRENT_MA}
+
+# The supplies carry the core current. XI and XO carry the motional current,
+# up to its 1.5 mA limit, and no DC current outside the plates.
+TRUNK_CURRENT_MA = {"VSS": CORE_CURRENT_MA, "VDD1": CORE_CURRENT_MA, "XI": 1.5, "XO": 1.5}
+TRUNK_MIN_UM = 0.5
+TRUNK_SPACE_UM = 1.5
 ROW_GAP_UM = 1.5
 RING_SIDE_ROOM_UM = 1.2
 RING_WIDTH_UM = 0.5
@@ -33,9 +47,12 @@ CAP_GAP_UM = 4.0
 STACK_UM = 1.7
 BUS_STRAP_UM = 3.0
 GATE_VIA_PAD_UM = 0.39
-GATE_LANDING_RISE_UM = 0.30
 RING_TOP_ROOM_UM = 0.6
 METAL1_SPACE_UM = 0.18
+
+
+class LayoutError(ValueError):
+    pass
 
 
 class Core:
@@ -45,6 +62,7 @@ class Core:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(CELL)
         self.stubs = {}
+        self.bars = {}
         self.trunk_x = {}
 
     def um(self, value):
@@ -53,23 +71,39 @@ class Core:
     def shapes(self, layer):
         return self.top.shapes(tech.layer_index(self.layout, layer))
 
-    def side_of(self, net):
+    def side_of(self, net, owner):
         if net in LEFT_TRUNKS:
             return "left"
         if net in RIGHT_TRUNKS:
             return "right"
-        raise ValueError(f"net {net} has no trunk")
+        raise LayoutError(f"{owner}: net {net} has no trunk in the core layout")
 
-    def stub(self, net, box):
+    def stub(self, net, box, current_ma=0.0):
         """Record a Metal2 box that must reach the trunk of net."""
-        self.stubs.setdefault(net, []).append(box)
+        self.stubs.setdefault(net, []).append((box, current_ma))
 
-    # place one device in its ring, bottom-left corner at (0, y)
+    def orientation(self, name, device, kind):
+        """Turn the device so that each outer column lies on its own trunk's side."""
+        mirror_x = False
+        if device.fingers % 2 == 1:
+            drain, source = device.nets["d"], device.nets["s"]
+            if drain in LEFT_TRUNKS and source in RIGHT_TRUNKS:
+                mirror_x = True
+        if name in FLIPPED:
+            return db.Trans(db.Trans.R180) if mirror_x else db.Trans(db.Trans.M0)
+        return db.Trans(db.Trans.M90) if mirror_x else db.Trans(db.Trans.R0)
+
+    # place one device in its ring, ring's bottom-left corner at (0, y)
     def place_device(self, name, y):
         device = self.netlist.device(name)
         kind = MOS_KINDS[device.model]
-        cell, terminals = mos.draw_mos(self.layout, name, kind, device.w_um, device.l_um, device.fingers)
-        body = cell.bbox()
+        current = DEVICE_CURRENT_MA.get(name, 0.0)
+        cell, terminals = mos.draw_mos(self.layout, name, kind, device.w_um, device.l_um, device.fingers,
+                                       current_ma=current)
+        turn = self.orientation(name, device, kind)
+        body = cell.bbox().transformed(turn)
+
+        # ring around the turned body
         room = self.um(RING_SIDE_ROOM_UM)
         rise = self.um(RING_TOP_ROOM_UM)
         inner = db.Box(body.left - room, body.bottom - rise, body.right + room, body.top + rise)
@@ -78,45 +112,51 @@ class Core:
                                                      width_um=RING_WIDTH_UM)
         outline = ring.bbox()
         shift = db.Trans(db.Vector(-outline.left, y - outline.bottom))
-        self.top.insert(db.CellInstArray(cell.cell_index(), shift))
+        self.top.insert(db.CellInstArray(cell.cell_index(), shift * turn))
         self.top.insert(db.CellInstArray(ring.cell_index(), shift))
-        placed = {key: [(layer, box.transformed(shift)) for layer, box in boxes]
+        placed = {key: [(layer, box.transformed(shift * turn)) for layer, box in boxes]
                   for key, boxes in terminals.items()}
         body = body.transformed(shift)
 
-        # sources and drains: stretch the Metal2 bar towards its trunk
+        # sources and drains: record each bar for its trunk or its plate
+        joined = {end for pair in JOINS for end in pair}
         for key, pin in (("S", "s"), ("D", "d")):
             net = device.nets[pin]
             _, bar = placed[key][0]
-            self.stub(net, bar)
+            self.bars[(name, pin)] = (net, bar)
+            if net in LEFT_TRUNKS or net in RIGHT_TRUNKS:
+                # a joined bar hands its DC current to the plate
+                self.stub(net, bar, TRUNK_CURRENT_MA.get(net, 0.0) if (name, pin) in joined else current)
 
-        # gate: carry Metal1 out of the device and up above the drain bar, then to Metal2
+        # gate: carry Metal1 out of the device beside the gate strap, then to Metal2
         _, gate = placed["G"][0]
         net = device.nets["g"]
         pad = self.um(GATE_VIA_PAD_UM)
         clear = self.um(METAL1_SPACE_UM) + pad
-        bars_top = max(box.top for key in ("S", "D") for _, box in placed[key])
-        bottom = max(gate.bottom, bars_top + self.um(GATE_LANDING_RISE_UM))
-        if self.side_of(net) == "left":
+        bottom = gate.bottom
+        if self.side_of(net, name) == "left":
             landing = db.Box(body.left - clear - pad, bottom, body.left - clear, bottom + pad)
-            reach = db.Box(landing.left, gate.bottom, gate.right, landing.top)
+            reach = db.Box(landing.left, gate.bottom, gate.right, gate.top)
         else:
             landing = db.Box(body.right + clear, bottom, body.right + clear + pad, bottom + pad)
-            reach = db.Box(gate.left, gate.bottom, landing.right, landing.top)
+            reach = db.Box(gate.left, gate.bottom, landing.right, gate.top)
         self.shapes("Metal1").insert(reach)
-        vias.cut_array(self.layout, self.top, "Via1", landing, 0.05)
+        self.shapes("Metal1").insert(landing)
+        vias.cut_array(self.layout, self.top, "Via1", landing, 0.05, owner=f"{name} gate")
         self.shapes("Metal2").insert(landing)
         self.stub(net, landing)
 
-        # ring tie at a bottom corner, below every bar of the device
+        # ring tie at a bottom corner, on the side of its trunk
         tie_net = device.nets["b"]
+        if kind == "nmos" and tie_net != SUBSTRATE:
+            raise LayoutError(f"{name}: body on {tie_net}, but its p+ ring ties the substrate, which is {SUBSTRATE}")
         ring_bottom, _, ring_left, _ = [box.transformed(shift) for _, box in ring_terminals["tie"]]
         side = ring_left.width()
-        if self.side_of(tie_net) == "left":
+        if self.side_of(tie_net, name) == "left":
             tie_box = db.Box(ring_bottom.left, ring_bottom.bottom, ring_bottom.left + side, ring_bottom.top)
         else:
             tie_box = db.Box(ring_bottom.right - side, ring_bottom.bottom, ring_bottom.right, ring_bottom.top)
-        vias.cut_array(self.layout, self.top, "Via1", tie_box, 0.05)
+        vias.cut_array(self.layout, self.top, "Via1", tie_box, 0.05, owner=f"{name} ring tie")
         self.shapes("Metal2").insert(tie_box)
         self.stub(tie_net, tie_box)
         return outline.transformed(shift)
@@ -130,48 +170,100 @@ class Core:
             y = outline.top + self.um(ROW_GAP_UM)
         self.column = column
 
-    def trunk_positions(self):
-        pitch = self.um(TRUNK_PITCH_UM)
-        start = self.um(COLUMN_TO_TRUNK_UM)
-        for index, net in enumerate(LEFT_TRUNKS):
-            self.trunk_x[net] = self.column.left - start - index * pitch
-        for index, net in enumerate(RIGHT_TRUNKS):
-            self.trunk_x[net] = self.column.right + start + index * pitch
+    def join_bars(self):
+        """Join facing bars with a Metal2 plate, so that the core current stays off the trunks."""
+        for (low, low_pin), (high, high_pin) in JOINS:
+            low_net, low_bar = self.bars[(low, low_pin)]
+            high_net, high_bar = self.bars[(high, high_pin)]
+            if low_net != high_net:
+                raise LayoutError(f"{high}: pin {high_pin} is on {high_net}, but the layout joins it to "
+                                  f"pin {low_pin} of {low} on {low_net}")
+            if low_bar.top > high_bar.bottom:
+                raise LayoutError(f"{low} and {high}: the bars to join do not face each other")
+            plate = db.Box(max(low_bar.left, high_bar.left), low_bar.bottom,
+                           min(low_bar.right, high_bar.right), high_bar.top)
+            current = min(DEVICE_CURRENT_MA.get(low, 0.0), DEVICE_CURRENT_MA.get(high, 0.0))
+            if plate.width() < self.um(tech.width_for(current, 0)):
+                raise LayoutError(f"{low} and {high}: the plate is {plate.width() * self.layout.dbu:.2f} um wide, "
+                                  f"too narrow for {current} mA")
+            self.shapes("Metal2").insert(plate)
+
+        # every bar without a trunk must be joined
+        joined = {end for pair in JOINS for end in pair}
+        for (name, pin), (net, _) in self.bars.items():
+            if net not in LEFT_TRUNKS + RIGHT_TRUNKS and (name, pin) not in joined:
+                raise LayoutError(f"{name}: pin {pin} is on {net}, which has no trunk and no plate")
 
     def trunk_width(self, net):
-        return self.um(TRUNK_WIDTH_UM.get(net, SIGNAL_TRUNK_UM))
+        return self.um(tech.width_for(TRUNK_CURRENT_MA.get(net, 0.0), TRUNK_MIN_UM))
+
+    def trunk_positions(self):
+        space = self.um(TRUNK_SPACE_UM)
+        edge = self.column.left - self.um(COLUMN_TO_TRUNK_UM) + space
+        for net in LEFT_TRUNKS:
+            width = self.trunk_width(net)
+            left = tech.snap_down(edge - space - width)
+            self.trunk_x[net] = left + width // 2
+            edge = left
+        edge = self.column.right + self.um(COLUMN_TO_TRUNK_UM) - space
+        for net in RIGHT_TRUNKS:
+            width = self.trunk_width(net)
+            left = tech.snap_up(edge + space)
+            self.trunk_x[net] = left + width // 2
+            edge = left + width
 
     def draw_trunks(self):
         self.trunks = {}
-        for net, boxes in self.stubs.items():
+        for net, stubs in self.stubs.items():
             x = self.trunk_x[net]
-            half = tech.snap(self.trunk_width(net) / 2)
-            low = min(box.bottom for box in boxes)
-            high = max(box.top for box in boxes)
-            trunk = db.Box(x - half, low, x + half, high)
+            width = self.trunk_width(net)
+            left, right = x - width // 2, x - width // 2 + width
+            low = min(box.bottom for box, _ in stubs)
+            high = max(box.top for box, _ in stubs)
+            trunk = db.Box(left, low, right, high)
             self.trunks[net] = trunk
-            crossing = db.Region()
-            for box in boxes:
-                if x < box.left:
-                    run = db.Box(x - half, box.bottom, box.right, box.top)
-                else:
-                    run = db.Box(box.left, box.bottom, x + half, box.top)
-                self.shapes("Metal2").insert(run)
-                crossing.insert(db.Box(x - half, box.bottom, x + half, box.top))
-            for area in crossing.merged().each():
-                vias.cut_array(self.layout, self.top, "Via2", area.bbox(), 0.05)
             self.shapes("Metal3").insert(trunk)
 
+            # run each stub to the trunk and drop Via2 where they cross
+            for box, current in stubs:
+                if right < box.left:
+                    run = db.Box(left, box.bottom, box.right, box.top)
+                else:
+                    run = db.Box(box.left, box.bottom, right, box.top)
+                self.shapes("Metal2").insert(run)
+                crossing = db.Box(left, box.bottom, right, box.top)
+                vias.cut_array(self.layout, self.top, "Via2", crossing, 0.05, owner=f"{net} trunk",
+                               least=tech.cuts_for(current))
+
+    def check_caps(self):
+        """Find each cap's side from its plus net and the one net of the bottom plates."""
+        self.cap_side = {}
+        for name in CAPS:
+            device = self.netlist.device(name)
+            if device.model != CAP_MODEL:
+                raise LayoutError(f"{name}: a {device.model}, but the layout places a {CAP_MODEL} here")
+            side = self.side_of(device.nets["plus"], name)
+            if side in self.cap_side.values():
+                raise LayoutError(f"{name}: plus on {device.nets['plus']}, on the same side as another cap")
+            self.cap_side[name] = side
+        minus = {self.netlist.device(name).nets["minus"] for name in CAPS}
+        if len(minus) != 1:
+            raise LayoutError(f"{' and '.join(CAPS)}: bottom plates on {' and '.join(sorted(minus))}, "
+                              f"but they share one bus")
+        self.bus_net = minus.pop()
+        self.side_of(self.bus_net, " and ".join(CAPS))
+
     def place_caps(self):
-        """C1 left of the left trunks, C2 right of the right trunks, both on a Metal5 VSS bus."""
+        """Each cap beside its plus trunk, its bottom plate on a Metal5 bus to the minus trunk."""
         gap = self.um(CAP_GAP_UM)
         stack = self.um(STACK_UM)
         bus_height = self.um(2.0)
         bus_top = self.column.bottom - self.um(2.0)
         bus_bottom = bus_top - bus_height
         plates = {}
-        for name, side in zip(CAPS, ("left", "right")):
+        for name in CAPS:
             device = self.netlist.device(name)
+            side = self.cap_side[name]
             cell, terminals = mim.draw_cmim(self.layout, name, device.w_um, device.l_um)
             outline = cell.bbox()
             if side == "left":
@@ -180,7 +272,8 @@ class Core:
             else:
                 edge = max(self.trunks[net].right for net in RIGHT_TRUNKS if net in self.trunks)
                 x = edge + gap + stack + gap - outline.left
-            # centre the plate on its trunk, clear of the VSS bus
+
+            # centre the plate on its trunk, clear of the bus
             trunk = self.trunks[device.nets["plus"]]
             y = max(tech.snap(trunk.center().y - outline.height() / 2), bus_top + self.um(1.0))
             shift = db.Trans(db.Vector(x, y - outline.bottom))
@@ -193,7 +286,7 @@ class Core:
             y = max(trunk.bottom, min(y, trunk.top - stack))
             left = tech.snap(trunk.center().x - stack // 2)
             landing = db.Box(left, y, left + stack, y + stack)
-            vias.via_stack(self.layout, self.top, "Metal3", "TopMetal1", landing)
+            vias.via_stack(self.layout, self.top, "Metal3", "TopMetal1", landing, owner=f"{name} plus")
             if side == "left":
                 strap = db.Box(top_plate.right - stack, landing.bottom, landing.right, landing.top)
             else:
@@ -207,33 +300,51 @@ class Core:
             self.shapes("Metal5").insert(db.Box(tech.snap(middle - width / 2), bus_bottom,
                                                 tech.snap(middle - width / 2) + width, bottom_plate.bottom))
 
-        # VSS bus on Metal5 under the column, joined to the VSS trunk
-        left = plates[CAPS[0]]["bottom"].left
-        right = plates[CAPS[1]]["bottom"].right
+        # bus on Metal5 under the column, joined to the trunk of the bottom plates' net
+        left = min(plate["bottom"].left for plate in plates.values())
+        right = max(plate["bottom"].right for plate in plates.values())
         bus = db.Box(left, bus_bottom, right, bus_top)
         self.shapes("Metal5").insert(bus)
-        vss = self.trunks["VSS"]
-        drop = db.Box(vss.left, bus_bottom, vss.right, vss.bottom)
+        trunk = self.trunks[self.bus_net]
+        drop = db.Box(trunk.left, bus_bottom, trunk.right, trunk.bottom)
         self.shapes("Metal3").insert(drop)
-        half = stack // 2
-        centre = vss.center().x
-        landing = db.Box(tech.snap(centre - half), bus_bottom, tech.snap(centre - half) + stack, bus_bottom + stack)
-        vias.via_stack(self.layout, self.top, "Metal3", "Metal5", landing)
+        width = max(stack, trunk.width())
+        centre = trunk.center().x
+        landing = db.Box(tech.snap(centre - width / 2), bus_bottom, tech.snap(centre - width / 2) + width,
+                         bus_bottom + stack)
+        vias.via_stack(self.layout, self.top, "Metal3", "Metal5", landing, owner=f"{self.bus_net} bus")
 
     def label_pins(self):
-        for net in PINS:
+        for net in self.netlist.pins:
+            if net not in self.trunks:
+                raise LayoutError(f"pin {net} of {CELL} has no trunk in the core layout")
             trunk = self.trunks[net]
             pin_layer, text_layer = tech.PIN_LAYERS["Metal3"]
             self.top.shapes(self.layout.layer(*pin_layer)).insert(trunk)
             self.top.shapes(self.layout.layer(*text_layer)).insert(db.Text(net, db.Trans(trunk.center())))
 
     def build(self):
+        self.check_caps()
         self.place_rows()
+        self.join_bars()
         self.trunk_positions()
         self.draw_trunks()
         self.place_caps()
         self.label_pins()
         return self.layout
+
+
+def check_devices(netlist):
+    """Refuse a netlist whose devices differ from the ones the layout places."""
+    expected = ROWS + list(CAPS)
+    for name in expected:
+        netlist.device(name)
+    for name, device in netlist.devices.items():
+        if name not in expected:
+            raise LayoutError(f"{netlist.path}:{device.line}: {name} has no place in the core layout")
+        if name in ROWS and device.model not in MOS_KINDS:
+            raise LayoutError(f"{netlist.path}:{device.line}: {name} is a {device.model}, but the layout "
+                              f"places a MOS here")
 
 
 def main(argv=None):
@@ -246,13 +357,12 @@ def main(argv=None):
     print(f"reading {args.netlist}")
     try:
         netlist = read_subcircuit(args.netlist, CELL)
-        for name in ROWS + list(CAPS):
-            netlist.device(name)
-    except NetlistError as error:
+        check_devices(netlist)
+        print("drawing pierce_core")
+        layout = Core(netlist).build()
+    except (NetlistError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print("drawing pierce_core")
-    layout = Core(netlist).build()
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
     print(f"wrote {args.gds}")

@@ -52,17 +52,16 @@ def draw_guard_ring(layout, name, kind, inner_box, width_um=0.5, clearance_um=0.
     space = dbu(CONT_SPACE_UM)
     bottom_side = db.Box(outer.left, outer.bottom, outer.right, inner.bottom)
     top_side = db.Box(outer.left, inner.top, outer.right, outer.top)
-    low = vias.cut_array(layout, cell, "Cont", bottom_side, enclosure_um=CONT_ENCLOSURE_UM)
-    high = vias.cut_array(layout, cell, "Cont", top_side, enclosure_um=CONT_ENCLOSURE_UM)
-    if not low or not high:
-        raise ValueError(f"{name}: no contact fits in a ring {width_um} um wide")
+    low = vias.cut_array(layout, cell, "Cont", bottom_side, enclosure_um=CONT_ENCLOSURE_UM, owner=name)
+    high = vias.cut_array(layout, cell, "Cont", top_side, enclosure_um=CONT_ENCLOSURE_UM, owner=name)
     side_bottom = tech.snap_up(max(cut.top for cut in low) + space - enclosure)
     side_top = tech.snap_down(min(cut.bottom for cut in high) - space + enclosure)
     left_side = db.Box(outer.left, side_bottom, inner.left, side_top)
     right_side = db.Box(inner.right, side_bottom, outer.right, side_top)
+    # A short ring may leave no room on its sides; the rows above and below tie it.
     for side in (left_side, right_side):
         if side.height() > 0:
-            vias.cut_array(layout, cell, "Cont", side, enclosure_um=CONT_ENCLOSURE_UM)
+            vias.cut_array(layout, cell, "Cont", side, enclosure_um=CONT_ENCLOSURE_UM, owner=name, least=0)
 
     # add the implant or the well
     if kind == "p":

@@ -37,6 +37,10 @@ PIN_LAYERS = {
     "TopMetal1": ((126, 2), (126, 25)),
 }
 
+# DC current ratings at 125 C, conservative figures chosen for the project
+CURRENT_MA_PER_UM = 1.0
+CURRENT_MA_PER_CUT = 0.1
+
 METAL_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIA_BETWEEN = {
     ("Metal1", "Metal2"): "Via1",
@@ -66,3 +70,14 @@ def snap_up(value):
 
 def snap(value):
     return int(round(value / GRID_DBU)) * GRID_DBU
+
+
+def cuts_for(current_ma):
+    """Least number of via or contact cuts that carry current_ma."""
+    return max(1, -int(-round(current_ma / CURRENT_MA_PER_CUT, 9) // 1))
+
+
+def width_for(current_ma, least_um):
+    """Strap width in um on the grid that carries current_ma, and at least least_um."""
+    width = max(least_um, current_ma / CURRENT_MA_PER_UM)
+    return round(-(-round(width / GRID_UM, 6) // 1) * GRID_UM, 3)

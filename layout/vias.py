@@ -1,4 +1,4 @@
-# Via stacks and contacts
+# Via stacks and cut arrays
 
 import klayout.db as db
 
@@ -25,12 +25,6 @@ CUT_RULES = {
 LARGE_ARRAY = {"Cont": 4}
 LARGE_ARRAY_DEFAULT = 3
 
-# Activ and GatPoly enclosure of Cont (Cnt.c, Cnt.d)
-CONT_BASE_ENCLOSURE_UM = 0.07
-
-METAL1_MIN_AREA_UM2 = 0.09
-BASE_MIN_AREA_UM2 = {"Activ": 0.122, "GatPoly": 0.09}
-
 
 def _count(length, size, space, enclosure):
     return max(0, (length - 2 * enclosure + space) // (size + space))
@@ -40,8 +34,8 @@ def _on_grid(box):
     return all(value % tech.GRID_DBU == 0 for value in (box.left, box.bottom, box.right, box.top))
 
 
-def cut_array(layout, cell, cut, box, enclosure_um=None):
-    """Fill box with a centred array of cut shapes and return their boxes."""
+def array_shape(layout, cut, box, enclosure_um=None):
+    """Return (columns, rows, space) of the largest cut array that fits in box."""
     size_um, space_um, array_space_um, metal_enclosure_um = CUT_RULES[cut]
     if enclosure_um is None:
         enclosure_um = metal_enclosure_um
@@ -58,7 +52,21 @@ def cut_array(layout, cell, cut, box, enclosure_um=None):
         columns = _count(box.width(), size, space, enclosure)
         rows = _count(box.height(), size, space, enclosure)
     if columns < 1 or rows < 1:
-        return []
+        columns = rows = 0
+    return columns, rows, space
+
+
+def cut_array(layout, cell, cut, box, enclosure_um=None, owner="", least=1):
+    """Fill box with a centred array of cut shapes and return their boxes.
+
+    Fewer than least cuts is an error that names owner, the device or net drawn.
+    """
+    size = tech.to_dbu(layout, CUT_RULES[cut][0])
+    columns, rows, space = array_shape(layout, cut, box, enclosure_um)
+    if columns * rows < least:
+        raise ValueError(
+            f"{owner or cell.name}: {columns * rows} {cut} cuts fit in a box of {box.width() * layout.dbu:.3f} x "
+            f"{box.height() * layout.dbu:.3f} um, {least} needed")
 
     # centre the array on the grid
     span_x = columns * size + (columns - 1) * space
@@ -83,7 +91,7 @@ def min_box_um(bottom, top):
     return MIN_BOX_UM
 
 
-def via_stack(layout, cell, bottom, top, box):
+def via_stack(layout, cell, bottom, top, box, owner="", current_ma=0.0):
     """Draw every metal from bottom to top over box with full via arrays between.
 
     Returns {metal name: box} of the metals drawn.
@@ -113,46 +121,5 @@ def via_stack(layout, cell, bottom, top, box):
         drawn[metal] = box
         if index < high:
             cut = tech.VIA_BETWEEN[(metal, stack[index + 1])]
-            if not cut_array(layout, cell, cut, box):
-                raise ValueError(f"via_stack: no {cut} fits in box {box}")
+            cut_array(layout, cell, cut, box, owner=owner, least=tech.cuts_for(current_ma))
     return drawn
-
-
-def contacts(layout, cell, base, box):
-    """Draw base (Activ or GatPoly) over box, a Cont array inside it and Metal1 over the cuts.
-
-    Returns the Metal1 box, which covers every contact with 0.05 um on all sides.
-    """
-    if base not in ("Activ", "GatPoly"):
-        raise ValueError(f"contacts: base must be Activ or GatPoly, not {base!r}")
-    if not _on_grid(box):
-        raise ValueError(f"contacts: box {box} is off the {tech.GRID_DBU * layout.dbu:.3f} um grid")
-    minimum = tech.to_dbu(layout, CUT_RULES["Cont"][0] + 2 * CONT_BASE_ENCLOSURE_UM)
-    if box.width() < minimum or box.height() < minimum:
-        raise ValueError(
-            f"contacts: {base} box {box.width() * layout.dbu:.3f} x {box.height() * layout.dbu:.3f} um "
-            f"is below the minimum {minimum * layout.dbu:.2f} um")
-
-    area_um2 = box.area() * layout.dbu ** 2
-    if area_um2 < BASE_MIN_AREA_UM2[base] - 1e-9:
-        raise ValueError(f"contacts: {base} box area {area_um2:.4f} um2 is below {BASE_MIN_AREA_UM2[base]} um2")
-
-    # place the cuts
-    cell.shapes(tech.layer_index(layout, base)).insert(box)
-    placed = db.Region(cut_array(layout, cell, "Cont", box, CONT_BASE_ENCLOSURE_UM))
-
-    # cover them with Metal1 at the endcap enclosure
-    endcap = tech.to_dbu(layout, CUT_RULES["Cont"][3])
-    metal = placed.bbox().enlarged(endcap, endcap)
-
-    # stretch a short cover along the longer side of the base to meet M1.d
-    min_area = METAL1_MIN_AREA_UM2 / layout.dbu ** 2
-    if metal.area() < min_area:
-        if box.height() > box.width():
-            missing = int(-(-min_area // metal.width())) - metal.height()
-            metal = metal.enlarged(0, tech.snap_up(-(-missing // 2)))
-        else:
-            missing = int(-(-min_area // metal.height())) - metal.width()
-            metal = metal.enlarged(tech.snap_up(-(-missing // 2)), 0)
-    cell.shapes(tech.layer_index(layout, "Metal1")).insert(metal)
-    return metal

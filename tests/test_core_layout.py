@@ -1,23 +1,38 @@
 """Core layout generator tests"""
 
+import shutil
+import subprocess
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from eggtimer.netlist import read_subcircuit
 from layout import pierce_core, tech
 
 ROOT = Path(__file__).parents[1]
+NETLIST = ROOT / "design" / "pierce_core.spice"
 CASES = Path(__file__).parent / "cases" / "core"
 
+CONNECTED = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+             "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
-def gate_width_um(layout, name):
-    cell = layout.cell(name)
-    active = db.Region(cell.begin_shapes_rec(tech.layer_index(layout, "Activ")))
-    poly = db.Region(cell.begin_shapes_rec(tech.layer_index(layout, "GatPoly")))
-    gates = (active & poly).merged()
-    length = min(min(box.bbox().width(), box.bbox().height()) for box in gates.each())
-    return gates.area() / length * layout.dbu
+
+def core_current_ma():
+    limits = tomllib.loads((ROOT / "signoff" / "pierce.limits.toml").read_text())
+    [row] = [row for row in limits["spec"] if row["name"] == "core_current"]
+    return row["max"]
+
+
+def patched(case, tmp_path):
+    """Apply a case patch to a copy of the design netlist."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    copy = tmp_path / f"{case}.spice"
+    shutil.copy(NETLIST, copy)
+    subprocess.run(["patch", "-s", str(copy), str(CASES / f"{case}.patch")], check=True)
+    return copy
 
 
 def build(netlist, tmp_path):
@@ -28,30 +43,161 @@ def build(netlist, tmp_path):
     return layout
 
 
-def test_sizes_follow_the_netlist(tmp_path):
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
     print("drawing the core from design/pierce_core.spice")
-    layout = build(ROOT / "design" / "pierce_core.spice", tmp_path)
-    assert gate_width_um(layout, "XM1") == pytest.approx(40.0)
-    assert gate_width_um(layout, "XM2") == pytest.approx(70.0)
+    return build(NETLIST, tmp_path_factory.mktemp("core"))
+
+
+def region(layout, cell, name, recursive=True):
+    index = tech.layer_index(layout, name)
+    if recursive:
+        return db.Region(cell.begin_shapes_rec(index)).merged()
+    return db.Region(cell.shapes(index)).merged()
+
+
+def placed(layout, name):
+    """Bounding box of the instance of cell name in the top cell."""
+    [box] = [instance.bbox() for instance in layout.top_cell().each_inst() if instance.cell.name == name]
+    return box
+
+
+def gate_width_um(layout, name):
+    cell = layout.cell(name)
+    gates = (region(layout, cell, "Activ") & region(layout, cell, "GatPoly")).merged()
+    length = min(min(box.bbox().width(), box.bbox().height()) for box in gates.each())
+    return gates.area() / length * layout.dbu
+
+
+def nets(layout):
+    """Trace the drawn metal from the pin labels and return (extractor, circuit, layers)."""
+    top = layout.top_cell()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extractor.make_layer(tech.layer_index(layout, name), name) for name in CONNECTED}
+    labels = extractor.make_text_layer(layout.layer(*tech.PIN_LAYERS["Metal3"][1]), "labels")
+    for name in CONNECTED:
+        extractor.connect(layers[name])
+    for lower, upper in zip(CONNECTED, CONNECTED[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.connect(layers["Metal3"], labels)
+    extractor.extract_netlist()
+    return extractor, extractor.netlist().circuit_by_name(pierce_core.CELL), layers
+
+
+def test_sizes_follow_the_netlist(core, tmp_path):
+    assert gate_width_um(core, "XM1") == pytest.approx(40.0)
+    assert gate_width_um(core, "XM2") == pytest.approx(70.0)
     print("drawing the core with M1 at half width")
-    halved = build(CASES / "half_m1.spice", tmp_path)
+    halved = build(patched("half_m1", tmp_path), tmp_path)
     assert gate_width_um(halved, "XM1") == pytest.approx(20.0)
     assert gate_width_um(halved, "XM2") == pytest.approx(70.0)
 
 
-def test_every_pin_is_labelled(tmp_path):
-    print("looking for the pin labels")
-    layout = build(ROOT / "design" / "pierce_core.spice", tmp_path)
-    top = layout.cell("pierce_core")
-    labels = set()
-    for metal, (_, text) in tech.PIN_LAYERS.items():
-        for shape in top.shapes(layout.layer(*text)).each():
-            labels.add(shape.text.string)
-    assert labels == set(pierce_core.PINS)
+def test_pin_labels_are_the_subcircuit_pins(core):
+    print("comparing the pin labels with the pins of design/pierce_core.spice")
+    pins = read_subcircuit(NETLIST, pierce_core.CELL).pins
+    top = core.top_cell()
+    pin_layer, text_layer = tech.PIN_LAYERS["Metal3"]
+    shapes = db.Region(top.shapes(core.layer(*pin_layer)))
+    labels = []
+    for shape in top.shapes(core.layer(*text_layer)).each():
+        labels.append(shape.text.string)
+        assert shapes.interacting(db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)))
+    assert sorted(labels) == sorted(pins)
 
 
-def test_missing_device_fails(tmp_path, capsys):
-    print("drawing the core without M3")
-    assert pierce_core.main([str(CASES / "no_m3.spice"), str(tmp_path / "core.gds")]) == 1
-    assert "no_m3.spice:3: subcircuit pierce_core has no device XM3" in capsys.readouterr().err
-    assert not (tmp_path / "core.gds").exists()
+@pytest.mark.parametrize("case, words", [
+    ("no_m3", "subcircuit pierce_core has no device XM3"),
+    ("extra_device", "XM4 has no place in the core layout"),
+    ("unknown_model", "unknown device sg13_hv_nmos in XM3"),
+    ("moved_cap_minus", "XC1 and XC2: bottom plates on VDD1 and VSS, but they share one bus"),
+    ("moved_cap_plus", "XC2: plus on XI, on the same side as another cap"),
+    ("nmos_body", "XMHI: body on XI, but its p+ ring ties the substrate, which is VSS"),
+    ("broken_join", "XMSW: pin d is on VP, but the layout joins it to pin s of XM2 on VDD1"),
+    ("extra_pin", "pin OUT of pierce_core has no trunk in the core layout"),
+])
+def test_netlist_it_cannot_draw_fails(case, words, tmp_path, capsys):
+    print(f"drawing the core from case {case}, expecting a refusal")
+    gds = tmp_path / "core.gds"
+    assert pierce_core.main([str(patched(case, tmp_path)), str(gds)]) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert words in error
+    assert not gds.exists()
+
+
+def test_xi_and_xo_keep_apart(core):
+    print("tracing XI and XO from their labels")
+    extractor, circuit, layers = nets(core)
+    xi, xo = circuit.net_by_name("XI"), circuit.net_by_name("XO")
+    assert xi is not None and xo is not None
+
+    # nothing of XI comes within 2 um of XO from Metal2 up
+    for name in CONNECTED[CONNECTED.index("Metal2"):]:
+        if name.startswith("Via") or name == "TopVia1":
+            continue
+        near = extractor.shapes_of_net(xi, layers[name], True).separation_check(
+            extractor.shapes_of_net(xo, layers[name], True), 2000)
+        print(f"  {name}: {near.count()} places closer than 2 um")
+        assert near.is_empty(), name
+
+    # on Metal1 only the drain finger ends of M1 and M2 face their gate strap
+    near = extractor.shapes_of_net(xi, layers["Metal1"], True).separation_check(
+        extractor.shapes_of_net(xo, layers["Metal1"], True), 1000)
+    inverter = db.Region(placed(core, "XM1")) + db.Region(placed(core, "XM2"))
+    print(f"  Metal1: {near.count()} places closer than 1 um")
+    assert not near.is_empty()
+    assert (near.polygons() - inverter).is_empty()
+    assert min(pair.distance() for pair in near.each()) >= 300
+
+
+def test_core_path_carries_the_core_current(core):
+    current = core_current_ma()
+    print(f"checking the supply path for {current} mA at {tech.CURRENT_MA_PER_UM} mA/um")
+    least = tech.to_dbu(core, current / tech.CURRENT_MA_PER_UM)
+    top = core.top_cell()
+    pin_layer, text_layer = tech.PIN_LAYERS["Metal3"]
+    pins = {shape.text.string: shape.text.trans.disp for shape in top.shapes(core.layer(*text_layer)).each()}
+    trunks = {}
+    for net in ("VSS", "VDD1"):
+        [trunk] = [polygon.bbox() for polygon in db.Region(top.shapes(core.layer(*pin_layer))).each()
+                   if polygon.bbox().contains(pins[net])]
+        print(f"  {net} trunk {trunk.width() * core.dbu:.2f} um wide")
+        assert trunk.width() >= least
+        trunks[net] = trunk
+
+    # fingers of the devices on the path
+    netlist = read_subcircuit(NETLIST, pierce_core.CELL)
+    for name in ("XM1", "XM2", "XMSW"):
+        cell = core.cell(name)
+        fingers = netlist.device(name).fingers
+        share = current * min(2, fingers) / fingers
+        columns = (region(core, cell, "Metal1") & region(core, cell, "Activ")).merged()
+        narrowest = min(polygon.bbox().width() for polygon in columns.each())
+        print(f"  {name}: {columns.count()} columns, narrowest {narrowest * core.dbu:.2f} um for {share:.3f} mA")
+        assert columns.count() == fingers + 1
+        assert narrowest >= tech.to_dbu(core, share / tech.CURRENT_MA_PER_UM)
+
+        # bars above the gate strap and below the gate endcaps
+        metal2 = region(core, cell, "Metal2")
+        poly = region(core, cell, "GatPoly").bbox()
+        below = metal2 & db.Region(db.Box(poly.left - 10000, poly.bottom - 10000, poly.right + 10000, poly.bottom))
+        above = metal2 & db.Region(db.Box(poly.left - 10000, poly.top, poly.right + 10000, poly.top + 10000))
+        for bar in (below.bbox(), above.bbox()):
+            assert bar.height() >= least and bar.width() >= least
+
+    # plates between the stacked devices
+    for lower, upper in (("XM1", "XM2"), ("XM2", "XMSW")):
+        gap = db.Box(placed(core, lower).left, placed(core, lower).top, placed(core, lower).right,
+                     placed(core, upper).bottom)
+        plate = (db.Region(top.shapes(tech.layer_index(core, "Metal2"))) & db.Region(gap)).merged()
+        print(f"  plate {lower} to {upper}: {plate.bbox().width() * core.dbu:.2f} um wide")
+        assert plate.count() == 1 and plate.bbox().width() >= least
+
+    # Via2 where the trunks meet the source bars of M1 and MSW
+    cuts = db.Region(top.shapes(tech.layer_index(core, "Via2")))
+    for net, device in (("VSS", "XM1"), ("VDD1", "XMSW")):
+        box = db.Box(trunks[net].left, placed(core, device).bottom, trunks[net].right, placed(core, device).top)
+        count = cuts.interacting(db.Region(box)).count()
+        print(f"  {count} Via2 cuts where the {net} trunk meets {device}")
+        assert count * tech.CURRENT_MA_PER_CUT >= current

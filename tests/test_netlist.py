@@ -32,6 +32,17 @@ def test_reads_the_project_netlist():
     ("multiplier", 3, "repeat the instance"),
     ("missing_size", 3, "has no l"),
     ("no_ends", 2, "has no .ends"),
+    ("no_model", 4, "device XM2 has no model"),
+    ("pin_count", 3, "XM1 has 3 nets, sg13_lv_nmos needs 4"),
+    ("zero_width", 4, "XC1 has w=0, not positive"),
+    ("negative_length", 4, "XM2 has l=-0.13u, not positive"),
+    ("fractional_fingers", 3, "XM1 has ng=7.5, a fractional finger count"),
+    ("nameless_subckt", 3, ".subckt without a name"),
+    ("dot_card", 3, "unexpected .param inside core"),
+    ("mos_card", 3, "M1 is not a subcircuit instance of a kit device"),
+    ("resistor_card", 5, "R1 is not a subcircuit instance of a kit device"),
+    ("placed_twice", 5, "XM1 is placed twice"),
+    ("continuation_first", 2, "continuation with nothing before it"),
 ])
 def test_bad_netlist_names_the_line(case, line, words):
     print(f"reading {case}.spice")
@@ -58,7 +69,24 @@ def test_missing_file_and_subcircuit_fail():
         read_subcircuit(CASES / "good.spice", "other")
 
 
+def test_empty_file_fails(tmp_path):
+    print("reading an empty file")
+    empty = tmp_path / "empty.spice"
+    empty.write_bytes(b"")
+    with pytest.raises(NetlistError) as error:
+        read_subcircuit(empty, "core")
+    assert "empty.spice: no subcircuit core" in str(error.value)
+
+
+def test_binary_junk_fails():
+    print("reading binary_junk.spice")
+    with pytest.raises(NetlistError) as error:
+        read_subcircuit(CASES / "binary_junk.spice", "core")
+    assert "binary_junk.spice: not a text netlist" in str(error.value)
+
+
 def test_spice_numbers():
+    print("reading SPICE numbers with suffixes")
     assert spice_number("130n") == pytest.approx(1.3e-7)
     assert spice_number("1meg") == pytest.approx(1e6)
     assert spice_number("16.28u") == pytest.approx(16.28e-6)

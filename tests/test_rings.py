@@ -1,5 +1,7 @@
 """Guard ring layout tests"""
 
+import re
+
 import klayout.db as db
 import pytest
 
@@ -60,8 +62,13 @@ def test_ring_is_one_closed_loop(kind, width_um):
         assert (db.Region(box) - metal).is_empty()
 
 
-@pytest.mark.parametrize("kind, width_um, word", [("x", 0.5, "kind"), ("p", 0.2, "below"), ("n", 0.502, "grid")])
+@pytest.mark.parametrize("kind, width_um, word", [
+    ("x", 0.5, "kind"),
+    ("p", 0.295, "width 0.295 um is below 0.3 um"),
+    ("n", 0.295, "width 0.295 um is below 0.3 um"),
+    ("n", 0.502, "grid"),
+])
 def test_bad_ring_raises(kind, width_um, word):
     print(f"expecting an error for kind {kind} width {width_um}")
-    with pytest.raises(ValueError, match=word):
+    with pytest.raises(ValueError, match=re.escape(word)):
         draw(kind, width_um)
