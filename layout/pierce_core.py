@@ -35,8 +35,11 @@ CORE_CURRENT_MA = 2.5
 DEVICE_CURRENT_MA = {"XM1": CORE_CURRENT_MA, "XM2": CORE_CURRENT_MA, "XMSW": CORE_CURRENT_MA}
 
 # The supplies carry the core current. XI and XO carry the motional current,
-# up to its 1.5 mA limit, and no DC current outside the plates.
-TRUNK_CURRENT_MA = {"VSS": CORE_CURRENT_MA, "VDD1": CORE_CURRENT_MA, "XI": 1.5, "XO": 1.5}
+# up to its 1.5 mA limit, and no DC current outside the plates. So do the
+# capacitors' via stacks and their bus.
+MOTIONAL_CURRENT_MA = 1.5
+TRUNK_CURRENT_MA = {"VSS": CORE_CURRENT_MA, "VDD1": CORE_CURRENT_MA,
+                    "XI": MOTIONAL_CURRENT_MA, "XO": MOTIONAL_CURRENT_MA}
 TRUNK_MIN_UM = 0.5
 TRUNK_SPACE_UM = 1.5
 ROW_GAP_UM = 1.5
@@ -44,7 +47,8 @@ RING_SIDE_ROOM_UM = 1.2
 RING_WIDTH_UM = 0.5
 COLUMN_TO_TRUNK_UM = 2.0
 CAP_GAP_UM = 4.0
-STACK_UM = 1.7
+# four by four TopVia1 cuts
+STACK_UM = 3.78
 BUS_STRAP_UM = 3.0
 GATE_VIA_PAD_UM = 0.39
 RING_TOP_ROOM_UM = 0.6
@@ -133,12 +137,11 @@ class Core:
         net = device.nets["g"]
         pad = self.um(GATE_VIA_PAD_UM)
         clear = self.um(METAL1_SPACE_UM) + pad
-        bottom = gate.bottom
         if self.side_of(net, name) == "left":
-            landing = db.Box(body.left - clear - pad, bottom, body.left - clear, bottom + pad)
+            landing = db.Box(body.left - clear - pad, gate.bottom, body.left - clear, gate.bottom + pad)
             reach = db.Box(landing.left, gate.bottom, gate.right, gate.top)
         else:
-            landing = db.Box(body.right + clear, bottom, body.right + clear + pad, bottom + pad)
+            landing = db.Box(body.right + clear, gate.bottom, body.right + clear + pad, gate.bottom + pad)
             reach = db.Box(gate.left, gate.bottom, landing.right, gate.top)
         self.shapes("Metal1").insert(reach)
         self.shapes("Metal1").insert(landing)
@@ -286,7 +289,8 @@ class Core:
             y = max(trunk.bottom, min(y, trunk.top - stack))
             left = tech.snap(trunk.center().x - stack // 2)
             landing = db.Box(left, y, left + stack, y + stack)
-            vias.via_stack(self.layout, self.top, "Metal3", "TopMetal1", landing, owner=f"{name} plus")
+            vias.via_stack(self.layout, self.top, "Metal3", "TopMetal1", landing, owner=f"{name} plus",
+                           current_ma=MOTIONAL_CURRENT_MA)
             if side == "left":
                 strap = db.Box(top_plate.right - stack, landing.bottom, landing.right, landing.top)
             else:
@@ -312,7 +316,8 @@ class Core:
         centre = trunk.center().x
         landing = db.Box(tech.snap(centre - width / 2), bus_bottom, tech.snap(centre - width / 2) + width,
                          bus_bottom + stack)
-        vias.via_stack(self.layout, self.top, "Metal3", "Metal5", landing, owner=f"{self.bus_net} bus")
+        vias.via_stack(self.layout, self.top, "Metal3", "Metal5", landing, owner=f"{self.bus_net} bus",
+                       current_ma=MOTIONAL_CURRENT_MA)
 
     def label_pins(self):
         for net in self.netlist.pins:

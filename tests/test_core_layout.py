@@ -19,10 +19,25 @@ CONNECTED = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
              "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 
-def core_current_ma():
+def limit(name):
     limits = tomllib.loads((ROOT / "signoff" / "pierce.limits.toml").read_text())
-    [row] = [row for row in limits["spec"] if row["name"] == "core_current"]
+    [row] = [row for row in limits["spec"] if row["name"] == name]
     return row["max"]
+
+
+def core_current_ma():
+    return limit("core_current")
+
+
+def trunks(layout):
+    """Metal3 pin shape under each pin label."""
+    top = layout.top_cell()
+    pin_layer, text_layer = tech.PIN_LAYERS["Metal3"]
+    shapes = list(db.Region(top.shapes(layout.layer(*pin_layer))).each())
+    found = {}
+    for text in top.shapes(layout.layer(*text_layer)).each():
+        [found[text.text.string]] = [shape.bbox() for shape in shapes if shape.bbox().contains(text.text.trans.disp)]
+    return found
 
 
 def patched(case, tmp_path):
@@ -156,15 +171,10 @@ def test_core_path_carries_the_core_current(core):
     print(f"checking the supply path for {current} mA at {tech.CURRENT_MA_PER_UM} mA/um")
     least = tech.to_dbu(core, current / tech.CURRENT_MA_PER_UM)
     top = core.top_cell()
-    pin_layer, text_layer = tech.PIN_LAYERS["Metal3"]
-    pins = {shape.text.string: shape.text.trans.disp for shape in top.shapes(core.layer(*text_layer)).each()}
-    trunks = {}
+    supplies = trunks(core)
     for net in ("VSS", "VDD1"):
-        [trunk] = [polygon.bbox() for polygon in db.Region(top.shapes(core.layer(*pin_layer))).each()
-                   if polygon.bbox().contains(pins[net])]
-        print(f"  {net} trunk {trunk.width() * core.dbu:.2f} um wide")
-        assert trunk.width() >= least
-        trunks[net] = trunk
+        print(f"  {net} trunk {supplies[net].width() * core.dbu:.2f} um wide")
+        assert supplies[net].width() >= least
 
     # fingers of the devices on the path
     netlist = read_subcircuit(NETLIST, pierce_core.CELL)
@@ -197,7 +207,25 @@ def test_core_path_carries_the_core_current(core):
     # Via2 where the trunks meet the source bars of M1 and MSW
     cuts = db.Region(top.shapes(tech.layer_index(core, "Via2")))
     for net, device in (("VSS", "XM1"), ("VDD1", "XMSW")):
-        box = db.Box(trunks[net].left, placed(core, device).bottom, trunks[net].right, placed(core, device).top)
+        box = db.Box(supplies[net].left, placed(core, device).bottom, supplies[net].right, placed(core, device).top)
         count = cuts.interacting(db.Region(box)).count()
         print(f"  {count} Via2 cuts where the {net} trunk meets {device}")
         assert count * tech.CURRENT_MA_PER_CUT >= current
+
+
+def test_resonator_path_carries_the_motional_current(core):
+    current = limit("motional_current")
+    print(f"checking XI, XO and the capacitor stacks for {current} mA")
+    pins = trunks(core)
+    top = core.top_cell()
+    for net in ("XI", "XO"):
+        trunk = pins[net]
+        print(f"  {net} trunk {trunk.width() * core.dbu:.2f} um wide")
+        assert trunk.width() >= tech.to_dbu(core, current / tech.CURRENT_MA_PER_UM)
+
+        # every level of the stack from the trunk up to the top plate's strap
+        column = db.Region(db.Box(trunk.left - 5000, trunk.bottom, trunk.right + 5000, trunk.top))
+        for cut in ("Via3", "Via4", "TopVia1"):
+            count = db.Region(top.shapes(tech.layer_index(core, cut))).interacting(column).count()
+            print(f"  {count} {cut} cuts on the {net} stack")
+            assert count * tech.CURRENT_MA_PER_CUT >= current
