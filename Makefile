@@ -36,6 +36,7 @@ unit: all
 
 signoff: all
 	signoff run signoff/pierce.toml
+	$(PY) -m eggtimer coupling build/signoff/pierce/netlists/pierce_core.spice XI XO
 
 test: unit signoff
 

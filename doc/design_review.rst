@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reviewers who had only the statement of work, the specification and the plan. Each finding below is a failing case that was shown with a probe of the SG13G2 lv models, the fix that the plan took, and the test or run that now covers it. "Not built yet" means that nothing in the project covers the case so far, and the part stands in signoff/pending.
+The architecture was reviewed before design work began, by reviewers who had only the statement of work, the specification and the plan. Each finding below is a failing case, the fix that the plan took, and the test or run that now covers it. The findings of the first review were shown with probes of the SG13G2 lv models. Those of the second review came from reading, as its section says. "Not built yet" means that nothing in the project covers the case so far, and the part stands in signoff/pending.
 
 First review
 ------------

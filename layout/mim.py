@@ -65,7 +65,10 @@ def draw_cmim(layout, name, w_um, l_um):
     The MIM layer spans (0, 0) to (w, l). The TopMetal1 plate (PLUS) covers the
     MIM and the Metal5 plate (MINUS) encloses it by 0.6 um.
     """
-    check_size(w_um, l_um)
+    try:
+        check_size(w_um, l_um)
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
     grid = _grid_dbu(layout)
     width = tech.to_dbu(layout, w_um)
     length = tech.to_dbu(layout, l_um)

@@ -33,6 +33,8 @@ METAL1_MIN_AREA_UM2 = 0.09
 METAL1_SPACE_UM = 0.18
 VIA1_UM = 0.19
 VIA1_SPACE_UM = 0.22
+# Metal1 beside a Via1 (V1.c), more than the 0.005 um that Metal2 needs
+VIA1_SIDE_ENCLOSURE_UM = 0.01
 METAL2_ENDCAP_UM = 0.05
 METAL2_SPACE_UM = 0.21
 
@@ -86,7 +88,10 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers, current_ma=0.0):
     sized for current_ma of DC current. Terminals are
     {"S": [(metal, box)], "D": [...], "G": [...]} in the cell's coordinates.
     """
-    finger_um = _check(kind, w_um, l_um, fingers)
+    try:
+        finger_um = _check(kind, w_um, l_um, fingers)
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
     cell = layout.create_cell(name)
 
     def dbu(um):
@@ -204,10 +209,11 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers, current_ma=0.0):
                    least=tech.cuts_for(current_ma))
 
     # lift the source fingers to Metal2 and run them up into the source bar
+    side = dbu(VIA1_SIDE_ENCLOSURE_UM)
     for strip in strips["S"]:
         shapes("Metal1").insert(strip)
         shapes("Metal2").insert(db.Box(strip.left, strip.bottom, strip.right, source_bar.top))
-        area = db.Box(strip.left, strip.bottom + endcap, strip.right, strip.top - endcap)
+        area = db.Box(strip.left + side, strip.bottom + endcap, strip.right - side, strip.top - endcap)
         vias.cut_array(layout, cell, "Via1", area, 0, owner=name, least=finger_cuts)
     shapes("Metal2").insert(source_bar)
 

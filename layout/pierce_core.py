@@ -43,6 +43,8 @@ TRUNK_CURRENT_MA = {"VSS": CORE_CURRENT_MA, "VDD1": CORE_CURRENT_MA,
 TRUNK_MIN_UM = 0.5
 TRUNK_SPACE_UM = 1.5
 ROW_GAP_UM = 1.5
+# NWells of different nets keep NW.b1 apart
+NWELL_SPACE_UM = 1.8
 RING_SIDE_ROOM_UM = 1.2
 RING_WIDTH_UM = 0.5
 COLUMN_TO_TRUNK_UM = 2.0
@@ -82,9 +84,9 @@ class Core:
             return "right"
         raise LayoutError(f"{owner}: net {net} has no trunk in the core layout")
 
-    def stub(self, net, box, current_ma=0.0):
-        """Record a Metal2 box that must reach the trunk of net."""
-        self.stubs.setdefault(net, []).append((box, current_ma))
+    def stub(self, net, box, owner, current_ma=0.0):
+        """Record a Metal2 box of owner that must reach the trunk of net."""
+        self.stubs.setdefault(net, []).append((box, owner, current_ma))
 
     def orientation(self, name, device, kind):
         """Turn the device so that each outer column lies on its own trunk's side."""
@@ -130,7 +132,8 @@ class Core:
             self.bars[(name, pin)] = (net, bar)
             if net in LEFT_TRUNKS or net in RIGHT_TRUNKS:
                 # a joined bar hands its DC current to the plate
-                self.stub(net, bar, TRUNK_CURRENT_MA.get(net, 0.0) if (name, pin) in joined else current)
+                self.stub(net, bar, f"{name} pin {pin}",
+                          TRUNK_CURRENT_MA.get(net, 0.0) if (name, pin) in joined else current)
 
         # gate: carry Metal1 out of the device beside the gate strap, then to Metal2
         _, gate = placed["G"][0]
@@ -147,7 +150,7 @@ class Core:
         self.shapes("Metal1").insert(landing)
         vias.cut_array(self.layout, self.top, "Via1", landing, 0.05, owner=f"{name} gate")
         self.shapes("Metal2").insert(landing)
-        self.stub(net, landing)
+        self.stub(net, landing, f"{name} gate")
 
         # ring tie at a bottom corner, on the side of its trunk
         tie_net = device.nets["b"]
@@ -161,16 +164,24 @@ class Core:
             tie_box = db.Box(ring_bottom.right - side, ring_bottom.bottom, ring_bottom.right, ring_bottom.top)
         vias.cut_array(self.layout, self.top, "Via1", tie_box, 0.05, owner=f"{name} ring tie")
         self.shapes("Metal2").insert(tie_box)
-        self.stub(tie_net, tie_box)
+        self.stub(tie_net, tie_box, f"{name} ring tie")
         return outline.transformed(shift)
+
+    def row_gap(self, lower, upper):
+        """Room between two rings, wider where two wells on different nets meet."""
+        below, above = self.netlist.device(lower), self.netlist.device(upper)
+        wells = [MOS_KINDS[device.model] == "pmos" for device in (below, above)]
+        if all(wells) and below.nets["b"] != above.nets["b"]:
+            return self.um(NWELL_SPACE_UM)
+        return self.um(ROW_GAP_UM)
 
     def place_rows(self):
         y = 0
         column = db.Box()
-        for name in ROWS:
-            outline = self.place_device(name, y)
-            column += outline
-            y = outline.top + self.um(ROW_GAP_UM)
+        for index, name in enumerate(ROWS):
+            if index:
+                y = column.top + self.row_gap(ROWS[index - 1], name)
+            column += self.place_device(name, y)
         self.column = column
 
     def join_bars(self):
@@ -198,22 +209,30 @@ class Core:
                 raise LayoutError(f"{name}: pin {pin} is on {net}, which has no trunk and no plate")
 
     def trunk_width(self, net):
-        return self.um(tech.width_for(TRUNK_CURRENT_MA.get(net, 0.0), TRUNK_MIN_UM))
+        width = self.um(tech.width_for(TRUNK_CURRENT_MA.get(net, 0.0), TRUNK_MIN_UM))
+        return width + width % (2 * tech.GRID_DBU)
+
+    def trunk_room(self, net):
+        """Width a trunk takes up, wider where a capacitor's via stack lands on it."""
+        width = self.trunk_width(net)
+        if any(self.netlist.device(name).nets["plus"] == net for name in CAPS):
+            width = max(width, self.um(STACK_UM))
+        return width + width % (2 * tech.GRID_DBU)
 
     def trunk_positions(self):
         space = self.um(TRUNK_SPACE_UM)
         edge = self.column.left - self.um(COLUMN_TO_TRUNK_UM) + space
         for net in LEFT_TRUNKS:
-            width = self.trunk_width(net)
-            left = tech.snap_down(edge - space - width)
-            self.trunk_x[net] = left + width // 2
+            room = self.trunk_room(net)
+            left = tech.snap_down(edge - space - room)
+            self.trunk_x[net] = left + room // 2
             edge = left
         edge = self.column.right + self.um(COLUMN_TO_TRUNK_UM) - space
         for net in RIGHT_TRUNKS:
-            width = self.trunk_width(net)
+            room = self.trunk_room(net)
             left = tech.snap_up(edge + space)
-            self.trunk_x[net] = left + width // 2
-            edge = left + width
+            self.trunk_x[net] = left + room // 2
+            edge = left + room
 
     def draw_trunks(self):
         self.trunks = {}
@@ -221,22 +240,27 @@ class Core:
             x = self.trunk_x[net]
             width = self.trunk_width(net)
             left, right = x - width // 2, x - width // 2 + width
-            low = min(box.bottom for box, _ in stubs)
-            high = max(box.top for box, _ in stubs)
+            low = min(box.bottom for box, _, _ in stubs)
+            high = max(box.top for box, _, _ in stubs)
             trunk = db.Box(left, low, right, high)
             self.trunks[net] = trunk
             self.shapes("Metal3").insert(trunk)
 
             # run each stub to the trunk and drop Via2 where they cross
-            for box, current in stubs:
+            for box, owner, current in stubs:
                 if right < box.left:
                     run = db.Box(left, box.bottom, box.right, box.top)
                 else:
                     run = db.Box(box.left, box.bottom, right, box.top)
                 self.shapes("Metal2").insert(run)
                 crossing = db.Box(left, box.bottom, right, box.top)
-                vias.cut_array(self.layout, self.top, "Via2", crossing, 0.05, owner=f"{net} trunk",
+                vias.cut_array(self.layout, self.top, "Via2", crossing, 0.05, owner=f"{owner} on the {net} trunk",
                                least=tech.cuts_for(current))
+
+    def trunk_of(self, net, owner):
+        if net not in self.trunks:
+            raise LayoutError(f"{owner}: net {net} has no trunk, because no transistor uses it")
+        return self.trunks[net]
 
     def check_caps(self):
         """Find each cap's side from its plus net and the one net of the bottom plates."""
@@ -277,7 +301,7 @@ class Core:
                 x = edge + gap + stack + gap - outline.left
 
             # centre the plate on its trunk, clear of the bus
-            trunk = self.trunks[device.nets["plus"]]
+            trunk = self.trunk_of(device.nets["plus"], name)
             y = max(tech.snap(trunk.center().y - outline.height() / 2), bus_top + self.um(1.0))
             shift = db.Trans(db.Vector(x, y - outline.bottom))
             self.top.insert(db.CellInstArray(cell.cell_index(), shift))
@@ -309,7 +333,7 @@ class Core:
         right = max(plate["bottom"].right for plate in plates.values())
         bus = db.Box(left, bus_bottom, right, bus_top)
         self.shapes("Metal5").insert(bus)
-        trunk = self.trunks[self.bus_net]
+        trunk = self.trunk_of(self.bus_net, " and ".join(CAPS))
         drop = db.Box(trunk.left, bus_bottom, trunk.right, trunk.bottom)
         self.shapes("Metal3").insert(drop)
         width = max(stack, trunk.width())

@@ -85,11 +85,13 @@ def gate_width_um(layout, name):
 
 
 def nets(layout):
-    """Trace the drawn metal from the pin labels and return (extractor, circuit, layers)."""
-    top = layout.top_cell()
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_layer(tech.layer_index(layout, name), name) for name in CONNECTED}
-    labels = extractor.make_text_layer(layout.layer(*tech.PIN_LAYERS["Metal3"][1]), "labels")
+    """Trace the drawn metal of a flat copy from the pin labels and return (extractor, circuit, layers)."""
+    flat = layout.dup()
+    top = flat.top_cell()
+    top.flatten(-1, True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
+    layers = {name: extractor.make_layer(tech.layer_index(flat, name), name) for name in CONNECTED}
+    labels = extractor.make_text_layer(flat.layer(*tech.PIN_LAYERS["Metal3"][1]), "labels")
     for name in CONNECTED:
         extractor.connect(layers[name])
     for lower, upper in zip(CONNECTED, CONNECTED[1:]):
@@ -99,6 +101,61 @@ def nets(layout):
     return extractor, extractor.netlist().circuit_by_name(pierce_core.CELL), layers
 
 
+def terminal_points(layout):
+    """A point on the metal of every device terminal, {(device, pin): (layer, point)}."""
+    points = {}
+    for instance in layout.top_cell().each_inst():
+        cell = instance.cell
+        name = cell.name
+        if name.endswith("_ring"):
+            ring = region(layout, cell, "Metal1").bbox()
+            inner = db.Point(ring.center().x, ring.bottom + 10)
+            points[(name[:-len("_ring")], "b")] = ("Metal1", instance.trans * inner)
+        elif name in pierce_core.CAPS:
+            points[(name, "plus")] = ("TopMetal1", instance.trans * region(layout, cell, "TopMetal1").bbox().center())
+            points[(name, "minus")] = ("Metal5", instance.trans * region(layout, cell, "Metal5").bbox().p1)
+        elif name in pierce_core.ROWS:
+            channels = region(layout, cell, "Activ") & region(layout, cell, "GatPoly")
+            poly = region(layout, cell, "GatPoly").bbox()
+            metal2 = region(layout, cell, "Metal2")
+            drain = (metal2 & db.Region(db.Box(poly.left - 9999, poly.bottom - 9999, poly.right + 9999,
+                                                poly.bottom))).bbox()
+            source = (metal2 & db.Region(db.Box(poly.left - 9999, poly.top, poly.right + 9999,
+                                                 poly.top + 9999))).bbox()
+            points[(name, "g")] = ("GatPoly", instance.trans * next(channels.each()).bbox().center())
+            points[(name, "d")] = ("Metal2", instance.trans * drain.center())
+            points[(name, "s")] = ("Metal2", instance.trans * db.Point(source.center().x, source.top - 10))
+    return points
+
+
+def check_wiring(layout, netlist_path):
+    """Compare the net under every drawn terminal with the netlist's net."""
+    extractor, circuit, layers = nets(layout)
+    netlist = read_subcircuit(netlist_path, pierce_core.CELL)
+
+    # every pin label names a net of its own
+    for pin in netlist.pins:
+        assert circuit.net_by_name(pin) is not None, f"label {pin} shares its net with another label"
+
+    # every terminal sits on its netlist net; unlabelled nets map one to one
+    found = {}
+    points = terminal_points(layout)
+    for name, device in netlist.devices.items():
+        for pin, net in device.nets.items():
+            layer, point = points[(name, pin)]
+            drawn = extractor.probe_net(layers[layer], point)
+            assert drawn is not None, f"{name} pin {pin}: no {layer} at {point}"
+            label = drawn.name or drawn.expanded_name()
+            if net in netlist.pins:
+                assert label == net, f"{name} pin {pin}: drawn on {label}, netlist says {net}"
+            else:
+                assert found.setdefault(net, label) == label, f"{name} pin {pin}: {net} drawn as two nets"
+                assert not drawn.name, f"{name} pin {pin}: {net} drawn on the labelled net {drawn.name}"
+    inner = list(found.values())
+    assert len(inner) == len(set(inner)), f"internal nets share metal: {found}"
+    print(f"  {len(points)} terminals on their nets")
+
+
 def test_sizes_follow_the_netlist(core, tmp_path):
     assert gate_width_um(core, "XM1") == pytest.approx(40.0)
     assert gate_width_um(core, "XM2") == pytest.approx(70.0)
@@ -106,6 +163,30 @@ def test_sizes_follow_the_netlist(core, tmp_path):
     halved = build(patched("half_m1", tmp_path), tmp_path)
     assert gate_width_um(halved, "XM1") == pytest.approx(20.0)
     assert gate_width_um(halved, "XM2") == pytest.approx(70.0)
+
+
+def test_devices_are_wired_to_their_netlist_nets(core):
+    print("probing the net under every terminal of the core")
+    check_wiring(core, NETLIST)
+
+
+@pytest.mark.parametrize("case", ["cap_on_enb", "header_well_on_vdd"])
+def test_edited_netlists_are_wired_as_written(case, tmp_path):
+    print(f"drawing the core from case {case} and probing every terminal")
+    netlist = patched(case, tmp_path)
+    layout = build(netlist, tmp_path)
+    check_wiring(layout, netlist)
+
+
+def test_wells_on_different_nets_keep_apart(tmp_path):
+    print("drawing the core with the header's well on VDD")
+    layout = build(patched("header_well_on_vdd", tmp_path), tmp_path)
+    wells = {name: region(layout, layout.cell(f"{name}_ring"), "NWell").transformed(
+        [instance.trans for instance in layout.top_cell().each_inst() if instance.cell.name == f"{name}_ring"][0])
+        for name in ("XM2", "XMSW")}
+    space = wells["XMSW"].bbox().bottom - wells["XM2"].bbox().top
+    print(f"  NWell of XM2 to NWell of XMSW: {space * layout.dbu:.2f} um")
+    assert space >= tech.to_dbu(layout, pierce_core.NWELL_SPACE_UM)
 
 
 def test_pin_labels_are_the_subcircuit_pins(core):

@@ -19,7 +19,7 @@ When EN is low, the header switch MSW cuts the inverter from VDD1, and the hold 
 
 | device | kind | W (um) | L (um) | fingers |
 |---|---|---|---|---|
-| XM1 | sg13_lv_nmos | 40 | 0.13 | 8 |
+| XM1 | sg13_lv_nmos | 40 | 0.13 | 4 |
 | XM2 | sg13_lv_pmos | 70 | 0.13 | 14 |
 | XM3 | sg13_lv_nmos | 0.15 | 4 | 1 |
 | XMSW | sg13_lv_pmos | 60 | 0.13 | 12 |
@@ -46,15 +46,15 @@ On a fresh machine, two commands build and test everything:
     make          # Python package in .venv, resonator includes in build/resonators, layout in build/gds/pierce_core.gds
     make test     # everything in make, the unit tests, then signoff run signoff/pierce.toml
 
-CI runs .ci/run, which installs the packages it needs, calls `make test` and prints signoff/pending.
+CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending.
 
 ## Layout
 
-The layout is drawn by klayout.db scripts in layout/ from the project's own primitives: a multi-finger MOS with contacted source and drain and a gate strap, a cap_cmim between Metal5 and TopMetal1, p+ and n+ guard rings, and via stacks. The core generator reads every device size from design/pierce_core.spice, so a change of the netlist reaches the layout.
+The layout is drawn by klayout.db scripts in layout/ from the project's own primitives: a multi-finger MOS with its drain bar below the channel and its source bar above the gate strap, a cap_cmim between Metal5 and TopMetal1, p+ and n+ guard rings, and via stacks. The core generator reads every device and its nets from design/pierce_core.spice, so a change of the netlist reaches the layout, and it refuses a netlist that it cannot draw faithfully.
 
     .venv/bin/python -m layout.pierce_core design/pierce_core.spice build/gds/pierce_core.gds
 
-XI and XO are routed apart with no parallel run, because every femtofarad between them lowers the gain margin.
+M1, M2 and the header switch are stacked and joined by Metal2 plates, and every strap of the current path is rated for the 2.5 mA core current limit at 1 mA per um of metal and 0.1 mA per via cut. From Metal2 up, XI and XO never come within 2 um of each other, because every femtofarad between them lowers the gain margin. doc/layout.rst gives the ratings, the strap widths and the extracted coupling between XI and XO.
 
 ## Testbenches
 
@@ -67,4 +67,4 @@ The testbenches are plain ngspice decks in benches/. `signoff` runs them on the 
 
 ## Sign-off
 
-signoff/pierce.limits.toml is the locked specification, and signoff/pierce.toml names the cell, its netlist, its GDS and the testbenches. A row of the specification that is not met, and every part of the statement of work not built yet, stands in signoff/pending with its figure and reason.
+signoff/pierce.limits.toml is the locked specification, and signoff/pierce.toml names the cell, its netlist, its GDS and the testbenches. The core is extracted with wire resistance (parasitics = "rc"), and every testbench runs on that netlist. A row of the specification that is not met, and every part of the statement of work not built yet, stands in signoff/pending with its figure and reason.
