@@ -269,9 +269,30 @@ def test_core_path_carries_the_core_current(core):
         assert columns.count() == fingers + 1
         assert narrowest >= tech.to_dbu(core, share / tech.CURRENT_MA_PER_UM)
 
-        # bars above the gate strap and below the gate endcaps
+        # no neck on the fingers between the channel and the bars, and cuts for each finger's share
+        need = tech.to_dbu(core, share / tech.CURRENT_MA_PER_UM)
+        metal1 = region(core, cell, "Metal1")
         metal2 = region(core, cell, "Metal2")
         poly = region(core, cell, "GatPoly").bbox()
+        active = region(core, cell, "Activ").bbox()
+        drain_top = (metal2 & db.Region(db.Box(poly.left - 10000, poly.bottom - 10000, poly.right + 10000,
+                                               poly.bottom))).bbox().top
+        source_bottom = (metal2 & db.Region(db.Box(poly.left - 10000, poly.top, poly.right + 10000,
+                                                   poly.top + 10000))).bbox().bottom
+        drain_band = db.Region(db.Box(active.left - 1000, drain_top, active.right + 1000, active.top))
+        source_band = db.Region(db.Box(active.left - 1000, active.bottom, active.right + 1000, source_bottom))
+        assert (metal1 & drain_band).width_check(need).is_empty(), f"{name}: Metal1 finger below {share} mA"
+        straps = (metal2 & source_band).merged()
+        assert straps.count() == fingers // 2 + 1
+        assert straps.width_check(need).is_empty(), f"{name}: source strap below {share} mA"
+        contacts = region(core, cell, "Cont")
+        via1 = region(core, cell, "Via1")
+        for column in columns.each():
+            assert contacts.interacting(db.Region(column)).count() >= tech.cuts_for(share)
+        for strap in straps.each():
+            assert via1.interacting(db.Region(strap)).count() >= tech.cuts_for(share)
+
+        # bars above the gate strap and below the gate endcaps
         below = metal2 & db.Region(db.Box(poly.left - 10000, poly.bottom - 10000, poly.right + 10000, poly.bottom))
         above = metal2 & db.Region(db.Box(poly.left - 10000, poly.top, poly.right + 10000, poly.top + 10000))
         for bar in (below.bbox(), above.bbox()):
@@ -284,6 +305,7 @@ def test_core_path_carries_the_core_current(core):
         plate = (db.Region(top.shapes(tech.layer_index(core, "Metal2"))) & db.Region(gap)).merged()
         print(f"  plate {lower} to {upper}: {plate.bbox().width() * core.dbu:.2f} um wide")
         assert plate.count() == 1 and plate.bbox().width() >= least
+        assert plate.width_check(least).is_empty(), f"plate {lower} to {upper} has a neck"
 
     # Via2 where the trunks meet the source bars of M1 and MSW
     cuts = db.Region(top.shapes(tech.layer_index(core, "Via2")))
