@@ -134,3 +134,14 @@ def test_bad_size_raises(kind, w_um, l_um, fingers, word):
     print(f"expecting an error for {kind} w={w_um} l={l_um} fingers={fingers}")
     with pytest.raises(ValueError, match=word):
         draw(kind, w_um, l_um, fingers)
+
+
+@pytest.mark.parametrize("current_ma", [1.2, 1.22, 2.02, 2.04, 2.5])
+def test_via1_keeps_its_enclosure_at_any_width(current_ma):
+    print(f"drawing 40 um in 4 fingers for {current_ma} mA")
+    layout, cell, _ = draw("nmos", 40.0, 0.13, 4, current_ma)
+    via1 = region(layout, cell, "Via1")
+
+    # V1.c and M2.c on every side
+    assert (via1.sized(tech.to_dbu(layout, 0.01)) - region(layout, cell, "Metal1")).is_empty()
+    assert (via1.sized(tech.to_dbu(layout, 0.005)) - region(layout, cell, "Metal2")).is_empty()
