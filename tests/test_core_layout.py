@@ -211,6 +211,10 @@ def test_pin_labels_are_the_subcircuit_pins(core):
     ("nmos_body", "XMHI: body on XI, but its p+ ring ties the substrate, which is VSS"),
     ("broken_join", "XMSW: pin d is on VP, but the layout joins it to pin s of XM2 on VDD1"),
     ("extra_pin", "pin OUT of pierce_core has no trunk in the core layout"),
+    ("cap_on_unused_net", "XC1 and XC2: net VDD has no trunk, because no transistor uses it"),
+    ("hold_fingers_off_grid", "XMHI: finger width 1.0 um / 3 = 0.333333 um is not on the 5 nm grid"),
+    ("small_cap", "XC1: cap_cmim w=1.1 um is below the minimum MIM width 1.14 um"),
+    ("source_on_vdd", "XM1 pin s on the VDD trunk: 6 Via2 cuts fit in a box of 0.500 x 2.500 um, 25 needed"),
 ])
 def test_netlist_it_cannot_draw_fails(case, words, tmp_path, capsys):
     print(f"drawing the core from case {case}, expecting a refusal")
