@@ -101,6 +101,76 @@ These cases came from a reading of the plan and the specification, without simul
      - OUT gets a stated maximum load, high and low levels and duty cycle, checked in the startup testbench at every corner on the extracted netlist. The model's enable-to-valid delay is taken from OUT.
      - Not built yet (the buffer, OUT and the model).
 
+Review of the first core
+------------------------
+
+The first core was reviewed after it landed, by running signoff in a copy, running CI in a fresh clone with an empty HOME, and reading every file. A second probe of the repaired generator drew edited netlists and mutated its code in a clone. The figures in the fix column are from the signoff run that make test started at commit 5f85fdd, with parasitics = "rc".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FC-1
+     - Extraction was capacitance only. With wire resistance the gain margin fell from 2.54 to 2.23 at typical and from 1.81 to 1.55 at ss_wcs_cold, and the worst mismatch sample from 2.53 to 2.22.
+     - high
+     - parasitics = "rc" for pierce_core. The repaired layout gives 2.48 at typical, 1.80 at ss_wcs_cold and 2.47 in the worst mismatch sample.
+     - signoff check pex and the rows gain_margin and gain_margin_mismatch in every CI run
+   * - FC-2
+     - The supply straps carried more current than thin metal should: a 0.5 um VP trunk, Metal2 bars capped at 1.0 um, 1.0 um VSS and VDD1 trunks, and 0.45 mA in a 0.26 um Metal1 finger of M1.
+     - high
+     - Every strap of the current path is rated for the 2.5 mA core current limit at 1 mA per um and 0.1 mA per cut (doc/layout.rst). M1, M2 and MSW are stacked and joined by plates, M1 has 4 fingers of 10 um with 1.25 um Metal1 fingers, and the capacitor stacks are rated for the 1.5 mA motional current.
+     - tests/test_core_layout.py, test_core_path_carries_the_core_current and test_resonator_path_carries_the_motional_current; tests/test_mos.py, test_fingers_widen_for_their_current
+   * - FC-3
+     - XI and XO Metal2 bars ran 0.24 um apart through XM3.
+     - high
+     - Drain and source bars lie on opposite sides of every MOS, and M3 is mirrored so that each bar leaves towards its own trunk. The extracted wiring between XI and XO fell from 2.265 fF to 1.591 fF.
+     - tests/test_core_layout.py, test_xi_and_xo_keep_apart; make test prints the coupling after signoff
+   * - FC-4
+     - The generator dropped what it did not know: an extra device, a capacitor pin moved to VDD1, an empty via array.
+     - high
+     - The generator checks every device, net, plate, ring tie and capacitor plate against the netlist, and every cut array against its current, and refuses with a message that names the device.
+     - tests/test_core_layout.py, test_netlist_it_cannot_draw_fails (12 cases) and test_devices_are_wired_to_their_netlist_nets; tests/test_vias.py
+   * - FC-5
+     - Tests that could not fail or did not sit at the limit: pin labels compared with the generator's own list, MIM capacitance from the module's constants, limits far from the rule, and no test of the netlist reader's error branches.
+     - medium
+     - Pin labels are compared with the subcircuit's pins, the MIM capacitance is measured from the drawn plate with the kit's coefficients, every limit is tested at the limit and at the first grid value past it, and each reader error names its file and line.
+     - tests/test_core_layout.py, tests/test_mim.py, tests/test_mos.py, tests/test_rings.py, tests/test_vias.py, tests/test_netlist.py
+   * - FC-6
+     - This page said every finding was shown with a probe, and its CI time named no run. README said .ci/run installs what it needs. vias.contacts and the build/rc rule were unused.
+     - low
+     - The claims are corrected here and in README, and the unused code is removed.
+     - Reading
+   * - FC-7
+     - A capacitor on EN or ENB shorted two trunks, because its 3.78 um via stack overhung a 0.5 um trunk.
+     - high
+     - A trunk that carries a capacitor stack takes the stack's width in the trunk spacing.
+     - tests/test_core_layout.py, test_edited_netlists_are_wired_as_written (cap_on_enb)
+   * - FC-8
+     - Pmos wells on different nets were 1.5 um apart, below NW.b1, and the kit's deck did not report it where the well nets meet through a channel.
+     - medium
+     - Rows of two pmos with different bodies are placed 1.8 um apart.
+     - tests/test_core_layout.py, test_wells_on_different_nets_keep_apart
+   * - FC-9
+     - Source Via1 cuts sat on the edge of their Metal1 finger at some finger widths (V1.c).
+     - low
+     - The cuts keep 0.01 um from the finger's sides.
+     - tests/test_mos.py, test_via1_keeps_its_enclosure_at_any_width
+   * - FC-10
+     - Refusals named no device for sizes off the grid or below a rule, and a capacitor on a net with no trunk crashed the generator.
+     - low
+     - Both primitives name their cell in every error, and a capacitor on a net without a trunk is refused.
+     - tests/test_core_layout.py, test_netlist_it_cannot_draw_fails
+   * - FC-11
+     - Mutants of the generator that wired a terminal to the wrong net or drew a neck in a finger, strap or plate passed every unit test.
+     - medium
+     - The tests probe the net under every terminal and measure every finger, strap and plate of the current path for narrow places and cuts. Twelve such mutants were run once in a clone, outside the project, and each now fails a test.
+     - tests/test_core_layout.py
+
 CI time
 -------
 

@@ -8,9 +8,9 @@ Each MOS is drawn with its drain bar below the channel, beyond the gate endcaps,
 Current ratings
 ---------------
 
-The straps of the current path are sized for 2.5 mA, the core current limit of the specification, so a core that meets that row never overloads its wiring. The largest quiescent current measured after extraction is 1.84 mA, at ff_bcs_hot and ff_wcs_hot (idd_op_ma of the zin testbench in the signoff run of commit 96e666e), so the rating leaves 36 % of margin.
+The straps of the current path are sized for 2.5 mA, the core current limit of the specification, so a core that meets that row never overloads its wiring. The largest quiescent current measured after extraction is 1.84 mA, at ff_bcs_hot and ff_wcs_hot (idd_op_ma of the zin testbench in the signoff run that make test started at commit 5f85fdd), so the rating leaves 36 % of margin.
 
-The project rates Metal1 to Metal5 at 1 mA per um of width and every contact and via cut at 0.1 mA. Both are conservative figures for 125 C chosen by the project. The kit's process specification is on this machine only as a PDF (libs.doc/doc/SG13G2_os_process_spec.pdf), which could not be read here because no PDF text tool is installed, so its own limits were not used. The generator applies the ratings as it draws: it widens the Metal1 fingers and the bars, grows a drain bar until its Via1 cuts carry the current, and stops with an error where a trunk crossing or a via stack holds too few cuts.
+The project rates Metal1 to Metal5 at 1 mA per um of width and every contact and via cut at 0.1 mA. Both are conservative figures for 125 C chosen by the project. The kit's SG13G2 process specification is on this machine only as a PDF, which could not be read here because no PDF text tool is installed, so its own limits were not used. The generator applies the ratings as it draws. It widens the Metal1 fingers and the bars, grows a drain bar until its Via1 cuts carry the current, and stops with an error where a trunk crossing or a via stack holds too few cuts.
 
 .. list-table:: Straps on the current path, as drawn (tests/test_core_layout.py measures them from the GDS)
    :header-rows: 1
@@ -51,8 +51,16 @@ The project rates Metal1 to Metal5 at 1 mA per um of width and every contact and
      - 25 cuts each
      -
      - 2.5
+   * - XI and XO trunks
+     - Metal3
+     - 1.50
+     - 1.5
+   * - via stacks from the XI and XO trunks to C1 and C2
+     - 64 Via3, 64 Via4 and 16 TopVia1 cuts each
+     -
+     - 1.5
 
-XI and XO carry no DC current outside the plates. Their trunks are 1.5 um wide, sized for the motional current limit of 1.5 mA, and their stubs and Via2 crossings are sized for the same current.
+XI and XO carry no DC current outside the plates. Their trunks and the via stacks to the capacitor plates are sized for the motional current limit of 1.5 mA, because the motional current flows through them into C1 and C2. The gate landings of M1 and M2 and the other XI and XO stubs carry only the small current that charges the gates, and they have a single Via1 and a few Via2 cuts.
 
 M1 has 4 fingers of 10 um, the widest the MOS primitive draws. Narrow fingers of sg13_lv_nmos lower the transconductance at the slow corner. At schematic level and ss_wcs_cold, M1 in 20, 8, 6 and 4 fingers gave gain margins of 1.73, 1.87, 1.91 and 1.97 (signoff sim signoff/pierce.toml zin --schematic --corner ss_wcs_cold --samples 0, with M2 and MSW as drawn). Wide Metal1 fingers carry the larger current of each finger instead.
 
@@ -80,13 +88,13 @@ The figure counts wiring only. The overlap capacitance of the transistors betwee
      - 2.23
      - 1.55
      - 2.22
-   * - current-rated core, commit 96e666e
-     - 1.602
-     - 2.40
-     - 1.74
-     - 2.39
+   * - current-rated core, commit 5f85fdd
+     - 1.591
+     - 2.48
+     - 1.80
+     - 2.47
 
-Both rows come from signoff run signoff/pierce.toml with parasitics = "rc". With capacitance only, the first core gave 2.54 at typical and 1.81 at ss_wcs_cold, so its wire resistance cost 0.31 and 0.26 of margin. The current-rated core loses less to resistance and has less wiring between XI and XO.
+Both rows come from signoff run signoff/pierce.toml with parasitics = "rc", the first on commit 2e29c5d with only that setting changed and the second from make test. With capacitance only, the first core gave 2.54 at typical and 1.81 at ss_wcs_cold, so its wire resistance cost 0.31 and 0.26 of margin. The current-rated core loses less to resistance and has less wiring between XI and XO. Its via stacks to the capacitors matter most. With a single TopVia1 cut in each stack (commit 96e666e) the margin was 2.40 at typical and 1.74 at ss_wcs_cold.
 
 What the generator refuses
 --------------------------
@@ -101,4 +109,6 @@ The generator draws only what it can draw faithfully, and otherwise stops with a
 - capacitor plates that cannot be wired to the nets the netlist names (two plus plates on one side, or bottom plates on different nets, which share one bus);
 - a contact or via array with fewer cuts than its current needs, and any empty array.
 
-The cases for these refusals are patches to a copy of design/pierce_core.spice in tests/cases/core/.
+The cases for these refusals are patches to a copy of design/pierce_core.spice in tests/cases/core/. Two netlists that could be drawn are refused as well. A device of the stack whose source and drain are swapped in the netlist is refused, because the plates join fixed pins. An M2 of one or two narrow fingers is refused, because its plate to M1 would be narrower than the core current needs.
+
+Pmos rings whose wells are on different nets are placed 1.8 um apart (NW.b1). This is checked by the generator's own tests, because the kit's deck joins the well nets of the core through the transistor channels and does not see such a pair as two nets.
