@@ -174,4 +174,4 @@ The first core was reviewed after it landed, by running signoff in a copy, runni
 CI time
 -------
 
-The CI time of each landing is printed at the end of .ci/run. For the first core, .ci/run on a clean clone with an empty HOME took 41 s with the run held to two cores (taskset) and 29 s on eight cores. Extraction, the 12 zin corners, the 40 mismatch samples and the 24 leakage runs take about 10 s of that. The transient slow-down after extraction (DR-12) is not measured yet, because the startup testbench does not exist.
+The CI time of each landing is printed at the end of .ci/run. For commit 2b930c0, the core extracted with wire resistance, .ci/run on a clean clone with an empty HOME and the run held to two cores (taskset) took 49 s. Extraction, the 12 zin corners, the 40 mismatch samples and the 24 leakage runs take about 10 s of that. The transient slow-down after extraction (DR-12) is not measured yet, because the startup testbench does not exist.
