@@ -174,4 +174,4 @@ The first core was reviewed after it landed, by running signoff in a copy, runni
 CI time
 -------
 
-The CI time of each landing is printed at the end of .ci/run. For commit 2b930c0, the core extracted with wire resistance, .ci/run on a clean clone with an empty HOME and the run held to two cores (taskset) took 49 s. Extraction, the 12 zin corners, the 40 mismatch samples and the 24 leakage runs take about 10 s of that. The transient slow-down after extraction (DR-12) is not measured yet, because the startup testbench does not exist.
+The CI time of each landing is printed at the end of .ci/run. For commit 2b930c0, the core extracted with wire resistance, .ci/run on a clean clone with an empty HOME and the run held to two cores (taskset) took 49 s. In that run the checks reported 4 s for extraction, 11 s for DRC and 20 s for the 12 zin corners, the 40 mismatch samples and the 24 leakage runs, some of them side by side. The transient slow-down after extraction (DR-12) is not measured yet, because the startup testbench does not exist.
