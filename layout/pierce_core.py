@@ -24,6 +24,7 @@ FLIPPED = {"XM1"}
 
 # facing bars joined by a plate, lower device first
 JOINS = [(("XM1", "d"), ("XM2", "d")), (("XM2", "s"), ("XMSW", "d"))]
+JOINED = {end for pair in JOINS for end in pair}
 
 # Vertical trunks on Metal3, nearest the devices first. XI and everything it
 # meets stay left, XO right, so that the two never run side by side.
@@ -88,7 +89,7 @@ class Core:
         """Record a Metal2 box of owner that must reach the trunk of net."""
         self.stubs.setdefault(net, []).append((box, owner, current_ma))
 
-    def orientation(self, name, device, kind):
+    def orientation(self, name, device):
         """Turn the device so that each outer column lies on its own trunk's side."""
         mirror_x = False
         if device.fingers % 2 == 1:
@@ -106,7 +107,7 @@ class Core:
         current = DEVICE_CURRENT_MA.get(name, 0.0)
         cell, terminals = mos.draw_mos(self.layout, name, kind, device.w_um, device.l_um, device.fingers,
                                        current_ma=current)
-        turn = self.orientation(name, device, kind)
+        turn = self.orientation(name, device)
         body = cell.bbox().transformed(turn)
 
         # ring around the turned body
@@ -125,7 +126,6 @@ class Core:
         body = body.transformed(shift)
 
         # sources and drains: record each bar for its trunk or its plate
-        joined = {end for pair in JOINS for end in pair}
         for key, pin in (("S", "s"), ("D", "d")):
             net = device.nets[pin]
             _, bar = placed[key][0]
@@ -133,7 +133,7 @@ class Core:
             if net in LEFT_TRUNKS or net in RIGHT_TRUNKS:
                 # a joined bar hands its DC current to the plate
                 self.stub(net, bar, f"{name} pin {pin}",
-                          TRUNK_CURRENT_MA.get(net, 0.0) if (name, pin) in joined else current)
+                          TRUNK_CURRENT_MA.get(net, 0.0) if (name, pin) in JOINED else current)
 
         # gate: carry Metal1 out of the device beside the gate strap, then to Metal2
         _, gate = placed["G"][0]
@@ -203,9 +203,8 @@ class Core:
             self.shapes("Metal2").insert(plate)
 
         # every bar without a trunk must be joined
-        joined = {end for pair in JOINS for end in pair}
         for (name, pin), (net, _) in self.bars.items():
-            if net not in LEFT_TRUNKS + RIGHT_TRUNKS and (name, pin) not in joined:
+            if net not in LEFT_TRUNKS + RIGHT_TRUNKS and (name, pin) not in JOINED:
                 raise LayoutError(f"{name}: pin {pin} is on {net}, which has no trunk and no plate")
 
     def trunk_width(self, net):
