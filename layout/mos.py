@@ -187,7 +187,8 @@ def draw_mos(layout, name, kind, w_um, l_um, fingers, current_ma=0.0):
 
     # place the drain bar below the gate endcaps and the source bar above the gate strap
     bar_height = dbu(tech.width_for(current_ma, BAR_MIN_UM))
-    drain_top = min(finger_bottom - dbu(max(METAL1_SPACE_UM, METAL2_SPACE_UM)), -dbu(GATE_ENDCAP_UM) - dbu(DRAIN_BAR_GAP_UM))
+    drain_top = min(finger_bottom - dbu(max(METAL1_SPACE_UM, METAL2_SPACE_UM)),
+                    -dbu(GATE_ENDCAP_UM) - dbu(DRAIN_BAR_GAP_UM))
     drain_bar = db.Box(strips["D"][0].left, drain_top - bar_height, strips["D"][-1].right, drain_top)
     source_bottom = gate_metal.top + dbu(SOURCE_BAR_GAP_UM)
     source_bar = db.Box(strips["S"][0].left, source_bottom, strips["S"][-1].right, source_bottom + bar_height)
