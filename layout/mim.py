@@ -29,10 +29,6 @@ def capacitance_ff(w_um, l_um):
     return AREA_FF_PER_UM2 * w_um * l_um + PERIMETER_FF_PER_UM * 2 * (w_um + l_um)
 
 
-def _grid_dbu(layout):
-    return tech.to_dbu(layout, tech.GRID_UM)
-
-
 def check_size(w_um, l_um):
     """Raise ValueError unless w x l is a legal cap_cmim on the 5 nm grid."""
     for label, value in (("w", w_um), ("l", l_um)):
@@ -69,7 +65,7 @@ def draw_cmim(layout, name, w_um, l_um):
         check_size(w_um, l_um)
     except ValueError as error:
         raise ValueError(f"{name}: {error}") from None
-    grid = _grid_dbu(layout)
+    grid = tech.GRID_DBU
     width = tech.to_dbu(layout, w_um)
     length = tech.to_dbu(layout, l_um)
     cell = layout.create_cell(name)

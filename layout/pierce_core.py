@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -31,14 +32,24 @@ JOINED = {end for pair in JOINS for end in pair}
 LEFT_TRUNKS = ["XI", "VSS", "ENB", "EN"]
 RIGHT_TRUNKS = ["XO", "VDD1", "VDD"]
 
+LIMITS = Path(__file__).parents[1] / "signoff" / "pierce.limits.toml"
+
+
+def spec_max(row):
+    """Upper limit of a row of the specification."""
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    [found] = [entry["max"] for entry in rows if entry["name"] == row]
+    return found
+
+
 # DC current of the core path, at the specification's core current limit
-CORE_CURRENT_MA = 2.5
+CORE_CURRENT_MA = spec_max("core_current")
 DEVICE_CURRENT_MA = {"XM1": CORE_CURRENT_MA, "XM2": CORE_CURRENT_MA, "XMSW": CORE_CURRENT_MA}
 
 # The supplies carry the core current. XI and XO carry the motional current,
-# up to its 1.5 mA limit, and no DC current outside the plates. So do the
+# up to its limit, and no DC current outside the plates. So do the
 # capacitors' via stacks and their bus.
-MOTIONAL_CURRENT_MA = 1.5
+MOTIONAL_CURRENT_MA = spec_max("motional_current")
 TRUNK_CURRENT_MA = {"VSS": CORE_CURRENT_MA, "VDD1": CORE_CURRENT_MA,
                     "XI": MOTIONAL_CURRENT_MA, "XO": MOTIONAL_CURRENT_MA}
 TRUNK_MIN_UM = 0.5
