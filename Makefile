@@ -9,10 +9,11 @@ export PDK := ihp-sg13g2
 GDS := build/gds/pierce_core.gds
 NETLIST := design/pierce_core.spice
 TABLE := data/resonators.csv
+WORKERS ?= 2
 
-.PHONY: all venv models layout test unit signoff clean
+.PHONY: all venv tables bench-tables models layout analyse test unit signoff clean
 
-all: venv models layout
+all: venv tables models layout
 
 # Python package and test tools
 venv: $(VENV)/.installed
@@ -21,6 +22,16 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
+
+# MOS and MIM tables of every locked corner, from the cache when the kit and grid are unchanged
+tables: venv
+	$(PY) -m eggtimer tables --workers $(WORKERS)
+
+# all corners swept from scratch, to time the sweep
+bench-tables: venv
+	rm -rf build/gmid-bench
+	$(PY) -m eggtimer tables --workers $(WORKERS) --folder build/gmid-bench
+	@echo "bench-tables: $$(find build/gmid-bench -name run.out | wc -l) ngspice run folders, $(WORKERS) workers"
 
 # resonator includes and their AC check, rerun every time because they take a second
 models: venv
@@ -34,11 +45,15 @@ $(GDS): $(NETLIST) $(wildcard layout/*.py) | venv
 unit: all
 	$(PY) -m pytest tests
 
+# plain and cascoded cores at every locked corner, from the tables
+analyse: tables models
+	$(PY) -m eggtimer analyse --workers $(WORKERS)
+
 signoff: all
 	signoff run signoff/pierce.toml
 	$(PY) -m eggtimer coupling build/signoff/pierce/netlists/pierce_core.spice XI XO
 
-test: unit signoff
+test: unit analyse signoff
 
 clean:
 	rm -rf build

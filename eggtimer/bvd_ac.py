@@ -1,9 +1,6 @@
 """Admittance sweep of the resonator models"""
 
 import math
-import os
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +8,7 @@ import jinja2
 import numpy as np
 
 from eggtimer import resonator as bvd
+from eggtimer import spice
 
 TOLERANCE = 0.02
 # the sweep spans 3 % either side of f_s, so a model 2 % off still shows its peak inside
@@ -21,7 +19,7 @@ OUTPUT = "admittance.txt"
 TEMPLATES = Path(__file__).parent / "templates"
 
 
-class SweepError(RuntimeError):
+class SweepError(spice.SpiceError):
     pass
 
 
@@ -125,24 +123,7 @@ def recover(frequency, conductance):
 
 def run_ngspice(deck, folder, ngspice="ngspice", timeout=120):
     """Run one deck in batch mode in its own folder with one thread."""
-    executable = shutil.which(ngspice)
-    if executable is None:
-        raise SweepError(f"ngspice not found (looked for {ngspice!r} on PATH)")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([executable, "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"{folder}: ngspice did not finish in {timeout} s") from None
-    (folder / "run.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SweepError(f"{folder}: ngspice exited with {result.returncode}, see run.out")
-    return folder
+    return spice.run(deck, folder, ngspice, timeout, error=SweepError)
 
 
 def check_model(model, include, folder, reference=None, ngspice="ngspice"):

@@ -2,9 +2,14 @@
 
 import argparse
 import sys
+import time
+from pathlib import Path
 
+from eggtimer import analyse
 from eggtimer import bvd_ac
 from eggtimer import coupling
+from eggtimer import gmid
+from eggtimer import kit
 from eggtimer import resonator as bvd
 
 HEAD = ("f_s GHz", "Q_s", "k_t^2 %", "R_M ohm", "L_m uH", "C_m fF", "C0 fF", "C0 small fF",
@@ -69,6 +74,28 @@ def coupling_report(arguments):
     return 0
 
 
+def tables(arguments):
+    start = time.monotonic()
+    try:
+        corners = kit.select_corners(arguments.corners)
+        found = gmid.sweep(corners, workers=arguments.workers, folder=Path(arguments.folder),
+                           ngspice=arguments.ngspice, log=lambda line: print(line, flush=True))
+    except (kit.KitError, gmid.TableError) as error:
+        print(f"eggtimer tables: {error}", file=sys.stderr)
+        return 1
+
+    # one row per corner, then the totals
+    swept = [result for result in found.values() if not result.cached]
+    print_table([("corner", "source", "runs", "file")] +
+                [(name, "cache" if result.cached else "swept", str(result.runs), str(result.path))
+                 for name, result in found.items()])
+    runs = sum(result.runs for result in swept)
+    points = sum(len(result.grid.geometries) * result.grid.size for result in swept)
+    print(f"summary: {runs} ngspice runs, {points} points, {len(found) - len(swept)} cache hits, "
+          f"{time.monotonic() - start:.1f} s wall time")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="eggtimer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -83,6 +110,13 @@ def main(argv=None):
     parser_coupling.add_argument("net_b", nargs="?")
     parser_coupling.add_argument("--pairs", action="store_true", help="print every pair of nets, largest first")
     parser_coupling.set_defaults(run=coupling_report)
+    parser_tables = commands.add_parser("tables", help="MOS and MIM tables of the locked corners, swept in ngspice")
+    parser_tables.add_argument("--corners", help="comma-separated corner names, all locked corners by default")
+    parser_tables.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    parser_tables.add_argument("--folder", default="build/gmid")
+    parser_tables.add_argument("--ngspice", default="ngspice")
+    parser_tables.set_defaults(run=tables)
+    analyse.add_parser(commands)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

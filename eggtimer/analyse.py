@@ -1,0 +1,116 @@
+"""Corner report of the plain and cascoded cores"""
+
+import math
+import sys
+from pathlib import Path
+
+from eggtimer import gmid, kit, pierce
+from eggtimer import resonator as bvd
+
+ROOT = Path(__file__).parents[1]
+NETLISTS = {
+    "plain": (ROOT / "design" / "pierce_core.spice", "pierce_core"),
+    # cascoded reference sizes until the sizing tool writes its own core
+    "cascode": (ROOT / "tests" / "cases" / "cores" / "cascode_core.spice", "pierce_cascode"),
+}
+
+HEAD = ("corner", "V_X V", "drop mV", "I mA", "gm1 mS", "gm2 mS", "sum mS", "sq-law mS", "C0' fF",
+        "Re(Zin) ohm", "margin", "gm,crit mS", "tau ns", "bound", "least headroom", "I_crit mA",
+        "best margin")
+
+
+def conditions_from(arguments, topology):
+    cascoded = topology == "cascode"
+    return pierce.Conditions(
+        vdd1=arguments.vdd1, vbn=arguments.vbn, vbp_below=arguments.vbp_below,
+        bias_conductance=1e-3 / arguments.bias_kohm if cascoded and arguments.bias_kohm > 0 else math.inf,
+        decap=arguments.decap_pf * 1e-12 if cascoded and arguments.bias_kohm > 0 else 0.0,
+        wiring_xi_xo=arguments.wiring_ff * 1e-15)
+
+
+def supply_text(search):
+    if search.below_range:
+        return f"{search.vdd1:.2f} V or less"
+    return f"{search.vdd1:.3f} V" if search.reached else "not reached"
+
+
+def row(result, critical, search, chosen):
+    bias = result.bias
+    name, value = result.least_headroom
+    tau = result.tau
+    best_vdd1, best_margin = search.best
+    current = "below 0.4 V" if critical is None else f"{critical * 1e3:.3f}"
+    return (result.corner, f"{bias.v_x:.3f}", f"{bias.drop * 1e3:.1f}", f"{bias.current * 1e3:.3f}",
+            f"{result.gm1 * 1e3:.2f}", f"{result.gm2 * 1e3:.2f}", f"{result.gm_sum * 1e3:.2f}",
+            f"{result.gm_square_law * 1e3:.2f}", f"{result.c0_prime * 1e15:.1f}", f"{result.zin.real:.1f}",
+            f"{result.gain_margin:.3f}", "none" if math.isnan(result.gm_crit) else f"{result.gm_crit * 1e3:.3f}",
+            "no start" if tau is None else f"{tau * 1e9:.1f}", f"{result.bound_margin:.2f}",
+            f"{name} {value * 1e3:+.0f} mV", current, f"{best_margin:.3f} at {best_vdd1:.2f} V") + (
+            (supply_text(search),) if chosen else ())
+
+
+def print_table(rows):
+    widths = [max(len(line[column]) for line in rows) for column in range(len(rows[0]))]
+    for line in rows:
+        print("  ".join(text.rjust(width) for text, width in zip(line, widths)), flush=True)
+
+
+def report(core, tables_by_corner, resonator, conditions, margin=None):
+    rows = [HEAD + ((f"V_DD1 for {margin:g}",) if margin else ())]
+    results = []
+    for name, tables in tables_by_corner.items():
+        result = pierce.analyse(core, tables, resonator, conditions)
+        search = pierce.supply_for_margin(core, tables, resonator, margin or math.inf, conditions)
+        critical_search, critical = pierce.critical_current(core, tables, resonator, conditions)
+        if critical_search.below_range:
+            critical = None
+        rows.append(row(result, critical, search, margin))
+        results.append(result)
+    print_table(rows)
+    return results
+
+
+def run(arguments):
+    try:
+        resonator = bvd.find(bvd.read_table(arguments.table), arguments.resonator)
+        corners = kit.select_corners(arguments.corners)
+        tables = gmid.sweep(corners, workers=arguments.workers, folder=Path(arguments.folder),
+                            log=lambda line: print(line, flush=True))
+        topologies = pierce.TOPOLOGIES if arguments.topology == "both" else (arguments.topology,)
+        for topology in topologies:
+            netlist, subckt = NETLISTS[topology]
+            core = pierce.Core.from_netlist(netlist, subckt)
+            conditions = conditions_from(arguments, topology)
+            print(f"\n{topology} core {subckt} from {netlist.relative_to(ROOT)}, {resonator.name} GHz resonator, "
+                  f"V_DD1 {conditions.vdd1:g} V, wiring {conditions.wiring_xi_xo * 1e15:g} fF across the port")
+            if topology == "cascode":
+                gate = ("ideal sources" if math.isinf(conditions.bias_conductance) else
+                        f"{arguments.bias_kohm:g} kohm and {arguments.decap_pf:g} pF")
+                print(f"cascode gates VBN {conditions.vbn:g} V, VBP V_DD1 - {conditions.vbp_below:g} V, {gate}")
+            results = report(core, tables, resonator, conditions, arguments.margin)
+            worst = min(results, key=lambda result: result.gain_margin)
+            print(f"worst corner {worst.corner}: margin {worst.gain_margin:.3f}, bound {worst.bound_margin:.2f}")
+    except (bvd.ResonatorError, kit.KitError, gmid.TableError, pierce.PierceError) as error:
+        print(f"eggtimer analyse: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def add_parser(commands):
+    parser = commands.add_parser("analyse", help="bias, Z_in, margin and bound of both cores at every corner")
+    parser.add_argument("--resonator", default="1.05", help="f_s in GHz as in the table")
+    parser.add_argument("--topology", choices=("plain", "cascode", "both"), default="both")
+    parser.add_argument("--table", default=str(ROOT / "data" / "resonators.csv"))
+    parser.add_argument("--corners", help="comma-separated corner names, default all")
+    parser.add_argument("--vdd1", type=float, default=1.2)
+    parser.add_argument("--vbn", type=float, default=0.75)
+    parser.add_argument("--vbp-below", type=float, default=0.85, help="VDD1 - VBP in volts")
+    parser.add_argument("--bias-kohm", type=float, default=20.0,
+                        help="bias cell output resistance at each cascode gate, 0 for ideal sources")
+    parser.add_argument("--decap-pf", type=float, default=5.0)
+    parser.add_argument("--wiring-ff", type=float, default=0.0, help="wiring capacitance across XI and XO")
+    parser.add_argument("--margin", type=float, help="also find the lowest V_DD1 that gives this gain margin")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--folder", default="build/gmid")
+    parser.set_defaults(run=run)
+    return parser

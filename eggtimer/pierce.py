@@ -1,0 +1,639 @@
+"""Small-signal model of the Pierce core"""
+
+import math
+from dataclasses import dataclass, field, replace
+from functools import cache
+
+import numpy as np
+import sympy
+from scipy.optimize import brentq
+
+from eggtimer import kit
+from eggtimer.netlist import read_subcircuit
+
+TOPOLOGIES = ("plain", "cascode")
+
+# Small-signal nodes. Rails are AC ground. VP is the inner supply below the
+# header switch, CN and CP the cascode sources, VBN and VBP the cascode gates.
+NODES = {
+    "plain": ("XI", "XO", "VP"),
+    "cascode": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP"),
+}
+
+# drain, gate, source of each device in the small-signal circuit; every bulk is on a rail
+TERMINALS = {
+    "plain": {
+        "XM1": ("XO", "XI", None),
+        "XM2": ("XO", "XI", "VP"),
+        "XMSW": ("VP", None, None),
+        "XM3": ("XI", None, "XO"),
+        "XMHI": ("XI", None, None),
+        "XMHO": ("XO", None, None),
+    },
+    "cascode": {
+        "XM1": ("CN", "XI", None),
+        "XM1C": ("XO", "VBN", "CN"),
+        "XM2": ("CP", "XI", "VP"),
+        "XM2C": ("XO", "VBP", "CP"),
+        "XMSW": ("VP", None, None),
+        "XM3": ("XI", None, "XO"),
+        "XMHI": ("XI", None, None),
+        "XMHO": ("XO", None, None),
+    },
+}
+
+# nets each device must have in the netlist: d, g, s, b
+NETLIST_NETS = {
+    "XM1": {"plain": ("XO", "XI", "VSS", "VSS"), "cascode": ("CN", "XI", "VSS", "VSS")},
+    "XM2": {"plain": ("XO", "XI", "VP", "VDD1"), "cascode": ("CP", "XI", "VP", "VDD1")},
+    "XM1C": {"cascode": ("XO", "VBN", "CN", "VSS")},
+    "XM2C": {"cascode": ("XO", "VBP", "CP", "VDD1")},
+    "XMSW": {"plain": ("VP", "ENB", "VDD1", "VDD1"), "cascode": ("VP", "ENB", "VDD1", "VDD1")},
+    "XM3": {"plain": ("XI", "VDD1", "XO", "VSS"), "cascode": ("XI", "VDD1", "XO", "VSS")},
+    "XMHI": {"plain": ("XI", "ENB", "VSS", "VSS"), "cascode": ("XI", "ENB", "VSS", "VSS")},
+    "XMHO": {"plain": ("XO", "ENB", "VSS", "VSS"), "cascode": ("XO", "ENB", "VSS", "VSS")},
+}
+CAPACITORS = {"XC1": ("XI", "VSS"), "XC2": ("XO", "VSS")}
+KINDS = {kit.NMOS: "nmos", kit.PMOS: "pmos"}
+
+# small-signal parameters of a device, in the order of gmid.Point
+DEVICE_SYMBOLS = ("gm", "gmb", "gds", "cm", "cgs", "cgd", "cgb", "cdb", "csb")
+
+# devices that must stay in saturation; the switch, M3 and the hold devices are in triode or off
+SATURATED = ("XM1", "XM2", "XM1C", "XM2C")
+
+# The square-law mobility factor is read where velocity saturation is still mild.
+SQUARE_LAW_OVERDRIVE = 0.2
+
+# V_DD1 searches
+SUPPLY_RANGE = (0.8, 1.32)
+CRITICAL_START = 0.4
+SUPPLY_STEP = 0.02
+SUPPLY_TOLERANCE = 1e-4
+
+
+class PierceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Size:
+    kind: str
+    w_um: float
+    l_um: float
+    fingers: int = 1
+
+    @property
+    def finger_um(self):
+        return self.w_um / self.fingers
+
+
+@dataclass(frozen=True)
+class Core:
+    topology: str
+    devices: dict
+    capacitors: dict
+    name: str = ""
+
+    @classmethod
+    def from_netlist(cls, path, subckt):
+        """Sizes of a plain or cascoded core from its netlist."""
+        circuit = read_subcircuit(path, subckt)
+        names = set(circuit.devices)
+        topology = "cascode" if {"XM1C", "XM2C"} <= names else "plain"
+        expected = {name for name, nets in NETLIST_NETS.items() if topology in nets}
+        missing = sorted(expected - names)
+        if missing:
+            raise PierceError(f"{path}: {subckt} has no {', '.join(missing)}, "
+                              f"which the {topology} core needs")
+        devices, capacitors = {}, {}
+        for name in sorted(expected):
+            device = circuit.devices[name]
+            nets = tuple(device.nets[pin] for pin in ("d", "g", "s", "b"))
+            if nets != NETLIST_NETS[name][topology]:
+                raise PierceError(f"{path}:{device.line}: {name} on {' '.join(nets)}, the {topology} "
+                                  f"core has it on {' '.join(NETLIST_NETS[name][topology])}")
+            devices[name] = Size(KINDS[device.model], device.w_um, device.l_um, device.fingers)
+        for name, nets in CAPACITORS.items():
+            if name not in circuit.devices:
+                raise PierceError(f"{path}: {subckt} has no {name}")
+            device = circuit.devices[name]
+            if device.model != kit.CMIM or (device.nets["plus"], device.nets["minus"]) != nets:
+                raise PierceError(f"{path}:{device.line}: {name} must be a {kit.CMIM} from {nets[0]} to {nets[1]}")
+            capacitors[name] = (device.w_um, device.l_um)
+
+        # the enable inverter may stay out of the model, nothing on its nodes may
+        for name, device in circuit.devices.items():
+            if name in devices or name in capacitors:
+                continue
+            touched = sorted(set(device.nets.values()) & set(NODES[topology]))
+            if touched:
+                raise PierceError(f"{path}:{device.line}: {name} on {', '.join(touched)} is not in the "
+                                  f"model of the {topology} core")
+        return cls(topology, devices, capacitors, subckt)
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """Supply, cascode gate drive and wiring around the core."""
+    vdd1: float = 1.2
+    vbn: float = 0.75
+    # VBP sits this far below VDD1
+    vbp_below: float = 0.85
+    # bias cell output conductance at each cascode gate; inf is an ideal source
+    bias_conductance: float = math.inf
+    decap: float = 0.0
+    wiring_xi_xo: float = 0.0
+    wiring_xi: float = 0.0
+    wiring_xo: float = 0.0
+
+    @property
+    def vbp(self):
+        return self.vdd1 - self.vbp_below
+
+
+@dataclass(frozen=True)
+class Operating:
+    vgs: float
+    vds: float
+    vsb: float
+
+
+@dataclass
+class Bias:
+    current: float
+    v_x: float
+    v_p: float
+    v_cn: float = math.nan
+    v_cp: float = math.nan
+    operating: dict = field(default_factory=dict)
+
+    @property
+    def drop(self):
+        return self.operating["XMSW"].vds
+
+
+@dataclass
+class Analysis:
+    corner: str
+    topology: str
+    conditions: Conditions
+    resonator: object
+    bias: Bias
+    points: dict
+    zin: complex
+    gm1: float
+    gm2: float
+    gm_square_law: float
+    c0_prime: float
+    c1_prime: float
+    c2_prime: float
+    gm_crit: float
+    gm_crit_vittoz: float
+    headroom: dict
+
+    @property
+    def gm_sum(self):
+        return self.gm1 + self.gm2
+
+    @property
+    def gain_margin(self):
+        return -self.zin.real / self.resonator.r_m
+
+    @property
+    def tau(self):
+        """Envelope time constant, or None where the core does not start."""
+        excess = -self.zin.real - self.resonator.r_m
+        return 2 * self.resonator.l_m / excess if excess > 0 else None
+
+    @property
+    def bound_ohm(self):
+        return bound(self.resonator.omega, self.c0_prime, self.c1_prime, self.c2_prime)
+
+    @property
+    def bound_margin(self):
+        return self.bound_ohm / self.resonator.r_m
+
+    @property
+    def least_headroom(self):
+        return least(self.headroom)
+
+
+def bound(omega, c0, c1, c2):
+    """Largest -Re(Z_in) that C0' allows with g_ds = 0."""
+    return 1 / (2 * omega * c0 * (1 + c0 / c1 + c0 / c2))
+
+
+def vittoz_gm_crit(omega, r_m, c0, c1, c2):
+    return omega**2 * r_m * c1 * c2 * (1 + c0 / c1 + c0 / c2) ** 2
+
+
+def least(values):
+    """Name and value of the smallest entry."""
+    if not values:
+        raise PierceError("no values to pick the least from")
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise PierceError(f"{name}: {value!r} is not a number")
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
+# nodal admittance matrix
+
+@cache
+def admittance(topology):
+    """Symbols and nodal admittance matrix of a topology, with s the Laplace variable."""
+    if topology not in TOPOLOGIES:
+        raise PierceError(f"unknown topology {topology!r}: {', '.join(TOPOLOGIES)}")
+    nodes = NODES[topology]
+    index = {node: number for number, node in enumerate(nodes)}
+    matrix = sympy.zeros(len(nodes), len(nodes))
+    s = sympy.Symbol("s")
+    symbols = [s]
+
+    def branch(a, b, value):
+        for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if x is not None and y is not None:
+                matrix[index[x], index[y]] += sign * value
+
+    def current(into, out_of, control_plus, control_minus, value):
+        # current value * (v(control_plus) - v(control_minus)) leaves node into and enters out_of
+        for node, sign in ((into, 1), (out_of, -1)):
+            if node is None:
+                continue
+            for control, polarity in ((control_plus, 1), (control_minus, -1)):
+                if control is not None:
+                    matrix[index[node], index[control]] += sign * polarity * value
+
+    # transistors: gm, gmb (bulk on a rail), gds and five capacitors
+    for device, (drain, gate, source) in TERMINALS[topology].items():
+        p = {name: sympy.Symbol(f"{name}_{device}") for name in DEVICE_SYMBOLS}
+        symbols += [p[name] for name in DEVICE_SYMBOLS]
+        current(drain, source, gate, source, p["gm"])
+        current(drain, source, None, source, p["gmb"])
+        current(drain, source, gate, source, -s * p["cm"])
+        branch(drain, source, p["gds"])
+        branch(gate, source, s * p["cgs"])
+        branch(gate, drain, s * p["cgd"])
+        branch(gate, None, s * p["cgb"])
+        branch(drain, None, s * p["cdb"])
+        branch(source, None, s * p["csb"])
+
+    # load capacitors, resonator C0 with the wiring across the port, wiring to ground
+    passives = {name: sympy.Symbol(name) for name in ("C1", "C2", "C0", "CWI", "CWO")}
+    symbols += list(passives.values())
+    branch("XI", None, s * (passives["C1"] + passives["CWI"]))
+    branch("XO", None, s * (passives["C2"] + passives["CWO"]))
+    branch("XI", "XO", s * passives["C0"])
+
+    # cascode gates: decap and bias cell output conductance to their rails
+    if topology == "cascode":
+        gates = {name: sympy.Symbol(name) for name in ("CD", "GB")}
+        symbols += list(gates.values())
+        for node in ("VBN", "VBP"):
+            branch(node, None, s * gates["CD"] + gates["GB"])
+    return nodes, symbols, matrix
+
+
+@cache
+def evaluator(topology):
+    nodes, symbols, matrix = admittance(topology)
+    return nodes, [str(symbol) for symbol in symbols], sympy.lambdify(symbols, matrix, "numpy")
+
+
+def numeric_matrix(topology, values, omega):
+    """Admittance matrix at omega, with ideal cascode gates tied to their rails."""
+    nodes, names, function = evaluator(topology)
+    arguments = []
+    for name in names:
+        if name == "s":
+            arguments.append(1j * omega)
+        elif name not in values:
+            raise PierceError(f"no value for {name}")
+        else:
+            arguments.append(values[name])
+    ideal = topology == "cascode" and math.isinf(values["GB"])
+    if ideal:
+        arguments[names.index("GB")] = 0.0
+    matrix = np.array(function(*arguments), dtype=complex)
+    keep = [number for number, node in enumerate(nodes) if not (ideal and node in ("VBN", "VBP"))]
+    return [nodes[number] for number in keep], matrix[np.ix_(keep, keep)]
+
+
+def reduce_to_port(nodes, matrix):
+    """Two-port admittance matrix of XI and XO with every inner node eliminated."""
+    port = [nodes.index("XI"), nodes.index("XO")]
+    inner = [number for number in range(len(nodes)) if number not in port]
+    if not inner:
+        return matrix[np.ix_(port, port)]
+    a = matrix[np.ix_(port, port)]
+    b = matrix[np.ix_(port, inner)]
+    c = matrix[np.ix_(inner, port)]
+    d = matrix[np.ix_(inner, inner)]
+    return a - b @ np.linalg.solve(d, c)
+
+
+def port_impedance(two_port):
+    """Impedance between XI and XO that a floating branch across them sees."""
+    difference = np.array([1.0, -1.0])
+    return complex(difference @ np.linalg.solve(two_port, difference))
+
+
+def port_capacitances(two_port, omega):
+    """C0' across the port and C1', C2' to ground, from the reverse admittance."""
+    reverse = two_port[0, 1]
+    c0 = -reverse.imag / omega
+    c1 = (two_port[0, 0] + reverse).imag / omega
+    c2 = (two_port[1, 1] + reverse).imag / omega
+    return c0, c1, c2
+
+
+# bias point from the tables
+
+def table_for(tables, size):
+    return tables.device(size.kind, size.l_um, size.finger_um)
+
+
+def device_current(tables, size, vgs, vds, vsb):
+    return table_for(tables, size).current(vgs, vds, vsb) * size.w_um
+
+
+def solve(function, low, high, what):
+    """Root of a monotonic function between low and high."""
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise PierceError(f"no {what} between {low:.4g} V and {high:.4g} V")
+    return brentq(function, low, high, xtol=1e-7, rtol=1e-10)
+
+
+def bias_point(core, tables, conditions):
+    """DC operating point with I_D,n = I_D,p through the header switch."""
+    vdd1 = conditions.vdd1
+    size = core.devices
+    switch = size["XMSW"]
+
+    # Keep the body bias of the pMOS devices inside the tables. A root beyond
+    # the edge is then reported as missing, never extrapolated.
+    body = tables.grid.vsb[1]
+    gate = tables.grid.vgs[0]
+
+    def switch_current(v_p):
+        return device_current(tables, switch, vdd1, vdd1 - v_p, 0.0)
+
+    if core.topology == "plain":
+        def n_side(v_x):
+            return device_current(tables, size["XM1"], v_x, v_x, 0.0), {}
+
+        def p_stack(v_p, v_x):
+            return device_current(tables, size["XM2"], v_p - v_x, v_p - v_x, vdd1 - v_p), {}
+    else:
+        vbn, vbp = conditions.vbn, conditions.vbp
+
+        def n_side(v_x):
+            def balance(v_cn):
+                lower = device_current(tables, size["XM1"], v_x, v_cn, 0.0)
+                upper = device_current(tables, size["XM1C"], vbn - v_cn, v_x - v_cn, v_cn)
+                return lower - upper
+            v_cn = solve(balance, 0.0, min(v_x, vbn - gate, body), "cascode source voltage of M1C")
+            return device_current(tables, size["XM1"], v_x, v_cn, 0.0), {"v_cn": v_cn}
+
+        def p_stack(v_p, v_x):
+            def balance(v_cp):
+                upper = device_current(tables, size["XM2"], v_p - v_x, v_p - v_cp, vdd1 - v_p)
+                lower = device_current(tables, size["XM2C"], v_cp - vbp, v_cp - v_x, vdd1 - v_cp)
+                return upper - lower
+            lowest = max(v_x, vdd1 - body, vbp + gate)
+            v_cp = v_p if v_p <= lowest else solve(balance, lowest, v_p, "cascode source voltage of M2C")
+            return device_current(tables, size["XM2"], v_p - v_x, v_p - v_cp, vdd1 - v_p), {"v_cp": v_cp}
+
+    def p_side(v_x):
+        v_p = solve(lambda v: switch_current(v) - p_stack(v, v_x)[0], max(v_x, vdd1 - body), vdd1,
+                    "header switch drop")
+        current, inner = p_stack(v_p, v_x)
+        return current, dict(inner, v_p=v_p)
+
+    v_x = solve(lambda v: n_side(v)[0] - p_side(v)[0], 1e-3, vdd1 - 1e-3, "trip point")
+    current, inner = n_side(v_x)
+    _, upper = p_side(v_x)
+    bias = Bias(current, v_x, upper["v_p"], inner.get("v_cn", math.nan), upper.get("v_cp", math.nan))
+    bias.operating = operating_points(core, conditions, bias)
+    return bias
+
+
+def operating_points(core, conditions, bias):
+    """V_GS, V_DS and V_SB of every device, as magnitudes."""
+    vdd1, v_x, v_p = conditions.vdd1, bias.v_x, bias.v_p
+    points = {
+        "XMSW": Operating(vdd1, vdd1 - v_p, 0.0),
+        "XM3": Operating(vdd1 - v_x, 0.0, v_x),
+        "XMHI": Operating(0.0, v_x, 0.0),
+        "XMHO": Operating(0.0, v_x, 0.0),
+    }
+    if core.topology == "plain":
+        points["XM1"] = Operating(v_x, v_x, 0.0)
+        points["XM2"] = Operating(v_p - v_x, v_p - v_x, vdd1 - v_p)
+    else:
+        v_cn, v_cp = bias.v_cn, bias.v_cp
+        points["XM1"] = Operating(v_x, v_cn, 0.0)
+        points["XM1C"] = Operating(conditions.vbn - v_cn, v_x - v_cn, v_cn)
+        points["XM2"] = Operating(v_p - v_x, v_p - v_cp, vdd1 - v_p)
+        points["XM2C"] = Operating(v_cp - conditions.vbp, v_cp - v_x, vdd1 - v_cp)
+    return points
+
+
+# small-signal values
+
+def device_points(core, tables, bias):
+    """Table point of every device at its bias, for its width and finger count.
+
+    The tables are swept on a reference device of the same finger width. Its
+    overlap is rescaled to the device's finger count, and its junctions to the
+    source and drain areas that the kit gives the device.
+    """
+    points = {}
+    for name, size in core.devices.items():
+        table = table_for(tables, size)
+        point = table.at(**vars(bias.operating[name])).scaled(size.w_um)
+        overlap = table.overlap_scale(size.fingers)
+        model = kit.NMOS if size.kind == "nmos" else kit.PMOS
+        reference = table.geometry
+        source, drain = kit.diffusion_areas(model, size.w_um, size.fingers)
+        source_ref, drain_ref = kit.diffusion_areas(model, reference.w_um, reference.fingers)
+        junction_s = source / size.w_um / (source_ref / reference.w_um)
+        junction_d = drain / size.w_um / (drain_ref / reference.w_um)
+        cgsol, cgdol = point.cgsol * overlap, point.cgdol * overlap
+        cjs, cjd = point.cjs * junction_s, point.cjd * junction_d
+        points[name] = replace(
+            point,
+            cgs=point.cgs - point.cgsol + cgsol, cgd=point.cgd - point.cgdol + cgdol,
+            cgg=point.cgg - point.cgsol - point.cgdol + cgsol + cgdol,
+            csb=point.csb - point.cjs + cjs, cdb=point.cdb - point.cjd + cjd,
+            cgsol=cgsol, cgdol=cgdol, cjs=cjs, cjd=cjd)
+    return points
+
+
+def matrix_values(core, tables, conditions, resonator, points):
+    values = {}
+    for name, point in points.items():
+        values.update({
+            f"gm_{name}": point.gm,
+            f"gmb_{name}": point.gmb,
+            f"gds_{name}": point.gds,
+            # drain charge that follows the gate beyond C_gd, intrinsic only
+            f"cm_{name}": point.cdg - (point.cgd - point.cgdol),
+            f"cgs_{name}": point.cgs,
+            f"cgd_{name}": point.cgd,
+            f"cgb_{name}": point.cgg - point.cgs - point.cgd,
+            f"cdb_{name}": point.cdb,
+            f"csb_{name}": point.csb,
+        })
+    values["C1"] = tables.cmim(*core.capacitors["XC1"])
+    values["C2"] = tables.cmim(*core.capacitors["XC2"])
+    values["C0"] = resonator.c0 + conditions.wiring_xi_xo
+    values["CWI"] = conditions.wiring_xi
+    values["CWO"] = conditions.wiring_xo
+    values["CD"] = conditions.decap
+    values["GB"] = conditions.bias_conductance
+    return values
+
+
+def impedance(topology, values, omega):
+    nodes, matrix = numeric_matrix(topology, values, omega)
+    two_port = reduce_to_port(nodes, matrix)
+    return port_impedance(two_port), two_port
+
+
+def critical_scale(topology, values, omega, r_m):
+    """Factor on g_m1 and g_m2 where -Re(Z_in) first reaches R_M, or None."""
+    def excess(scale):
+        scaled = dict(values, gm_XM1=values["gm_XM1"] * scale, gm_XM2=values["gm_XM2"] * scale)
+        return -impedance(topology, scaled, omega)[0].real - r_m
+
+    # scan up from a tiny transconductance, then bisect the first crossing
+    previous = 1e-3
+    if excess(previous) >= 0:
+        return previous
+    scale = previous
+    while scale < 1e3:
+        scale *= 1.1
+        if excess(scale) >= 0:
+            return brentq(excess, previous, scale, xtol=1e-9, rtol=1e-9)
+        previous = scale
+    return None
+
+
+def square_law(core, tables, conditions, only=("XM1", "XM2")):
+    """Square-law form of the summed transconductance, V_GS = V_DD1/2 on both devices.
+
+    mu Cox is read from the table as g_m^2 / (2 I_D W/L) at V_T plus a small
+    overdrive, and V_T at V_GS = V_DS = V_DD1/2.
+    """
+    half = conditions.vdd1 / 2
+    total = 0.0
+    for name in only:
+        size = core.devices[name]
+        table = table_for(tables, size)
+        threshold = table.at(half, half, 0.0).vth
+        reference = table.at(threshold + SQUARE_LAW_OVERDRIVE, half, 0.0)
+        mobility_cox = reference.gm**2 / (2 * reference.id) / (1 / size.l_um)
+        total += mobility_cox * size.w_um / size.l_um * max(half - threshold, 0.0)
+    return total
+
+
+def headroom(bias, points):
+    return {name: bias.operating[name].vds - point.vdsat for name, point in points.items()}
+
+
+def analyse(core, tables, resonator, conditions=Conditions()):
+    """Bias, Z_in, margin, critical g_m and bound of a core at one corner."""
+    bias = bias_point(core, tables, conditions)
+    points = device_points(core, tables, bias)
+    values = matrix_values(core, tables, conditions, resonator, points)
+    omega = resonator.omega
+    zin, two_port = impedance(core.topology, values, omega)
+    c0, c1, c2 = port_capacitances(two_port, omega)
+    gm1, gm2 = points["XM1"].gm, points["XM2"].gm
+    scale = critical_scale(core.topology, values, omega, resonator.r_m)
+    return Analysis(
+        corner=tables.corner.name, topology=core.topology, conditions=conditions, resonator=resonator,
+        bias=bias, points=points, zin=zin, gm1=gm1, gm2=gm2,
+        gm_square_law=square_law(core, tables, conditions),
+        c0_prime=c0, c1_prime=c1, c2_prime=c2,
+        gm_crit=math.nan if scale is None else scale * (gm1 + gm2),
+        gm_crit_vittoz=vittoz_gm_crit(omega, resonator.r_m, c0, c1, c2),
+        headroom={name: value for name, value in headroom(bias, points).items() if name in SATURATED},
+    )
+
+
+def margin_at(core, tables, resonator, conditions, vdd1):
+    conditions = replace(conditions, vdd1=vdd1)
+    bias = bias_point(core, tables, conditions)
+    points = device_points(core, tables, bias)
+    values = matrix_values(core, tables, conditions, resonator, points)
+    zin, _ = impedance(core.topology, values, resonator.omega)
+    return -zin.real / resonator.r_m, bias.current
+
+
+# V_DD1 searches
+
+@dataclass
+class SupplySearch:
+    target: float
+    scan: list
+    vdd1: float | None
+    below_range: bool = False
+
+    @property
+    def best(self):
+        return max(self.scan, key=lambda point: point[1])
+
+    @property
+    def reached(self):
+        return self.vdd1 is not None
+
+    def describe(self):
+        best_vdd1, best_margin = self.best
+        if self.below_range:
+            return f"margin {self.target:g} is met already at {self.vdd1:.3f} V, the lower end of the search"
+        if self.reached:
+            return f"margin {self.target:g} from {self.vdd1:.4f} V"
+        return (f"no V_DD1 from {self.scan[0][0]:.2f} V to {self.scan[-1][0]:.2f} V reaches margin "
+                f"{self.target:g}: best {best_margin:.3f} at {best_vdd1:.2f} V")
+
+
+def search_supply(margin_of, target, start=SUPPLY_RANGE[0], stop=SUPPLY_RANGE[1], step=SUPPLY_STEP):
+    """Scan V_DD1 in steps, then bisect the first rising crossing of target.
+
+    The margin peaks inside the range, so a bisection over the whole range can
+    miss a target that the peak reaches.
+    """
+    count = int(round((stop - start) / step))
+    supplies = [round(start + number * step, 6) for number in range(count + 1)]
+    scan = [(vdd1, margin_of(vdd1)) for vdd1 in supplies]
+    for number, (vdd1, margin) in enumerate(scan):
+        if margin < target:
+            continue
+        if number == 0:
+            return SupplySearch(target, scan, vdd1, below_range=True)
+        low, high = scan[number - 1][0], vdd1
+        crossing = brentq(lambda v: margin_of(v) - target, low, high, xtol=SUPPLY_TOLERANCE)
+        return SupplySearch(target, scan, crossing)
+    return SupplySearch(target, scan, None)
+
+
+def supply_for_margin(core, tables, resonator, target, conditions=Conditions()):
+    return search_supply(lambda v: margin_at(core, tables, resonator, conditions, v)[0], target)
+
+
+def critical_current(core, tables, resonator, conditions=Conditions()):
+    """V_DD1 and supply current where the margin first reaches 1, searched from 0.4 V."""
+    search = search_supply(lambda v: margin_at(core, tables, resonator, conditions, v)[0], 1.0,
+                           start=CRITICAL_START)
+    if not search.reached:
+        return search, None
+    return search, margin_at(core, tables, resonator, conditions, search.vdd1)[1]

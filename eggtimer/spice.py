@@ -1,0 +1,83 @@
+"""ngspice runs"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+# A hung ngspice is stopped after this long. Run lengths themselves are set by
+# point and cycle counts in the decks, never by this guard.
+HANG_GUARD_S = 900
+
+ECHO = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def executable(ngspice="ngspice"):
+    found = shutil.which(ngspice)
+    if found is None:
+        raise SpiceError(f"ngspice not found (looked for {ngspice!r} on PATH)")
+    return found
+
+
+def run(deck, folder, ngspice="ngspice", timeout=HANG_GUARD_S, init=None, error=SpiceError):
+    """Run one deck in batch mode in its own folder with one thread.
+
+    init is the text of a .spiceinit for the folder, which is how the kit's
+    compact models are loaded.
+    """
+    try:
+        program = executable(ngspice)
+    except SpiceError as missing:
+        raise error(str(missing)) from None
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck)
+    if init is not None:
+        (folder / ".spiceinit").write_text(init)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise error(f"{folder}: ngspice did not finish in {timeout} s") from None
+    (folder / "run.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise error(f"{folder}: ngspice exited with {result.returncode}, see run.out")
+    return folder
+
+
+def echoed(path, names):
+    """Read `name = value` lines that a deck echoed, one figure per name.
+
+    A name that is missing, repeated or not a finite number raises SpiceError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no ngspice output")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = ECHO.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise SpiceError(f"{path}:{number}: {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: {name} = {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{path}:{number}: {name} = {text} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{path}: ngspice printed no {', '.join(missing)}")
+    return found

@@ -1,0 +1,131 @@
+"""Negative resistance at the resonator port"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from eggtimer import kit, spice
+from eggtimer.netlist import NetlistError, read_subcircuit
+
+TEMPLATES = Path(__file__).parent / "templates"
+TOLERANCE = 0.10
+TIMEOUT_S = 120
+OUTPUT = "run.out"
+
+PLAIN_PINS = ("XI", "XO", "EN", "VDD1", "VDD", "VSS")
+CASCODE_PINS = PLAIN_PINS + ("VBN", "VBP")
+FIGURES = ("idd1_ma", "v_xi", "v_xo", "rezin_ohm", "imzin_ohm", "gain_margin")
+
+
+class ZinError(spice.SpiceError):
+    pass
+
+
+@dataclass(frozen=True)
+class GateBias:
+    vbn: float
+    vbp: float
+    resistance: float = 0.0
+    decap: float = 0.0
+
+    def check(self):
+        for name in ("vbn", "vbp", "resistance", "decap"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ZinError(f"gate bias {name}={value!r} is not a finite number")
+        if self.resistance < 0 or self.decap < 0:
+            raise ZinError(f"gate bias resistance={self.resistance:g} and decap={self.decap:g} must not be negative")
+
+        # A decap on an ideal source does nothing, so it is taken for a mistake.
+        if self.decap > 0 and self.resistance == 0:
+            raise ZinError(f"gate bias decap={self.decap:g} F needs a source resistance")
+
+
+@dataclass(frozen=True)
+class ZinRun:
+    rezin_ohm: float
+    imzin_ohm: float
+    gain_margin: float
+    idd1_ma: float
+    v_xi: float
+    v_xo: float
+    folder: Path
+
+
+def core_nets(path, subckt, bias):
+    """Testbench nets in the order of the core's pins."""
+    try:
+        core = read_subcircuit(path, subckt)
+    except NetlistError as error:
+        raise ZinError(str(error)) from None
+    pins = [pin.upper() for pin in core.pins]
+    if sorted(pins) == sorted(PLAIN_PINS):
+        if bias is not None:
+            raise ZinError(f"{path}: {subckt} has no VBN and VBP pins, so it takes no gate bias")
+    elif sorted(pins) == sorted(CASCODE_PINS):
+        if bias is None:
+            raise ZinError(f"{path}: {subckt} is cascoded and needs a gate bias for VBN and VBP")
+    else:
+        raise ZinError(f"{path}: {subckt} has pins {' '.join(core.pins)}, "
+                       f"not {' '.join(PLAIN_PINS)} with or without VBN VBP")
+    return ["0" if pin == "VSS" else pin for pin in pins]
+
+
+def render_deck(netlist_path, subckt, corner, resonator, nets, vdd1, vdd, bias):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template("zin.sp.j2").render(
+        subckt=subckt, corner=corner, models=kit.model_lines(corner), resonator=resonator,
+        netlist=netlist_path, nets=nets, vdd1=vdd1, vdd=vdd, bias=bias)
+
+
+def read_run(path):
+    """Figures that a zin run printed to its output."""
+    path = Path(path)
+    try:
+        figures = spice.echoed(path, FIGURES)
+    except spice.SpiceError as error:
+        raise ZinError(f"zin run in {path.parent} failed: {error}") from None
+    return ZinRun(figures["rezin_ohm"], figures["imzin_ohm"], figures["gain_margin"],
+                  figures["idd1_ma"], figures["v_xi"], figures["v_xo"], path.parent)
+
+
+def simulate(netlist, subckt, corner, resonator_include, folder, vdd1=1.2, vdd=1.2, bias=None, ngspice="ngspice"):
+    """Run the zin testbench on one core at one corner, given as a Corner or by name."""
+    if isinstance(corner, str):
+        try:
+            corner = kit.corner_named(corner)
+        except kit.KitError as error:
+            raise ZinError(str(error)) from None
+    if bias is not None:
+        bias.check()
+    netlist_path = Path(netlist).resolve()
+    resonator = Path(resonator_include).resolve()
+    if not resonator.is_file():
+        raise ZinError(f"{resonator}: no resonator include (run make models)")
+
+    # deck and models
+    nets = core_nets(netlist_path, subckt, bias)
+    try:
+        deck = render_deck(netlist_path, subckt, corner, resonator, nets, vdd1, vdd, bias)
+        init = kit.spiceinit()
+    except kit.KitError as error:
+        raise ZinError(str(error)) from None
+
+    folder = spice.run(deck, folder, ngspice, TIMEOUT_S, init=init, error=ZinError)
+    return read_run(Path(folder) / OUTPUT)
+
+
+def relative_error(tool, reference):
+    """(tool - reference) / |reference|"""
+    if not math.isfinite(reference) or reference == 0:
+        raise ZinError(f"reference {reference!r} is zero or not finite, so no relative error can be formed")
+    if not math.isfinite(tool):
+        raise ZinError(f"tool figure {tool!r} is not finite")
+    return (tool - reference) / abs(reference)
+
+
+def within(tool, reference, tolerance=TOLERANCE):
+    return abs(relative_error(tool, reference)) <= tolerance

@@ -1,0 +1,213 @@
+"""Device table tests"""
+
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from eggtimer import cli, gmid, kit, spice
+from test_mim import kit_coefficients  # noqa: F401 (fixture)
+
+CACHE = Path(__file__).parents[1] / "build" / "gmid"
+CASES = Path(__file__).parent / "cases" / "gmid"
+CORNERS = ("typical", "ss_wcs_cold")
+
+# off-grid bias points, as magnitudes
+BIASES = [
+    ("typical", gmid.Geometry("nmos", 0.2, 5.0), 0.61, 0.55, 0.15),
+    ("ss_wcs_cold", gmid.Geometry("pmos", 0.35, 5.0), 0.73, 0.47, 0.05),
+]
+
+
+@pytest.fixture(scope="module")
+def tables():
+    print(f"sweeping {', '.join(CORNERS)} into {CACHE}")
+    return gmid.sweep([kit.corner_named(name) for name in CORNERS], folder=CACHE, workers=2)
+
+
+def device_lines(geometry, vgs, vds, vsb, ac=""):
+    sign = 1 if geometry.kind == "nmos" else -1
+    return [f"VG g 0 dc {sign * vgs:g}",
+            f"VD d 0 dc {sign * vds:g} {ac}",
+            f"VB b 0 dc {-sign * vsb:g}",
+            f"XM1 d g 0 b {geometry.device} w={geometry.w_um:g}u l={geometry.l_um:g}u ng={geometry.fingers}"]
+
+
+def simulate(title, corner, lines, control, names, folder):
+    deck = "\n".join([title, *kit.model_lines(corner), *lines, ".option num_threads=1", ".control",
+                      *control, "option numdgt=10", "print " + " ".join(names), ".endc", ".end", ""])
+    spice.run(deck, folder, init=kit.spiceinit())
+    return spice.echoed(folder / "run.out", names)
+
+
+@pytest.mark.parametrize("corner_name, geometry, vgs, vds, vsb", BIASES)
+def test_table_matches_an_operating_point(corner_name, geometry, vgs, vds, vsb, tables, tmp_path):
+    print(f"{corner_name} {geometry.label} at {vgs}, {vds}, {vsb} V")
+    corner = kit.corner_named(corner_name)
+    inner = f"@n.xm1.{kit.INNER[geometry.device]}"
+    sign = 1 if geometry.kind == "nmos" else -1
+
+    # the device alone at the bias
+    control = ["op",
+               f"let op_id = {-sign} * i(vd)",
+               f"let op_gm = {inner}[gm]",
+               f"let op_gds = {inner}[gds]",
+               f"let op_cgd = {inner}[cgd] + {inner}[cgdol]",
+               f"let op_vdsat = {inner}[vdss]"]
+    names = ("op_id", "op_gm", "op_gds", "op_cgd", "op_vdsat")
+    found = simulate("op: one device", corner, device_lines(geometry, vgs, vds, vsb), control, names, tmp_path)
+
+    # the table at the same bias
+    point = tables[corner_name].device(geometry.kind, geometry.l_um, geometry.finger_um).at(vgs, vds, vsb)
+    point = point.scaled(geometry.w_um)
+    for name, limit in (("id", 0.02), ("gm", 0.02), ("gds", 0.02), ("cgd", 0.02), ("vdsat", 0.05)):
+        table, direct = getattr(point, name), found[f"op_{name}"]
+        print(f"  {name}: table {table:.5g}, op {direct:.5g}, {(table / direct - 1) * 100:+.2f} %")
+        assert table == pytest.approx(direct, rel=limit)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_gate_drain_capacitance_matches_ac(kind, tables, tmp_path):
+    geometry = gmid.Geometry(kind, 0.13, 5.0)
+    vgs, vds = 0.6, 0.8
+    print(f"typical {geometry.label}: Y parameters at 1 GHz, {vgs} V gate, {vds} V drain")
+
+    # AC on the drain, gate and bulk held
+    control = ["ac lin 1 1e9 1e9",
+               "let c_gd = imag(i(vg)) / (2 * pi * 1e9)",
+               "let c_dd = -imag(i(vd)) / (2 * pi * 1e9)"]
+    lines = device_lines(geometry, vgs, vds, 0.0, ac="ac 1")
+    found = simulate("ac: Y_gd and Y_dd", kit.corner_named("typical"), lines, control, ("c_gd", "c_dd"), tmp_path)
+
+    point = tables["typical"].device(kind, 0.13, 5.0).at(vgs, vds).scaled(geometry.w_um)
+    assert point.vdsat < vds
+    print(f"  C_gd: table {point.cgd * 1e15:.4f} fF, AC {found['c_gd'] * 1e15:.4f} fF")
+    drain = point.cgd + point.cdb
+    print(f"  drain total: table cgd + cdb {drain * 1e15:.4f} fF, AC Y_dd {found['c_dd'] * 1e15:.4f} fF, "
+          f"{(drain / found['c_dd'] - 1) * 100:+.2f} % (information only)")
+    assert point.cgd == pytest.approx(found["c_gd"], rel=0.05)
+
+
+def test_bad_table_files_are_refused(tables, tmp_path):
+    garbled = CASES / "garbled.npz"
+    print(f"loading {garbled}")
+    with pytest.raises(gmid.TableError, match="garbled.npz: unreadable"):
+        gmid.load(garbled)
+
+    # first half of a good file
+    good = tables["typical"].path
+    truncated = tmp_path / "truncated.npz"
+    truncated.write_bytes(good.read_bytes()[:good.stat().st_size // 2])
+    print(f"loading {truncated}")
+    with pytest.raises(gmid.TableError, match="truncated.npz: unreadable"):
+        gmid.load(truncated)
+
+    # a header moved to another temperature without a new digest
+    with np.load(good) as archive:
+        members = {name: archive[name] for name in archive.files}
+    header = json.loads(str(members["header"][()]))
+    header["corner"]["temp"] = 85.0
+    members["header"] = np.array(json.dumps(header))
+    moved = tmp_path / "moved.npz"
+    np.savez(moved, **members)
+    print(f"loading {moved}")
+    with pytest.raises(gmid.TableError, match="moved.npz: header does not match its digest"):
+        gmid.load(moved)
+
+    # a good file asked for under another digest
+    with pytest.raises(gmid.TableError, match="another kit, corner, grid or model set"):
+        gmid.load(good, digest="0" * 64)
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    print("asking for the kit nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.kit_root("nokit")
+    with pytest.raises(gmid.TableError, match="unknown kit 'nokit'"):
+        gmid.sweep([kit.corner_named("typical")], kit="nokit", folder=tmp_path)
+
+
+def test_missing_or_failing_ngspice_is_reported(tmp_path):
+    print("sweeping with no-such-ngspice")
+    with pytest.raises(gmid.TableError, match="ngspice not found .*no-such-ngspice"):
+        gmid.sweep([kit.corner_named("typical")], folder=tmp_path, ngspice="no-such-ngspice")
+    assert not any(tmp_path.iterdir())
+
+    # a program that exits with 1 stands in for a failing ngspice
+    print("sweeping with false")
+    with pytest.raises(gmid.TableError, match=f"{re.escape(str(tmp_path))}/ihp-sg13g2/runs/.*: ngspice exited with 1"):
+        gmid.sweep([kit.corner_named("typical")], folder=tmp_path, ngspice="false", workers=1)
+
+
+@pytest.mark.parametrize("kind, bias, words", [
+    ("nmos", (1.33, 0.5, 0.0), "V_GS = 1.33 V is outside"),
+    ("nmos", (-0.41, 0.5, 0.0), "V_GS = -0.41 V is outside"),
+    ("nmos", (0.5, -0.01, 0.0), "V_DS = -0.01 V is outside"),
+    ("nmos", (0.5, 0.5, 0.95), "V_SB = 0.95 V is outside"),
+    ("pmos", (0.5, 1.4, 0.0), "V_SD = 1.4 V is outside"),
+    ("pmos", (0.5, 0.5, -0.05), "V_BS = -0.05 V is outside"),
+])
+def test_lookup_outside_the_grid_is_refused(kind, bias, words, tables):
+    print(f"{kind} at {bias}")
+    table = tables["typical"].device(kind, 0.2, 5.0)
+    with pytest.raises(gmid.TableError, match=words):
+        table.at(*bias)
+    with pytest.raises(gmid.TableError, match=words):
+        table.current(*bias)
+
+
+@pytest.mark.parametrize("bias", [(-0.4, 0.0, 0.0), (1.32, 1.32, 0.9), (1.32 + 1e-9, 0.0, 0.9 + 1e-9)])
+def test_lookup_at_the_grid_edge_passes(bias, tables):
+    print(f"nmos L=0.2 um at {bias}")
+    table = tables["typical"].device("nmos", 0.2, 5.0)
+    assert table.current(*bias) == pytest.approx(table.at(*bias).id, rel=1e-12)
+
+
+def test_device_choice(tables):
+    corner = tables["typical"]
+    assert corner.device("nmos", 4.0, 0.15).geometry == gmid.Geometry("nmos", 4.0, 0.15, 1)
+    assert corner.device("nmos", 4.0 + 5e-7, 0.15).geometry.l_um == 4.0
+    assert corner.device("pmos", 0.13, 5.0 * 1.0099).geometry == gmid.Geometry("pmos", 0.13, 5.0)
+    assert corner.device("nmos", 0.13, 10.0).geometry == gmid.Geometry("nmos", 0.13, 10.0)
+    with pytest.raises(gmid.TableError, match="no pmos table at L=4 um"):
+        corner.device("pmos", 4.0, 0.15)
+    with pytest.raises(gmid.TableError, match="with 5.0505 um fingers"):
+        corner.device("pmos", 0.13, 5.0 * 1.0101)
+
+
+@pytest.mark.parametrize("kind, fingers", [("nmos", 14), ("pmos", 14), ("nmos", 1), ("pmos", 80)])
+def test_overlap_follows_the_finger_count(kind, fingers, tables, tmp_path):
+    geometry = gmid.Geometry(kind, 0.2, 5.0, fingers)
+    vgs, vds = 0.6, 0.6
+    print(f"typical {geometry.label}: overlap from a direct operating point")
+    inner = f"@n.xm1.{kit.INNER[geometry.device]}"
+    control = ["op", f"let overlap = {inner}[cgsol] + {inner}[cgdol]"]
+    found = simulate("op: overlap", kit.corner_named("typical"), device_lines(geometry, vgs, vds, 0.0),
+                     control, ("overlap",), tmp_path)
+
+    table = tables["typical"].device(kind, 0.2, 5.0)
+    point = table.at(vgs, vds).scaled(geometry.w_um)
+    scaled = (point.cgsol + point.cgdol) * table.overlap_scale(fingers)
+    print(f"  table {scaled * 1e15:.3f} fF (x{table.overlap_scale(fingers):.3f}), op {found['overlap'] * 1e15:.3f} fF")
+    assert scaled == pytest.approx(found["overlap"], rel=0.01)
+
+
+def test_mim_coefficients_match_the_kit(tables, kit_coefficients):  # noqa: F811
+    area, perimeter = kit_coefficients
+    for name in CORNERS:
+        found = tables[name]
+        print(f"{name}: {found.cmim_area * 1e15:.5f} fF/um2, {found.cmim_perimeter * 1e18:.3f} aF/um")
+    found = tables["typical"]
+    assert found.cmim_area == pytest.approx(area, rel=0.02)
+    assert found.cmim_perimeter == pytest.approx(perimeter, rel=0.02)
+    assert found.cmim(10, 30) == pytest.approx(300 * area + 80 * perimeter, rel=0.02)
+
+
+def test_second_sweep_is_a_cache_hit(tables, capsys):
+    code = cli.main(["tables", "--corners", ",".join(CORNERS), "--folder", str(CACHE)])
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0
+    assert "summary: 0 ngspice runs, 0 points, 2 cache hits" in output
