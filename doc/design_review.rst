@@ -19,7 +19,7 @@ First review
      - A gain margin of 3 is out of reach with this topology. Searches over W1 from 5 um to 160 um, W2/W1, L up to 0.5 um and C1, C2 up to 3 pF found 2.78 at typical and 2.33 at ss_wcs_cold at best, before switches, M3 and wiring, because the overlap capacitance grows with g_m.
      - high
      - The row stays binding and stands in signoff/pending with its best figure. It is pursued through three recorded attempts: the tool's optimum, a layout with the least capacitance between XI and XO, and C_gd neutralisation.
-     - signoff rows gain_margin and gain_margin_mismatch on the extracted core, at all 12 corners and 40 samples. The tool's bound and the three attempts are not built yet.
+     - signoff rows gain_margin and gain_margin_mismatch on the extracted core, at all 12 corners and 40 samples. The tool's bound is printed by eggtimer analyse for both cores (table below) and tested in tests/test_pierce_model.py, test_bound_limits_the_negative_resistance. The three attempts are not made yet.
    * - DR-2
      - Halving M1 cannot fail the gain margin row, which already fails at every corner, and it raises the margin at ff and 125 C.
      - high
@@ -39,12 +39,12 @@ First review
      - The margin peaks inside the V_DD1 range, so bisection over the whole range reports a reachable target as unreachable.
      - medium
      - Scan in 20 mV steps, report the peak, then bisect on the rising side.
-     - Not built yet.
+     - tests/test_pierce_model.py, test_supply_search_bisects_the_rising_side (peak at 0.9 V and at 1.25 V) and test_supply_search_reports_an_unreachable_margin
    * - DR-6
      - At hot fast corners the margin is above 1 already at 0.8 V, so a search from 0.8 V finds no critical current.
      - medium
      - The search and the critical current sweep start at 0.4 V.
-     - Not built yet.
+     - tests/test_pierce_tables.py, test_critical_supply_searched_from_below_the_range. The plain core at ff_bcs_hot has a margin of 1.89 at 0.8 V, and the tool finds margin 1 at 0.635 V, where ngspice gives 1.005. The critical current testbench is not built yet.
    * - DR-7
      - The 1.64 GHz resonator never starts, because its C0 bounds -Re(Z_in) at 2.3 R_M and the best core reaches a margin of 0.8.
      - high
@@ -69,7 +69,7 @@ First review
      - PSP's cgd leaves out the overlap, 0.11 fF where cgdol is 17.2 fF at W = 40 um.
      - high
      - The tables carry cgd + cgdol and cgs + cgsol, checked against AC Y-parameters at one point.
-     - Not built yet.
+     - tests/test_gmid.py, test_gate_drain_capacitance_matches_ac (C_gd of a 10 um device, 4.945 fF nMOS and 4.061 fF pMOS in both) and test_overlap_follows_the_finger_count
    * - DR-12
      - CI time after extraction was unmeasured.
      - medium
@@ -170,6 +170,202 @@ The first core was reviewed after it landed, by running signoff in a copy, runni
      - medium
      - The tests probe the net under every terminal and measure every finger, strap and plate of the current path for narrow places and cuts. Twelve such mutants were run once in a clone, outside the project, and each now fails a test.
      - tests/test_core_layout.py
+
+Review of the cascoded core
+---------------------------
+
+After the first core landed, a schematic search found that the plain inverter cannot reach a gain margin of 3 (2.40 at best at ss_wcs_cold with the header switch), while a cascoded current-reuse inverter with ideal gate biases reached 3.83 there. The plan adopted the cascoded core, and it was reviewed again by a reviewer who had no part in it, with schematic simulation of probe decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-13
+     - A 16 us start-up run of the cascoded core at typical took 204 s on one core. 24 extracted runs on two cores would leave the 60-minute CI limit once extraction slows ngspice by more than about 1.4 times.
+     - high
+     - The startup testbench runs the shortest cycle count that still meets its settling rule, the M3 fault reruns one corner with a short run, and the run times are measured and written down here.
+     - Not built yet (the startup testbench).
+   * - DR-14
+     - A small decoupling capacitor lets each cascode gate follow XO and costs margin. At ss_wcs_cold, 0.5 pF or less brings the margin of the ideal-bias core near or below 3 once extraction takes its share.
+     - medium
+     - At least 5 pF of cap_cmim on each cascode gate to its own rail. The zin testbench must run with the drawn bias cell and decaps.
+     - tests/test_pierce_tables.py, test_margin_rises_with_decap_at_ss_wcs_cold (table below). The bias cell and its zin run are not built yet.
+   * - DR-15
+     - With the header switch in place the cascodes have no headroom at the hot corners before any swing, and no fixed pair of gate voltages keeps all four devices in saturation at every corner.
+     - medium
+     - The bias cell makes the gate voltages from replicas that follow the trip point, the header, L and widths are sized for headroom, and the least headroom is reported at every corner.
+     - eggtimer analyse prints the least headroom at every corner (table below), and tests/test_pierce_tables.py, test_headroom_matches_ngspice_at_fs_hot, holds it to ngspice (M1C -12.4 mV against -11.7 mV). The 40 samples and the kicked large-signal margin are not built yet.
+   * - DR-16
+     - Amplitude control through the cascode gates is steep and moves with the corner. At ss_wcs_cold the margin falls from 3 to 1 over less than 100 mV of VBN, so an overshoot can stop the oscillation.
+     - medium
+     - The amplitude loop acts through a device in the VDD1 path, whose margin-1 point moves smoothly with its control.
+     - Not built yet (the amplitude loop).
+
+The tool's margin against the decoupling capacitance, with the bias cell modelled as 20 kohm at each gate, at ss_wcs_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - decap per gate
+     - 0.2 pF
+     - 0.5 pF
+     - 1 pF
+     - 2 pF
+     - 5 pF
+   * - gain margin, tool
+     - 3.207
+     - 3.468
+     - 3.606
+     - 3.690
+     - 3.747
+
+At 0.5 pF ngspice gives 3.506 with the same decap and resistance.
+
+Both cores at every corner
+--------------------------
+
+The figures below are printed by make analyse (eggtimer analyse at V_DD1 = 1.2 V, schematic level with no wiring allowance, cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF) at commit aecd323. The bound is 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) divided by R_M, with the C0' that each core leaves between XI and XO. The plain core is design/pierce_core.spice, and the cascoded core is the test netlist tests/cases/cores/cascode_core.spice with the sizes of the schematic search.
+
+The plain core predicts 1.96 at ss_wcs_cold, and its bound lies between 3.17 and 3.49, so its C0' leaves little room above 3 even before output conductance takes its share. The cascoded core predicts 3.72 at its worst corner (ss_wcs_hot) with a bound of 4.47 to 4.68, but M1C is 12 mV into triode at fs_hot and 1 mV from it at ff and 125 C, as DR-15 found. These are schematic figures. For the plain core at typical, signoff's zin testbench gives 2.60 on the schematic (tests/test_zin.py, test_plain_core_matches_signoff) and 2.48 on the extracted core (the signoff run at commit 5f85fdd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - plain I (mA)
+     - plain margin
+     - plain bound
+     - plain best margin
+     - cascoded I (mA)
+     - cascoded margin
+     - cascoded bound
+     - cascoded least headroom
+     - cascoded best margin
+   * - typical
+     - 0.888
+     - 2.577
+     - 3.33
+     - 2.656 at 1.30 V
+     - 0.963
+     - 4.435
+     - 4.59
+     - XM2 +63 mV
+     - 4.576 at 1.32 V
+   * - ss_wcs_cold
+     - 0.329
+     - 1.958
+     - 3.46
+     - 2.547 at 1.32 V
+     - 0.459
+     - 3.747
+     - 4.68
+     - XM1 +81 mV
+     - 4.372 at 1.32 V
+   * - ss_bcs_cold
+     - 0.329
+     - 2.234
+     - 3.25
+     - 2.645 at 1.32 V
+     - 0.459
+     - 4.009
+     - 4.57
+     - XM1 +81 mV
+     - 4.541 at 1.32 V
+   * - ss_wcs_hot
+     - 0.765
+     - 2.292
+     - 3.49
+     - 2.566 at 1.32 V
+     - 0.835
+     - 3.718
+     - 4.62
+     - XM2 +36 mV
+     - 3.983 at 1.32 V
+   * - ff_bcs_cold
+     - 1.197
+     - 2.532
+     - 3.17
+     - 2.569 at 1.14 V
+     - 1.299
+     - 4.811
+     - 4.55
+     - XM2 +75 mV
+     - 4.811 at 1.20 V
+   * - ff_wcs_cold
+     - 1.197
+     - 2.675
+     - 3.38
+     - 2.689 at 1.24 V
+     - 1.299
+     - 4.785
+     - 4.66
+     - XM2 +75 mV
+     - 4.801 at 1.24 V
+   * - ff_bcs_hot
+     - 1.896
+     - 2.380
+     - 3.18
+     - 2.463 at 1.06 V
+     - 1.752
+     - 4.456
+     - 4.47
+     - XM1C +1 mV
+     - 4.465 at 1.24 V
+   * - ff_wcs_hot
+     - 1.896
+     - 2.569
+     - 3.40
+     - 2.569 at 1.20 V
+     - 1.752
+     - 4.374
+     - 4.57
+     - XM1C +1 mV
+     - 4.409 at 1.26 V
+   * - sf_cold
+     - 0.709
+     - 2.584
+     - 3.32
+     - 2.700 at 1.30 V
+     - 0.814
+     - 4.558
+     - 4.62
+     - XM1 +60 mV
+     - 4.736 at 1.32 V
+   * - sf_hot
+     - 1.304
+     - 2.578
+     - 3.34
+     - 2.598 at 1.26 V
+     - 1.255
+     - 4.263
+     - 4.54
+     - XM1 +41 mV
+     - 4.368 at 1.32 V
+   * - fs_cold
+     - 0.649
+     - 2.512
+     - 3.33
+     - 2.683 at 1.32 V
+     - 0.798
+     - 4.490
+     - 4.61
+     - XM2 +57 mV
+     - 4.663 at 1.30 V
+   * - fs_hot
+     - 1.192
+     - 2.534
+     - 3.35
+     - 2.580 at 1.30 V
+     - 1.206
+     - 4.137
+     - 4.53
+     - XM1C -12 mV
+     - 4.242 at 1.32 V
 
 CI time
 -------

@@ -1,0 +1,137 @@
+Device tables and the small-signal model
+========================================
+
+The sizing tool predicts the bias point, Z_in, gain margin, critical transconductance and start-up time constant of a core from device tables that it sweeps in ngspice. It models two topologies. The plain core is the current-reuse inverter of Zuo, Van der Spiegel and Piazza, "1.05-GHz CMOS Oscillator Based on Lateral-Field-Excited Piezoelectric AlN Contour-Mode MEMS Resonators" (Section III). The cascoded core adds M1C above M1 and M2C below M2, so that the gate-drain overlap of M1 and M2 no longer couples XO back to XI.
+
+Device tables
+-------------
+
+eggtimer/gmid.py sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process and temperature of every locked corner, and cap_cmim through cornerCAP.lib. You run it with
+
+::
+
+    .venv/bin/eggtimer tables --workers 2          # or make tables
+
+Each device of the grid below is swept as a reference device of two fingers, and every field is stored per um of width. pMOS axes and values are stored as magnitudes (V_SG, V_SD, V_BS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis or set
+     - values
+   * - V_GS
+     - -0.4 V to 1.32 V in 20 mV steps
+   * - V_DS
+     - 0 to 1.32 V in 20 mV steps
+   * - V_SB
+     - 0 to 0.9 V in 0.1 V steps
+   * - L and finger width
+     - 0.13, 0.2, 0.35 and 0.5 um, each with 2, 5 and 10 um fingers; 0.13 um with 1 um fingers; nMOS 4 um with one 0.15 um finger (M3)
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - PSP operating point
+   * - id, gm, gmb, gds
+     - drain current, gm, gmb, gds
+   * - cgg
+     - cgg + cgsol + cgdol
+   * - cgs, cgd
+     - cgs + cgsol, cgd + cgdol
+   * - cdb, csb
+     - cdb + cjd, csb + cjs
+   * - cgsol, cgdol, cjs, cjd, cdg
+     - kept apart for the corrections below
+   * - vdsat, vth
+     - vdss, vth
+
+PSP's cgd leaves out the overlap, which is why cgdol is added. At W = 40 um and L = 0.13 um, cgd is 0.12 fF and cgdol 18.2 fF.
+
+A device is looked up only at its own L and finger width, because the current per um changes by several percent from one finger width to the next. Two effects of the finger count are corrected from the kit itself. The overlap per um falls with the finger count as 1 + k/ng, and k is measured at every corner from a twin of eight fingers beside each reference device. The junction capacitances are scaled by the source and drain areas that the kit's subcircuit gives each device.
+
+Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's model files. A garbled or mismatched file is refused and never swept over, so you must delete it.
+
+Bias point
+----------
+
+The bias point is solved from the tables with I_D,n = I_D,p. M3 carries no DC current, so XI and XO sit at the same voltage V_X. The header switch MSW is solved as a device of its own in triode, so its drop is part of the solution. In the cascoded core the cascode gates are held at VBN and VDD1 - VBP below, and the two cascode sources are solved as well. The solver brackets every voltage inside the tables and reports a root that lies outside them as missing.
+
+The headroom V_DS - V_DSAT is reported for M1, M2 and, in the cascoded core, M1C and M2C. The switch, M3 and the hold devices are in triode or off by design and are not counted.
+
+Nodal admittance matrix
+-----------------------
+
+The matrix is written once with sympy in eggtimer/pierce.py, turned into a numpy function, and reduced to the port XI-XO by eliminating every inner node. Rails are AC ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - topology
+     - nodes
+   * - plain
+     - XI, XO, VP (the inner supply below the header switch)
+   * - cascoded
+     - XI, XO, VP, CN and CP (the cascode sources), VBN and VBP (the cascode gates)
+
+Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. Each cascode gate has a decoupling capacitor to its rail and the output conductance of the bias cell, so the matrix shows what a small decap costs. An ideal source ties the gate node to its rail.
+
+Z_in is the impedance between XI and XO that the motional branch sees, with C0 in place. From it the tool gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - gain margin
+     - -Re(Z_in) / R_M at f_s
+   * - critical g_m
+     - g_m1 + g_m2 scaled together until -Re(Z_in) first reaches R_M
+   * - tau
+     - 2 L_m / (-Re(Z_in) - R_M), none where the core does not start
+   * - C0', C1', C2'
+     - -Im(Y12)/omega across the port, and Im(Y11 + Y12)/omega, Im(Y22 + Y12)/omega to ground, from the reduced two-port
+   * - bound
+     - 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')), the largest -Re(Z_in) with g_ds = 0, as a multiple of R_M
+   * - square law
+     - mu_n Cox W1/L1 (V_DD1/2 - V_Tn) + mu_p Cox W2/L2 (V_DD1/2 - abs(V_Tp)), the paper's equation (1), with mu Cox read from the table as g_m^2 / (2 I_D W/L) at 0.2 V overdrive
+
+C0' is read from the reverse admittance, so it holds only what couples XO back to XI. In the cascoded core the overlap current of M1 and M2 still reaches XO through the cascodes, but it no longer feeds back, and C0' falls to C0 plus wiring.
+
+V_DD1 searches
+--------------
+
+The gain margin peaks inside the V_DD1 range, so the tool scans 0.8 V to 1.32 V in 20 mV steps, reports the largest margin, and then bisects between the last scan point below the chosen margin and the first one above it. A margin that no V_DD1 in range reaches is reported with the best margin and where it occurs. The critical current is found in the same way from 0.4 V with a margin of 1, because at the hot fast corners the margin is already above 1 at 0.8 V.
+
+Checks against ngspice
+----------------------
+
+The tool is held to ngspice at schematic level in tests/test_pierce_tables.py. The figures below are from that test at commit aecd323.
+
+.. list-table::
+   :header-rows: 1
+
+   * - core and corner
+     - Re(Z_in), tool
+     - Re(Z_in), ngspice
+     - error
+   * - plain, typical
+     - -211.3 ohm
+     - -213.3 ohm
+     - 0.9 %
+   * - plain, ss_wcs_cold
+     - -160.6 ohm
+     - -161.7 ohm
+     - 0.7 %
+   * - cascoded, typical
+     - -371.1 ohm
+     - -375.9 ohm
+     - 1.3 %
+   * - cascoded, ss_wcs_cold
+     - -310.5 ohm
+     - -313.8 ohm
+     - 1.1 %
+
+The limit is 10 %. The cascoded core is the test netlist tests/cases/cores/cascode_core.spice (M1 50/0.2 um, M2 100/0.2 um, cascodes 400/0.13 um, C1 = C2 = 200 fF) with ideal gate sources at VBN = 0.75 V and VBP = VDD1 - 0.85 V. The same test holds the bias voltages within 5 mV and the current, g_m1 and g_m2 within 3 % of an ngspice operating point, the headroom of M1C and M2 at fs_hot within 5 mV, C0' within 2 % of the reverse admittance of the core, the critical supply at ff_bcs_hot (0.635 V, where ngspice gives a margin of 1.005), and the margin with a 0.5 pF decap at ss_wcs_cold within 10 %.
+
+The model reads -Re(Z_in) about 1 % low at all four points. Its capacitances are reciprocal apart from the drain charge term, which is the likely cause, but this was not separated out. Note that multilinear interpolation reads id and gm up to about 4 % high midway between points in weak inversion, where the cores never operate.

@@ -37,16 +37,27 @@ The five resonators of the paper's Table I are kept in data/resonators.csv, extr
 
     .venv/bin/eggtimer models     # or make models
 
+## Sizing tool
+
+The tool sweeps its own device tables of sg13_lv_nmos, sg13_lv_pmos and cap_cmim in ngspice at every locked corner, and predicts from them the bias point, Z_in, gain margin, critical g_m, start-up time constant and the bound that C0' sets, for the plain core and for a cascoded core. doc/small_signal.rst describes the tables and the model, and gives its agreement with ngspice.
+
+    .venv/bin/eggtimer tables --workers 2        # or make tables, cached in build/gmid
+    .venv/bin/eggtimer analyse --resonator 1.05  # or make analyse, both cores at every corner
+
+`eggtimer analyse --topology plain` or `--topology cascode` prints one core. The plain core is read from design/pierce_core.spice and the cascoded one from the test netlist tests/cases/cores/cascode_core.spice, with the cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF. `--bias-kohm 0` makes them ideal sources, and `--wiring-ff` adds wiring capacitance across the port.
+
+A full sweep of the 12 corners from an empty cache (`make bench-tables WORKERS=2`) took 359 s of wall time for 348 ngspice runs (29 a corner) on two cores of the development machine, with the tables code of commit aecd323.
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending.
 
 On a fresh machine, two commands build and test everything:
 
-    make          # Python package in .venv, resonator includes in build/resonators, layout in build/gds/pierce_core.gds
-    make test     # everything in make, the unit tests, then signoff run signoff/pierce.toml
+    make          # Python package in .venv, device tables in build/gmid, resonator includes in build/resonators, layout in build/gds/pierce_core.gds
+    make test     # everything in make, the unit tests, eggtimer analyse, then signoff run signoff/pierce.toml
 
-CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending.
+CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending. On an empty cache the device tables take about six minutes of that on two cores.
 
 ## Layout
 
