@@ -377,8 +377,8 @@ def bias_point(core, tables, conditions):
     size = core.devices
     switch = size["XMSW"]
 
-    # Keep the body bias of the pMOS devices inside the tables. A root beyond
-    # the edge is then reported as missing, never extrapolated.
+    # Keep every bracket inside the tables' body bias and gate voltage. A root
+    # beyond the edge is then reported as missing, never extrapolated.
     body = tables.grid.vsb[1]
     gate = tables.grid.vgs[0]
 
