@@ -371,3 +371,5 @@ CI time
 -------
 
 The CI time of each landing is printed at the end of .ci/run. For commit 2b930c0, the core extracted with wire resistance, .ci/run on a clean clone with an empty HOME and the run held to two cores (taskset) took 49 s. In that run the checks reported 4 s for extraction, 11 s for DRC and 20 s for the 12 zin corners, the 40 mismatch samples and the 24 leakage runs, some of them side by side. The transient slow-down after extraction (DR-12) is not measured yet, because the startup testbench does not exist.
+
+The device tables added a sweep of every corner from an empty cache. For commit 6301733, .ci/run on a clean clone with an empty HOME, held to two cores, took 416 s, of which the table sweep took 329 s (348 ngspice runs). The unit tests took 14 s, and signoff reported 4 s for extraction, 9 s for DRC and 17 s for the spec runs.
