@@ -6,6 +6,7 @@ from pathlib import Path
 
 from eggtimer import gmid, kit, pierce
 from eggtimer import resonator as bvd
+from eggtimer.text import print_table
 
 ROOT = Path(__file__).parents[1]
 NETLISTS = {
@@ -47,12 +48,6 @@ def row(result, critical, search, chosen):
             "no start" if tau is None else f"{tau * 1e9:.1f}", f"{result.bound_margin:.2f}",
             f"{name} {value * 1e3:+.0f} mV", current, f"{best_margin:.3f} at {best_vdd1:.2f} V") + (
             (supply_text(search),) if chosen else ())
-
-
-def print_table(rows):
-    widths = [max(len(line[column]) for line in rows) for column in range(len(rows[0]))]
-    for line in rows:
-        print("  ".join(text.rjust(width) for text, width in zip(line, widths)), flush=True)
 
 
 def report(core, tables_by_corner, resonator, conditions, margin=None):

@@ -11,6 +11,7 @@ from eggtimer import coupling
 from eggtimer import gmid
 from eggtimer import kit
 from eggtimer import resonator as bvd
+from eggtimer.text import print_table
 
 HEAD = ("f_s GHz", "Q_s", "k_t^2 %", "R_M ohm", "L_m uH", "C_m fF", "C0 fF", "C0 small fF",
         "1/(2wC0) ohm", "bound/R_M", "f_s sweep GHz", "f_s error %", "Q sweep", "Q error %")
@@ -22,12 +23,6 @@ def model_row(resonator, recovery):
             f"{r.c_m * 1e15:.5g}", f"{r.c0 * 1e15:.4g}", f"{r.c0_small_coupling * 1e15:.4g}",
             f"{r.bound_ohm:.4g}", f"{r.bound_ratio:.3g}", f"{recovery.f_s / 1e9:.6f}",
             f"{recovery.f_s_error * 100:+.4f}", f"{recovery.q:.1f}", f"{recovery.q_error * 100:+.4f}")
-
-
-def print_table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    for row in rows:
-        print("  ".join(text.rjust(width) for text, width in zip(row, widths)))
 
 
 def models(arguments):
