@@ -11,7 +11,7 @@ NETLIST := design/pierce_core.spice
 TABLE := data/resonators.csv
 WORKERS ?= 2
 
-.PHONY: all venv tables bench-tables models layout analyse test unit signoff clean
+.PHONY: all venv tables bench-tables models layout analyse size check-prediction test unit signoff clean
 
 all: venv tables models layout
 
@@ -49,11 +49,19 @@ unit: all
 analyse: tables models
 	$(PY) -m eggtimer analyse --workers $(WORKERS)
 
+# both cores of every resonator sized, netlists in build/cores
+size: tables models
+	$(PY) -m eggtimer size --workers $(WORKERS)
+
+# critical current, tau and Re(Z_in) of the sized cores against ngspice at typical
+check-prediction: tables models
+	$(PY) -m eggtimer check-prediction --workers $(WORKERS)
+
 signoff: all
 	signoff run signoff/pierce.toml
 	$(PY) -m eggtimer coupling build/signoff/pierce/netlists/pierce_core.spice XI XO
 
-test: unit analyse signoff
+test: unit analyse check-prediction signoff
 
 clean:
 	rm -rf build

@@ -11,6 +11,7 @@ from eggtimer import coupling
 from eggtimer import gmid
 from eggtimer import kit
 from eggtimer import resonator as bvd
+from eggtimer import size_report
 from eggtimer.text import print_table
 
 HEAD = ("f_s GHz", "Q_s", "k_t^2 %", "R_M ohm", "L_m uH", "C_m fF", "C0 fF", "C0 small fF",
@@ -112,6 +113,7 @@ def main(argv=None):
     parser_tables.add_argument("--ngspice", default="ngspice")
     parser_tables.set_defaults(run=tables)
     analyse.add_parser(commands)
+    size_report.add_parsers(commands)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -570,13 +570,26 @@ def analyse(core, tables, resonator, conditions=Conditions()):
     )
 
 
-def margin_at(core, tables, resonator, conditions, vdd1):
-    conditions = replace(conditions, vdd1=vdd1)
+@dataclass
+class Quick:
+    """Margin, bias and headroom of a core at one corner, without the critical g_m search."""
+    margin: float
+    bias: Bias
+    headroom: dict
+
+
+def quick(core, tables, resonator, conditions):
     bias = bias_point(core, tables, conditions)
     points = device_points(core, tables, bias)
     values = matrix_values(core, tables, conditions, resonator, points)
     zin, _ = impedance(core.topology, values, resonator.omega)
-    return -zin.real / resonator.r_m, bias.current
+    room = {name: value for name, value in headroom(bias, points).items() if name in SATURATED}
+    return Quick(-zin.real / resonator.r_m, bias, room)
+
+
+def margin_at(core, tables, resonator, conditions, vdd1):
+    found = quick(core, tables, resonator, replace(conditions, vdd1=vdd1))
+    return found.margin, found.bias.current
 
 
 # V_DD1 searches

@@ -1,0 +1,101 @@
+"""Comparison of the tool's predictions with ngspice"""
+
+import math
+
+import pytest
+
+from eggtimer import prediction
+
+BEST = (1.2, 4.0)
+
+
+def figures(margin=4.0, rezin=-328.0, tau=100e-9, current=0.1e-3, vdd1=0.8):
+    return prediction.Figures(margin, rezin, tau, current, vdd1, BEST)
+
+
+def compared(name="1.05", **tool):
+    return prediction.compare(name, "cascode", 1.2, figures(**tool), figures())
+
+
+@pytest.mark.parametrize("figure, value, passes", [
+    ("current", 0.124e-3, True), ("current", 0.076e-3, True),
+    ("current", 0.126e-3, False), ("current", 0.074e-3, False),
+    ("tau", 124e-9, True), ("tau", 76e-9, True),
+    ("tau", 126e-9, False), ("tau", 74e-9, False),
+    ("rezin", -328.0 * 1.095, True), ("rezin", -328.0 * 0.905, True),
+    ("rezin", -328.0 * 1.105, False), ("rezin", -328.0 * 0.895, False),
+])
+def test_limits(figure, value, passes):
+    comparison = compared(**{figure: value})
+    print(f"{figure} {value:g}: error {comparison.errors[figure] * 100:+.2f} %, misses {comparison.misses}")
+    assert comparison.passes is passes
+    assert all(name in comparison.errors for name in ("current", "tau", "rezin"))
+
+
+def test_error_sign_follows_the_tool():
+    comparison = compared(current=0.12e-3, tau=80e-9)
+    assert comparison.errors["current"] == pytest.approx(0.2)
+    assert comparison.errors["tau"] == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("first, second, picked", [(0.05, -0.2, "1.17"), (-0.2, 0.05, "1.05")])
+def test_worst_resonator_in_both_orders(first, second, picked):
+    comparisons = [compared("1.05", tau=100e-9 * (1 + first)), compared("1.17", tau=100e-9 * (1 + second))]
+    found = prediction.worst(comparisons, "tau")
+    print(f"errors {first:+} and {second:+}: worst {found.name}")
+    assert found.name == picked
+
+
+def test_worst_with_a_nan_error_fails():
+    comparison = compared()
+    comparison.errors["tau"] = math.nan
+    with pytest.raises(prediction.PredictionError, match="not a number"):
+        prediction.worst([comparison], "tau")
+
+
+def test_no_start_on_either_side_is_a_miss():
+    tool = prediction.Figures(0.9, -74.0, None, None, None, (1.32, 0.904))
+    measured = prediction.Figures(0.88, -72.0, None, None, None, (1.32, 0.885))
+    comparison = prediction.compare("1.64", "cascode", None, tool, measured)
+    print(comparison.misses)
+    assert not comparison.passes
+    assert "neither the tool (best margin 0.904 at 1.32 V) nor ngspice (best margin 0.885 at 1.32 V)" in \
+        comparison.misses[0]
+
+
+def test_start_on_one_side_only_is_a_miss():
+    tool = prediction.Figures(0.9, -74.0, None, None, None, (1.32, 0.904))
+    comparison = prediction.compare("1.64", "cascode", None, tool, figures(margin=1.3))
+    assert comparison.misses == ["the tool finds no V_DD1 that starts it, ngspice gives margin 4.000 at 1.20 V"]
+    growing = prediction.compare("1.05", "cascode", 1.2, figures(), figures(tau=None))
+    assert growing.misses == ["tau: ngspice gives none"]
+
+
+def test_listed_miss_does_not_fail():
+    misses = [compared("1.64", tau=200e-9)]
+    lines, failed = prediction.verdict(misses, {"1.64"})
+    print(lines)
+    assert not failed and lines[0].startswith("listed prediction miss: 1.64 GHz")
+
+
+def test_unlisted_miss_fails():
+    lines, failed = prediction.verdict([compared("1.05", tau=200e-9)], {"1.64"})
+    print(lines)
+    assert failed
+    assert lines[0].startswith(f"{prediction.MISS}: 1.05 GHz: tau off by +100.0 %")
+    assert "listed miss for no checked resonator" in lines[1]
+
+
+def test_listed_miss_that_passes_fails():
+    lines, failed = prediction.verdict([compared("1.64")], {"1.64"})
+    print(lines)
+    assert failed and "remove project:check:prediction:1.64" in lines[0]
+
+
+def test_pending_rows_are_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("pierce:spec:gain_margin  unmet\nproject:check:prediction:1.64  neither starts it\n"
+                       "project:check:margin_vs_tool  not built yet\n")
+    assert prediction.listed_misses(pending) == {"1.64"}
+    with pytest.raises(prediction.PredictionError, match="no pending list"):
+        prediction.listed_misses(tmp_path / "none")
