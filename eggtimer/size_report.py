@@ -51,6 +51,14 @@ def row(sized, typical, chosen):
             "-" if figures is None else prediction.nano(figures.tau))
 
 
+CORNER_HEAD = ("corner", "margin", "I mA", "least headroom")
+
+
+def corner_row(result):
+    name, value = result.least_headroom
+    return (result.corner, f"{result.margin:.3f}", f"{result.current * 1e3:.3f}", f"{name} {value * 1e3:+.0f} mV")
+
+
 def load(arguments):
     resonators = bvd.read_table(arguments.table)
     if arguments.resonator:
@@ -77,6 +85,13 @@ def size_and_report(arguments):
     print_table(rows)
     for name, (best, _) in chosen.items():
         print(f"{name} GHz {best.topology}: {sizes_text(best.design)}")
+
+    # every corner of the laid-out resonator's cores
+    for name, (_, candidates) in chosen.items():
+        for sized in candidates:
+            if sized.laid_out:
+                print(f"\n{name} GHz {sized.topology} core at {sized.base.vdd1:g} V")
+                print_table([CORNER_HEAD] + [corner_row(result) for result in sized.evaluation.corners.values()])
     print(f"netlists written to {arguments.out}, {time.monotonic() - start:.0f} s")
     return {name: best for name, (best, _) in chosen.items()}, tables
 
