@@ -75,7 +75,8 @@ def size_and_report(arguments):
     limits = sizing.Limits.from_spec()
     print(f"limits: core current {limits.current * 1e3:g} mA at every corner, headroom "
           f"{limits.headroom * 1e3:g} mV, header off current {limits.sleep * 1e9:g} nA at typical", flush=True)
-    chosen = sizing.size_all(resonators, tables, limits, arguments.out, log=lambda line: print(line, flush=True))
+    chosen = sizing.size_all(resonators, tables, limits, arguments.out, workers=arguments.workers,
+                             log=lambda line: print(line, flush=True))
     typical = sizing.typical_of(tables)
 
     # every core, then the sizes of the chosen ones

@@ -2,12 +2,13 @@
 
 import math
 import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import jinja2
 
-from eggtimer import kit, pierce
+from eggtimer import gmid, kit, pierce
 from eggtimer.pierce import Size
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -509,15 +510,59 @@ def choose(candidates):
     return max(candidates, key=lambda sized: (sized.started, sized.merit))
 
 
-def size_all(resonators, tables_by_corner, limits, folder, log=print):
-    """Both topologies of every resonator, their netlists, and the chosen core of each."""
+# tables of each sizing process, loaded once from the cache files
+_TABLES = {}
+
+
+def _load_tables(paths):
+    for name, path in paths.items():
+        _TABLES[name] = gmid.load(path)
+
+
+def _size_job(resonator, topology, limits):
+    lines = []
+    return size(resonator, _TABLES, topology, limits, log=lines.append), lines
+
+
+def size_all(resonators, tables_by_corner, limits, folder, workers=1, log=print):
+    """Both topologies of every resonator, their netlists, and the chosen core of each.
+
+    With more than one worker the searches run in processes of their own, each
+    loading the tables from their cache files, and each search's lines are
+    printed once it ends.
+    """
+    jobs = [(resonator, topology) for resonator in resonators for topology in pierce.TOPOLOGIES]
+    results = {}
+    if workers <= 1:
+        for resonator, topology in jobs:
+            results[resonator.name, topology] = size(resonator, tables_by_corner, topology, limits, log=log)
+    else:
+        paths = {name: tables.path for name, tables in tables_by_corner.items()}
+        if any(path is None for path in paths.values()):
+            raise SizingError("parallel sizing needs tables that are stored in the cache")
+
+        # the laid-out resonator's searches run over every corner, so they start first
+        jobs.sort(key=lambda job: job[0].name != LAID_OUT)
+        with ProcessPoolExecutor(max_workers=workers, initializer=_load_tables, initargs=(paths,)) as pool:
+            futures = {pool.submit(_size_job, resonator, topology, limits): (resonator, topology)
+                       for resonator, topology in jobs}
+            try:
+                for future in as_completed(futures):
+                    resonator, topology = futures[future]
+                    sized, lines = future.result()
+                    for line in lines:
+                        log(line)
+                    results[resonator.name, topology] = sized
+            except BaseException:
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
+
+    # netlists, and the better topology of each resonator
     chosen = {}
     for resonator in resonators:
-        candidates = []
-        for topology in pierce.TOPOLOGIES:
-            sized = size(resonator, tables_by_corner, topology, limits, log=log)
+        candidates = [results[resonator.name, topology] for topology in pierce.TOPOLOGIES]
+        for sized in candidates:
             write_netlist(sized.design, netlist_path(folder, sized), sized.subckt, resonator.name, "eggtimer size")
-            candidates.append(sized)
         chosen[resonator.name] = (choose(candidates), candidates)
     return chosen
 
