@@ -19,7 +19,7 @@ First review
      - A gain margin of 3 is out of reach with this topology. Searches over W1 from 5 um to 160 um, W2/W1, L up to 0.5 um and C1, C2 up to 3 pF found 2.78 at typical and 2.33 at ss_wcs_cold at best, before switches, M3 and wiring, because the overlap capacitance grows with g_m.
      - high
      - The row stays binding and stands in signoff/pending with its best figure. It is pursued through three recorded attempts: the tool's optimum, a layout with the least capacitance between XI and XO, and C_gd neutralisation.
-     - signoff rows gain_margin and gain_margin_mismatch on the extracted core, at all 12 corners and 40 samples. The tool's bound is printed by eggtimer analyse for both cores (table below) and tested in tests/test_pierce_model.py, test_bound_limits_the_negative_resistance. The three attempts are not made yet.
+     - signoff rows gain_margin and gain_margin_mismatch on the extracted core, at all 12 corners and 40 samples. The tool's bound is printed by eggtimer analyse for both cores (table below) and tested in tests/test_pierce_model.py, test_bound_limits_the_negative_resistance. The first two attempts are the tool's sized cores (Recorded attempts on the gain margin, below). The third, the cascoded core laid out, is not made yet.
    * - DR-2
      - Halving M1 cannot fail the gain margin row, which already fails at every corner, and it raises the margin at ff and 125 C.
      - high
@@ -44,12 +44,12 @@ First review
      - At hot fast corners the margin is above 1 already at 0.8 V, so a search from 0.8 V finds no critical current.
      - medium
      - The search and the critical current sweep start at 0.4 V.
-     - tests/test_pierce_tables.py, test_critical_supply_searched_from_below_the_range. The plain core at ff_bcs_hot has a margin of 1.89 at 0.8 V, and the tool finds margin 1 at 0.635 V, where ngspice gives 1.005. The critical current testbench is not built yet.
+     - tests/test_pierce_tables.py, test_critical_supply_searched_from_below_the_range. The plain core at ff_bcs_hot has a margin of 1.89 at 0.8 V, and the tool finds margin 1 at 0.635 V, where ngspice gives 1.005. benches/critical_current.sp sweeps V_DD1 from 0.4 V for every sized core in make check-prediction, and tests/test_critical.py, test_margin_above_one_at_the_start_fails, refuses a sweep whose crossing lies below it.
    * - DR-7
      - The 1.64 GHz resonator never starts, because its C0 bounds -Re(Z_in) at 2.3 R_M and the best core reaches a margin of 0.8.
      - high
      - The tool reports that no V_DD1 starts it, and its acceptance case is a listed miss.
-     - Not built yet.
+     - The plain core still does not start it (best 0.823 at 1.28 V at typical, eggtimer size at commit b9d6be9). The cascoded core does (best 1.952 at typical), so it is the chosen core, and make check-prediction passes it: margin 1.562 from the tool and 1.680 from ngspice at 1.046 V (doc/sizing.rst). tests/test_sizing.py, test_resonator_that_never_starts_has_no_supply, covers a core that never starts, and tests/test_prediction.py, test_no_start_on_either_side_is_a_miss, its report.
    * - DR-8
      - trnoise breakpoints slow the growth in the simulator. A 50 ps noise step with a 20 ps maximum step doubled tau.
      - high
@@ -366,6 +366,35 @@ The plain core predicts 1.96 at ss_wcs_cold, and its bound lies between 3.17 and
      - 4.53
      - XM1C -12 mV
      - 4.242 at 1.32 V
+
+Recorded attempts on the gain margin
+------------------------------------
+
+The tool sizes the plain and the cascoded core of the 1.05 GHz resonator for the worst of the 12 locked corners at 1.2 V, with the wiring allowance of the extracted first core, at most 2.5 mA and at least 20 mV of headroom at every corner (doc/sizing.rst). These are the first two of the three recorded attempts. Their figures are the tool's schematic predictions from eggtimer size at commit b9d6be9. make check-prediction holds the cascoded core to ngspice at typical (margin 4.503 from the tool, 4.559 from ngspice). Neither core is extracted yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - core
+     - worst margin
+     - tool's bound there
+     - typical
+     - largest current
+   * - 1
+     - plain, tool optimum
+     - 2.455 at ff_bcs_hot
+     - 3.02
+     - 2.690
+     - 1.816 mA
+   * - 2
+     - cascoded, gates behind 20 kohm and 5 pF
+     - 4.223 at ss_wcs_hot
+     - 4.09
+     - 4.503
+     - 1.635 mA
+
+The plain optimum stays below 3 at every corner, as DR-1 found. The cascoded core keeps 1.22 of margin above 3 before extraction, which took 12 % to 15 % from the first core. Its bound is the plain-network formula, which the cascoded core exceeds, so it is given only for comparison.
 
 CI time
 -------

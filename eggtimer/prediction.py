@@ -172,7 +172,7 @@ def percent(comparison, figure):
 def row(comparison):
     tool, measured = comparison.tool, comparison.ngspice
     return (comparison.name, comparison.topology,
-            "none" if comparison.vdd1 is None else f"{comparison.vdd1:.3f} V",
+            "none" if comparison.vdd1 is None else f"{comparison.vdd1:.4f} V",
             f"{tool.margin:.3f}", f"{measured.margin:.3f}", percent(comparison, "rezin"),
             milli(tool.current), milli(measured.current), percent(comparison, "current"),
             nano(tool.tau), nano(measured.tau), percent(comparison, "tau"),

@@ -30,7 +30,7 @@ def supply_text(sized):
     if sized.laid_out:
         return f"{sized.vdd1:g} V (laid out)"
     if sized.started:
-        return f"{sized.vdd1:.3f} V for {sized.target:.3g}"
+        return f"{sized.vdd1:.4f} V for {sized.target:.3g}"
     return f"none: best {sized.best[1]:.3f} at {sized.best[0]:.2f} V"
 
 

@@ -99,3 +99,14 @@ def test_pending_rows_are_read(tmp_path):
     assert prediction.listed_misses(pending) == {"1.64"}
     with pytest.raises(prediction.PredictionError, match="no pending list"):
         prediction.listed_misses(tmp_path / "none")
+
+
+def test_row_prints_both_sides_and_the_errors():
+    comparison = prediction.compare("1.05", "cascode", 1.2, figures(current=0.12e-3, tau=70e-9, rezin=-344.4),
+                                    figures())
+    printed = prediction.row(comparison)
+    print(printed)
+    assert printed[:5] == ("1.05", "cascode", "1.2000 V", "4.000", "4.000")
+    assert printed[5] == "-5.0 %"
+    assert printed[6:9] == ("0.1200", "0.1000", "+20.0 %")
+    assert printed[9:] == ("70.0", "100.0", "-30.0 %", "miss")

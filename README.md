@@ -29,7 +29,7 @@ When EN is low, the header switch MSW cuts the inverter from VDD1, and the hold 
 | XC1 | cap_cmim | 16.28 | 16.28 | |
 | XC2 | cap_cmim | 23.04 | 23.04 | |
 
-The netlist in design/pierce_core.spice is the hand-written first version. The sizing tool will replace it. The output buffer, the OUT pin and the amplitude regulation loop are not built yet (see signoff/pending).
+The netlist in design/pierce_core.spice is the hand-written first version, which stays the signed-off core until the cascoded core with its bias cell is laid out. The output buffer, the OUT pin and the amplitude regulation loop are not built yet (see signoff/pending).
 
 ## Resonator models
 
@@ -48,6 +48,25 @@ The tool sweeps its own device tables of sg13_lv_nmos, sg13_lv_pmos and cap_cmim
 
 A full sweep of the 12 corners from an empty cache (`make bench-tables WORKERS=2`) took 359 s of wall time for 348 ngspice runs (29 a corner) on two cores of the development machine, with the tables code of commit aecd323.
 
+## Sizing each resonator's core
+
+`eggtimer size` sizes a plain and a cascoded core for each of the five resonators from the device tables, chooses the topology with the larger margin, and writes every core's subcircuit into build/cores. The 1.05 GHz cores are sized for the worst of the 12 locked corners at V_DD1 = 1.2 V. The others are sized at typical, and V_DD1 is set for a margin of 2, or for 80 % of the best margin where 2 is out of reach. doc/sizing.rst describes the search, its limits and the wiring allowance.
+
+    .venv/bin/eggtimer size --workers 2          # or make size
+    .venv/bin/eggtimer check-prediction          # or make check-prediction
+
+`make check-prediction` also runs benches/critical_current.sp and benches/growth.sp on every chosen core at typical, and holds the tool's critical current and tau to them within 25 % and its Re(Z_in) within 10 %. The chosen cores and both sides of the check, from `make check-prediction` at commit b9d6be9 (schematic level, typical):
+
+| f_s (GHz) | core | V_DD1 (V) | margin, tool / ngspice | I_crit, tool / ngspice (mA) | tau, tool / ngspice (ns) |
+|---|---|---|---|---|---|
+| 0.84 | cascoded | 0.941 | 2.000 / 2.112 | 0.1161 / 0.1115 | 719.8 / 667.0 |
+| 1.05 | cascoded | 1.2 | 4.503 / 4.559 | 0.0822 / 0.0807 | 125.5 / 124.8 |
+| 1.17 | cascoded | 0.894 | 2.001 / 2.113 | 0.0994 / 0.0960 | 598.2 / 549.1 |
+| 1.30 | cascoded | 0.946 | 1.999 / 2.119 | 0.1681 / 0.1603 | 416.6 / 383.0 |
+| 1.64 | cascoded | 1.046 | 1.562 / 1.680 | 0.3009 / 0.2791 | 501.0 / 419.2 |
+
+The worst-corner margin of the 1.05 GHz core is 2.455 (ff_bcs_hot) for the plain core and 4.223 (ss_wcs_hot) for the cascoded one, at schematic level with the wiring allowance. The plain core never starts the 1.64 GHz resonator (best margin 0.823), so that resonator runs on the cascoded core at a target of 80 % of its best margin.
+
 ## Getting started
 
 You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, Magic, Netgen, KLayout, Python 3.11 or newer, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in signoff/pending.
@@ -55,7 +74,7 @@ You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, Magic, N
 On a fresh machine, two commands build and test everything:
 
     make          # Python package in .venv, device tables in build/gmid, resonator includes in build/resonators, layout in build/gds/pierce_core.gds
-    make test     # everything in make, the unit tests, eggtimer analyse, then signoff run signoff/pierce.toml
+    make test     # everything in make, the unit tests, eggtimer analyse, make check-prediction, then signoff run signoff/pierce.toml
 
 CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending. On an empty cache the device tables take about six minutes of that on two cores.
 
@@ -75,6 +94,8 @@ The testbenches are plain ngspice decks in benches/. `signoff` runs them on the 
 |---|---|---|
 | zin | AC current across XI and XO at f_s, with the resonator's C0 in place and its motional branch left out (C0, R_M and f_s from build/resonators/resonator_1p05.inc) | gain_margin, rezin_ohm |
 | leakage | operating point with EN low | ipd_na, the current from VDD1 and VDD |
+
+benches/critical_current.sp and benches/growth.sp are jinja2 templates around benches/testbench.j2. `make check-prediction` renders them for each sized core at schematic level, and signoff does not run them.
 
 ## Sign-off
 
