@@ -65,6 +65,16 @@ A full sweep of the 12 corners from an empty cache (`make bench-tables WORKERS=2
 | 1.30 | cascoded | 0.946 | 1.999 / 2.119 | 0.1681 / 0.1603 | 416.6 / 383.0 |
 | 1.64 | cascoded | 1.046 | 1.562 / 1.680 | 0.3009 / 0.2791 | 501.0 / 419.2 |
 
+The chosen cores, from `eggtimer size` at the same commit (W/L in um, fingers x finger width, C1 and C2 as square cap_cmim sides):
+
+| f_s (GHz) | M1 | M1C | M2 | M2C | header | C1, C2 (um) | VBN, VDD1 - VBP (V) |
+|---|---|---|---|---|---|---|---|
+| 0.84 | 50/0.13, 5 x 10 | 180/0.5, 90 x 2 | 70/0.13, 35 x 2 | 175/0.2, 35 x 5 | 240/0.13 | 5.545, 11.495 | 0.75, 0.85 |
+| 1.05 | 44/0.2, 22 x 2 | 265/0.13, 53 x 5 | 100/0.2, 50 x 2 | 400/0.13, 80 x 5 | 65/0.13 | 5.545, 9.125 | 0.75, 0.85 |
+| 1.17 | 70/0.13, 7 x 10 | 260/0.5, 130 x 2 | 70/0.13, 35 x 2 | 145/0.13, 29 x 5 | 240/0.13 | 5.545, 9.58 | 0.71, 0.85 |
+| 1.30 | 90/0.13, 9 x 10 | 324/0.5, 162 x 2 | 72/0.13, 36 x 2 | 220/0.13, 44 x 5 | 240/0.13 | 6.655, 7.985 | 0.71, 0.85 |
+| 1.64 | 80/0.13, 8 x 10 | 216/0.5, 108 x 2 | 70/0.13, 35 x 2 | 174/0.2, 87 x 2 | 260/0.13 | 5.03, 5.03 | 0.71, 0.89 |
+
 The worst-corner margin of the 1.05 GHz core is 2.455 (ff_bcs_hot) for the plain core and 4.223 (ss_wcs_hot) for the cascoded one, at schematic level with the wiring allowance. The plain core never starts the 1.64 GHz resonator (best margin 0.823), so that resonator runs on the cascoded core at a target of 80 % of its best margin.
 
 ## Getting started
