@@ -199,7 +199,7 @@ After the first core landed, a schematic search found that the plain inverter ca
      - With the header switch in place the cascodes have no headroom at the hot corners before any swing, and no fixed pair of gate voltages keeps all four devices in saturation at every corner.
      - medium
      - The bias cell makes the gate voltages from replicas that follow the trip point, the header, L and widths are sized for headroom, and the least headroom is reported at every corner.
-     - eggtimer analyse prints the least headroom at every corner (table below), and tests/test_pierce_tables.py, test_headroom_matches_ngspice_at_fs_hot, holds it to ngspice (M1C -12.4 mV against -11.7 mV). The 40 samples and the kicked large-signal margin are not built yet.
+     - eggtimer analyse prints the least headroom at every corner (table below), and tests/test_pierce_tables.py, test_headroom_matches_ngspice_at_fs_hot, holds it to ngspice (M1C -12.4 mV against -11.7 mV). The sizing holds every saturated device 20 mV beyond saturation at every corner, and the sized cascoded core keeps at least +21 mV (XM1 at sf_hot) with its gates fixed at 0.75 V and VDD1 - 0.85 V (eggtimer size at commit b9d6be9, schematic level). The 40 samples and the kicked large-signal margin are not built yet.
    * - DR-16
      - Amplitude control through the cascode gates is steep and moves with the corner. At ss_wcs_cold the margin falls from 3 to 1 over less than 100 mV of VBN, so an overshoot can stop the oscillation.
      - medium

@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from eggtimer import kit, spice, zin
+from eggtimer.netlist import NetlistError, read_subcircuit
 
 BENCHES = Path(__file__).parents[1] / "benches"
 VDD = 1.2
@@ -26,11 +27,11 @@ def render(bench, netlist, subckt, corner, resonator_include, conditions, folder
     include = Path(resonator_include).resolve()
     if not include.is_file():
         raise BenchError(f"{include}: no resonator include (run make models)")
-    cascode = not math.isnan(conditions.vbn)
     try:
+        cascode = "VBN" in [pin.upper() for pin in read_subcircuit(netlist, subckt).pins]
         nets = zin.core_nets(netlist, subckt, conditions if cascode else None)
         models = kit.model_lines(corner)
-    except (zin.ZinError, kit.KitError) as error:
+    except (NetlistError, zin.ZinError, kit.KitError) as error:
         raise BenchError(str(error)) from None
     try:
         template = environment(folder).get_template(bench)

@@ -48,10 +48,10 @@ STARTS = {
     "plain": (
         {"devices": {"XM1": Size("nmos", 40.0, 0.13, 4), "XM2": Size("pmos", 70.0, 0.13, 14),
                      "XMSW": Size("pmos", 60.0, 0.13, 12)},
-         "capacitors": {"XC1": 16.28, "XC2": 23.04}, "gates": (math.nan, math.nan)},
+         "capacitors": {"XC1": 16.28, "XC2": 23.04}, "gates": (None, None)},
         {"devices": {"XM1": Size("nmos", 30.0, 0.2, 6), "XM2": Size("pmos", 50.0, 0.2, 10),
                      "XMSW": Size("pmos", 60.0, 0.13, 12)},
-         "capacitors": {"XC1": 16.28, "XC2": 23.04}, "gates": (math.nan, math.nan)},
+         "capacitors": {"XC1": 16.28, "XC2": 23.04}, "gates": (None, None)},
     ),
     "cascode": (
         {"devices": {"XM1": Size("nmos", 50.0, 0.2, 10), "XM1C": Size("nmos", 400.0, 0.13, 80),
@@ -115,8 +115,8 @@ class Design:
     topology: str
     devices: tuple
     capacitors: tuple
-    vbn: float = math.nan
-    vbp_below: float = math.nan
+    vbn: float | None = None
+    vbp_below: float | None = None
 
     @classmethod
     def starts(cls, topology):

@@ -129,3 +129,20 @@ def test_missing_resonator_include_fails(start_core, tmp_path):
     with pytest.raises(benches.BenchError, match="no resonator include"):
         critical.simulate(netlist, "pierce_start", kit.corner_named("typical"), resonator,
                           tmp_path / "none.inc", conditions, folder / "none")
+
+
+def test_plain_core_sweeps_without_gate_sources(tmp_path):
+    resonator = bvd.find(bvd.read_table(ROOT / "data" / "resonators.csv"), "1.05")
+    design = sizing.Design.starts("plain")[0]
+    netlist = sizing.write_netlist(design, tmp_path / "core.spice", "pierce_plain", "1.05", "tests/test_critical.py")
+    conditions = design.conditions(sizing.conditions_for("plain"))
+    typical = kit.corner_named("typical")
+    deck = benches.render(critical.BENCH, netlist, "pierce_plain", typical, INCLUDE, conditions,
+                          supplies=critical.supplies())
+    assert "VBN" not in deck and "XDUT XI XO EN VDD1 VDD 0 pierce_plain" in deck
+    found = critical.simulate(netlist, "pierce_plain", typical, resonator, INCLUDE, conditions, tmp_path / "run")
+    _, current = found.crossing()
+    tables = gmid.sweep([typical], folder=ROOT / "build" / "gmid")["typical"]
+    _, tool = pierce.critical_current(design.core(), tables, resonator, conditions)
+    print(f"plain start core: critical current {current * 1e3:.4f} mA from ngspice, {tool * 1e3:.4f} mA from the tool")
+    assert tool == pytest.approx(current, rel=0.25)

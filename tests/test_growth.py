@@ -58,6 +58,16 @@ def test_inverted_waveform_gives_the_same_tau():
     assert inverted.tau == pytest.approx(upright.tau, rel=0.005)
 
 
+def test_envelope_is_half_the_peak_to_peak_value():
+    # an offset of 0.9 % of the final value, below the 1 uA kick so that every cycle crosses zero
+    time, signal = synthetic(120e-9, 100e-6, 1e-6, 1500)
+    middles, amplitudes = growth.cycle_envelope(time, signal + 0.9e-6)
+    found = growth.fit(middles, amplitudes)
+    print(f"with an offset: final {found.final * 1e6:.3f} uA, tau {found.tau * 1e9:.2f} ns")
+    assert found.final == pytest.approx(100e-6, rel=0.005)
+    assert found.tau == pytest.approx(120e-9, rel=0.01)
+
+
 def test_envelope_that_never_settles_fails():
     middles, amplitudes = growth.cycle_envelope(*synthetic(100e-9, 1.0, 10e-6, 800))
     with pytest.raises(growth.GrowthError, match="has not settled"):
