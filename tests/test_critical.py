@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from eggtimer import benches, critical, gmid, kit, pierce, sizing
+from eggtimer import benches, critical, gmid, kit, pierce, sizing, zin
 from eggtimer import resonator as bvd
 
 ROOT = Path(__file__).parents[1]
@@ -146,3 +146,16 @@ def test_plain_core_sweeps_without_gate_sources(tmp_path):
     _, tool = pierce.critical_current(design.core(), tables, resonator, conditions)
     print(f"plain start core: critical current {current * 1e3:.4f} mA from ngspice, {tool * 1e3:.4f} mA from the tool")
     assert tool == pytest.approx(current, rel=0.25)
+
+
+def test_sweep_point_against_the_zin_testbench(start_core):
+    folder, resonator, design, netlist, _ = start_core
+    conditions = design.conditions(sizing.conditions_for("cascode", wiring=False))
+    found = critical.simulate(netlist, "pierce_start", kit.corner_named("typical"), resonator, INCLUDE, conditions,
+                              folder / "point").at(1.2)
+    bias = zin.GateBias(conditions.vbn, conditions.vbp, 1 / conditions.bias_conductance, conditions.decap)
+    run = zin.simulate(netlist, "pierce_start", "typical", INCLUDE, folder / "zin", vdd1=1.2, bias=bias)
+    print(f"Re(Z_in) at 1.2 V: sweep {found.rezin:.3f} ohm at {found.current * 1e3:.4f} mA, "
+          f"zin testbench {run.rezin_ohm:.3f} ohm at {run.idd1_ma:.4f} mA")
+    assert found.rezin == pytest.approx(run.rezin_ohm, rel=1e-3)
+    assert found.current * 1e3 == pytest.approx(run.idd1_ma, rel=1e-3)
