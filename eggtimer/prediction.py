@@ -27,7 +27,6 @@ class Figures:
     rezin: float
     tau: float | None
     current: float | None
-    critical_vdd1: float | None
     best: tuple
 
     @property
@@ -58,7 +57,7 @@ def tool_figures(sized, typical):
     if search.below_range:
         raise PredictionError(f"{sized.resonator.name} GHz: the tool's margin is above 1 already at "
                               f"{search.vdd1:g} V, below the critical-current search")
-    return Figures(result.gain_margin, result.zin.real, result.tau, current, search.vdd1, sized.best)
+    return Figures(result.gain_margin, result.zin.real, result.tau, current, sized.best)
 
 
 def ngspice_figures(sized, corner, include, netlist, folder, ngspice="ngspice"):
@@ -78,7 +77,7 @@ def ngspice_figures(sized, corner, include, netlist, folder, ngspice="ngspice"):
         tau = growth.simulate(netlist, sized.subckt, corner, resonator, include, conditions, folder / "growth",
                               cycles, ngspice=ngspice).tau
     return Figures(point.margin, point.rezin, tau, None if crossing is None else crossing[1],
-                   None if crossing is None else crossing[0], (best.vdd1, best.margin))
+                   (best.vdd1, best.margin))
 
 
 def compare(name, topology, vdd1, tool, measured):

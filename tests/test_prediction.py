@@ -9,8 +9,8 @@ from eggtimer import prediction
 BEST = (1.2, 4.0)
 
 
-def figures(margin=4.0, rezin=-328.0, tau=100e-9, current=0.1e-3, vdd1=0.8):
-    return prediction.Figures(margin, rezin, tau, current, vdd1, BEST)
+def figures(margin=4.0, rezin=-328.0, tau=100e-9, current=0.1e-3):
+    return prediction.Figures(margin, rezin, tau, current, BEST)
 
 
 def compared(name="1.05", **tool):
@@ -54,8 +54,8 @@ def test_worst_with_a_nan_error_fails():
 
 
 def test_no_start_on_either_side_is_a_miss():
-    tool = prediction.Figures(0.9, -74.0, None, None, None, (1.32, 0.904))
-    measured = prediction.Figures(0.88, -72.0, None, None, None, (1.32, 0.885))
+    tool = prediction.Figures(0.9, -74.0, None, None, (1.32, 0.904))
+    measured = prediction.Figures(0.88, -72.0, None, None, (1.32, 0.885))
     comparison = prediction.compare("1.64", "cascode", None, tool, measured)
     print(comparison.misses)
     assert not comparison.passes
@@ -64,7 +64,7 @@ def test_no_start_on_either_side_is_a_miss():
 
 
 def test_start_on_one_side_only_is_a_miss():
-    tool = prediction.Figures(0.9, -74.0, None, None, None, (1.32, 0.904))
+    tool = prediction.Figures(0.9, -74.0, None, None, (1.32, 0.904))
     comparison = prediction.compare("1.64", "cascode", None, tool, figures(margin=1.3))
     assert comparison.misses == ["the tool finds no V_DD1 that starts it, ngspice gives margin 4.000 at 1.20 V"]
     growing = prediction.compare("1.05", "cascode", 1.2, figures(), figures(tau=None))
