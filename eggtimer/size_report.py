@@ -107,6 +107,7 @@ def size_command(arguments):
 
 
 def check_command(arguments):
+    start = time.monotonic()
     try:
         chosen, tables = size_and_report(arguments)
         _, failed = prediction.check(chosen, tables, arguments.resonators, arguments.out, arguments.runs,
@@ -116,6 +117,7 @@ def check_command(arguments):
         print(f"eggtimer check-prediction: {error}", file=sys.stderr)
         print("check-prediction: FAIL")
         return 1
+    print(f"sizing and benches took {time.monotonic() - start:.0f} s")
     print("check-prediction: FAIL" if failed else "check-prediction: PASS")
     return 1 if failed else 0
 
