@@ -49,7 +49,7 @@ First review
      - The 1.64 GHz resonator never starts, because its C0 bounds -Re(Z_in) at 2.3 R_M and the best core reaches a margin of 0.8.
      - high
      - The tool reports that no V_DD1 starts it, and its acceptance case is a listed miss.
-     - The plain core still does not start it (best 0.823 at 1.28 V at typical, eggtimer size at commit b9d6be9). The cascoded core does (best 1.952 at typical), so it is the chosen core, and make check-prediction passes it: margin 1.562 from the tool and 1.680 from ngspice at 1.046 V (doc/sizing.rst). tests/test_sizing.py, test_resonator_that_never_starts_has_no_supply, covers a core that never starts, and tests/test_prediction.py, test_no_start_on_either_side_is_a_miss, its report.
+     - The plain core still does not start it (best 0.823 at 1.28 V at typical, eggtimer size at commit b9d6be9). The cascoded core does (best 1.952 at typical), so it is the chosen core, and make check-prediction passes it: margin 1.562 from the tool and 1.680 from ngspice at 1.0463 V (doc/sizing.rst). tests/test_sizing.py, test_resonator_that_never_starts_has_no_supply, covers a core that never starts, and tests/test_prediction.py, test_no_start_on_either_side_is_a_miss, its report.
    * - DR-8
      - trnoise breakpoints slow the growth in the simulator. A 50 ps noise step with a 20 ps maximum step doubled tau.
      - high
@@ -402,3 +402,5 @@ CI time
 The CI time of each landing is printed at the end of .ci/run. For commit 2b930c0, the core extracted with wire resistance, .ci/run on a clean clone with an empty HOME and the run held to two cores (taskset) took 49 s. In that run the checks reported 4 s for extraction, 11 s for DRC and 20 s for the 12 zin corners, the 40 mismatch samples and the 24 leakage runs, some of them side by side. The transient slow-down after extraction (DR-12) is not measured yet, because the startup testbench does not exist.
 
 The device tables added a sweep of every corner from an empty cache. For commit 6301733, .ci/run on a clean clone with an empty HOME, held to two cores, took 416 s, of which the table sweep took 329 s (348 ngspice runs). The unit tests took 14 s, and signoff reported 4 s for extraction, 9 s for DRC and 17 s for the spec runs.
+
+The sizing and the prediction check added three runs of make check-prediction to CI: one before signoff and two inside signoff's faults check, on a clean copy and on the copy with gm2_dropped. For commit 851e3e8, .ci/run on a clean clone with an empty HOME, held to two cores, took 1577 s. The table sweep took 464 s, the sizing 121 s of the first prediction check, and signoff's faults check 606 s.

@@ -73,7 +73,7 @@ The figures below come from `make check-prediction` at commit b9d6be9. Every cor
      - tau, ngspice (ns)
    * - 0.84
      - cascode
-     - 0.941
+     - 0.9406
      - 2.000
      - 2.112
      - 0.1161
@@ -91,7 +91,7 @@ The figures below come from `make check-prediction` at commit b9d6be9. Every cor
      - 124.8
    * - 1.17
      - cascode
-     - 0.894
+     - 0.8937
      - 2.001
      - 2.113
      - 0.0994
@@ -100,7 +100,7 @@ The figures below come from `make check-prediction` at commit b9d6be9. Every cor
      - 549.1
    * - 1.30
      - cascode
-     - 0.946
+     - 0.9461
      - 1.999
      - 2.119
      - 0.1681
@@ -109,7 +109,7 @@ The figures below come from `make check-prediction` at commit b9d6be9. Every cor
      - 383.0
    * - 1.64
      - cascode
-     - 1.046
+     - 1.0463
      - 1.562
      - 1.680
      - 0.3009

@@ -59,11 +59,11 @@ A full sweep of the 12 corners from an empty cache (`make bench-tables WORKERS=2
 
 | f_s (GHz) | core | V_DD1 (V) | margin, tool / ngspice | I_crit, tool / ngspice (mA) | tau, tool / ngspice (ns) |
 |---|---|---|---|---|---|
-| 0.84 | cascoded | 0.941 | 2.000 / 2.112 | 0.1161 / 0.1115 | 719.8 / 667.0 |
+| 0.84 | cascoded | 0.9406 | 2.000 / 2.112 | 0.1161 / 0.1115 | 719.8 / 667.0 |
 | 1.05 | cascoded | 1.2 | 4.503 / 4.559 | 0.0822 / 0.0807 | 125.5 / 124.8 |
-| 1.17 | cascoded | 0.894 | 2.001 / 2.113 | 0.0994 / 0.0960 | 598.2 / 549.1 |
-| 1.30 | cascoded | 0.946 | 1.999 / 2.119 | 0.1681 / 0.1603 | 416.6 / 383.0 |
-| 1.64 | cascoded | 1.046 | 1.562 / 1.680 | 0.3009 / 0.2791 | 501.0 / 419.2 |
+| 1.17 | cascoded | 0.8937 | 2.001 / 2.113 | 0.0994 / 0.0960 | 598.2 / 549.1 |
+| 1.30 | cascoded | 0.9461 | 1.999 / 2.119 | 0.1681 / 0.1603 | 416.6 / 383.0 |
+| 1.64 | cascoded | 1.0463 | 1.562 / 1.680 | 0.3009 / 0.2791 | 501.0 / 419.2 |
 
 The chosen cores, from `eggtimer size` at the same commit (W/L in um, fingers x finger width, C1 and C2 as square cap_cmim sides):
 
