@@ -159,3 +159,8 @@ def test_sweep_point_against_the_zin_testbench(start_core):
           f"zin testbench {run.rezin_ohm:.3f} ohm at {run.idd1_ma:.4f} mA")
     assert found.rezin == pytest.approx(run.rezin_ohm, rel=1e-3)
     assert found.current * 1e3 == pytest.approx(run.idd1_ma, rel=1e-3)
+
+
+def test_margin_of_exactly_one_at_the_start_fails():
+    with pytest.raises(critical.CriticalError, match="crossing lies below the sweep"):
+        sweep(1.0, 1.5).crossing()

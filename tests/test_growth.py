@@ -179,3 +179,44 @@ def test_missing_ngspice_fails(tmp_path):
                         ngspice="no-such-ngspice")
     print(error.value)
     assert "ngspice not found" in str(error.value) and "no-such-ngspice" in str(error.value)
+
+
+def unit_sine(offset=0.0, phase=0.3, cycles=20, samples=50):
+    time = np.arange(cycles * samples) / samples
+    return time, np.sin(2 * math.pi * time + phase) + offset
+
+
+def test_sample_on_zero_starts_one_cycle():
+    middles, amplitudes = growth.cycle_envelope(np.arange(9.0), np.array([-1, 0, 1, 0, -1, 0, 1, 0, -1.0]))
+    print(f"middles {list(middles)}, amplitudes {list(amplitudes)}")
+    assert list(middles) == [3.0] and list(amplitudes) == [1.0]
+
+
+def test_one_crossing_is_not_a_cycle():
+    with pytest.raises(growth.GrowthError, match="fewer than two"):
+        growth.cycle_envelope(np.arange(4.0), np.array([-1.0, 1.0, 0.5, -0.5]))
+
+
+def test_cycle_middles_of_a_sine():
+    # sin(2 pi t + 0.3) rises through zero at 1 - 0.3/(2 pi), so its first cycle is centred half a period later
+    middles, amplitudes = growth.cycle_envelope(*unit_sine())
+    print(f"first middle {middles[0]:.5f}")
+    assert middles[0] == pytest.approx(1.5 - 0.3 / (2 * math.pi), abs=1e-3)
+    assert amplitudes == pytest.approx(1.0, rel=1e-3)
+    _, shifted = growth.cycle_envelope(*unit_sine(offset=0.5))
+    assert shifted == pytest.approx(1.0, rel=1e-3)
+
+
+def test_fit_at_the_least_cycle_count():
+    # 20 skipped, exactly 30 fitted and 6 final cycles, growing as exp(0.08 k)
+    amplitudes = np.array([1e-3 * math.exp(0.08 * k) for k in range(50)] + [1.0] * 6)
+    found = growth.fit(np.arange(56.0), amplitudes)
+    print(found)
+    assert (found.first, found.last, found.count) == (20, 49, 30)
+    assert found.tau == pytest.approx(12.5)
+
+
+def test_decay_inside_the_window_fails():
+    amplitudes = np.array([0.05 * math.exp(-k / 50) for k in range(90)] + [1.0] * 10)
+    with pytest.raises(growth.GrowthError, match="does not grow"):
+        growth.fit(np.arange(100.0), amplitudes)

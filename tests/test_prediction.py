@@ -1,10 +1,11 @@
 """Comparison of the tool's predictions with ngspice"""
 
 import math
+from types import SimpleNamespace
 
 import pytest
 
-from eggtimer import prediction
+from eggtimer import critical, prediction
 
 BEST = (1.2, 4.0)
 
@@ -110,3 +111,42 @@ def test_row_prints_both_sides_and_the_errors():
     assert printed[5] == "-5.0 %"
     assert printed[6:9] == ("0.1200", "0.1000", "+20.0 %")
     assert printed[9:] == ("70.0", "100.0", "-30.0 %", "miss")
+
+
+def test_margin_of_exactly_one_does_not_start():
+    tool = prediction.Figures(0.9, -74.0, None, None, (1.32, 0.904))
+    comparison = prediction.compare("1.64", "cascode", None, tool, figures(margin=1.0))
+    print(comparison.misses)
+    assert comparison.misses[0].startswith("neither")
+
+
+def test_ngspice_figures_take_the_crossing(monkeypatch, tmp_path):
+    # margin 0.5 at 1.1 V and 1.5 at 1.2 V, so the crossing is halfway, at 1.5 mA
+    found = critical.Sweep([critical.Point(1.1, 1e-3, -0.5 * 82, 82.0), critical.Point(1.2, 2e-3, -1.5 * 82, 82.0)])
+    monkeypatch.setattr(critical, "simulate", lambda *arguments, **settings: found)
+    sized = SimpleNamespace(resonator=SimpleNamespace(r_m=82.0), conditions=SimpleNamespace(vdd1=1.2), subckt="x",
+                            started=False)
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("")
+    result = prediction.ngspice_figures(sized, None, None, netlist, tmp_path)
+    print(result)
+    assert result.current == pytest.approx(1.5e-3)
+    assert result.margin == pytest.approx(1.5) and result.tau is None
+    assert result.best == (1.2, pytest.approx(1.5))
+
+
+def test_missing_netlist_fails(tmp_path):
+    sized = SimpleNamespace(resonator=None, conditions=None, subckt="x", started=True)
+    with pytest.raises(prediction.PredictionError, match="no netlist of the sized core"):
+        prediction.ngspice_figures(sized, None, None, tmp_path / "none.spice", tmp_path)
+
+
+def test_unlisted_miss_alone_fails():
+    lines, failed = prediction.verdict([compared("1.05", tau=200e-9)], set())
+    assert failed and lines == ["prediction miss: 1.05 GHz: tau off by +100.0 % (limit 25 %)"]
+
+
+def test_listed_name_of_no_resonator_is_named():
+    lines, failed = prediction.verdict([compared("1.05")], {"1.64"})
+    assert failed and lines == ["listed miss for no checked resonator: project:check:prediction:1.64"]
+    assert prediction.verdict([compared("1.05")], set()) == ([], False)

@@ -2,12 +2,14 @@
 
 import math
 from dataclasses import replace
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
 
 from eggtimer import cli, gmid, kit, pierce, sizing, spice
 from eggtimer import resonator as bvd
+from eggtimer.pierce import Size
 
 ROOT = Path(__file__).parents[1]
 CACHE = ROOT / "build" / "gmid"
@@ -218,3 +220,68 @@ def test_size_command_prints_what_the_netlist_gives(tmp_path, typical, resonator
     print(f"printed {margin} at {vdd1} V, netlist gives {again:.4f}")
     assert again == pytest.approx(margin, abs=6e-4)
     assert (tmp_path / "pierce_1p30_plain.spice").is_file()
+
+
+def test_soft_least_of_equal_and_distant_margins():
+    assert sizing.soft_least([2.0, 2.0], 30.0) == pytest.approx(2.0 - math.log(2) / 30)
+    assert sizing.soft_least([1.0, 30.0], sizing.SHARPNESS) == pytest.approx(1.0)
+
+
+def corner(name, current=1e-3, headroom=0.1, margin=3.0, failure=""):
+    return sizing.CornerResult(name, margin, current, {"XM1": headroom}, failure)
+
+
+def evaluation(*corners, sleep=0.0):
+    return sizing.Evaluation(sizing.Design.starts("plain")[0], {result.corner: result for result in corners}, sleep)
+
+
+def test_violation_adds_current_and_headroom():
+    # 20 mV short of the floor at 50 mV a unit, with the current at its limit
+    assert sizing.violation(corner("a", current=2.5e-3, headroom=0.0), LIMITS) == pytest.approx(0.4)
+    assert sizing.violation(corner("a", current=3e-3, headroom=0.0), LIMITS) == pytest.approx(0.6)
+
+
+def test_design_violation_is_the_largest():
+    assert evaluation(sleep=20e-9).violation(LIMITS) == pytest.approx(1.0)
+    assert evaluation(corner("a"), corner("b", current=3e-3)).violation(LIMITS) == pytest.approx(0.2)
+    assert evaluation(corner("b", current=3e-3), corner("a")).violation(LIMITS) == pytest.approx(0.2)
+
+
+def test_nan_margin_without_a_failure_fails():
+    with pytest.raises(sizing.SizingError, match="corner b: no margin"):
+        evaluation(corner("a"), corner("b", margin=math.nan)).worst
+
+
+def test_an_equal_design_does_not_beat_the_best():
+    search = SimpleNamespace(limits=LIMITS)
+    outside = evaluation(corner("a", current=3e-3))
+    inside = evaluation(corner("a"))
+    assert not sizing.Search.may_beat(search, outside, outside)
+    assert not sizing.Search.may_beat(search, inside, inside)
+    assert sizing.Search.may_beat(search, inside, outside)
+    assert not sizing.Search.may_beat(search, outside, inside)
+    assert sizing.Search.may_beat(search, evaluation(corner("a", margin=3.01)), inside)
+
+
+def test_a_core_that_starts_wins_over_a_larger_merit():
+    (a, _), (b, _) = sized("a", 1.1), sized("b", 1.2, started=False)
+    assert sizing.choose([b, a]) is a and sizing.choose([a, b]) is a
+
+
+def test_device_moves():
+    moves = list(sizing.device_sizes("XM1", Size("nmos", 40.0, 0.13, 4)))
+    named = dict(moves)
+    print([(label, size.w_um, size.l_um, size.fingers) for label, size in moves])
+    assert (named["finger 5 um"].w_um, named["finger 5 um"].fingers) == (40.0, 8)
+    assert (named["finger 2 um"].w_um, named["finger 2 um"].fingers) == (40.0, 20)
+    assert [(label, size.l_um) for label, size in moves if label in ("shorter", "longer")] == [("longer", 0.2)]
+    assert named["fingers up 1.5"].fingers == 6 and named["fingers down 1.5"].fingers == 3
+    single = list(sizing.device_sizes("XM1", Size("nmos", 2.0, 0.13, 1)))
+    assert all(size.fingers >= 1 for _, size in single)
+
+
+def test_gate_moves_go_both_ways():
+    moves = dict(sizing.neighbours(sizing.Design.starts("cascode")[0]))
+    assert moves["vbn -0.04 V"].vbn == pytest.approx(0.71)
+    assert moves["vbn +0.04 V"].vbn == pytest.approx(0.79)
+    assert moves["vbp_below +0.01 V"].vbp_below == pytest.approx(0.86)
