@@ -399,7 +399,7 @@ The plain optimum stays below 3 at every corner, as DR-1 found. The cascoded cor
 Probe of the sizing and the prediction check
 --------------------------------------------
 
-A helper that had no part in the code ran 34 one-line mutants of eggtimer/critical.py, eggtimer/growth.py, eggtimer/prediction.py and the search functions of eggtimer/sizing.py against their four test files, in a clone at commit 9c0df4a. Eight were caught and 26 passed every test. The survivors were boundary cases (a margin of exactly 1, exactly 30 fitted cycles, a sample on zero), figures that no test read (the cycle middles, the size of a violation, which name a verdict line carries), the largest-violation and acceptance logic of the search, which no test reached from outside the limits, and the direction of the device and gate moves. Each now has a case in tests/test_critical.py, tests/test_growth.py, tests/test_prediction.py or tests/test_sizing.py. Four of the mutants (the violation sign, the acceptance step, the choice of a core that starts and the sign of a gate move) were applied again after the cases were written and each failed a test. The other 22 were not run again. The probe is a score and is not part of CI.
+A helper that had no part in the code ran 34 one-line mutants of eggtimer/critical.py, eggtimer/growth.py, eggtimer/prediction.py and the search functions of eggtimer/sizing.py against their four test files, in a clone at commit 9c0df4a. Eight were caught and 26 passed every test. The survivors were boundary cases (a margin of exactly 1, exactly 30 fitted cycles, a sample on zero), figures that no test read (the cycle middles, the size of a violation, which name a verdict line carries), the largest-violation and acceptance logic of the search, which no test reached from outside the limits, and the direction of the device and gate moves. Each now has a case in tests/test_critical.py, tests/test_growth.py, tests/test_prediction.py or tests/test_sizing.py. All 26 were applied again to a clone at commit 222a45c and run against the same four files, less the 13 tests that run ngspice or a whole sizing, and each failed a test. The probe is a score and is not part of CI.
 
 CI time
 -------
