@@ -408,4 +408,5 @@ The CI time of each landing is printed at the end of .ci/run. For commit 2b930c0
 
 The device tables added a sweep of every corner from an empty cache. For commit 6301733, .ci/run on a clean clone with an empty HOME, held to two cores, took 416 s, of which the table sweep took 329 s (348 ngspice runs). The unit tests took 14 s, and signoff reported 4 s for extraction, 9 s for DRC and 17 s for the spec runs.
 
-The sizing and the prediction check added three runs of make check-prediction to CI: one before signoff and two inside signoff's faults check, on a clean copy and on the copy with gm2_dropped. For commit 851e3e8, .ci/run on a clean clone with an empty HOME, held to two cores while other runs used the remaining cores, took 1577 s. The table sweep took 464 s, the sizing 121 s of the first prediction check, and signoff's faults check 606 s.
+The sizing and the prediction check added three runs of make check-prediction to CI: one before signoff and two inside signoff's faults check, on a clean copy and on the copy with gm2_dropped. For commit 97d5643, .ci/run on a clean clone with an empty HOME, held to two cores, took 1948 s and passed, with 404 unit tests. The table sweep took 551 s, the first prediction check 387 s (144 s of it sizing), and signoff's faults check 762 s. An earlier run at commit 851e3e8, which shared the machine with other runs, took 1577 s.
+
