@@ -6,9 +6,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import jinja2
-
-from eggtimer import gmid, kit, pierce
+from eggtimer import benches, gmid, kit, pierce, zin
 from eggtimer.pierce import Size
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -298,11 +296,7 @@ class Search:
         self.log = log
         self.cache = {}
         self.evaluations = 0
-        typical = [tables for tables in tables_by_corner.values()
-                   if tables.corner.process == "tt" and tables.corner.temp == 27]
-        if not typical:
-            raise SizingError("the sizing needs the typical corner (tt at 27 C) for the header's off current")
-        self.typical = typical[0]
+        self.typical = typical_of(tables_by_corner)
 
     def corner(self, design, name):
         key = (design, name)
@@ -333,9 +327,6 @@ class Search:
             return partial.violation(limits) < best_violation
         return partial.violation(limits) == 0 and partial.score > best.score * (1 + MARGIN_STEP)
 
-    def beats(self, candidate, best):
-        return self.may_beat(candidate, best)
-
     def run(self, start):
         best = self.evaluate(start)
         self.log(f"  start: {describe_evaluation(best, self.limits)}")
@@ -347,7 +338,7 @@ class Search:
             candidates = sorted(neighbours(best.design), key=lambda item: item[0] != last)
             for label, design in candidates:
                 found = self.evaluate(design, order, best)
-                if found is None or not self.beats(found, best):
+                if found is None or not self.may_beat(found, best):
                     continue
                 best, last = found, label
                 moves += 1
@@ -373,8 +364,7 @@ def describe_evaluation(evaluation, limits):
 
 # netlists
 
-PINS = {"plain": ("XI", "XO", "EN", "VDD1", "VDD", "VSS"),
-        "cascode": ("XI", "XO", "EN", "VDD1", "VDD", "VSS", "VBN", "VBP")}
+PINS = {"plain": zin.PLAIN_PINS, "cascode": zin.CASCODE_PINS}
 MODELS = {"nmos": kit.NMOS, "pmos": kit.PMOS}
 
 
@@ -393,9 +383,7 @@ def netlist_text(design, subckt, resonator_name, source):
         plus, minus = pierce.CAPACITORS[name]
         return f"{name} {plus} {minus} {kit.CMIM} w={side:.6g}u l={side:.6g}u"
 
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template("core.spice.j2").render(
+    return benches.environment(TEMPLATES).get_template("core.spice.j2").render(
         subckt=subckt, topology=design.topology, resonator=resonator_name, source=source,
         pins=PINS[design.topology], device=device, capacitor=capacitor)
 
@@ -482,7 +470,7 @@ def size(resonator, tables_by_corner, topology, limits, log=print):
     for number, start in enumerate(Design.starts(topology), start=1):
         log(f"{resonator.name} GHz {topology}, start {number}")
         found = search.run(start)
-        if best is None or search.beats(found, best):
+        if best is None or search.may_beat(found, best):
             best = found
     if best.violation(limits) > 0:
         raise SizingError(f"{resonator.name} GHz {topology}: no design found inside the limits "

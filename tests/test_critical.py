@@ -84,13 +84,25 @@ def test_supplies_hold_the_extra_point():
     assert values == sorted(values)
 
 
+def start_netlist(topology, folder, subckt):
+    """The 1.05 GHz resonator and the first start point of a topology, written as a netlist."""
+    resonator = bvd.find(bvd.read_table(ROOT / "data" / "resonators.csv"), "1.05")
+    design = sizing.Design.starts(topology)[0]
+    netlist = sizing.write_netlist(design, folder / "core.spice", subckt, "1.05", "tests/test_critical.py")
+    return resonator, design, netlist, design.conditions(sizing.conditions_for(topology))
+
+
+def tool_critical_current(design, resonator, conditions):
+    tables = gmid.sweep([kit.corner_named("typical")], folder=ROOT / "build" / "gmid")["typical"]
+    search, current = pierce.critical_current(design.core(), tables, resonator, conditions)
+    print(f"tool: {search.vdd1:.4f} V at {current * 1e3:.4f} mA")
+    return current
+
+
 @pytest.fixture(scope="module")
 def start_core(tmp_path_factory):
     folder = tmp_path_factory.mktemp("critical")
-    resonator = bvd.find(bvd.read_table(ROOT / "data" / "resonators.csv"), "1.05")
-    design = sizing.Design.starts("cascode")[0]
-    netlist = sizing.write_netlist(design, folder / "core.spice", "pierce_start", "1.05", "tests/test_critical.py")
-    return folder, resonator, design, netlist, design.conditions(sizing.conditions_for("cascode"))
+    return (folder, *start_netlist("cascode", folder, "pierce_start"))
 
 
 def test_crossing_against_a_second_run(start_core):
@@ -109,10 +121,7 @@ def test_crossing_against_a_second_run(start_core):
     assert point.current == pytest.approx(current, rel=0.03)
 
     # and the tool's own critical current
-    tables = gmid.sweep([typical], folder=ROOT / "build" / "gmid")["typical"]
-    search, tool = pierce.critical_current(design.core(), tables, resonator, conditions)
-    print(f"tool: {search.vdd1:.4f} V at {tool * 1e3:.4f} mA")
-    assert tool == pytest.approx(current, rel=0.25)
+    assert tool_critical_current(design, resonator, conditions) == pytest.approx(current, rel=0.25)
 
 
 def test_missing_ngspice_fails(start_core):
@@ -132,20 +141,15 @@ def test_missing_resonator_include_fails(start_core, tmp_path):
 
 
 def test_plain_core_sweeps_without_gate_sources(tmp_path):
-    resonator = bvd.find(bvd.read_table(ROOT / "data" / "resonators.csv"), "1.05")
-    design = sizing.Design.starts("plain")[0]
-    netlist = sizing.write_netlist(design, tmp_path / "core.spice", "pierce_plain", "1.05", "tests/test_critical.py")
-    conditions = design.conditions(sizing.conditions_for("plain"))
+    resonator, design, netlist, conditions = start_netlist("plain", tmp_path, "pierce_plain")
     typical = kit.corner_named("typical")
     deck = benches.render(critical.BENCH, netlist, "pierce_plain", typical, INCLUDE, conditions,
                           supplies=critical.supplies())
     assert "VBN" not in deck and "XDUT XI XO EN VDD1 VDD 0 pierce_plain" in deck
     found = critical.simulate(netlist, "pierce_plain", typical, resonator, INCLUDE, conditions, tmp_path / "run")
     _, current = found.crossing()
-    tables = gmid.sweep([typical], folder=ROOT / "build" / "gmid")["typical"]
-    _, tool = pierce.critical_current(design.core(), tables, resonator, conditions)
-    print(f"plain start core: critical current {current * 1e3:.4f} mA from ngspice, {tool * 1e3:.4f} mA from the tool")
-    assert tool == pytest.approx(current, rel=0.25)
+    print(f"plain start core: critical current {current * 1e3:.4f} mA from ngspice")
+    assert tool_critical_current(design, resonator, conditions) == pytest.approx(current, rel=0.25)
 
 
 def test_sweep_point_against_the_zin_testbench(start_core):
