@@ -66,7 +66,7 @@ First review
      - t_valid only from a settled envelope whose smaller pin meets 300 mV, otherwise the run length as a lower bound. Runs of at least 16 us. A second M3 fault against the swing row.
      - Not built yet.
    * - DR-11
-     - PSP's cgd leaves out the overlap, 0.11 fF where cgdol is 17.2 fF at W = 40 um.
+     - PSP's cgd leaves out the gate-drain overlap cgdol, which is far larger (figures for M1 in Device tables and the small-signal model, section Device tables).
      - high
      - The tables carry cgd + cgdol and cgs + cgsol, checked against AC Y-parameters at one point.
      - tests/test_gmid.py, test_gate_drain_capacitance_matches_ac (C_gd of a 10 um device, 4.945 fF nMOS and 4.061 fF pMOS in both) and test_overlap_follows_the_finger_count
@@ -206,7 +206,7 @@ After the first core landed, a schematic search found that the plain inverter ca
      - The amplitude loop acts through a device in the VDD1 path, whose margin-1 point moves smoothly with its control.
      - Not built yet (the amplitude loop).
 
-The tool's margin against the decoupling capacitance, with the bias cell modelled as 20 kohm at each gate, at ss_wcs_cold:
+The table below gives the tool's margin at ss_wcs_cold against the decoupling capacitance, with the bias cell modelled as 20 kohm at each gate. The figures are printed by tests/test_pierce_tables.py, test_margin_rises_with_decap_at_ss_wcs_cold, at commit aaa3084.
 
 .. list-table::
    :header-rows: 1
@@ -216,22 +216,20 @@ The tool's margin against the decoupling capacitance, with the bias cell modelle
      - 0.5 pF
      - 1 pF
      - 2 pF
-     - 5 pF
    * - gain margin, tool
      - 3.207
      - 3.468
      - 3.606
      - 3.690
-     - 3.747
 
-At 0.5 pF ngspice gives 3.506 with the same decap and resistance.
+At 5 pF the margin is the cascoded margin at ss_wcs_cold in the table under Both cores at every corner, which uses the same decap and resistance. At 0.5 pF the same test runs ngspice with the same decap and resistance, and it gives 3.506.
 
 Both cores at every corner
 --------------------------
 
-The figures below are printed by make analyse (eggtimer analyse at V_DD1 = 1.2 V, schematic level with no wiring allowance, cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF) at commit aecd323. The bound is 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) divided by R_M, with the C0' that each core leaves between XI and XO. The plain core is design/pierce_core.spice, and the cascoded core is the test netlist tests/cases/cores/cascode_core.spice with the sizes of the schematic search.
+The figures below are printed by make analyse (eggtimer analyse at V_DD1 = 1.2 V, schematic level with no wiring allowance, cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF) at commit aecd323. The bound is 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) divided by R_M, with the C0' that each core leaves between XI and XO. The plain core is design/pierce_core.spice, and the cascoded core is the reference netlist design/cascode_reference.spice with the sizes of the schematic search.
 
-The plain core predicts 1.96 at ss_wcs_cold, and its bound lies between 3.17 and 3.49, so its C0' leaves little room above 3 even before output conductance takes its share. The cascoded core predicts 3.72 at its worst corner (ss_wcs_hot) with a bound of 4.47 to 4.68, but M1C is 12 mV into triode at fs_hot and 1 mV from it at ff and 125 C, as DR-15 found. These are schematic figures. For the plain core at typical, signoff's zin testbench gives 2.60 on the schematic (tests/test_zin.py, test_plain_core_matches_signoff) and 2.48 on the extracted core (the signoff run at commit 5f85fdd).
+The plain core predicts 1.96 at ss_wcs_cold, and its bound lies between 3.17 and 3.49, so its C0' leaves little room above 3 even before output conductance takes its share. The cascoded core predicts 3.72 at its worst corner (ss_wcs_hot) with a bound of 4.47 to 4.68, but M1C is 12 mV into triode at fs_hot and 1 mV from it at ff and 125 C, as DR-15 found. These are schematic figures. For the plain core at typical, signoff's zin testbench gives 2.48 on the extracted core (the signoff run at commit 5f85fdd).
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +398,72 @@ Probe of the sizing and the prediction check
 --------------------------------------------
 
 A helper that had no part in the code ran 34 one-line mutants of eggtimer/critical.py, eggtimer/growth.py, eggtimer/prediction.py and the search functions of eggtimer/sizing.py against their four test files, in a clone at commit 9c0df4a. Eight were caught and 26 passed every test. The survivors were boundary cases (a margin of exactly 1, exactly 30 fitted cycles, a sample on zero), figures that no test read (the cycle middles, the size of a violation, which name a verdict line carries), the largest-violation and acceptance logic of the search, which no test reached from outside the limits, and the direction of the device and gate moves. Each now has a case in tests/test_critical.py, tests/test_growth.py, tests/test_prediction.py or tests/test_sizing.py. All 26 were applied again to a clone at commit 222a45c and run against the same four files, less the 13 tests that run ngspice or a whole sizing, and each failed a test. The probe is a score and is not part of CI.
+
+Review of the tables and the small-signal model
+-----------------------------------------------
+
+A review of the tool at commit aaa3084 found eight faults and a random draw of 40 one-line mutants of the product code (seed 20261224), of which 13 passed all 291 tests of that time. Each fault below has a test that fails at aaa3084 and passes after the repair, except the pMOS square law, which was right and had no test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - repair
+     - test
+   * - analyse printed "below 0.4 V" for a core that never starts (1.64 GHz, plain core, typical)
+     - "below 0.4 V" only where the search starts above a margin of 1, "not reached" otherwise
+     - tests/test_analyse.py, test_critical_current_text and test_core_that_never_starts_reads_not_reached
+   * - the worst-corner pick had no test and took a NaN margin
+     - one function, worst(), with the refusals of pierce.least
+     - tests/test_analyse.py, test_worst_corner_is_the_least_margin (both orders) and test_worst_corner_refuses_a_garbled_margin
+   * - critical_scale returned its scan start where the core started there
+     - the scan starts from the passive network and steps up from a millionth of the core's g_m
+     - tests/test_pierce_model.py, test_critical_gm_of_a_core_far_above_critical (2 to 100000 times critical, against the closed form)
+   * - tests/test_zin.py wrapped signoff sim and read its run log
+     - the test is gone, the tool renders benches/zin.sp, and the copy in the package is dropped
+     - tests/test_zin.py, test_deck_is_the_signoff_bench and test_changed_bench_fails
+   * - an installed copy looked for project files under site-packages
+     - project files come from the working directory or --root, and the cascoded reference core is design/cascode_reference.spice
+     - tests/test_analyse.py, test_installed_package_runs_with_root and test_installed_package_outside_the_project_fails
+   * - the layout rated an unlisted strap for 0 mA
+     - an unlisted device or net is refused by name
+     - tests/test_core_layout.py, test_device_or_net_without_a_rating_fails and test_new_trunk_without_a_rating_fails
+   * - the table cache key left out cornerRES.lib
+     - the resistor models are hashed with the MOS and MIM models
+     - tests/test_gmid.py, test_changed_resistor_models_refuse_the_cache
+   * - the square law was compared with ngspice for M1 only
+     - none needed
+     - tests/test_pierce_tables.py, test_tau_and_square_law_by_hand, now for M1 and M2
+
+The 13 surviving mutants and the tests that now catch them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mutant
+     - caught by
+   * - gm_crit from g_m2 alone
+     - tests/test_stamps.py, test_gm_crit_against_the_two_node_pierce (an independent two-node calculation, 10 % limit)
+   * - vittoz_gm_crit with omega and R_M swapped
+     - tests/test_stamps.py, test_gm_crit_vittoz_closed_form
+   * - drain-charge stamp with gate and source exchanged
+     - tests/test_stamps.py, test_device_stamp_by_hand (every symbol of a single device against its Y-parameters)
+   * - source-junction scaling inverted
+     - tests/test_stamps.py, test_junctions_scale_with_the_kit_diffusion_areas
+   * - the geometry list, the run count and the argument order of the overlap run in the table sweep
+     - tests/test_gmid.py, a real sweep of one geometry at typical on a small grid against an operating point and the full table, and test_default_grid_holds_every_sizing_geometry
+   * - the cache format number
+     - tests/test_gmid.py, test_committed_table_file_is_read and test_table_file_of_another_format_is_refused
+   * - the first port of a subcircuit dropped in eggtimer coupling
+     - tests/test_coupling.py, test_port_list_gives_the_spelling and test_first_port_without_capacitors_reads_zero
+   * - the below-range test in analyse negated
+     - tests/test_analyse.py, test_critical_current_text
+   * - a shorter drain bar in layout/mos.py, a larger Metal1 minimum area for the gate pad, a tolerance of 2e-9 um in layout/mim.py
+     - none: the drawn core does not change, or only signoff's DRC would see it
+
+The draw is a score and is not part of CI. The mutants were applied again one by one to clones with the new tests, and each failed a test, except the last three.
+
+While writing these tests, a helper found that pytest.approx allows an absolute error of 1e-12 unless told otherwise, so every comparison of a capacitance in farads passed whatever the value. Every pytest.approx in tests/ now names its absolute tolerance, which is zero unless the test gives one in the unit it compares. Three tests then failed, each on a wrong expected value: the sum of the coupling pairs of tests/cases/coupling/split_nets.spice is 18.4 fF and not 19.6 fF, and the two port-capacitance tests of tests/test_pierce_model.py left out that the header lets VP move, and that C_gs of M2 and the hold device load XI. The tool was right in all three, and the tests now hold it to 1e-6. One entry of the default table grid, the single-finger pmos of L = 0.13 um and 1 um, is read by no device of either core, so removing it goes unseen by any test.
 
 CI time
 -------

@@ -62,7 +62,7 @@ The project rates Metal1 to Metal5 at 1 mA per um of width and every contact and
 
 XI and XO carry no DC current outside the plates. Their trunks and the via stacks to the capacitor plates are sized for the motional current limit of 1.5 mA, because the motional current flows through them into C1 and C2. The gate landings of M1 and M2 and the other XI and XO stubs carry only the small current that charges the gates, and they have a single Via1 and a few Via2 cuts.
 
-M1 has 4 fingers of 10 um, the widest the MOS primitive draws. Narrow fingers of sg13_lv_nmos lower the transconductance at the slow corner. At schematic level and ss_wcs_cold, M1 in 20, 8, 6 and 4 fingers gave gain margins of 1.73, 1.87, 1.91 and 1.97 (signoff sim signoff/pierce.toml zin --schematic --corner ss_wcs_cold --samples 0, with M2 and MSW as drawn). Wide Metal1 fingers carry the larger current of each finger instead.
+M1 has 4 fingers of 10 um, the widest the MOS primitive draws, because narrow fingers of sg13_lv_nmos lower the transconductance and with it the gain margin at the slow corner. Wide Metal1 fingers carry the larger current of each finger instead.
 
 XI and XO
 ---------

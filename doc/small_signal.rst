@@ -6,13 +6,13 @@ The sizing tool predicts the bias point, Z_in, gain margin, critical transconduc
 Device tables
 -------------
 
-eggtimer/gmid.py sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process and temperature of every locked corner, and cap_cmim through cornerCAP.lib. You run it with
+You build the tables with the command below (or with make tables).
 
 ::
 
-    .venv/bin/eggtimer tables --workers 2          # or make tables
+    .venv/bin/eggtimer tables --workers 2
 
-Each device of the grid below is swept as a reference device of two fingers, and every field is stored per um of width. pMOS axes and values are stored as magnitudes (V_SG, V_SD, V_BS).
+It sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process and temperature of every locked corner, and cap_cmim through cornerCAP.lib. Each device of the grid below is swept as a reference device of two fingers, and every field is stored per um of width. pMOS axes and values are stored as magnitudes (V_SG, V_SD, V_BS).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,9 @@ Each device of the grid below is swept as a reference device of two fingers, and
    * - V_SB
      - 0 to 0.9 V in 0.1 V steps
    * - L and finger width
-     - 0.13, 0.2, 0.35 and 0.5 um, each with 2, 5 and 10 um fingers; 0.13 um with 1 um fingers; nMOS 4 um with one 0.15 um finger (M3)
+     - 0.13, 0.2, 0.35 and 0.5 um, each with 2, 5 and 10 um fingers
+   * - further L and finger width
+     - 0.13 um with 1 um fingers, and nMOS 4 um with one 0.15 um finger (M3)
 
 .. list-table::
    :header-rows: 1
@@ -46,11 +48,21 @@ Each device of the grid below is swept as a reference device of two fingers, and
    * - vdsat, vth
      - vdss, vth
 
-PSP's cgd leaves out the overlap, which is why cgdol is added. At W = 40 um and L = 0.13 um, cgd is 0.12 fF and cgdol 18.2 fF.
-
 A device is looked up only at its own L and finger width, because the current per um changes by several percent from one finger width to the next. Two effects of the finger count are corrected from the kit itself. The overlap per um falls with the finger count as 1 + k/ng, and k is measured at every corner from a twin of eight fingers beside each reference device. The junction capacitances are scaled by the source and drain areas that the kit's subcircuit gives each device.
 
-Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's model files. A garbled or mismatched file is refused and never swept over, so you must delete it.
+PSP's cgd leaves out the gate-drain overlap, which is almost all of C_gd, so the tables add cgdol to it. For M1 as drawn (W = 40 um in 4 fingers, L = 0.13 um) at typical and V_GS = V_DS = 0.6 V, cgd is below 1 % of cgdol, as the table below shows. The figures are read from the tables with the overlap corrected to 4 fingers, and tests/test_overlap.py prints them on the code of commit aaa3084.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field of M1
+     - value
+   * - cgd (PSP, without overlap)
+     - 0.12 fF
+   * - cgdol
+     - 18.2 fF
+
+Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
 
 Bias point
 ----------
@@ -74,7 +86,7 @@ The matrix is written once with sympy in eggtimer/pierce.py, turned into a numpy
    * - cascoded
      - XI, XO, VP, CN and CP (the cascode sources), VBN and VBP (the cascode gates)
 
-Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. Each cascode gate has a decoupling capacitor to its rail and the output conductance of the bias cell, so the matrix shows what a small decap costs. An ideal source ties the gate node to its rail.
+Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. Each cascode gate has a decoupling capacitor to its rail and the output conductance of the bias cell, so the matrix shows what a small decap costs. With an ideal source the gate node is tied to its rail.
 
 Z_in is the impedance between XI and XO that the motional branch sees, with C0 in place. From it the tool gives:
 
@@ -86,7 +98,7 @@ Z_in is the impedance between XI and XO that the motional branch sees, with C0 i
    * - gain margin
      - -Re(Z_in) / R_M at f_s
    * - critical g_m
-     - g_m1 + g_m2 scaled together until -Re(Z_in) first reaches R_M
+     - g_m1 + g_m2 scaled together until -Re(Z_in) first reaches R_M, scanned up in 10 % steps from a millionth of the core's g_m and then bisected
    * - tau
      - 2 L_m / (-Re(Z_in) - R_M), none where the core does not start
    * - C0', C1', C2'
@@ -101,12 +113,12 @@ C0' is read from the reverse admittance, so it holds only what couples XO back t
 V_DD1 searches
 --------------
 
-The gain margin peaks inside the V_DD1 range, so the tool scans 0.8 V to 1.32 V in 20 mV steps, reports the largest margin, and then bisects between the last scan point below the chosen margin and the first one above it. A margin that no V_DD1 in range reaches is reported with the best margin and where it occurs. The critical current is found in the same way from 0.4 V with a margin of 1, because at the hot fast corners the margin is already above 1 at 0.8 V.
+The gain margin peaks inside the V_DD1 range, so the tool scans 0.8 V to 1.32 V in 20 mV steps, reports the largest margin, and then bisects between the last scan point below the chosen margin and the first one above it. A margin that no V_DD1 in range reaches is reported with the best margin and where it occurs. The critical current is found in the same way from 0.4 V with a margin of 1, because at the hot fast corners the margin is already above 1 at 0.8 V. eggtimer analyse prints "below 0.4 V" where the margin is above 1 already at 0.4 V, and "not reached" where no V_DD1 up to 1.32 V starts the core.
 
 Checks against ngspice
 ----------------------
 
-The tool is held to ngspice at schematic level in tests/test_pierce_tables.py. The figures below are from that test at commit aecd323.
+The tool is held to ngspice at schematic level in tests/test_pierce_tables.py. Re(Z_in) must agree within 10 %, and the figures below are from that test at commit aecd323.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +144,31 @@ The tool is held to ngspice at schematic level in tests/test_pierce_tables.py. T
      - -313.8 ohm
      - 1.1 %
 
-The limit is 10 %. The cascoded core is the test netlist tests/cases/cores/cascode_core.spice (M1 50/0.2 um, M2 100/0.2 um, cascodes 400/0.13 um, C1 = C2 = 200 fF) with ideal gate sources at VBN = 0.75 V and VBP = VDD1 - 0.85 V. The same test holds the bias voltages within 5 mV and the current, g_m1 and g_m2 within 3 % of an ngspice operating point, the headroom of M1C and M2 at fs_hot within 5 mV, C0' within 2 % of the reverse admittance of the core, the critical supply at ff_bcs_hot (0.635 V, where ngspice gives a margin of 1.005), and the margin with a 0.5 pF decap at ss_wcs_cold within 10 %.
+The cascoded core is the reference netlist design/cascode_reference.spice (M1 50/0.2 um, M2 100/0.2 um, cascodes 400/0.13 um, C1 = C2 = 200 fF) with ideal gate sources at VBN = 0.75 V and VBP = VDD1 - 0.85 V. The same test holds the tool to ngspice in the checks below.
 
-The model reads -Re(Z_in) about 1 % low at all four points. Its capacitances are reciprocal apart from the drain charge term, which is the likely cause, but this was not separated out. Note that multilinear interpolation reads id and gm up to about 4 % high midway between points in weak inversion, where the cores never operate.
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - against ngspice
+     - limit
+   * - bias voltages
+     - operating point
+     - 5 mV
+   * - current, g_m1 and g_m2
+     - operating point
+     - 3 %
+   * - headroom of M1C and M2 at fs_hot
+     - operating point
+     - 5 mV
+   * - C0'
+     - reverse admittance of the core
+     - 2 %
+   * - critical supply at ff_bcs_hot (0.635 V)
+     - margin at that supply (1.005)
+     - 0.1 from a margin of 1
+   * - margin with a 0.5 pF decap at ss_wcs_cold
+     - margin
+     - 10 %
+
+The model reads -Re(Z_in) about 1 % low at all four points. The likely cause is the drain charge term, the only part of its capacitances that is not reciprocal, but it has not been separated out. Note that multilinear interpolation reads id and gm up to about 4 % high midway between points in weak inversion, where the cores never operate.

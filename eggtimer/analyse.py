@@ -2,17 +2,14 @@
 
 import math
 import sys
-from pathlib import Path
 
-from eggtimer import gmid, kit, pierce
+from eggtimer import gmid, kit, pierce, project
 from eggtimer import resonator as bvd
 from eggtimer.text import print_table
 
-ROOT = Path(__file__).parents[1]
 NETLISTS = {
-    "plain": (ROOT / "design" / "pierce_core.spice", "pierce_core"),
-    # cascoded reference sizes until the sizing tool writes its own core
-    "cascode": (ROOT / "tests" / "cases" / "cores" / "cascode_core.spice", "pierce_cascode"),
+    "plain": (project.PLAIN_CORE, "pierce_core"),
+    "cascode": (project.CASCODE_CORE, "pierce_cascode"),
 }
 
 HEAD = ("corner", "V_X V", "drop mV", "I mA", "gm1 mS", "gm2 mS", "sum mS", "sq-law mS", "C0' fF",
@@ -35,12 +32,18 @@ def supply_text(search):
     return f"{search.vdd1:.3f} V" if search.reached else "not reached"
 
 
+def critical_text(search, current):
+    if search.below_range:
+        return f"below {search.scan[0][0]:g} V"
+    return "not reached" if current is None else f"{current * 1e3:.3f}"
+
+
 def row(result, critical, search, chosen):
     bias = result.bias
     name, value = result.least_headroom
     tau = result.tau
     best_vdd1, best_margin = search.best
-    current = "below 0.4 V" if critical is None else f"{critical * 1e3:.3f}"
+    current = critical_text(*critical)
     return (result.corner, f"{bias.v_x:.3f}", f"{bias.drop * 1e3:.1f}", f"{bias.current * 1e3:.3f}",
             f"{result.gm1 * 1e3:.2f}", f"{result.gm2 * 1e3:.2f}", f"{result.gm_sum * 1e3:.2f}",
             f"{result.gm_square_law * 1e3:.2f}", f"{result.c0_prime * 1e15:.1f}", f"{result.zin.real:.1f}",
@@ -50,15 +53,20 @@ def row(result, critical, search, chosen):
             (supply_text(search),) if chosen else ())
 
 
+def worst(results):
+    """The result of least gain margin."""
+    corner, _ = pierce.least({result.corner: result.gain_margin for result in results})
+    return next(result for result in results if result.corner == corner)
+
+
 def report(core, tables_by_corner, resonator, conditions, margin=None):
     rows = [HEAD + ((f"V_DD1 for {margin:g}",) if margin else ())]
     results = []
     for name, tables in tables_by_corner.items():
+        # margin at the given supply, then the supply searches
         result = pierce.analyse(core, tables, resonator, conditions)
         search = pierce.supply_for_margin(core, tables, resonator, margin or math.inf, conditions)
-        critical_search, critical = pierce.critical_current(core, tables, resonator, conditions)
-        if critical_search.below_range:
-            critical = None
+        critical = pierce.critical_current(core, tables, resonator, conditions)
         rows.append(row(result, critical, search, margin))
         results.append(result)
     print_table(rows)
@@ -67,25 +75,30 @@ def report(core, tables_by_corner, resonator, conditions, margin=None):
 
 def run(arguments):
     try:
-        resonator = bvd.find(bvd.read_table(arguments.table), arguments.resonator)
+        # resonator and tables
+        table = project.file((arguments.table,))
+        resonator = bvd.find(bvd.read_table(table), arguments.resonator)
         corners = kit.select_corners(arguments.corners)
-        tables = gmid.sweep(corners, workers=arguments.workers, folder=Path(arguments.folder),
+        tables = gmid.sweep(corners, workers=arguments.workers, folder=project.path((arguments.folder,)),
                             log=lambda line: print(line, flush=True))
+
+        # every corner of each core
         topologies = pierce.TOPOLOGIES if arguments.topology == "both" else (arguments.topology,)
         for topology in topologies:
-            netlist, subckt = NETLISTS[topology]
+            parts, subckt = NETLISTS[topology]
+            netlist = project.file(parts)
             core = pierce.Core.from_netlist(netlist, subckt)
             conditions = conditions_from(arguments, topology)
-            print(f"\n{topology} core {subckt} from {netlist.relative_to(ROOT)}, {resonator.name} GHz resonator, "
+            print(f"\n{topology} core {subckt} from {'/'.join(parts)}, {resonator.name} GHz resonator, "
                   f"V_DD1 {conditions.vdd1:g} V, wiring {conditions.wiring_xi_xo * 1e15:g} fF across the port")
             if topology == "cascode":
                 gate = ("ideal sources" if math.isinf(conditions.bias_conductance) else
                         f"{arguments.bias_kohm:g} kohm and {arguments.decap_pf:g} pF")
                 print(f"cascode gates VBN {conditions.vbn:g} V, VBP V_DD1 - {conditions.vbp_below:g} V, {gate}")
             results = report(core, tables, resonator, conditions, arguments.margin)
-            worst = min(results, key=lambda result: result.gain_margin)
-            print(f"worst corner {worst.corner}: margin {worst.gain_margin:.3f}, bound {worst.bound_margin:.2f}")
-    except (bvd.ResonatorError, kit.KitError, gmid.TableError, pierce.PierceError) as error:
+            least = worst(results)
+            print(f"worst corner {least.corner}: margin {least.gain_margin:.3f}, bound {least.bound_margin:.2f}")
+    except (bvd.ResonatorError, kit.KitError, gmid.TableError, pierce.PierceError, project.ProjectError) as error:
         print(f"eggtimer analyse: {error}", file=sys.stderr)
         return 1
     return 0
@@ -95,7 +108,7 @@ def add_parser(commands):
     parser = commands.add_parser("analyse", help="bias, Z_in, margin and bound of both cores at every corner")
     parser.add_argument("--resonator", default="1.05", help="f_s in GHz as in the table")
     parser.add_argument("--topology", choices=("plain", "cascode", "both"), default="both")
-    parser.add_argument("--table", default=str(ROOT / "data" / "resonators.csv"))
+    parser.add_argument("--table", default="/".join(project.RESONATORS), help="resonator table, under the root")
     parser.add_argument("--corners", help="comma-separated corner names, default all")
     parser.add_argument("--vdd1", type=float, default=1.2)
     parser.add_argument("--vbn", type=float, default=0.75)
@@ -106,6 +119,6 @@ def add_parser(commands):
     parser.add_argument("--wiring-ff", type=float, default=0.0, help="wiring capacitance across XI and XO")
     parser.add_argument("--margin", type=float, help="also find the lowest V_DD1 that gives this gain margin")
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--folder", default="build/gmid")
+    parser.add_argument("--folder", default="build/gmid", help="table cache, under the root")
     parser.set_defaults(run=run)
     return parser

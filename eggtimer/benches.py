@@ -5,10 +5,9 @@ from pathlib import Path
 
 import jinja2
 
-from eggtimer import kit, spice, zin
+from eggtimer import kit, project, spice, zin
 from eggtimer.netlist import NetlistError, read_subcircuit
 
-BENCHES = Path(__file__).parents[1] / "benches"
 VDD = 1.2
 
 
@@ -16,12 +15,20 @@ class BenchError(spice.SpiceError):
     pass
 
 
-def environment(folder=BENCHES):
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(folder), undefined=jinja2.StrictUndefined,
+def bench_folder(folder=None):
+    """benches/ of the project unless a folder is given."""
+    found = project.path(project.BENCHES) if folder is None else Path(folder)
+    if not found.is_dir():
+        raise BenchError(f"{found}: no bench folder, so run eggtimer from the project's root or give --root")
+    return found
+
+
+def environment(folder=None):
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(bench_folder(folder)), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def render(bench, netlist, subckt, corner, resonator_include, conditions, folder=BENCHES, **settings):
+def render(bench, netlist, subckt, corner, resonator_include, conditions, folder=None, **settings):
     """Deck text of one bench for one core, with the testbench around it."""
     netlist = Path(netlist).resolve()
     include = Path(resonator_include).resolve()
@@ -36,7 +43,7 @@ def render(bench, netlist, subckt, corner, resonator_include, conditions, folder
     try:
         template = environment(folder).get_template(bench)
     except jinja2.TemplateNotFound:
-        raise BenchError(f"{Path(folder) / bench}: no such bench") from None
+        raise BenchError(f"{bench_folder(folder) / bench}: no such bench") from None
     return template.render(subckt=subckt, corner=corner, models=models, resonator=include, netlist=netlist,
                            nets=nets, conditions=conditions, cascode=cascode, vdd=VDD, inf=math.inf, **settings)
 

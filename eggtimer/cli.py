@@ -3,13 +3,13 @@
 import argparse
 import sys
 import time
-from pathlib import Path
 
 from eggtimer import analyse
 from eggtimer import bvd_ac
 from eggtimer import coupling
 from eggtimer import gmid
 from eggtimer import kit
+from eggtimer import project
 from eggtimer import resonator as bvd
 from eggtimer import size_report
 from eggtimer.text import print_table
@@ -28,8 +28,9 @@ def model_row(resonator, recovery):
 
 def models(arguments):
     try:
-        resonators = bvd.read_table(arguments.table)
-        recoveries = bvd_ac.check_table(resonators, arguments.out, arguments.table, arguments.ngspice)
+        resonators = bvd.read_table(project.file((arguments.table,)))
+        recoveries = bvd_ac.check_table(resonators, project.path((arguments.out,)), arguments.table,
+                                        arguments.ngspice)
     except (bvd.ResonatorError, bvd_ac.SweepError) as error:
         print(f"eggtimer models: {error}", file=sys.stderr)
         return 1
@@ -74,7 +75,7 @@ def tables(arguments):
     start = time.monotonic()
     try:
         corners = kit.select_corners(arguments.corners)
-        found = gmid.sweep(corners, workers=arguments.workers, folder=Path(arguments.folder),
+        found = gmid.sweep(corners, workers=arguments.workers, folder=project.path((arguments.folder,)),
                            ngspice=arguments.ngspice, log=lambda line: print(line, flush=True))
     except (kit.KitError, gmid.TableError) as error:
         print(f"eggtimer tables: {error}", file=sys.stderr)
@@ -114,8 +115,22 @@ def main(argv=None):
     parser_tables.set_defaults(run=tables)
     analyse.add_parser(commands)
     size_report.add_parsers(commands)
+    for command in (parser_models, parser_tables, commands.choices["analyse"], commands.choices["size"],
+                    commands.choices["check-prediction"]):
+        command.add_argument("--root", help="project folder that relative paths start from, "
+                                            "default the working directory")
     arguments = parser.parse_args(argv)
-    return arguments.run(arguments)
+
+    # project folder
+    try:
+        if getattr(arguments, "root", None):
+            project.set_root(arguments.root)
+        return arguments.run(arguments)
+    except project.ProjectError as error:
+        print(f"eggtimer {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        project.set_root(None)
 
 
 if __name__ == "__main__":

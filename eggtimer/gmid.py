@@ -315,7 +315,7 @@ def model_files(library):
 
 def models_digest(kit=pdk.KIT):
     folder = pdk.models_folder(kit)
-    paths = model_files(folder / pdk.MOS_LIB) + model_files(folder / pdk.CAP_LIB)
+    paths = model_files(folder / pdk.MOS_LIB) + model_files(folder / pdk.CAP_LIB) + model_files(folder / pdk.RES_LIB)
     paths += [pdk.kit_root(kit) / "libs.tech" / "ngspice" / "osdi" / name for name in pdk.OSDI]
     digest = hashlib.sha256()
     for path in paths:

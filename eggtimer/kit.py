@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from eggtimer import project
+
 KIT = "ihp-sg13g2"
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -21,9 +23,6 @@ RES_LIB = "cornerRES.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
-
-LIMITS = Path(__file__).parents[1] / "signoff" / "pierce.limits.toml"
-
 
 class KitError(RuntimeError):
     pass
@@ -82,11 +81,16 @@ def model_lines(corner, kit=KIT):
             f".temp {corner.temp:g}"]
 
 
-def read_corners(path=LIMITS):
+def limits_path(path=None):
+    """The specification, from the project unless a path is given."""
+    return project.path(project.LIMITS) if path is None else Path(path)
+
+
+def read_corners(path=None):
     """The locked corners of the specification, in its order."""
-    path = Path(path)
+    path = limits_path(path)
     if not path.is_file():
-        raise KitError(f"{path}: no specification")
+        raise KitError(f"{path}: no specification, so run eggtimer from the project's root or give --root")
     try:
         rows = tomllib.loads(path.read_text()).get("corner", [])
     except tomllib.TOMLDecodeError as error:
@@ -103,7 +107,7 @@ def read_corners(path=LIMITS):
     return corners
 
 
-def select_corners(names=None, path=LIMITS):
+def select_corners(names=None, path=None):
     """Locked corners named in a comma-separated list, in its order, or all of them."""
     corners = read_corners(path)
     if names is None:
@@ -117,11 +121,11 @@ def select_corners(names=None, path=LIMITS):
     return [named[name] for name in wanted]
 
 
-def corner_named(name, path=LIMITS):
+def corner_named(name, path=None):
     for corner in read_corners(path):
         if corner.name == name:
             return corner
-    raise KitError(f"{path}: no corner named {name!r}")
+    raise KitError(f"{limits_path(path)}: no corner named {name!r}")
 
 
 def layout_parameters(model, kit=KIT):

@@ -65,6 +65,9 @@ SATURATED = ("XM1", "XM2", "XM1C", "XM2C")
 # The square-law mobility factor is read where velocity saturation is still mild.
 SQUARE_LAW_OVERDRIVE = 0.2
 
+# critical g_m scan: first and last factor on the core's g_m, and the step
+CRITICAL_SCAN = (1e-6, 1e3, 1.1)
+
 # V_DD1 searches
 SUPPLY_RANGE = (0.8, 1.32)
 CRITICAL_START = 0.4
@@ -514,16 +517,15 @@ def critical_scale(topology, values, omega, r_m):
         scaled = dict(values, gm_XM1=values["gm_XM1"] * scale, gm_XM2=values["gm_XM2"] * scale)
         return -impedance(topology, scaled, omega)[0].real - r_m
 
-    # scan up from a tiny transconductance, then bisect the first crossing
-    previous = 1e-3
-    if excess(previous) >= 0:
-        return previous
-    scale = previous
-    while scale < 1e3:
-        scale *= 1.1
+    # The scan starts from the passive network, which cannot start, and then
+    # steps up from a millionth of the core's g_m to bisect the first crossing.
+    if excess(0.0) >= 0:
+        raise PierceError("the network starts without any transconductance")
+    previous, scale = 0.0, CRITICAL_SCAN[0]
+    while scale < CRITICAL_SCAN[1]:
         if excess(scale) >= 0:
-            return brentq(excess, previous, scale, xtol=1e-9, rtol=1e-9)
-        previous = scale
+            return brentq(excess, previous, scale, xtol=1e-12, rtol=1e-9)
+        previous, scale = scale, scale * CRITICAL_SCAN[2]
     return None
 
 

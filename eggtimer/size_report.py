@@ -2,16 +2,14 @@
 
 import sys
 import time
-from pathlib import Path
 
-from eggtimer import benches, gmid, kit, pierce, prediction, sizing
+from eggtimer import benches, gmid, kit, pierce, prediction, project, sizing
 from eggtimer import resonator as bvd
 from eggtimer.text import print_table
 
-ROOT = Path(__file__).parents[1]
 DEVICE_ORDER = ("XM1", "XM1C", "XM2", "XM2C", "XMSW")
 ERRORS = (bvd.ResonatorError, kit.KitError, gmid.TableError, pierce.PierceError, sizing.SizingError,
-          benches.BenchError, prediction.PredictionError)
+          benches.BenchError, prediction.PredictionError, project.ProjectError)
 
 
 def sizes_text(design):
@@ -60,11 +58,11 @@ def corner_row(result):
 
 
 def load(arguments):
-    resonators = bvd.read_table(arguments.table)
+    resonators = bvd.read_table(project.file((arguments.table,)))
     if arguments.resonator:
         resonators = [bvd.find(resonators, name.strip()) for name in arguments.resonator.split(",")]
     corners = kit.select_corners()
-    tables = gmid.sweep(corners, workers=arguments.workers, folder=Path(arguments.folder),
+    tables = gmid.sweep(corners, workers=arguments.workers, folder=project.path((arguments.folder,)),
                         log=lambda line: print(line, flush=True))
     return resonators, tables
 
@@ -75,7 +73,7 @@ def size_and_report(arguments):
     limits = sizing.Limits.from_spec()
     print(f"limits: core current {limits.current * 1e3:g} mA at every corner, headroom "
           f"{limits.headroom * 1e3:g} mV, header off current {limits.sleep * 1e9:g} nA at typical", flush=True)
-    chosen = sizing.size_all(resonators, tables, limits, arguments.out, workers=arguments.workers,
+    chosen = sizing.size_all(resonators, tables, limits, project.path((arguments.out,)), workers=arguments.workers,
                              log=lambda line: print(line, flush=True))
     typical = sizing.typical_of(tables)
 
@@ -110,8 +108,9 @@ def check_command(arguments):
     start = time.monotonic()
     try:
         chosen, tables = size_and_report(arguments)
-        _, failed = prediction.check(chosen, tables, arguments.resonators, arguments.out, arguments.runs,
-                                     arguments.pending, workers=arguments.workers,
+        _, failed = prediction.check(chosen, tables, project.path((arguments.resonators,)),
+                                     project.path((arguments.out,)), project.path((arguments.runs,)),
+                                     project.path((arguments.pending,)), workers=arguments.workers,
                                      log=lambda line: print(line, flush=True))
     except ERRORS as error:
         print(f"eggtimer check-prediction: {error}", file=sys.stderr)
@@ -129,12 +128,12 @@ def add_parsers(commands):
              check_command)):
         parser = commands.add_parser(name, help=help_text)
         parser.add_argument("--resonator", help="comma-separated f_s in GHz as in the table, default all")
-        parser.add_argument("--table", default=str(ROOT / "data" / "resonators.csv"))
+        parser.add_argument("--table", default="/".join(project.RESONATORS))
         parser.add_argument("--out", default="build/cores", help="folder of the netlists")
         parser.add_argument("--workers", type=int, default=2)
         parser.add_argument("--folder", default="build/gmid", help="table cache")
         if name == "check-prediction":
             parser.add_argument("--resonators", default="build/resonators", help="folder of the resonator includes")
             parser.add_argument("--runs", default="build/prediction", help="folder of the ngspice runs")
-            parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+            parser.add_argument("--pending", default="/".join(project.PENDING))
         parser.set_defaults(run=function)

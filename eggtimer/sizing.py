@@ -80,9 +80,9 @@ class SizingError(RuntimeError):
     pass
 
 
-def spec_limit(name, bound, path=kit.LIMITS):
+def spec_limit(name, bound, path=None):
     """A bound of a row of the specification."""
-    path = Path(path)
+    path = kit.limits_path(path)
     try:
         rows = tomllib.loads(path.read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -103,7 +103,7 @@ class Limits:
     sleep: float = SLEEP_BUDGET
 
     @classmethod
-    def from_spec(cls, path=kit.LIMITS, **settings):
+    def from_spec(cls, path=None, **settings):
         return cls(spec_limit("core_current", "max", path) * 1e-3, **settings)
 
 

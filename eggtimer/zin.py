@@ -4,19 +4,24 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from eggtimer import kit, spice
+from eggtimer import kit, project, spice
 from eggtimer.netlist import NetlistError, read_subcircuit
 
-TEMPLATES = Path(__file__).parent / "templates"
+BENCH = "zin.sp"
 TOLERANCE = 0.10
 TIMEOUT_S = 120
 OUTPUT = "run.out"
 
 PLAIN_PINS = ("XI", "XO", "EN", "VDD1", "VDD", "VSS")
 CASCODE_PINS = PLAIN_PINS + ("VBN", "VBP")
-FIGURES = ("idd1_ma", "v_xi", "v_xo", "rezin_ohm", "imzin_ohm", "gain_margin")
+FIGURES = ("idd_op_ma", "v_xi", "v_xo", "rezin_ohm", "imzin_ohm", "gain_margin")
+
+# lines of the signoff deck that a run of the tool replaces
+RESONATOR_LINE = ".include $ROOT/build/resonators/resonator_1p05.inc"
+VDD1_LINE = "VDD1 VDD1 0 {vdd}"
+VDD_LINE = "VDD VDD 0 {vdd}"
+EN_LINE = "VEN EN 0 {vdd}"
+DUT_LINE = "XDUT XI XO EN VDD1 VDD 0 pierce_core"
 
 
 class ZinError(spice.SpiceError):
@@ -73,12 +78,50 @@ def core_nets(path, subckt, bias):
     return ["0" if pin == "VSS" else pin for pin in pins]
 
 
-def render_deck(netlist_path, subckt, corner, resonator, nets, vdd1, vdd, bias):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template("zin.sp.j2").render(
-        subckt=subckt, corner=corner, models=kit.model_lines(corner), resonator=resonator,
-        netlist=netlist_path, nets=nets, vdd1=vdd1, vdd=vdd, bias=bias)
+def bias_lines(bias):
+    """Cascode gate drive, ideal or behind a resistance and decap."""
+    if bias is None:
+        return []
+    if bias.resistance == 0:
+        return ["", "* cascode gate drive", f"VBN VBN 0 {bias.vbn:.10g}", f"VBP VBP 0 {bias.vbp:.10g}"]
+    lines = ["", "* cascode gate drive",
+             f"VBN VBN_SOURCE 0 {bias.vbn:.10g}", f"RBN VBN_SOURCE VBN {bias.resistance:.10g}",
+             f"VBP VBP_SOURCE 0 {bias.vbp:.10g}", f"RBP VBP_SOURCE VBP {bias.resistance:.10g}"]
+    if bias.decap > 0:
+        lines += [f"CBN VBN 0 {bias.decap:.10g}", f"CBP VBP VDD1 {bias.decap:.10g}"]
+    return lines
+
+
+def render_deck(bench, netlist_path, subckt, corner, resonator, nets, vdd1, vdd, bias):
+    """The signoff zin deck with this run's models, resonator, supplies and core."""
+    bench = Path(bench)
+    try:
+        lines = bench.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ZinError(f"{bench}: {error}") from None
+    replaced = {
+        RESONATOR_LINE: [*kit.model_lines(corner), f".include {resonator}", f".include {netlist_path}"],
+        VDD1_LINE: [f"VDD1 VDD1 0 {vdd1:.10g}"],
+        VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
+        EN_LINE: [f"VEN EN 0 {vdd:.10g}"],
+        DUT_LINE: [f"XDUT {' '.join(nets)} {subckt}", *bias_lines(bias)],
+    }
+
+    # swap each known line, and refuse a placeholder left anywhere else
+    deck, found = [], {line: 0 for line in replaced}
+    for number, line in enumerate(lines, 1):
+        if line.strip() in replaced:
+            found[line.strip()] += 1
+            deck += replaced[line.strip()]
+        elif "{vdd}" in line or "$ROOT" in line:
+            raise ZinError(f"{bench}:{number}: '{line.strip()}' is a line that eggtimer cannot render")
+        else:
+            deck.append(line)
+    for line, count in found.items():
+        if count != 1:
+            raise ZinError(f"{bench}: the line '{line}' is there {count} times, "
+                           f"and eggtimer renders a deck with it exactly once")
+    return "\n".join(deck) + "\n"
 
 
 def read_run(path):
@@ -89,10 +132,11 @@ def read_run(path):
     except spice.SpiceError as error:
         raise ZinError(f"zin run in {path.parent} failed: {error}") from None
     return ZinRun(figures["rezin_ohm"], figures["imzin_ohm"], figures["gain_margin"],
-                  figures["idd1_ma"], figures["v_xi"], figures["v_xo"], path.parent)
+                  figures["idd_op_ma"], figures["v_xi"], figures["v_xo"], path.parent)
 
 
-def simulate(netlist, subckt, corner, resonator_include, folder, vdd1=1.2, vdd=1.2, bias=None, ngspice="ngspice"):
+def simulate(netlist, subckt, corner, resonator_include, folder, vdd1=1.2, vdd=1.2, bias=None, ngspice="ngspice",
+             bench=None):
     """Run the zin testbench on one core at one corner, given as a Corner or by name."""
     if isinstance(corner, str):
         try:
@@ -109,7 +153,8 @@ def simulate(netlist, subckt, corner, resonator_include, folder, vdd1=1.2, vdd=1
     # deck and models
     nets = core_nets(netlist_path, subckt, bias)
     try:
-        deck = render_deck(netlist_path, subckt, corner, resonator, nets, vdd1, vdd, bias)
+        bench = project.path(project.BENCHES) / BENCH if bench is None else bench
+        deck = render_deck(bench, netlist_path, subckt, corner, resonator, nets, vdd1, vdd, bias)
         init = kit.spiceinit()
     except kit.KitError as error:
         raise ZinError(str(error)) from None

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from eggtimer import project
 from eggtimer.netlist import NetlistError, read_subcircuit
 from layout import mim, mos, rings, tech, vias
 
@@ -32,26 +33,21 @@ JOINED = {end for pair in JOINS for end in pair}
 LEFT_TRUNKS = ["XI", "VSS", "ENB", "EN"]
 RIGHT_TRUNKS = ["XO", "VDD1", "VDD"]
 
-LIMITS = Path(__file__).parents[1] / "signoff" / "pierce.limits.toml"
-
-
-def spec_max(row):
-    """Upper limit of a row of the specification."""
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    [found] = [entry["max"] for entry in rows if entry["name"] == row]
-    return found
-
-
-# DC current of the core path, at the specification's core current limit
-CORE_CURRENT_MA = spec_max("core_current")
-DEVICE_CURRENT_MA = {"XM1": CORE_CURRENT_MA, "XM2": CORE_CURRENT_MA, "XMSW": CORE_CURRENT_MA}
+# DC current of the core path, rated at the specification's core current limit.
+# The enable inverter, the hold devices and the feedback bias carry none.
+# A device or net missing here is refused rather than drawn at the narrowest width.
+DEVICE_RATING = {"XM1": "core_current", "XM2": "core_current", "XMSW": "core_current",
+                 "XMENN": None, "XMENP": None, "XMHI": None, "XMHO": None, "XM3": None}
 
 # The supplies carry the core current. XI and XO carry the motional current,
 # up to its limit, and no DC current outside the plates. So do the
-# capacitors' via stacks and their bus.
-MOTIONAL_CURRENT_MA = spec_max("motional_current")
-TRUNK_CURRENT_MA = {"VSS": CORE_CURRENT_MA, "VDD1": CORE_CURRENT_MA,
-                    "XI": MOTIONAL_CURRENT_MA, "XO": MOTIONAL_CURRENT_MA}
+# capacitors' via stacks and their bus. EN, ENB and VDD carry only the
+# enable inverter's switching current.
+TRUNK_RATING = {"VSS": "core_current", "VDD1": "core_current",
+                "XI": "motional_current", "XO": "motional_current",
+                "EN": None, "ENB": None, "VDD": None}
+MOTIONAL = "motional_current"
+
 TRUNK_MIN_UM = 0.5
 TRUNK_SPACE_UM = 1.5
 ROW_GAP_UM = 1.5
@@ -73,9 +69,19 @@ class LayoutError(ValueError):
     pass
 
 
+def spec_maxima(path):
+    """Upper limits of the specification's rows, by name."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise LayoutError(f"{path}: no specification rows ({error})") from None
+    return {row["name"]: float(row["max"]) for row in rows if "max" in row}
+
+
 class Core:
-    def __init__(self, netlist):
+    def __init__(self, netlist, limits):
         self.netlist = netlist
+        self.limits = limits
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(CELL)
@@ -96,6 +102,23 @@ class Core:
             return "right"
         raise LayoutError(f"{owner}: net {net} has no trunk in the core layout")
 
+    def limit(self, row):
+        if row is None:
+            return 0.0
+        if row not in self.limits:
+            raise LayoutError(f"the specification has no maximum for {row}, which rates the core straps")
+        return self.limits[row]
+
+    def device_current(self, name):
+        if name not in DEVICE_RATING:
+            raise LayoutError(f"{self.netlist.path}: device {name} has no current rating in the core layout")
+        return self.limit(DEVICE_RATING[name])
+
+    def net_current(self, net):
+        if net not in TRUNK_RATING:
+            raise LayoutError(f"{self.netlist.path}: net {net} has no current rating in the core layout")
+        return self.limit(TRUNK_RATING[net])
+
     def stub(self, net, box, owner, current_ma=0.0):
         """Record a Metal2 box of owner that must reach the trunk of net."""
         self.stubs.setdefault(net, []).append((box, owner, current_ma))
@@ -115,7 +138,7 @@ class Core:
     def place_device(self, name, y):
         device = self.netlist.device(name)
         kind = MOS_KINDS[device.model]
-        current = DEVICE_CURRENT_MA.get(name, 0.0)
+        current = self.device_current(name)
         cell, terminals = mos.draw_mos(self.layout, name, kind, device.w_um, device.l_um, device.fingers,
                                        current_ma=current)
         turn = self.orientation(name, device)
@@ -144,7 +167,7 @@ class Core:
             if net in LEFT_TRUNKS or net in RIGHT_TRUNKS:
                 # a joined bar hands its DC current to the plate
                 self.stub(net, bar, f"{name} pin {pin}",
-                          TRUNK_CURRENT_MA.get(net, 0.0) if (name, pin) in JOINED else current)
+                          self.net_current(net) if (name, pin) in JOINED else current)
 
         # gate: carry Metal1 out of the device beside the gate strap, then to Metal2
         _, gate = placed["G"][0]
@@ -207,7 +230,7 @@ class Core:
                 raise LayoutError(f"{low} and {high}: the bars to join do not face each other")
             plate = db.Box(max(low_bar.left, high_bar.left), low_bar.bottom,
                            min(low_bar.right, high_bar.right), high_bar.top)
-            current = min(DEVICE_CURRENT_MA.get(low, 0.0), DEVICE_CURRENT_MA.get(high, 0.0))
+            current = min(self.device_current(low), self.device_current(high))
             if plate.width() < self.um(tech.width_for(current, 0)):
                 raise LayoutError(f"{low} and {high}: the plate is {plate.width() * self.layout.dbu:.2f} um wide, "
                                   f"too narrow for {current} mA")
@@ -219,7 +242,7 @@ class Core:
                 raise LayoutError(f"{name}: pin {pin} is on {net}, which has no trunk and no plate")
 
     def trunk_width(self, net):
-        width = self.um(tech.width_for(TRUNK_CURRENT_MA.get(net, 0.0), TRUNK_MIN_UM))
+        width = self.um(tech.width_for(self.net_current(net), TRUNK_MIN_UM))
         return width + width % (2 * tech.GRID_DBU)
 
     def trunk_room(self, net):
@@ -324,7 +347,7 @@ class Core:
             left = tech.snap(trunk.center().x - stack // 2)
             landing = db.Box(left, y, left + stack, y + stack)
             vias.via_stack(self.layout, self.top, "Metal3", "TopMetal1", landing, owner=f"{name} plus",
-                           current_ma=MOTIONAL_CURRENT_MA)
+                           current_ma=self.limit(MOTIONAL))
             if side == "left":
                 strap = db.Box(top_plate.right - stack, landing.bottom, landing.right, landing.top)
             else:
@@ -351,7 +374,7 @@ class Core:
         landing = db.Box(tech.snap(centre - width / 2), bus_bottom, tech.snap(centre - width / 2) + width,
                          bus_bottom + stack)
         vias.via_stack(self.layout, self.top, "Metal3", "Metal5", landing, owner=f"{self.bus_net} bus",
-                       current_ma=MOTIONAL_CURRENT_MA)
+                       current_ma=self.limit(MOTIONAL))
 
     def label_pins(self):
         for net in self.netlist.pins:
@@ -390,15 +413,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the Pierce core from its netlist")
     parser.add_argument("netlist")
     parser.add_argument("gds")
+    parser.add_argument("--root", help="project folder with the specification, default the working directory")
     args = parser.parse_args(argv)
 
-    # read sizes, then draw
+    # read limits and sizes, then draw
     print(f"reading {args.netlist}")
     try:
+        root = Path.cwd() if args.root is None else Path(args.root)
+        limits = spec_maxima(root.joinpath(*project.LIMITS))
         netlist = read_subcircuit(args.netlist, CELL)
         check_devices(netlist)
         print("drawing pierce_core")
-        layout = Core(netlist).build()
+        layout = Core(netlist, limits).build()
     except (NetlistError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -77,8 +77,8 @@ def test_recover_a_lorentzian():
     omega = 2 * np.pi * frequency
     conductance = np.real(1 / (r_m + 1j * (omega * l_m - 1 / (omega * c_m))))
     f_found, q_found = bvd_ac.recover(frequency, conductance)
-    assert f_found == pytest.approx(f_s, rel=1e-6)
-    assert q_found == pytest.approx(2 * np.pi * f_s * l_m / r_m, rel=1e-3)
+    assert f_found == pytest.approx(f_s, rel=1e-6, abs=0)
+    assert q_found == pytest.approx(2 * np.pi * f_s * l_m / r_m, rel=1e-3, abs=0)
 
 
 def test_recover_refuses_an_edge_peak_or_a_narrow_sweep():

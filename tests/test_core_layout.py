@@ -157,12 +157,12 @@ def check_wiring(layout, netlist_path):
 
 
 def test_sizes_follow_the_netlist(core, tmp_path):
-    assert gate_width_um(core, "XM1") == pytest.approx(40.0)
-    assert gate_width_um(core, "XM2") == pytest.approx(70.0)
+    assert gate_width_um(core, "XM1") == pytest.approx(40.0, rel=1e-6, abs=0)
+    assert gate_width_um(core, "XM2") == pytest.approx(70.0, rel=1e-6, abs=0)
     print("drawing the core with M1 at half width")
     halved = build(patched("half_m1", tmp_path), tmp_path)
-    assert gate_width_um(halved, "XM1") == pytest.approx(20.0)
-    assert gate_width_um(halved, "XM2") == pytest.approx(70.0)
+    assert gate_width_um(halved, "XM1") == pytest.approx(20.0, rel=1e-6, abs=0)
+    assert gate_width_um(halved, "XM2") == pytest.approx(70.0, rel=1e-6, abs=0)
 
 
 def test_devices_are_wired_to_their_netlist_nets(core):
@@ -225,6 +225,41 @@ def test_netlist_it_cannot_draw_fails(case, words, tmp_path, capsys):
     assert words in error
     assert not gds.exists()
 
+
+
+@pytest.mark.parametrize("table, kind, name", [
+    ("DEVICE_RATING", "device", "XMSW"),
+    ("DEVICE_RATING", "device", "XMHI"),
+    ("TRUNK_RATING", "net", "VDD1"),
+    ("TRUNK_RATING", "net", "ENB"),
+])
+def test_device_or_net_without_a_rating_fails(table, kind, name, tmp_path, monkeypatch, capsys):
+    print(f"drawing the core with {kind} {name} left out of {table}, expecting a refusal")
+    netlist = tmp_path / "pierce_core.spice"
+    shutil.copy(NETLIST, netlist)
+    monkeypatch.delitem(getattr(pierce_core, table), name, raising=False)
+    gds = tmp_path / "core.gds"
+    assert pierce_core.main([str(netlist), str(gds)]) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert f"{netlist}: {kind} {name} has no current rating" in error
+    assert not gds.exists()
+
+
+def test_new_trunk_without_a_rating_fails(tmp_path, monkeypatch, capsys):
+    print("drawing the core with the gate of XM3 on a new trunk VBN, expecting a refusal")
+    netlist = tmp_path / "vbn_gate.spice"
+    text = NETLIST.read_text()
+    line = "XM3 XI VDD1 XO VSS sg13_lv_nmos w=0.15u l=4u ng=1 m=1"
+    assert line in text
+    netlist.write_text(text.replace(line, line.replace("VDD1", "VBN")))
+    monkeypatch.setattr(pierce_core, "LEFT_TRUNKS", pierce_core.LEFT_TRUNKS + ["VBN"])
+    gds = tmp_path / "core.gds"
+    assert pierce_core.main([str(netlist), str(gds)]) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert f"{netlist}: net VBN has no current rating" in error
+    assert not gds.exists()
 
 def test_xi_and_xo_keep_apart(core):
     print("tracing XI and XO from their labels")

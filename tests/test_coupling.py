@@ -37,7 +37,7 @@ def simulated_coupling(netlist, folder, hertz=1e6, volts=1.0):
     assert lines[0] == ["frequency", "farads"]
     assert len(lines) == 2
     frequency, farads = (float(word) for word in lines[1])
-    assert frequency == pytest.approx(hertz)
+    assert frequency == pytest.approx(hertz, rel=1e-6, abs=0)
     return farads
 
 
@@ -46,7 +46,7 @@ def test_split_nets_sum_by_hand():
     # Cw0 1.5f, Cw1 0.25f, Cw2 2e-16 across a continuation, Cw3 5.0e-17
     expected = 1.5e-15 + 0.25e-15 + 2e-16 + 5.0e-17
     found = between(SPLIT, "XI", "XO")
-    assert found.farads == pytest.approx(expected, rel=1e-12)
+    assert found.farads == pytest.approx(expected, rel=1e-12, abs=0)
     assert found.count == 4
     assert found.describe() == "XI to XO: 2.000 fF (4 capacitors)"
 
@@ -62,10 +62,10 @@ def test_order_and_case_do_not_matter():
 
 def test_other_pairs_by_hand():
     print("checking the pairs of split_nets.spice that do not involve XO and XI together")
-    assert between(SPLIT, "XI", "VSS").farads == pytest.approx(4.1e-15, rel=1e-12)
-    assert between(SPLIT, "VSS", "XO").farads == pytest.approx(3.3e-15, rel=1e-12)
-    assert between(SPLIT, "VDD", "XI").farads == pytest.approx(0.8e-15, rel=1e-12)
-    assert between(SPLIT, "VSS", "VDD").farads == pytest.approx(7e-15, rel=1e-12)
+    assert between(SPLIT, "XI", "VSS").farads == pytest.approx(4.1e-15, rel=1e-12, abs=0)
+    assert between(SPLIT, "VSS", "XO").farads == pytest.approx(3.3e-15, rel=1e-12, abs=0)
+    assert between(SPLIT, "VDD", "XI").farads == pytest.approx(0.8e-15, rel=1e-12, abs=0)
+    assert between(SPLIT, "VSS", "VDD").farads == pytest.approx(7e-15, rel=1e-12, abs=0)
 
 
 def test_pairs_agree_with_single_pairs():
@@ -78,7 +78,7 @@ def test_pairs_agree_with_single_pairs():
         assert (pair.farads, pair.count) == (single.farads, single.count)
 
     # Cw8 joins two pieces of XI and belongs to no pair
-    assert math.fsum(pair.farads for pair in pairs) == pytest.approx(19.6e-15, rel=1e-12)
+    assert math.fsum(pair.farads for pair in pairs) == pytest.approx(18.4e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("case", ["pairs_small_first", "pairs_large_first"])
@@ -89,7 +89,7 @@ def test_pairs_largest_total_first(case):
     # four 1f capacitors outweigh the single 3f one
     assert [(pair.net_a, pair.net_b, pair.count) for pair in pairs] == [
         ("XI", "XO", 4), ("VSS", "XO", 1), ("VSS", "XI", 1)]
-    assert [pair.farads for pair in pairs] == pytest.approx([4e-15, 3e-15, 0.5e-15], rel=1e-12)
+    assert [pair.farads for pair in pairs] == pytest.approx([4e-15, 3e-15, 0.5e-15], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("case, line, words", [
@@ -135,6 +135,30 @@ def test_port_without_capacitors_reads_zero():
     assert found.describe() == "VDD to XI: 0.000 fF (0 capacitors)"
 
 
+
+def test_port_list_gives_the_spelling(capsys):
+    case = CASES / "port_spelling.spice"
+    print("asking port_spelling.spice for XI to XO, written xi and xo on every element")
+    found = between(case, "xo", "xi")
+    assert (found.farads, found.count) == (pytest.approx(1.5e-15, rel=1e-12, abs=0), 2)
+    assert found.describe() == "XO to XI: 1.500 fF (2 capacitors)"
+
+    print("listing every pair of port_spelling.spice")
+    assert [(pair.net_a, pair.net_b, pair.count) for pair in all_pairs(case)] == [
+        ("VSS", "XO", 1), ("XI", "XO", 2), ("VSS", "XI", 1)]
+
+    print("running eggtimer coupling on port_spelling.spice")
+    capsys.readouterr()
+    assert cli.main(["coupling", str(case), "xi", "xo"]) == 0
+    assert capsys.readouterr().out == "XI to XO: 1.500 fF (2 capacitors)\n"
+
+
+def test_first_port_without_capacitors_reads_zero():
+    print("asking port_only_first.spice for VDD, its first port and on no element, to XI")
+    found = between(CASES / "port_only_first.spice", "VDD", "XI")
+    assert (found.farads, found.count) == (0.0, 0)
+    assert found.describe() == "VDD to XI: 0.000 fF (0 capacitors)"
+
 def test_missing_empty_and_capacitor_free_files(tmp_path):
     print("reading a file that is not there")
     with pytest.raises(CouplingError, match="absent.spice: no such netlist"):
@@ -159,14 +183,14 @@ def test_ngspice_agrees_with_the_sum(tmp_path):
     simulated = simulated_coupling(SPLIT, tmp_path / "ac")
     parsed = between(SPLIT, "XI", "XO").farads
     print(f"parsed {parsed * 1e15:.6f} fF, simulated {simulated * 1e15:.6f} fF")
-    assert simulated == pytest.approx(parsed, rel=0.01)
+    assert simulated == pytest.approx(parsed, rel=0.01, abs=0)
 
 
 def test_ngspice_agrees_on_the_pair_cases(tmp_path):
     for case in ("pairs_small_first", "pairs_large_first"):
         print(f"driving XO of {case}.spice at 1 MHz in ngspice")
         simulated = simulated_coupling(CASES / f"{case}.spice", tmp_path / case)
-        assert simulated == pytest.approx(between(CASES / f"{case}.spice", "XO", "XI").farads, rel=0.01)
+        assert simulated == pytest.approx(between(CASES / f"{case}.spice", "XO", "XI").farads, rel=0.01, abs=0)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

@@ -23,13 +23,13 @@ def sweep(*margins, start=0.4, step=0.01):
 def test_good_output_reads_and_crosses_by_hand():
     found = critical.read_sweep(CASES / "good.out", R_M, GOOD)
     print(found.points)
-    assert [point.margin for point in found.points] == pytest.approx([-5 / 82, 0.5, 1.5])
+    assert [point.margin for point in found.points] == pytest.approx([-5 / 82, 0.5, 1.5], rel=1e-6, abs=0)
 
     # margin 0.5 at 0.41 V and 1.5 at 0.42 V: halfway, 0.415 V and 1.35 uA
     vdd1, current = found.crossing()
     print(f"crossing at {vdd1:.4f} V, {current * 1e6:.3f} uA")
-    assert vdd1 == pytest.approx(0.415)
-    assert current == pytest.approx(1.35e-6)
+    assert vdd1 == pytest.approx(0.415, rel=1e-6, abs=0)
+    assert current == pytest.approx(1.35e-6, rel=1e-6, abs=0)
 
 
 def test_crossing_is_the_first_rising_one():
@@ -37,13 +37,13 @@ def test_crossing_is_the_first_rising_one():
     found = sweep(0.2, 0.8, 1.4, 1.1, 0.9, 1.2)
     vdd1, _ = found.crossing()
     print(f"crossing at {vdd1:.4f} V")
-    assert vdd1 == pytest.approx(0.41 + 0.01 * 0.2 / 0.6)
+    assert vdd1 == pytest.approx(0.41 + 0.01 * 0.2 / 0.6, rel=1e-6, abs=0)
 
 
 def test_sweep_that_never_crosses_gives_none():
     found = sweep(0.1, 0.5, 0.9, 0.95)
     assert found.crossing() is None
-    assert found.best.margin == pytest.approx(0.95)
+    assert found.best.margin == pytest.approx(0.95, rel=1e-6, abs=0)
 
 
 def test_margin_above_one_at_the_start_fails():
@@ -53,7 +53,7 @@ def test_margin_above_one_at_the_start_fails():
 
 @pytest.mark.parametrize("margins, best", [((0.5, 2.0, 1.5), 0.41), ((0.5, 1.5, 2.0), 0.42)])
 def test_best_point_in_both_orders(margins, best):
-    assert sweep(*margins).best.vdd1 == pytest.approx(best)
+    assert sweep(*margins).best.vdd1 == pytest.approx(best, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("case, words", [
@@ -118,10 +118,10 @@ def test_crossing_against_a_second_run(start_core):
     print(f"crossing {vdd1:.4f} V at {current * 1e3:.4f} mA; run there: margin {point.margin:.4f}, "
           f"{point.current * 1e3:.4f} mA")
     assert point.margin == pytest.approx(1.0, abs=0.03)
-    assert point.current == pytest.approx(current, rel=0.03)
+    assert point.current == pytest.approx(current, rel=0.03, abs=0)
 
     # and the tool's own critical current
-    assert tool_critical_current(design, resonator, conditions) == pytest.approx(current, rel=0.25)
+    assert tool_critical_current(design, resonator, conditions) == pytest.approx(current, rel=0.25, abs=0)
 
 
 def test_missing_ngspice_fails(start_core):
@@ -149,7 +149,7 @@ def test_plain_core_sweeps_without_gate_sources(tmp_path):
     found = critical.simulate(netlist, "pierce_plain", typical, resonator, INCLUDE, conditions, tmp_path / "run")
     _, current = found.crossing()
     print(f"plain start core: critical current {current * 1e3:.4f} mA from ngspice")
-    assert tool_critical_current(design, resonator, conditions) == pytest.approx(current, rel=0.25)
+    assert tool_critical_current(design, resonator, conditions) == pytest.approx(current, rel=0.25, abs=0)
 
 
 def test_sweep_point_against_the_zin_testbench(start_core):
@@ -161,8 +161,8 @@ def test_sweep_point_against_the_zin_testbench(start_core):
     run = zin.simulate(netlist, "pierce_start", "typical", INCLUDE, folder / "zin", vdd1=1.2, bias=bias)
     print(f"Re(Z_in) at 1.2 V: sweep {found.rezin:.3f} ohm at {found.current * 1e3:.4f} mA, "
           f"zin testbench {run.rezin_ohm:.3f} ohm at {run.idd1_ma:.4f} mA")
-    assert found.rezin == pytest.approx(run.rezin_ohm, rel=1e-3)
-    assert found.current * 1e3 == pytest.approx(run.idd1_ma, rel=1e-3)
+    assert found.rezin == pytest.approx(run.rezin_ohm, rel=1e-3, abs=0)
+    assert found.current * 1e3 == pytest.approx(run.idd1_ma, rel=1e-3, abs=0)
 
 
 def test_margin_of_exactly_one_at_the_start_fails():

@@ -1,18 +1,24 @@
 """Device table tests"""
 
+import itertools
 import json
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from eggtimer import cli, gmid, kit, spice
+from eggtimer import cli, gmid, kit, sizing, spice
 from test_mim import kit_coefficients  # noqa: F401 (fixture)
 
 CACHE = Path(__file__).parents[1] / "build" / "gmid"
 CASES = Path(__file__).parent / "cases" / "gmid"
 CORNERS = ("typical", "ss_wcs_cold")
+
+# sweep a small grid whose points all lie on the default grid
+SMALL_GEOMETRY = gmid.Geometry("pmos", 0.13, 2.0)
+SMALL_GRID = gmid.Grid(vgs=(0.5, 0.7, 0.1), vds=(0.6, 1.2, 0.6), vsb=(0.0, 0.2, 0.2), geometries=(SMALL_GEOMETRY,))
 
 # off-grid bias points, as magnitudes
 BIASES = [
@@ -25,6 +31,19 @@ BIASES = [
 def tables():
     print(f"sweeping {', '.join(CORNERS)} into {CACHE}")
     return gmid.sweep([kit.corner_named(name) for name in CORNERS], folder=CACHE, workers=2)
+
+
+@pytest.fixture(scope="module")
+def typical_tables():
+    print(f"typical tables from {CACHE}")
+    return gmid.sweep([kit.corner_named("typical")], folder=CACHE, workers=2)["typical"]
+
+
+@pytest.fixture(scope="module")
+def small_sweep(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("small")
+    print(f"sweeping {SMALL_GEOMETRY.label} at typical on {SMALL_GRID.size} points into {folder}")
+    return gmid.sweep([kit.corner_named("typical")], grid=SMALL_GRID, folder=folder, workers=1)["typical"], folder
 
 
 def device_lines(geometry, vgs, vds, vsb, ac=""):
@@ -65,7 +84,7 @@ def test_table_matches_an_operating_point(corner_name, geometry, vgs, vds, vsb, 
     for name, limit in (("id", 0.02), ("gm", 0.02), ("gds", 0.02), ("cgd", 0.02), ("vdsat", 0.05)):
         table, direct = getattr(point, name), found[f"op_{name}"]
         print(f"  {name}: table {table:.5g}, op {direct:.5g}, {(table / direct - 1) * 100:+.2f} %")
-        assert table == pytest.approx(direct, rel=limit)
+        assert table == pytest.approx(direct, rel=limit, abs=0)
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
@@ -87,7 +106,7 @@ def test_gate_drain_capacitance_matches_ac(kind, tables, tmp_path):
     drain = point.cgd + point.cdb
     print(f"  drain total: table cgd + cdb {drain * 1e15:.4f} fF, AC Y_dd {found['c_dd'] * 1e15:.4f} fF, "
           f"{(drain / found['c_dd'] - 1) * 100:+.2f} % (information only)")
-    assert point.cgd == pytest.approx(found["c_gd"], rel=0.05)
+    assert point.cgd == pytest.approx(found["c_gd"], rel=0.05, abs=0)
 
 
 def test_bad_table_files_are_refused(tables, tmp_path):
@@ -162,7 +181,7 @@ def test_lookup_outside_the_grid_is_refused(kind, bias, words, tables):
 def test_lookup_at_the_grid_edge_passes(bias, tables):
     print(f"nmos L=0.2 um at {bias}")
     table = tables["typical"].device("nmos", 0.2, 5.0)
-    assert table.current(*bias) == pytest.approx(table.at(*bias).id, rel=1e-12)
+    assert table.current(*bias) == pytest.approx(table.at(*bias).id, rel=1e-12, abs=0)
 
 
 def test_device_choice(tables):
@@ -191,7 +210,7 @@ def test_overlap_follows_the_finger_count(kind, fingers, tables, tmp_path):
     point = table.at(vgs, vds).scaled(geometry.w_um)
     scaled = (point.cgsol + point.cgdol) * table.overlap_scale(fingers)
     print(f"  table {scaled * 1e15:.3f} fF (x{table.overlap_scale(fingers):.3f}), op {found['overlap'] * 1e15:.3f} fF")
-    assert scaled == pytest.approx(found["overlap"], rel=0.01)
+    assert scaled == pytest.approx(found["overlap"], rel=0.01, abs=0)
 
 
 def test_mim_coefficients_match_the_kit(tables, kit_coefficients):  # noqa: F811
@@ -200,9 +219,9 @@ def test_mim_coefficients_match_the_kit(tables, kit_coefficients):  # noqa: F811
         found = tables[name]
         print(f"{name}: {found.cmim_area * 1e15:.5f} fF/um2, {found.cmim_perimeter * 1e18:.3f} aF/um")
     found = tables["typical"]
-    assert found.cmim_area == pytest.approx(area, rel=0.02)
-    assert found.cmim_perimeter == pytest.approx(perimeter, rel=0.02)
-    assert found.cmim(10, 30) == pytest.approx(300 * area + 80 * perimeter, rel=0.02)
+    assert found.cmim_area == pytest.approx(area, rel=0.02, abs=0)
+    assert found.cmim_perimeter == pytest.approx(perimeter, rel=0.02, abs=0)
+    assert found.cmim(10, 30) == pytest.approx(300 * area + 80 * perimeter, rel=0.02, abs=0)
 
 
 def test_second_sweep_is_a_cache_hit(tables, capsys):
@@ -211,3 +230,137 @@ def test_second_sweep_is_a_cache_hit(tables, capsys):
     print(output)
     assert code == 0
     assert "summary: 0 ngspice runs, 0 points, 2 cache hits" in output
+
+
+def test_default_grid_holds_every_sizing_geometry():
+    sizes = [(kind, l_um, finger_um) for kind in ("nmos", "pmos")
+             for l_um in sizing.LENGTHS_UM for finger_um in sizing.FINGERS_UM]
+    sizes += [(size.kind, size.l_um, size.finger_um) for size in sizing.FIXED.values()]
+    print(f"{len(sizes)} sizing geometries against {len(gmid.DEFAULT_GRID.geometries)} table geometries")
+    held = {(geometry.kind, geometry.l_um, geometry.finger_um) for geometry in gmid.DEFAULT_GRID.geometries}
+    missing = [size for size in sizes if size not in held]
+    assert not missing
+
+
+def test_small_sweep_matches_an_operating_point_and_the_full_table(small_sweep, typical_tables, tmp_path):
+    tables, folder = small_sweep
+    runs = sorted(path.name for path in (folder / kit.KIT / "runs").glob("*/*"))
+    print(f"{tables.runs} runs: {', '.join(runs)}")
+    assert not tables.cached
+    assert tables.runs == 3
+    assert runs == sorted([SMALL_GEOMETRY.tag, "cmim", "overlap"])
+    assert set(tables.devices) == {SMALL_GEOMETRY}
+    table = tables.devices[SMALL_GEOMETRY]
+
+    # compare with the device alone and with an 8-finger twin
+    vgs, vds, vsb = 0.6, 0.6, 0.0
+    corner = kit.corner_named("typical")
+    inner = f"@n.xm1.{kit.INNER[SMALL_GEOMETRY.device]}"
+    sign = 1 if SMALL_GEOMETRY.kind == "nmos" else -1
+    control = ["op", f"let op_id = {-sign} * i(vd)", f"let op_gm = {inner}[gm]", f"let op_gds = {inner}[gds]",
+               f"let op_overlap = {inner}[cgsol] + {inner}[cgdol]"]
+    names = ("op_id", "op_gm", "op_gds", "op_overlap")
+    for fingers in (SMALL_GEOMETRY.fingers, 8):
+        geometry = gmid.Geometry(SMALL_GEOMETRY.kind, SMALL_GEOMETRY.l_um, SMALL_GEOMETRY.finger_um, fingers)
+        print(f"{geometry.label} at {vgs}, {vds}, {vsb} V")
+        found = simulate("op: one device", corner, device_lines(geometry, vgs, vds, vsb), control, names,
+                         tmp_path / f"op{fingers}")
+        point = table.at(vgs, vds, vsb).scaled(geometry.w_um)
+        pairs = {"id": (point.id, found["op_id"]), "gm": (point.gm, found["op_gm"]),
+                 "gds": (point.gds, found["op_gds"]),
+                 "overlap": ((point.cgsol + point.cgdol) * table.overlap_scale(fingers), found["op_overlap"])}
+        for name, (swept, direct) in pairs.items():
+            print(f"  {name}: sweep {swept:.6g}, op {direct:.6g}")
+            assert swept == pytest.approx(direct, rel=1e-3, abs=0)
+
+    # compare every point with the full table
+    full = typical_tables.device(SMALL_GEOMETRY.kind, SMALL_GEOMETRY.l_um, SMALL_GEOMETRY.finger_um)
+    print(f"overlap edge term: sweep {table.edge:.6g}, full table {full.edge:.6g}")
+    assert table.edge == pytest.approx(full.edge, rel=1e-3, abs=0)
+    for bias in itertools.product(*(SMALL_GRID.axis(name) for name in ("vgs", "vds", "vsb"))):
+        swept, reference = table.at(*bias), full.at(*bias)
+        for name in gmid.FIELDS:
+            assert getattr(swept, name) == pytest.approx(getattr(reference, name), rel=1e-3, abs=0), (bias, name)
+    print(f"  {SMALL_GRID.size} points agree with the full table")
+
+    # repeat the call to read the file it wrote
+    again = gmid.sweep([corner], grid=SMALL_GRID, folder=folder, ngspice="no-such-ngspice")["typical"]
+    assert again.cached and again.runs == 0 and again.path == tables.path
+
+
+def test_changed_resistor_models_refuse_the_cache(small_sweep, tmp_path, monkeypatch):
+    tables, _ = small_sweep
+    real = kit.kit_root()
+    folder = tmp_path / "cache"
+    (folder / kit.KIT).mkdir(parents=True)
+    shutil.copy(tables.path, folder / kit.KIT / tables.path.name)
+
+    # copy the kit's models and link its compact models
+    fake = tmp_path / "pdk" / kit.KIT / "libs.tech" / "ngspice"
+    shutil.copytree(real / "libs.tech" / "ngspice" / "models", fake / "models")
+    (fake / "osdi").symlink_to(real / "libs.tech" / "ngspice" / "osdi")
+    digest = gmid.models_digest()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    print(f"unchanged copy of the kit under {tmp_path / 'pdk'}")
+    assert gmid.models_digest() == digest
+    found = gmid.sweep([kit.corner_named("typical")], grid=SMALL_GRID, folder=folder, ngspice="no-such-ngspice")
+    assert found["typical"].cached
+
+    # change the rppd sheet resistance at res_typ
+    library = fake / "models" / kit.RES_LIB
+    text = library.read_text()
+    assert "rsh_rppd  = 260.0" in text
+    library.write_text(text.replace("rsh_rppd  = 260.0", "rsh_rppd  = 261.0", 1))
+    print(f"changed {library}")
+    assert gmid.models_digest() != digest
+    with pytest.raises(gmid.TableError, match="ngspice not found"):
+        gmid.sweep([kit.corner_named("typical")], grid=SMALL_GRID, folder=folder, ngspice="no-such-ngspice")
+
+
+def test_committed_table_file_is_read(tmp_path):
+    path = CASES / "small_table.npz"
+    print(f"loading {path}")
+    tables = gmid.load(path)
+    corner = kit.Corner("typical", "tt", 27.0)
+    geometries = (gmid.Geometry("nmos", 0.13, 2.0), gmid.Geometry("pmos", 0.13, 2.0))
+    assert (tables.kit, tables.corner, tables.models) == (kit.KIT, corner, "0" * 64)
+    assert tables.grid == gmid.Grid((0.5, 0.7, 0.1), (0.6, 1.2, 0.6), (0.0, 0.2, 0.2), geometries)
+    assert tables.digest == gmid.table_digest(kit.KIT, corner, tables.grid, "0" * 64)
+    assert gmid.load(path, tables.digest).digest == tables.digest
+    assert (tables.cmim_area, tables.cmim_perimeter) == (1.5e-15, 4e-17)
+    assert tables.cmim(10, 30) == pytest.approx(300 * 1.5e-15 + 80 * 4e-17, rel=1e-12, abs=0)
+
+    # check fields, where field n at grid indices (i, j, k) holds (n + 1) (1 + i + 10 j + 100 k) 1e-6
+    # for nmos and three times that for pmos
+    nmos, pmos = (tables.device(kind, 0.13, 2.0) for kind in ("nmos", "pmos"))
+    assert (nmos.edge, pmos.edge) == (0.25, 0.3)
+    corner_point = nmos.at(0.7, 1.2, 0.2)
+    print(f"nmos at 0.7, 1.2, 0.2 V: id {corner_point.id:.6g}, vth {corner_point.vth:.6g}")
+    assert corner_point.id == pytest.approx(113e-6, rel=1e-6, abs=0)
+    assert corner_point.vth == pytest.approx(16 * 113e-6, rel=1e-6, abs=0)
+    assert nmos.at(0.55, 0.9, 0.1).gm == pytest.approx(2 * 56.5e-6, rel=1e-6, abs=0)
+    assert pmos.at(0.5, 0.6, 0.0).cdg == pytest.approx(3 * 14e-6, rel=1e-6, abs=0)
+    assert pmos.current(0.6, 1.2, 0.0) == pytest.approx(3 * 12e-6, rel=1e-6, abs=0)
+
+    # write it again and compare headers and arrays
+    copy = tmp_path / "copy.npz"
+    gmid.save(tables, copy)
+    print(f"writing {copy}")
+    with np.load(path) as committed, np.load(copy) as written:
+        assert sorted(committed.files) == sorted(written.files)
+        assert json.loads(str(written["header"][()])) == json.loads(str(committed["header"][()]))
+        for name in committed.files:
+            assert np.array_equal(written[name], committed[name])
+
+
+def test_table_file_of_another_format_is_refused(tmp_path):
+    with np.load(CASES / "small_table.npz") as archive:
+        members = {name: archive[name] for name in archive.files}
+    header = json.loads(str(members["header"][()]))
+    header["format"] = 1
+    members["header"] = np.array(json.dumps(header))
+    older = tmp_path / "older.npz"
+    np.savez(older, **members)
+    print(f"loading {older}")
+    with pytest.raises(gmid.TableError, match="older.npz: unreadable header \\(format 1 "):
+        gmid.load(older)

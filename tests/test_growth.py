@@ -34,8 +34,8 @@ def test_fit_recovers_a_known_tau(tau, tmp_path):
     found = growth.fit(*growth.cycle_envelope(*growth.read_waveform(path)))
     print(f"tau {tau * 1e9:.0f} ns: fitted {found.tau * 1e9:.2f} ns over cycles {found.first} to {found.last}, "
           f"final {found.final * 1e3:.4f} mA")
-    assert found.tau == pytest.approx(tau, rel=0.01)
-    assert found.final == pytest.approx(3e-3, rel=0.005)
+    assert found.tau == pytest.approx(tau, rel=0.01, abs=0)
+    assert found.final == pytest.approx(3e-3, rel=0.005, abs=0)
     assert found.first == growth.SKIP_CYCLES
 
 
@@ -55,7 +55,7 @@ def test_inverted_waveform_gives_the_same_tau():
     upright = growth.fit(*growth.cycle_envelope(*synthetic(120e-9, 3e-3, 10e-6, 1500)))
     inverted = growth.fit(*growth.cycle_envelope(*synthetic(120e-9, 3e-3, 10e-6, 1500, sign=-1.0)))
     print(f"tau {upright.tau * 1e9:.3f} ns upright, {inverted.tau * 1e9:.3f} ns inverted")
-    assert inverted.tau == pytest.approx(upright.tau, rel=0.005)
+    assert inverted.tau == pytest.approx(upright.tau, rel=0.005, abs=0)
 
 
 def test_envelope_is_half_the_peak_to_peak_value():
@@ -64,8 +64,8 @@ def test_envelope_is_half_the_peak_to_peak_value():
     middles, amplitudes = growth.cycle_envelope(time, signal + 0.9e-6)
     found = growth.fit(middles, amplitudes)
     print(f"with an offset: final {found.final * 1e6:.3f} uA, tau {found.tau * 1e9:.2f} ns")
-    assert found.final == pytest.approx(100e-6, rel=0.005)
-    assert found.tau == pytest.approx(120e-9, rel=0.01)
+    assert found.final == pytest.approx(100e-6, rel=0.005, abs=0)
+    assert found.tau == pytest.approx(120e-9, rel=0.01, abs=0)
 
 
 def test_envelope_that_never_settles_fails():
@@ -159,7 +159,7 @@ def test_fitted_tau_against_the_envelope_by_hand(kicked):
     hand = (middles[late] - middles[early]) / math.log(amplitudes[late] / amplitudes[early])
     print(f"fit {run.tau * 1e9:.2f} ns over cycles {run.first} to {run.last}; cycles {early} and {late}: "
           f"{amplitudes[early] * 1e6:.3f} uA and {amplitudes[late] * 1e6:.3f} uA, {hand * 1e9:.2f} ns by hand")
-    assert run.tau == pytest.approx(hand, rel=0.05)
+    assert run.tau == pytest.approx(hand, rel=0.05, abs=0)
 
 
 def test_kicked_tau_against_the_tool(kicked):
@@ -202,9 +202,9 @@ def test_cycle_middles_of_a_sine():
     middles, amplitudes = growth.cycle_envelope(*unit_sine())
     print(f"first middle {middles[0]:.5f}")
     assert middles[0] == pytest.approx(1.5 - 0.3 / (2 * math.pi), abs=1e-3)
-    assert amplitudes == pytest.approx(1.0, rel=1e-3)
+    assert amplitudes == pytest.approx(1.0, rel=1e-3, abs=0)
     _, shifted = growth.cycle_envelope(*unit_sine(offset=0.5))
-    assert shifted == pytest.approx(1.0, rel=1e-3)
+    assert shifted == pytest.approx(1.0, rel=1e-3, abs=0)
 
 
 def test_fit_at_the_least_cycle_count():
@@ -213,7 +213,7 @@ def test_fit_at_the_least_cycle_count():
     found = growth.fit(np.arange(56.0), amplitudes)
     print(found)
     assert (found.first, found.last, found.count) == (20, 49, 30)
-    assert found.tau == pytest.approx(12.5)
+    assert found.tau == pytest.approx(12.5, rel=1e-6, abs=0)
 
 
 def test_decay_inside_the_window_fails():

@@ -170,14 +170,14 @@ def test_drawn_plate_gives_the_design_capacitance(w_um, l_um, target_ff, kit_coe
     print(f"measuring the drawn {w_um} x {l_um} um plate against {target_ff} fF")
     capacitance = measured_ff(w_um, l_um, kit_coefficients)
     print(f"  {capacitance:.2f} fF")
-    assert capacitance == pytest.approx(target_ff, rel=0.01)
+    assert capacitance == pytest.approx(target_ff, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("w_um, l_um, wrong_ff", [(16.28, 16.28, 800.0), (23.04, 23.04, 400.0)])
 def test_wrong_plate_size_is_caught(w_um, l_um, wrong_ff, kit_coefficients):
     print(f"measuring the drawn {w_um} x {l_um} um plate against the wrong {wrong_ff} fF")
     capacitance = measured_ff(w_um, l_um, kit_coefficients)
-    assert capacitance != pytest.approx(wrong_ff, rel=0.01)
+    assert capacitance != pytest.approx(wrong_ff, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("w_um, l_um, target_ff", SIZES)
@@ -186,7 +186,7 @@ def test_model_capacitance_matches_the_drawn_plate(w_um, l_um, target_ff, kit_co
     expected = measured_ff(w_um, l_um, kit_coefficients)
     capacitance = mim.capacitance_ff(w_um, l_um)
     print(f"  {capacitance:.3f} fF against {expected:.3f} fF")
-    assert capacitance == pytest.approx(expected, rel=1e-6)
+    assert capacitance == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("w_um, l_um, target_ff", SIZES)

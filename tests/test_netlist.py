@@ -87,8 +87,8 @@ def test_binary_junk_fails():
 
 def test_spice_numbers():
     print("reading SPICE numbers with suffixes")
-    assert spice_number("130n") == pytest.approx(1.3e-7)
-    assert spice_number("1meg") == pytest.approx(1e6)
-    assert spice_number("16.28u") == pytest.approx(16.28e-6)
+    assert spice_number("130n") == pytest.approx(1.3e-7, rel=1e-6, abs=0)
+    assert spice_number("1meg") == pytest.approx(1e6, rel=1e-6, abs=0)
+    assert spice_number("16.28u") == pytest.approx(16.28e-6, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         spice_number("4Ou")

@@ -76,7 +76,7 @@ def test_plain_matrix_reduces_to_vittoz():
     exact = min(np.roots(quadratic).real)
     vittoz = pierce.vittoz_gm_crit(OMEGA, R_M, C0, 400e-15, 800e-15)
     print(f"g_m,crit exact {exact * 1e3:.4f} mS, Vittoz {vittoz * 1e3:.4f} mS")
-    assert vittoz == pytest.approx(exact, rel=0.03)
+    assert vittoz == pytest.approx(exact, rel=0.03, abs=0)
 
     # the numeric path finds the same critical g_m
     values = core_values("plain", gds_XM1=0, gds_XM2=0, cgd_XM1=0, cgd_XM2=0, cgs_XM1=0, cgs_XM2=0,
@@ -85,8 +85,36 @@ def test_plain_matrix_reduces_to_vittoz():
     scale = pierce.critical_scale("plain", values, OMEGA, R_M)
     found = scale * (values["gm_XM1"] + values["gm_XM2"])
     print(f"numeric g_m,crit {found * 1e3:.4f} mS")
-    assert found == pytest.approx(exact, rel=1e-5)
+    assert found == pytest.approx(exact, rel=1e-5, abs=0)
 
+
+
+def linear_core(gm_total):
+    """The plain core with only g_m, C1, C2 and C0, split evenly between M1 and M2."""
+    return core_values("plain", gm_XM1=gm_total / 2, gm_XM2=gm_total / 2, gds_XM1=0, gds_XM2=0, cgd_XM1=0,
+                       cgd_XM2=0, cgs_XM1=0, cgs_XM2=0, cdb_XM1=0, cdb_XM2=0, cdb_XMSW=0, csb_XM2=0, gmb_XM2=0,
+                       gds_XM3=0, cdb_XMHI=0, cdb_XMHO=0, gds_XMSW=1e9)
+
+
+def exact_gm_crit(c1=400e-15, c2=800e-15):
+    quadratic = [R_M * C0**2, -c1 * c2, R_M * OMEGA**2 * (c1 * c2 + C0 * (c1 + c2)) ** 2]
+    return min(np.roots(quadratic).real)
+
+
+@pytest.mark.parametrize("times", [2, 1200, 5000, 1e5])
+def test_critical_gm_of_a_core_far_above_critical(times):
+    exact = exact_gm_crit()
+    values = linear_core(exact * times)
+    scale = pierce.critical_scale("plain", values, OMEGA, R_M)
+    found = scale * (values["gm_XM1"] + values["gm_XM2"])
+    print(f"core at {times:g} times critical: g_m,crit {found * 1e3:.5f} mS, closed form {exact * 1e3:.5f} mS")
+    assert found == pytest.approx(exact, rel=1e-6, abs=0)
+
+
+def test_network_that_starts_without_gain_fails():
+    print("a negative R_M is met by the passive network")
+    with pytest.raises(pierce.PierceError, match="starts without any transconductance"):
+        pierce.critical_scale("plain", linear_core(5e-3), OMEGA, -1.0)
 
 def test_ideal_cascodes_give_the_plain_core():
     print("cascoded core with ideal cascodes against the plain core")
@@ -101,24 +129,33 @@ def test_ideal_cascodes_give_the_plain_core():
 
 def test_ideal_cascodes_take_the_overlap_off_the_port():
     print("the overlap of M1 and M2 no longer couples XO back to XI once cascoded")
-    full = core_values("cascode")
+    full = core_values("cascode", gds_XMSW=1e9)
     _, port = pierce.impedance("cascode", ideal_cascodes(full), OMEGA)
     c0, c1, _ = pierce.port_capacitances(port, OMEGA)
 
     # The overlap current still reaches XO through the cascode, so only the
-    # reverse path is gone and the overlap loads XI.
-    print(f"C0' {c0 * 1e15:.3f} fF, C1' {c1 * 1e15:.2f} fF")
-    assert c0 == pytest.approx(C0, rel=1e-6)
-    assert c1 == pytest.approx(full["C1"] + full["cgs_XM1"] + full["cgd_XM1"] + full["cgd_XM2"], rel=1e-3)
+    # reverse path is gone and the overlap loads XI. An ideal header holds VP
+    # at AC ground, so C_gs of M2 loads XI in full.
+    loads = ("C1", "cgs_XM1", "cgs_XM2", "cgd_XM1", "cgd_XM2", "cdb_XMHI")
+    expected = sum(full[name] for name in loads)
+    print(f"C0' {c0 * 1e15:.3f} fF, C1' {c1 * 1e15:.3f} fF against {expected * 1e15:.3f} fF")
+    assert c0 == pytest.approx(C0, rel=1e-6, abs=0)
+    assert c1 == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_port_capacitance_of_the_plain_core():
-    values = core_values("plain")
+    values = core_values("plain", gds_XMSW=1e9)
     _, port = pierce.impedance("plain", values, OMEGA)
     c0, c1, _ = pierce.port_capacitances(port, OMEGA)
     expected = C0 + values["cgd_XM1"] + values["cgd_XM2"]
     print(f"C0' {c0 * 1e15:.3f} fF against {expected * 1e15:.3f} fF, C1' {c1 * 1e15:.1f} fF")
-    assert c0 == pytest.approx(expected, rel=1e-3)
+    assert c0 == pytest.approx(expected, rel=1e-6, abs=0)
+
+    # a real header lets VP move, which adds to C0' through M2
+    _, port = pierce.impedance("plain", core_values("plain"), OMEGA)
+    moving, _, _ = pierce.port_capacitances(port, OMEGA)
+    print(f"with the header at 50 mS: C0' {moving * 1e15:.3f} fF")
+    assert moving > expected * 1.001
 
 
 def test_bound_limits_the_negative_resistance():
@@ -133,7 +170,7 @@ def test_bound_limits_the_negative_resistance():
         best = max(best, -pierce.impedance("plain", values, OMEGA)[0].real)
     print(f"largest -Re(Z) {best:.2f} ohm, bound {limit:.2f} ohm")
     assert best <= limit * (1 + 1e-6)
-    assert best == pytest.approx(limit, rel=1e-3)
+    assert best == pytest.approx(limit, rel=1e-3, abs=0)
 
 
 def peaked(peak_at, height=3.0, width=0.3):
@@ -160,7 +197,7 @@ def test_supply_search_reports_an_unreachable_margin():
     search = pierce.search_supply(peaked(1.047, height=2.5), 3.0)
     print(search.describe())
     assert not search.reached
-    assert search.best == (1.04, pytest.approx(2.5 - (0.007 / 0.3) ** 2 * 2.5))
+    assert search.best == (1.04, pytest.approx(2.5 - (0.007 / 0.3) ** 2 * 2.5, rel=1e-6, abs=0))
     assert "no V_DD1" in search.describe() and "best 2.4" in search.describe()
 
 

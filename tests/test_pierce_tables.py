@@ -15,7 +15,7 @@ RESONATOR_INCLUDE = ROOT / "build" / "resonators" / "resonator_1p05.inc"
 CACHE = ROOT / "build" / "gmid"
 CORES = {
     "plain": (ROOT / "design" / "pierce_core.spice", "pierce_core"),
-    "cascode": (CASES / "cores" / "cascode_core.spice", "pierce_cascode"),
+    "cascode": (ROOT / "design" / "cascode_reference.spice", "pierce_cascode"),
 }
 CORNERS = ("typical", "ss_wcs_cold", "fs_hot", "ff_bcs_hot")
 VBN, VBP_BELOW = 0.75, 0.85
@@ -103,7 +103,7 @@ def test_bias_point_matches_ngspice(topology, corner, conditions, tables, resona
     assert tool["v_x"] == pytest.approx(found["v_x"], abs=0.005)
     assert tool["v_p"] == pytest.approx(found["v_p"], abs=0.005)
     for name in ("current", "gm1", "gm2"):
-        assert tool[name] == pytest.approx(found[name], rel=0.03)
+        assert tool[name] == pytest.approx(found[name], rel=0.03, abs=0)
 
 
 def test_headroom_matches_ngspice_at_fs_hot(tables, resonator, tmp_path):
@@ -139,7 +139,7 @@ def test_port_capacitance_matches_ngspice(tables, resonator, tmp_path):
     simulated = core_only + resonator.c0
     print(f"C0' tool {result.c0_prime * 1e15:.2f} fF, ngspice {simulated * 1e15:.2f} fF "
           f"(core {core_only * 1e15:.2f} fF, resonator {resonator.c0 * 1e15:.2f} fF)")
-    assert result.c0_prime == pytest.approx(simulated, rel=0.02)
+    assert result.c0_prime == pytest.approx(simulated, rel=0.02, abs=0)
 
 
 def test_critical_supply_searched_from_below_the_range(tables, resonator, tmp_path):
@@ -156,7 +156,7 @@ def test_critical_supply_searched_from_below_the_range(tables, resonator, tmp_pa
     run = ngspice_zin("plain", "ff_bcs_hot", replace(conditions, vdd1=search.vdd1), tmp_path)
     print(f"ngspice at {search.vdd1:.4f} V: margin {run.gain_margin:.3f}, IDD1 {run.idd1_ma:.4f} mA")
     assert run.gain_margin == pytest.approx(1.0, abs=0.1)
-    assert current * 1e3 == pytest.approx(run.idd1_ma, rel=0.1)
+    assert current * 1e3 == pytest.approx(run.idd1_ma, rel=0.1, abs=0)
 
 
 def test_margin_rises_with_decap_at_ss_wcs_cold(tables, resonator, tmp_path):
@@ -192,25 +192,33 @@ def test_tau_and_square_law_by_hand(tables, resonator, tmp_path):
     hand = 2 * resonator.l_m / excess
     print(f"tau {result.tau * 1e9:.2f} ns, by hand {hand * 1e9:.2f} ns from L_m {resonator.l_m * 1e6:.3f} uH "
           f"and {excess:.2f} ohm")
-    assert result.tau == pytest.approx(hand, rel=1e-9)
+    assert result.tau == pytest.approx(hand, rel=1e-9, abs=0)
 
-    # mu Cox and V_T of M1 from an ngspice operating point of one finger pair
-    size = core("plain").devices["XM1"]
-    threshold = tables["typical"].device("nmos", size.l_um, size.finger_um).at(0.6, 0.6).vth
-    inner = f"@n.xm1.{kit.INNER[kit.NMOS]}"
-    lines = ["op: square law", *kit.model_lines(kit.corner_named("typical")),
-             f"VG g 0 {threshold + pierce.SQUARE_LAW_OVERDRIVE:.6f}", "VD d 0 0.6",
-             f"XM1 d g 0 0 {kit.NMOS} w={size.finger_um * 2:g}u l={size.l_um:g}u ng=2",
-             ".option num_threads=1", ".control", "op", f"let gm = {inner}[gm]", f"let id = {inner}[ids]",
+    # each half against mu Cox from an ngspice operating point of one finger pair
+    for name in ("XM1", "XM2"):
+        hand, mobility_cox, threshold = square_law_by_hand(tables["typical"], core("plain").devices[name],
+                                                            tmp_path / name)
+        tool = pierce.square_law(core("plain"), tables["typical"], pierce.Conditions(), only=(name,))
+        print(f"square law of {name}: tool {tool * 1e3:.3f} mS, by hand {hand * 1e3:.3f} mS "
+              f"(mu Cox {mobility_cox * 1e6:.1f} uA/V2, V_T {threshold:.3f} V)")
+        assert tool == pytest.approx(hand, rel=0.02, abs=0)
+
+
+def square_law_by_hand(tables, size, folder):
+    """Square-law g_m of a device at V_GS = V_DS = 0.6 V, with mu Cox from its own ngspice run."""
+    model = kit.NMOS if size.kind == "nmos" else kit.PMOS
+    sign = 1 if size.kind == "nmos" else -1
+    threshold = tables.device(size.kind, size.l_um, size.finger_um).at(0.6, 0.6).vth
+    inner = f"@n.xm.{kit.INNER[model]}"
+    lines = [f"op: square law of {model}", *kit.model_lines(kit.corner_named("typical")),
+             f"VG g 0 {sign * (threshold + pierce.SQUARE_LAW_OVERDRIVE):.6f}", f"VD d 0 {sign * 0.6}",
+             f"XM d g 0 0 {model} w={size.finger_um * 2:g}u l={size.l_um:g}u ng=2",
+             ".option num_threads=1", ".control", "op", f"let gm = {inner}[gm]", f"let id = abs({inner}[ids])",
              "option numdgt=10", 'echo "gm = $&gm"', 'echo "id = $&id"', ".endc", ".end", ""]
-    spice.run("\n".join(lines), tmp_path, init=kit.spiceinit())
-    found = spice.echoed(tmp_path / "run.out", ["gm", "id"])
+    spice.run("\n".join(lines), folder, init=kit.spiceinit())
+    found = spice.echoed(folder / "run.out", ["gm", "id"])
     mobility_cox = found["gm"] ** 2 / (2 * found["id"]) / (size.finger_um * 2 / size.l_um)
-    hand_m1 = mobility_cox * size.w_um / size.l_um * (0.6 - threshold)
-    tool_m1 = pierce.square_law(core("plain"), tables["typical"], pierce.Conditions(), only=("XM1",))
-    print(f"square law of M1: tool {tool_m1 * 1e3:.3f} mS, by hand {hand_m1 * 1e3:.3f} mS "
-          f"(mu Cox {mobility_cox * 1e6:.1f} uA/V2, V_T {threshold:.3f} V)")
-    assert tool_m1 == pytest.approx(hand_m1, rel=0.02)
+    return mobility_cox * size.w_um / size.l_um * (0.6 - threshold), mobility_cox, threshold
 
 
 @pytest.mark.parametrize("netlist, subckt, words", [
@@ -227,6 +235,7 @@ def test_core_the_model_cannot_describe_fails(netlist, subckt, words):
 
 
 def test_device_without_a_table_fails(tables, resonator):
+    print("analysing a core with 3 um pmos fingers, which no table holds")
     odd = pierce.Core.from_netlist(CASES / "cores" / "odd_fingers.spice", "pierce_core")
     with pytest.raises(gmid.TableError, match="no pmos table at L=0.13 um with 3 um fingers"):
         pierce.analyse(odd, tables["typical"], resonator)
@@ -246,5 +255,8 @@ def test_analyse_prints_both_cores(tables, capsys):
 
 
 def test_analyse_refuses_an_unknown_corner(capsys):
+    print("eggtimer analyse --corners nocorner")
     assert cli.main(["analyse", "--corners", "nocorner"]) == 1
-    assert "no locked corner named nocorner" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert "no locked corner named nocorner" in error

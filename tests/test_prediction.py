@@ -35,8 +35,8 @@ def test_limits(figure, value, passes):
 
 def test_error_sign_follows_the_tool():
     comparison = compared(current=0.12e-3, tau=80e-9)
-    assert comparison.errors["current"] == pytest.approx(0.2)
-    assert comparison.errors["tau"] == pytest.approx(-0.2)
+    assert comparison.errors["current"] == pytest.approx(0.2, rel=1e-6, abs=0)
+    assert comparison.errors["tau"] == pytest.approx(-0.2, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second, picked", [(0.05, -0.2, "1.17"), (-0.2, 0.05, "1.05")])
@@ -130,9 +130,9 @@ def test_ngspice_figures_take_the_crossing(monkeypatch, tmp_path):
     netlist.write_text("")
     result = prediction.ngspice_figures(sized, None, None, netlist, tmp_path)
     print(result)
-    assert result.current == pytest.approx(1.5e-3)
-    assert result.margin == pytest.approx(1.5) and result.tau is None
-    assert result.best == (1.2, pytest.approx(1.5))
+    assert result.current == pytest.approx(1.5e-3, rel=1e-6, abs=0)
+    assert result.margin == pytest.approx(1.5, rel=1e-6, abs=0) and result.tau is None
+    assert result.best == (1.2, pytest.approx(1.5, rel=1e-6, abs=0))
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -22,26 +22,26 @@ def test_reads_five_rows():
     print("reading the fixture")
     resonators = bvd.read_table(FIXTURE)
     assert [r.name for r in resonators] == ["0.84", "1.05", "1.17", "1.30", "1.64"]
-    assert resonators[1].kt2 == pytest.approx(0.012)
+    assert resonators[1].kt2 == pytest.approx(0.012, rel=1e-6, abs=0)
     assert resonators[1].tag == "1p05"
 
 
 def test_hand_calculation_at_1p05():
     print("comparing the 1.05 GHz model with a hand calculation")
     model = bvd.find(bvd.read_table(FIXTURE), "1.05")
-    assert model.l_m == pytest.approx(18.02e-6, rel=0.005)
-    assert model.c_m == pytest.approx(1.2748e-15, rel=0.005)
-    assert model.c0 == pytest.approx(130.1e-15, rel=0.005)
-    assert model.c0_small_coupling == pytest.approx(131.06e-15, rel=0.005)
-    assert model.bound_ohm == pytest.approx(583, rel=0.005)
-    assert model.bound_ratio == pytest.approx(7.1, rel=0.005)
+    assert model.l_m == pytest.approx(18.02e-6, rel=0.005, abs=0)
+    assert model.c_m == pytest.approx(1.2748e-15, rel=0.005, abs=0)
+    assert model.c0 == pytest.approx(130.1e-15, rel=0.005, abs=0)
+    assert model.c0_small_coupling == pytest.approx(131.06e-15, rel=0.005, abs=0)
+    assert model.bound_ohm == pytest.approx(583, rel=0.005, abs=0)
+    assert model.bound_ratio == pytest.approx(7.1, rel=0.005, abs=0)
 
 
 def test_c0_returns_the_coupling():
     print("putting C0 back into the definition of k_t^2")
     for model in bvd.read_table(FIXTURE):
         kt2 = math.pi**2 / 4 * (model.f_p - model.f_s) / model.f_p
-        assert kt2 == pytest.approx(model.kt2, rel=1e-9)
+        assert kt2 == pytest.approx(model.kt2, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("case, words", [

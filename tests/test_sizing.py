@@ -53,7 +53,7 @@ def test_cascode_netlist_keeps_its_gate_sources_outside(tmp_path):
 def test_target_margin(best, target):
     found = sizing.target_margin(best)
     print(f"best {best}: target {found}")
-    assert found == (None if target is None else pytest.approx(target))
+    assert found == (None if target is None else pytest.approx(target, rel=1e-6, abs=0))
 
 
 def test_target_margin_of_no_number_fails():
@@ -66,7 +66,7 @@ def test_soft_least_bounds_the_least_margin():
     soft = sizing.soft_least(margins, sizing.SHARPNESS)
     print(f"soft minimum of {margins}: {soft:.4f}")
     assert soft <= min(margins)
-    assert soft == pytest.approx(sizing.soft_least(list(reversed(margins)), sizing.SHARPNESS))
+    assert soft == pytest.approx(sizing.soft_least(list(reversed(margins)), sizing.SHARPNESS), rel=1e-6, abs=0)
     assert sizing.soft_least(margins + [3.3], sizing.SHARPNESS) < soft
     assert sizing.soft_least([3.2, 5.0], sizing.SHARPNESS) == pytest.approx(3.2, abs=1e-6)
 
@@ -126,7 +126,7 @@ def test_a_core_that_starts_beats_one_that_does_not():
 
 
 def test_core_current_limit_comes_from_the_specification():
-    assert sizing.Limits.from_spec().current == pytest.approx(2.5e-3)
+    assert sizing.Limits.from_spec().current == pytest.approx(2.5e-3, rel=1e-6, abs=0)
     with pytest.raises(sizing.SizingError, match="no row named"):
         sizing.spec_limit("no_such_row", "max")
 
@@ -196,7 +196,7 @@ def test_header_off_current_against_ngspice(typical, tmp_path):
     fast = header_off_current("ff", tmp_path / "ff")
     print(f"60 um header off: tool {tool * 1e9:.3f} nA, ngspice {typical_run * 1e9:.3f} nA at tt and "
           f"{fast * 1e9:.3f} nA at ff, 27 C")
-    assert tool == pytest.approx(typical_run, rel=0.05)
+    assert tool == pytest.approx(typical_run, rel=0.05, abs=0)
     assert 5 < fast / typical_run < 15
 
 
@@ -223,8 +223,8 @@ def test_size_command_prints_what_the_netlist_gives(tmp_path, typical, resonator
 
 
 def test_soft_least_of_equal_and_distant_margins():
-    assert sizing.soft_least([2.0, 2.0], 30.0) == pytest.approx(2.0 - math.log(2) / 30)
-    assert sizing.soft_least([1.0, 30.0], sizing.SHARPNESS) == pytest.approx(1.0)
+    assert sizing.soft_least([2.0, 2.0], 30.0) == pytest.approx(2.0 - math.log(2) / 30, rel=1e-6, abs=0)
+    assert sizing.soft_least([1.0, 30.0], sizing.SHARPNESS) == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def corner(name, current=1e-3, headroom=0.1, margin=3.0, failure=""):
@@ -237,14 +237,14 @@ def evaluation(*corners, sleep=0.0):
 
 def test_violation_adds_current_and_headroom():
     # 20 mV short of the floor at 50 mV a unit, with the current at its limit
-    assert sizing.violation(corner("a", current=2.5e-3, headroom=0.0), LIMITS) == pytest.approx(0.4)
-    assert sizing.violation(corner("a", current=3e-3, headroom=0.0), LIMITS) == pytest.approx(0.6)
+    assert sizing.violation(corner("a", current=2.5e-3, headroom=0.0), LIMITS) == pytest.approx(0.4, rel=1e-6, abs=0)
+    assert sizing.violation(corner("a", current=3e-3, headroom=0.0), LIMITS) == pytest.approx(0.6, rel=1e-6, abs=0)
 
 
 def test_design_violation_is_the_largest():
-    assert evaluation(sleep=20e-9).violation(LIMITS) == pytest.approx(1.0)
-    assert evaluation(corner("a"), corner("b", current=3e-3)).violation(LIMITS) == pytest.approx(0.2)
-    assert evaluation(corner("b", current=3e-3), corner("a")).violation(LIMITS) == pytest.approx(0.2)
+    assert evaluation(sleep=20e-9).violation(LIMITS) == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert evaluation(corner("a"), corner("b", current=3e-3)).violation(LIMITS) == pytest.approx(0.2, rel=1e-6, abs=0)
+    assert evaluation(corner("b", current=3e-3), corner("a")).violation(LIMITS) == pytest.approx(0.2, rel=1e-6, abs=0)
 
 
 def test_nan_margin_without_a_failure_fails():
@@ -282,6 +282,6 @@ def test_device_moves():
 
 def test_gate_moves_go_both_ways():
     moves = dict(sizing.neighbours(sizing.Design.starts("cascode")[0]))
-    assert moves["vbn -0.04 V"].vbn == pytest.approx(0.71)
-    assert moves["vbn +0.04 V"].vbn == pytest.approx(0.79)
-    assert moves["vbp_below +0.01 V"].vbp_below == pytest.approx(0.86)
+    assert moves["vbn -0.04 V"].vbn == pytest.approx(0.71, rel=1e-6, abs=0)
+    assert moves["vbn +0.04 V"].vbn == pytest.approx(0.79, rel=1e-6, abs=0)
+    assert moves["vbp_below +0.01 V"].vbp_below == pytest.approx(0.86, rel=1e-6, abs=0)

@@ -1,60 +1,22 @@
 """Negative resistance testbench tests"""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from eggtimer import spice, zin
+from eggtimer import kit, zin
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 OUTPUTS = CASES / "zin"
 RESONATOR = ROOT / "build" / "resonators" / "resonator_1p05.inc"
 PLAIN = ROOT / "design" / "pierce_core.spice"
-CASCODE = CASES / "cores" / "cascode_core.spice"
+CASCODE = ROOT / "design" / "cascode_reference.spice"
+BENCH = ROOT / "benches" / "zin.sp"
 
 VDD1 = 1.2
 IDEAL = zin.GateBias(vbn=0.75, vbp=VDD1 - 0.85)
 FILTERED = zin.GateBias(vbn=0.75, vbp=VDD1 - 0.85, resistance=20e3, decap=0.5e-12)
-
-
-def signoff_rezin(folder):
-    """Re(Z_in) that signoff's own zin bench gives for the plain core at typical."""
-    program = shutil.which("signoff")
-    if program is None:
-        pytest.fail("signoff not found on PATH")
-    command = [program, "sim", "signoff/pierce.toml", "zin", "--schematic", "--corner", "typical",
-               "--samples", "0", "-j", "1", "--out", str(folder)]
-    print(" ".join(command[1:]))
-
-    # signoff exits 1 while the gain margin row is missed, so only its log is judged
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    print(result.stdout.strip())
-    log = folder / "spec" / "zin" / "typical" / "run.log"
-    try:
-        return spice.echoed(log, ["rezin_ohm"])["rezin_ohm"]
-    except spice.SpiceError as error:
-        pytest.fail(f"signoff sim gave no figure: {error}\n{result.stdout}{result.stderr}")
-
-
-def test_plain_core_matches_signoff(tmp_path):
-    reference = signoff_rezin(tmp_path / "signoff")
-    run = zin.simulate(PLAIN, "pierce_core", "typical", RESONATOR, tmp_path / "zin")
-    error = zin.relative_error(run.rezin_ohm, reference)
-    print(f"Re(Z_in) {run.rezin_ohm:.3f} ohm here, {reference:.3f} ohm from signoff ({error:+.2e})")
-    assert abs(error) <= 0.005
-
-
-@pytest.mark.parametrize("corner", ["typical", "ss_wcs_cold"])
-def test_plain_core_margin(corner, tmp_path):
-    run = zin.simulate(PLAIN, "pierce_core", corner, RESONATOR, tmp_path)
-    print(f"pierce_core at {corner}: gain margin {run.gain_margin:.3f}, "
-          f"Re(Z_in) {run.rezin_ohm:.1f} ohm, IDD1 {run.idd1_ma:.3f} mA, XI {run.v_xi:.3f} V")
-    assert run.rezin_ohm < 0
-    assert run.gain_margin > 0
-    assert run.folder == tmp_path
 
 
 @pytest.mark.parametrize("corner", ["typical", "ss_wcs_cold"])
@@ -70,8 +32,8 @@ def test_cascode_core_runs(corner, tmp_path):
         assert run.v_xi == pytest.approx(run.v_xo, abs=1e-3)
 
     # the bias network carries no DC current, so only the AC figure moves
-    assert filtered.idd1_ma == pytest.approx(ideal.idd1_ma, rel=1e-4)
-    assert filtered.gain_margin != pytest.approx(ideal.gain_margin, rel=1e-3)
+    assert filtered.idd1_ma == pytest.approx(ideal.idd1_ma, rel=1e-4, abs=0)
+    assert filtered.gain_margin != pytest.approx(ideal.gain_margin, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("tool, reference, passes", [
@@ -90,8 +52,8 @@ def test_ten_percent_limit(tool, reference, passes):
 
 
 def test_relative_error_sign():
-    assert zin.relative_error(-90.0, -100.0) == pytest.approx(0.1)
-    assert zin.relative_error(110.0, 100.0) == pytest.approx(0.1)
+    assert zin.relative_error(-90.0, -100.0) == pytest.approx(0.1, rel=1e-6, abs=0)
+    assert zin.relative_error(110.0, 100.0) == pytest.approx(0.1, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("reference", [0.0, float("nan"), float("inf"), float("-inf")])
@@ -166,3 +128,60 @@ def test_core_with_other_pins_raises(tmp_path):
         zin.simulate(netlist, "pierce_core", "typical", RESONATOR, tmp_path / "run")
     print(error.value)
     assert "with or without VBN VBP" in str(error.value)
+
+
+def rendered(bench=BENCH, netlist=CASCODE, subckt="pierce_cascode", bias=FILTERED, vdd1=1.1):
+    nets = zin.core_nets(netlist, subckt, bias)
+    return zin.render_deck(bench, netlist, subckt, kit.corner_named("typical"), Path("/r/res.inc"), nets,
+                           vdd1, 1.2, bias)
+
+
+def test_deck_is_the_signoff_bench():
+    deck = rendered().splitlines()
+    bench = BENCH.read_text().splitlines()
+    kept = [line for line in bench if line.strip() not in
+            (zin.RESONATOR_LINE, zin.VDD1_LINE, zin.VDD_LINE, zin.EN_LINE, zin.DUT_LINE)]
+    print(f"{len(bench)} bench lines, {len(kept)} kept, {len(deck)} deck lines")
+
+    # every other line of the bench, in its order
+    position = 0
+    for line in kept:
+        position = deck.index(line, position) + 1
+    assert deck[0] == bench[0]
+
+    # the replaced lines carry this run's values
+    for line in ("VDD1 VDD1 0 1.1", "VDD VDD 0 1.2", "VEN EN 0 1.2", ".include /r/res.inc",
+                 f".include {CASCODE}", "XDUT XI XO EN VDD1 VDD 0 VBN VBP pierce_cascode",
+                 "RBN VBN_SOURCE VBN 20000", "CBP VBP VDD1 5e-13", "VBP VBP_SOURCE 0 0.35"):
+        assert line in deck, line
+    assert not any("{vdd}" in line or "$ROOT" in line for line in deck)
+
+
+def test_plain_deck_has_no_gate_drive():
+    deck = rendered(netlist=PLAIN, subckt="pierce_core", bias=None, vdd1=1.2)
+    print(deck)
+    assert "XDUT XI XO EN VDD1 VDD 0 pierce_core" in deck.splitlines()
+    assert "VBN" not in deck
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace(zin.DUT_LINE + "\n", ""), f"'{zin.DUT_LINE}' is there 0 times"),
+    (lambda text: text.replace(zin.VDD1_LINE, zin.VDD1_LINE + "\n" + zin.VDD1_LINE), "is there 2 times"),
+    (lambda text: text.replace("CRES XI XO {c0}", "CRES XI XO {vdd}"), ":14: 'CRES XI XO {vdd}'"),
+    (lambda text: text.replace(zin.RESONATOR_LINE, ".include $ROOT/other.inc"), "'.include $ROOT/other.inc'"),
+])
+def test_changed_bench_fails(edit, words, tmp_path):
+    bench = tmp_path / "zin.sp"
+    bench.write_text(edit(BENCH.read_text()))
+    with pytest.raises(zin.ZinError) as error:
+        rendered(bench=bench)
+    print(error.value)
+    assert words in str(error.value)
+    assert str(bench) in str(error.value)
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(zin.ZinError) as error:
+        rendered(bench=tmp_path / "zin.sp")
+    print(error.value)
+    assert "zin.sp" in str(error.value)

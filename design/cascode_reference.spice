@@ -1,4 +1,4 @@
-* pierce_cascode: hand-written test netlist of a cascoded current-reuse Pierce core
+* pierce_cascode: cascoded current-reuse Pierce core with the reference sizes of eggtimer analyse
 * The cascode gates VBN and VBP are driven by the testbench (nominally 0.75 V and
 * VDD1 - 0.85 V). C1 and C2 are 11.495 um squares, which ngspice gives as 200.04 fF
 * each at cap_typ and 27 C.

@@ -44,7 +44,12 @@ The tool sweeps its own device tables of sg13_lv_nmos, sg13_lv_pmos and cap_cmim
     .venv/bin/eggtimer tables --workers 2        # or make tables, cached in build/gmid
     .venv/bin/eggtimer analyse --resonator 1.05  # or make analyse, both cores at every corner
 
-`eggtimer analyse --topology plain` or `--topology cascode` prints one core. The plain core is read from design/pierce_core.spice and the cascoded one from the test netlist tests/cases/cores/cascode_core.spice, with the cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF. `--bias-kohm 0` makes them ideal sources, and `--wiring-ff` adds wiring capacitance across the port.
+`eggtimer analyse --topology plain` or `--topology cascode` prints one core. The plain core is read from design/pierce_core.spice and the cascoded one from the reference netlist design/cascode_reference.spice, with the cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF. `--bias-kohm 0` makes them ideal sources, and `--wiring-ff` adds wiring capacitance across the port.
+
+Every command reads the specification, the resonator table, the netlists and benches/ from the working directory. To run an installed copy of the tool from elsewhere, give the project folder, and relative paths such as the table cache start from it:
+
+    pip install .
+    eggtimer analyse --corners typical --root /path/to/eggtimer-pierce
 
 A full sweep of the 12 corners from an empty cache (`make bench-tables WORKERS=2`) took 359 s of wall time for 348 ngspice runs (29 a corner) on two cores of the development machine, with the tables code of commit aecd323.
 
@@ -102,8 +107,10 @@ The testbenches are plain ngspice decks in benches/. `signoff` runs them on the 
 
 | testbench | analysis | figures |
 |---|---|---|
-| zin | AC current across XI and XO at f_s, with the resonator's C0 in place and its motional branch left out (C0, R_M and f_s from build/resonators/resonator_1p05.inc) | gain_margin, rezin_ohm |
+| zin | AC current across XI and XO at f_s, with the resonator's C0 in place and its motional branch left out (C0, R_M and f_s from build/resonators/resonator_1p05.inc) | gain_margin, rezin_ohm, imzin_ohm, idd_op_ma, v_xi, v_xo |
 | leakage | operating point with EN low | ipd_na, the current from VDD1 and VDD |
+
+The tool runs benches/zin.sp itself when it holds its model to ngspice. It puts in the corner's models, the resonator include and the core of the run, and sets the supplies, and refuses a deck in which one of those lines is missing or doubled, so that you and signoff judge the same deck.
 
 benches/critical_current.sp and benches/growth.sp are jinja2 templates around benches/testbench.j2. `make check-prediction` renders them for each sized core at schematic level, and signoff does not run them.
 
