@@ -61,6 +61,17 @@ def simulate(title, corner, lines, control, names, folder):
     return spice.echoed(folder / "run.out", names)
 
 
+def with_header(source, target, change):
+    """Copy of a table file with its header edited by change."""
+    with np.load(source) as archive:
+        members = {name: archive[name] for name in archive.files}
+    header = json.loads(str(members["header"][()]))
+    change(header)
+    members["header"] = np.array(json.dumps(header))
+    np.savez(target, **members)
+    return target
+
+
 @pytest.mark.parametrize("corner_name, geometry, vgs, vds, vsb", BIASES)
 def test_table_matches_an_operating_point(corner_name, geometry, vgs, vds, vsb, tables, tmp_path):
     print(f"{corner_name} {geometry.label} at {vgs}, {vds}, {vsb} V")
@@ -124,13 +135,7 @@ def test_bad_table_files_are_refused(tables, tmp_path):
         gmid.load(truncated)
 
     # a header moved to another temperature without a new digest
-    with np.load(good) as archive:
-        members = {name: archive[name] for name in archive.files}
-    header = json.loads(str(members["header"][()]))
-    header["corner"]["temp"] = 85.0
-    members["header"] = np.array(json.dumps(header))
-    moved = tmp_path / "moved.npz"
-    np.savez(moved, **members)
+    moved = with_header(good, tmp_path / "moved.npz", lambda header: header["corner"].update(temp=85.0))
     print(f"loading {moved}")
     with pytest.raises(gmid.TableError, match="moved.npz: header does not match its digest"):
         gmid.load(moved)
@@ -354,13 +359,7 @@ def test_committed_table_file_is_read(tmp_path):
 
 
 def test_table_file_of_another_format_is_refused(tmp_path):
-    with np.load(CASES / "small_table.npz") as archive:
-        members = {name: archive[name] for name in archive.files}
-    header = json.loads(str(members["header"][()]))
-    header["format"] = 1
-    members["header"] = np.array(json.dumps(header))
-    older = tmp_path / "older.npz"
-    np.savez(older, **members)
+    older = with_header(CASES / "small_table.npz", tmp_path / "older.npz", lambda header: header.update(format=1))
     print(f"loading {older}")
     with pytest.raises(gmid.TableError, match="older.npz: unreadable header \\(format 1 "):
         gmid.load(older)
