@@ -7,13 +7,14 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 GDS := build/gds/pierce_core.gds
+VIEWS := build/views
 NETLIST := design/pierce_core.spice
 TABLE := data/resonators.csv
 WORKERS ?= 2
 
-.PHONY: all venv tables bench-tables models layout analyse size check-prediction test unit signoff clean
+.PHONY: all venv tables bench-tables models views schematic layout analyse size check-prediction test unit signoff clean
 
-all: venv tables models layout
+all: venv tables models views layout
 
 # Python package and test tools
 venv: $(VENV)/.installed
@@ -36,6 +37,14 @@ bench-tables: venv
 # resonator includes and their AC check, rerun every time because they take a second
 models: venv
 	$(PY) -m eggtimer models --table $(TABLE) --out build/resonators
+
+# schematic, symbol, xschem netlist and drawing of the signed-off core from its sizes, for signoff's rebuilt check
+views: venv
+	$(PY) -m eggtimer schematic --out $(VIEWS)
+
+# the committed views in design/, after a change of design/pierce_core.toml
+schematic: venv
+	$(PY) -m eggtimer schematic --out design
 
 # layout from the netlist
 layout: $(GDS)

@@ -12,6 +12,7 @@ from eggtimer import kit
 from eggtimer import project
 from eggtimer import resonator as bvd
 from eggtimer import size_report
+from eggtimer import views
 from eggtimer.text import print_table
 
 HEAD = ("f_s GHz", "Q_s", "k_t^2 %", "R_M ohm", "L_m uH", "C_m fF", "C0 fF", "C0 small fF",
@@ -115,8 +116,9 @@ def main(argv=None):
     parser_tables.set_defaults(run=tables)
     analyse.add_parser(commands)
     size_report.add_parsers(commands)
+    views.add_parser(commands)
     for command in (parser_models, parser_tables, commands.choices["analyse"], commands.choices["size"],
-                    commands.choices["check-prediction"]):
+                    commands.choices["check-prediction"], commands.choices["schematic"]):
         command.add_argument("--root", help="project folder that relative paths start from, "
                                             "default the working directory")
     arguments = parser.parse_args(argv)

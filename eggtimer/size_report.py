@@ -3,13 +3,14 @@
 import sys
 import time
 
-from eggtimer import benches, gmid, kit, pierce, prediction, project, sizing
+from eggtimer import benches, gmid, kit, pierce, prediction, project, sizing, views, xschem
 from eggtimer import resonator as bvd
 from eggtimer.text import print_table
 
 DEVICE_ORDER = ("XM1", "XM1C", "XM2", "XM2C", "XMSW")
 ERRORS = (bvd.ResonatorError, kit.KitError, gmid.TableError, pierce.PierceError, sizing.SizingError,
-          benches.BenchError, prediction.PredictionError, project.ProjectError)
+          benches.BenchError, prediction.PredictionError, project.ProjectError,
+          xschem.XschemError)
 
 
 def sizes_text(design):
@@ -91,7 +92,15 @@ def size_and_report(arguments):
             if sized.laid_out:
                 print(f"\n{name} GHz {sized.topology} core at {sized.base.vdd1:g} V")
                 print_table([CORNER_HEAD] + [corner_row(result) for result in sized.evaluation.corners.values()])
-    print(f"netlists written to {arguments.out}, {time.monotonic() - start:.0f} s")
+
+    # schematic, symbol and xschem netlist of every core
+    out = project.path((arguments.out,))
+    for name, (_, candidates) in chosen.items():
+        for sized in candidates:
+            views.draw_sized(out, sized.subckt)
+    print(f"netlists written to {arguments.out}, schematics and symbols beside them, and the netlists that "
+          f"xschem writes from them in {arguments.out}/xschem, each with the same devices, "
+          f"{time.monotonic() - start:.0f} s")
     return {name: best for name, (best, _) in chosen.items()}, tables
 
 

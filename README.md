@@ -29,7 +29,15 @@ When EN is low, the header switch MSW cuts the inverter from VDD1, and the hold 
 | XC1 | cap_cmim | 16.28 | 16.28 | |
 | XC2 | cap_cmim | 23.04 | 23.04 | |
 
-The netlist in design/pierce_core.spice is the hand-written first version, which stays the signed-off core until the cascoded core with its bias cell is laid out. The output buffer, the OUT pin and the amplitude regulation loop are not built yet (see signoff/pending).
+These are the sizes of the first core, which stays the signed-off core until the cascoded core with its bias cell is laid out. They are kept in design/pierce_core.toml. `eggtimer schematic` (or `make schematic`) writes the xschem schematic design/pierce_core.sch and symbol design/pierce_core.sym from them, on the kit's own symbols, and xschem writes design/pierce_core.spice from the schematic. The layout, the small-signal model and signoff read that netlist. Every device is placed with net labels on its pins instead of wires:
+
+![pierce_core schematic](design/pierce_core.svg)
+
+To open the schematic in xschem with the kit's libraries, run from the project's root:
+
+    PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 xschem --rcfile /opt/pdk/ihp-sg13g2/libs.tech/xschem/xschemrc design/pierce_core.sch
+
+make rebuilds the schematic, symbol and netlist from design/pierce_core.toml into build/views, and signoff's rebuilt check holds each committed view to the one just built, so after a change of the sizes you must run `make schematic` and commit the views. `eggtimer size` writes the same views of every sized core beside its netlist in build/cores, and xschem's netlist of each in build/cores/xschem. Both commands refuse a netlist from xschem whose devices, models, sizes or nets differ from the tool's own SPICE of the same core. The output buffer, the OUT pin and the amplitude regulation loop are not built yet (see signoff/pending).
 
 ## Resonator models
 
