@@ -26,8 +26,8 @@ PITCH = (260, 200)
 PIN_PITCH = 20
 
 # what xschem prints when a run went wrong, though it may still exit 0
-PROBLEMS = re.compile(r"Symbol not found|IS MISSING|malformed|SKIP RECORD|Tcl_AppInit\(\) error"
-                      r"|problems opening|unable to open file|^Error:.*", re.MULTILINE)
+PROBLEMS = re.compile(r"Symbol not found|IS MISSING|malformed|SKIP RECORD|SKIPPING|missing fields"
+                      r"|Tcl_AppInit\(\) err|problems opening|unable to open file|^Error:.*", re.MULTILINE)
 MODELS_LINE = re.compile(r"^MODELS_NGSPICE: (\S+)", re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.(?:lib|include|inc)\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
 

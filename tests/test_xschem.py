@@ -50,6 +50,13 @@ def test_views_say_how_they_were_made(signed_off, suffix, words):
     assert words in first
 
 
+@pytest.mark.parametrize("suffix", ["sch", "sym", "spice"])
+def test_committed_views_are_rebuilt_unchanged(signed_off, suffix):
+    built = (signed_off / f"pierce_core.{suffix}").read_text().splitlines()
+    print(f"pierce_core.{suffix}: {len(built)} lines built against design/pierce_core.{suffix}")
+    assert built == (DESIGN / f"pierce_core.{suffix}").read_text().splitlines()
+
+
 def test_symbol_has_the_ports_in_order_and_no_m(signed_off):
     text = (signed_off / "pierce_core.sym").read_text()
     pins = re.findall(r"^B 5 .*\{name=(\S+) dir=(\w+)\}", text, re.MULTILINE)
@@ -59,6 +66,20 @@ def test_symbol_has_the_ports_in_order_and_no_m(signed_off):
     format_line = re.search(r'^format="(.*)"$', text, re.MULTILINE).group(1)
     assert format_line == "@name @pinlist @symname"
     assert "m=" not in format_line
+
+
+def test_cascode_views_mark_the_bias_inputs(tmp_path):
+    design = sizing.Design.starts("cascode")[0]
+    subckt = "pierce_1p05_cascode"
+    direct = sizing.write_netlist(design, tmp_path / f"{subckt}.spice", subckt, "1.05", "eggtimer size")
+    schematic = xschem.write_views(direct, subckt, tmp_path / "views", "a test", "a test")
+    pins = re.findall(r"^B 5 .*\{name=(\S+) dir=(\w+)\}", schematic.with_suffix(".sym").read_text(), re.MULTILINE)
+    ports = re.findall(r"^C \{(\w+)\.sym\} -200 \S+ 0 0 \{name=p\d+ lab=(\w+)\}", schematic.read_text(),
+                       re.MULTILINE)
+    print(f"symbol pins {pins}, schematic pins {ports}")
+    assert [name for name, direction in pins if direction == "in"] == ["EN", "VBN", "VBP"]
+    assert {direction for name, direction in pins if name not in ("EN", "VBN", "VBP")} == {"inout"}
+    assert [name for kind, name in ports if kind == "ipin"] == ["EN", "VBN", "VBP"]
 
 
 def test_schematic_places_every_device_on_kit_symbols(signed_off):
@@ -124,6 +145,7 @@ def edited_core(tmp_path, edit):
                                                      flags=re.MULTILINE), "nets without a label: net1"),
     ("truncated inside a line", lambda text: text[:text.index("lab=VP") + 3], "malformed"),
     ("unknown symbol", lambda text: text.replace("sg13_lv_nmos.sym", "sg13_lv_nomos.sym", 1), "Symbol not found"),
+    ("unknown record", lambda text: text + "Q not an xschem record\n", "SKIP RECORD"),
 ])
 def test_broken_schematic_fails(case, edit, words, tmp_path):
     schematic = edited_core(tmp_path, edit)
@@ -146,11 +168,57 @@ def test_schematic_cut_at_a_line_end_fails_the_comparison(tmp_path):
     assert found == ["XC1 only in the tool", "XC2 only in the tool"]
 
 
+def test_instance_that_xschem_skips_fails(tmp_path):
+    # xschem only warns on an instance line without rotation and flip, drops it and exits 0
+    schematic = edited_core(tmp_path, lambda text: re.sub(r"^(C \{sg13g2_pr/cap_cmim\.sym\} \S+ \S+) 0 0 ", r"\1 ",
+                                                          text, count=1, flags=re.MULTILINE))
+    output = tmp_path / "out" / "pierce_core.spice"
+    with pytest.raises(xschem.XschemError) as error:
+        xschem.netlist(schematic, output)
+    print(f"a schematic with a capacitor line that xschem skips: {error.value}")
+    assert "missing fields" in str(error.value)
+    assert not output.exists()
+
+
 def test_missing_xschem_fails(signed_off, tmp_path):
     with pytest.raises(xschem.XschemError) as error:
         xschem.netlist(signed_off / "pierce_core.sch", tmp_path / "core.spice", program="no-such-xschem")
     print(error.value)
     assert "no-such-xschem not found on PATH" in str(error.value)
+
+
+def fake_xschem(tmp_path, body):
+    """A stand-in for xschem that runs body in sh and exits 0."""
+    program = tmp_path / "fake-xschem"
+    program.write_text(f"#!/bin/sh\n{body}\nexit 0\n")
+    program.chmod(0o755)
+    return program
+
+
+def test_hung_xschem_fails(signed_off, tmp_path, monkeypatch):
+    monkeypatch.setattr(xschem, "TIMEOUT_S", 1)
+    program = fake_xschem(tmp_path, "exec sleep 30")
+    with pytest.raises(xschem.XschemError) as error:
+        xschem.netlist(signed_off / "pierce_core.sch", tmp_path / "core.spice", program=program)
+    print(error.value)
+    assert "xschem took over 1 s" in str(error.value)
+
+
+def test_xschem_that_writes_no_netlist_fails(signed_off, tmp_path):
+    output = tmp_path / "core.spice"
+    output.write_text((DESIGN / "pierce_core.spice").read_text())
+    print(f"stale {output}, xschem that writes nothing and exits 0")
+    with pytest.raises(xschem.XschemError, match="no netlist written"):
+        xschem.netlist(signed_off / "pierce_core.sch", output, program=fake_xschem(tmp_path, ""))
+    assert not output.exists()
+
+
+def test_empty_drawing_fails(signed_off, tmp_path):
+    program = fake_xschem(tmp_path, 'while [ $# -gt 0 ]; do [ "$1" = --plotfile ] && : > "$2"; shift; done')
+    with pytest.raises(xschem.XschemError) as error:
+        xschem.svg(signed_off / "pierce_core.sch", tmp_path / "core.svg", program=program)
+    print(error.value)
+    assert "wrote no drawing (exit 0)" in str(error.value)
 
 
 def test_missing_schematic_fails(tmp_path):
@@ -168,6 +236,9 @@ def test_other_kit_fails(signed_off, tmp_path):
     ("MODELS_NGSPICE: /opt/pdk/nokit/libs.tech/ngspice/models\n", "", "took its models from /opt/pdk/nokit"),
     ("", ".lib /opt/pdk/nokit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n", "includes /opt/pdk/nokit"),
     ("", ".include '/somewhere/nokit/models.lib'\n", "includes /somewhere/nokit/models.lib"),
+    ("Sourcing /opt/pdk/nokit/libs.tech/xschem/xschemrc init file\n"
+     "MODELS_NGSPICE: /opt/pdk/nokit/libs.tech/ngspice/models\n", "", "took its models from /opt/pdk/nokit"),
+    ("", ".LIB /opt/pdk/nokit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n", "includes /opt/pdk/nokit"),
 ])
 def test_models_of_another_kit_fail(printed, text, words):
     with pytest.raises(xschem.XschemError) as error:
