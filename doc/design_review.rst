@@ -465,6 +465,11 @@ The draw is a score and is not part of CI. The mutants were applied again one by
 
 While writing these tests, a helper found that pytest.approx allows an absolute error of 1e-12 unless told otherwise, so every comparison of a capacitance in farads passed whatever the value. Every pytest.approx in tests/ now names its absolute tolerance, which is zero unless the test gives one in the unit it compares. Three tests then failed, each on a wrong expected value: the sum of the coupling pairs of tests/cases/coupling/split_nets.spice is 18.4 fF and not 19.6 fF, and the two port-capacitance tests of tests/test_pierce_model.py left out that the header lets VP move, and that C_gs of M2 and the hold device load XI. The tool was right in all three, and the tests now hold it to 1e-6. One entry of the default table grid, the single-finger pmos of L = 0.13 um and 1 um, is read by no device of either core, so removing it goes unseen by any test.
 
+Probe of the schematic views
+----------------------------
+
+A helper that had no part in eggtimer/xschem.py and eggtimer/views.py drew 30 one-line mutants of them (seed 20261224, the kind of change drawn first and then a line where it applies) and ran each against tests/test_xschem.py at commit 5c9e49d. 19 were caught. Of the 11 that passed, 8 now fail a new case: the MULTILINE flag of the models line (without it the check of another kit's models never fires on xschem's real output), the case of .LIB, the direction of VBP, a hung xschem, an empty drawing, and three changes of the drawn views, which the committed views now catch as signoff's rebuilt check does. The three left are a reordering of keyword arguments, a Path conversion that both callers make unneeded, and the check for the kit's xschemrc, whose absence xschem itself reports. The probe also found that xschem exits 0 when it skips an instance or a record, so the netlist step now refuses its "missing fields" and "SKIPPING" messages. The probe is a score and is not part of CI.
+
 CI time
 -------
 
