@@ -479,3 +479,5 @@ The device tables added a sweep of every corner from an empty cache. For commit 
 
 The sizing and the prediction check added three runs of make check-prediction to CI: one before signoff and two inside signoff's faults check, on a clean copy and on the copy with gm2_dropped. For commit 97d5643, .ci/run on a clean clone with an empty HOME, held to two cores, took 1948 s and passed, with 404 unit tests. The table sweep took 551 s, the first prediction check 387 s (144 s of it sizing), and signoff's faults check 762 s. An earlier run at commit 851e3e8, which shared the machine with other runs, took 1577 s.
 
+The repairs of the review and the schematic views re-sweep the tables once, because the cache key now holds the resistor models, and add 99 unit tests, among them a real sweep of one geometry and an install of the package. For commit 52f5daa, .ci/run on a clean clone with an empty HOME, held to two cores, took 2054 s and passed, with 503 unit tests in 123 s and signoff's faults check in 859 s. Other CI runs, each held to two other cores, shared the machine for about 25 of its 34 minutes.
+
