@@ -419,15 +419,17 @@ def main(argv=None):
     # read limits and sizes, then draw
     print(f"reading {args.netlist}")
     try:
-        root = Path.cwd() if args.root is None else Path(args.root)
-        limits = spec_maxima(root.joinpath(*project.LIMITS))
+        project.set_root(args.root)
+        limits = spec_maxima(project.path(project.LIMITS))
         netlist = read_subcircuit(args.netlist, CELL)
         check_devices(netlist)
         print("drawing pierce_core")
         layout = Core(netlist, limits).build()
-    except (NetlistError, ValueError) as error:
+    except (NetlistError, ValueError, project.ProjectError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        project.set_root(None)
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
     print(f"wrote {args.gds}")

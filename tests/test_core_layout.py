@@ -226,6 +226,15 @@ def test_netlist_it_cannot_draw_fails(case, words, tmp_path, capsys):
     assert not gds.exists()
 
 
+def refusal(netlist, tmp_path, capsys, *options):
+    """Error text of a drawing that must be refused, which writes no GDS."""
+    gds = tmp_path / "core.gds"
+    assert pierce_core.main([str(netlist), str(gds), *options]) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert not gds.exists()
+    return error
+
 
 @pytest.mark.parametrize("table, kind, name", [
     ("DEVICE_RATING", "device", "XMSW"),
@@ -238,12 +247,7 @@ def test_device_or_net_without_a_rating_fails(table, kind, name, tmp_path, monke
     netlist = tmp_path / "pierce_core.spice"
     shutil.copy(NETLIST, netlist)
     monkeypatch.delitem(getattr(pierce_core, table), name, raising=False)
-    gds = tmp_path / "core.gds"
-    assert pierce_core.main([str(netlist), str(gds)]) == 1
-    error = capsys.readouterr().err
-    print(f"  {error.strip()}")
-    assert f"{netlist}: {kind} {name} has no current rating" in error
-    assert not gds.exists()
+    assert f"{netlist}: {kind} {name} has no current rating" in refusal(netlist, tmp_path, capsys)
 
 
 def test_new_trunk_without_a_rating_fails(tmp_path, monkeypatch, capsys):
@@ -254,12 +258,14 @@ def test_new_trunk_without_a_rating_fails(tmp_path, monkeypatch, capsys):
     assert line in text
     netlist.write_text(text.replace(line, line.replace("VDD1", "VBN")))
     monkeypatch.setattr(pierce_core, "LEFT_TRUNKS", pierce_core.LEFT_TRUNKS + ["VBN"])
-    gds = tmp_path / "core.gds"
-    assert pierce_core.main([str(netlist), str(gds)]) == 1
-    error = capsys.readouterr().err
-    print(f"  {error.strip()}")
-    assert f"{netlist}: net VBN has no current rating" in error
-    assert not gds.exists()
+    assert f"{netlist}: net VBN has no current rating" in refusal(netlist, tmp_path, capsys)
+
+
+def test_root_without_a_specification_fails(tmp_path, capsys):
+    print(f"drawing the core with --root {tmp_path}, which holds no specification")
+    error = refusal(NETLIST, tmp_path, capsys, "--root", str(tmp_path))
+    assert f"{tmp_path}/signoff/pierce.limits.toml: no specification rows" in error
+
 
 def test_xi_and_xo_keep_apart(core):
     print("tracing XI and XO from their labels")
