@@ -24,8 +24,9 @@ def bench_folder(folder=None):
 
 
 def environment(folder=None):
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(bench_folder(folder)), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(bench_folder(folder)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True,
+                              lstrip_blocks=True)
 
 
 def render(bench, netlist, subckt, corner, resonator_include, conditions, folder=None, **settings):

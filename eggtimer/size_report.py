@@ -74,7 +74,8 @@ def size_and_report(arguments):
     limits = sizing.Limits.from_spec()
     print(f"limits: core current {limits.current * 1e3:g} mA at every corner, headroom "
           f"{limits.headroom * 1e3:g} mV, header off current {limits.sleep * 1e9:g} nA at typical", flush=True)
-    chosen = sizing.size_all(resonators, tables, limits, project.path((arguments.out,)), workers=arguments.workers,
+    out = project.path((arguments.out,))
+    chosen = sizing.size_all(resonators, tables, limits, out, workers=arguments.workers,
                              log=lambda line: print(line, flush=True))
     typical = sizing.typical_of(tables)
 
@@ -94,8 +95,7 @@ def size_and_report(arguments):
                 print_table([CORNER_HEAD] + [corner_row(result) for result in sized.evaluation.corners.values()])
 
     # schematic, symbol and xschem netlist of every core
-    out = project.path((arguments.out,))
-    for name, (_, candidates) in chosen.items():
+    for _, candidates in chosen.values():
         for sized in candidates:
             views.draw_sized(out, sized.subckt)
     print(f"netlists written to {arguments.out}, schematics and symbols beside them, and the netlists that "
