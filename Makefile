@@ -12,7 +12,7 @@ NETLIST := design/pierce_core.spice
 TABLE := data/resonators.csv
 WORKERS ?= 2
 
-.PHONY: all venv tables bench-tables models views schematic layout analyse size check-prediction test unit signoff clean
+.PHONY: all venv tables bench-tables models views schematic layout analyse size check-prediction cascode test unit signoff clean
 
 all: venv tables models views layout
 
@@ -38,13 +38,15 @@ bench-tables: venv
 models: venv
 	$(PY) -m eggtimer models --table $(TABLE) --out build/resonators
 
-# schematic, symbol, xschem netlist and drawing of the signed-off core from its sizes, for signoff's rebuilt check
+# schematic, symbol, xschem netlist and drawing of the plain and cascoded cores, for signoff's rebuilt check
 views: venv
-	$(PY) -m eggtimer schematic --out $(VIEWS)
+	$(PY) -m eggtimer schematic --design design/pierce_core.toml --out $(VIEWS)
+	$(PY) -m eggtimer schematic --design design/pierce_cascode.toml --out $(VIEWS)
 
-# the committed views in design/, after a change of design/pierce_core.toml
+# the committed views in design/, after a change of either design file
 schematic: venv
-	$(PY) -m eggtimer schematic --out design
+	$(PY) -m eggtimer schematic --design design/pierce_core.toml --out design
+	$(PY) -m eggtimer schematic --design design/pierce_cascode.toml --out design
 
 # layout from the netlist
 layout: $(GDS)
@@ -66,11 +68,18 @@ size: tables models
 check-prediction: tables models
 	$(PY) -m eggtimer check-prediction --workers $(WORKERS)
 
+# schematic benches of the cascoded core and its bias cell, one thread a run
+cascode: venv models
+	$(PY) -m eggtimer bench zin --samples 40 --workers $(WORKERS)
+	$(PY) -m eggtimer bench leakage --temps 27,125 --workers $(WORKERS)
+	$(PY) -m eggtimer bench headroom --samples 40 --workers $(WORKERS)
+	$(PY) -m eggtimer enable --workers $(WORKERS)
+
 signoff: all
 	signoff run signoff/pierce.toml
 	$(PY) -m eggtimer coupling build/signoff/pierce/netlists/pierce_core.spice XI XO
 
-test: unit analyse check-prediction signoff
+test: unit analyse cascode check-prediction signoff
 
 clean:
 	rm -rf build

@@ -6,7 +6,9 @@ import time
 
 from eggtimer import analyse
 from eggtimer import bvd_ac
+from eggtimer import cellbench
 from eggtimer import coupling
+from eggtimer import enable
 from eggtimer import gmid
 from eggtimer import kit
 from eggtimer import project
@@ -117,8 +119,11 @@ def main(argv=None):
     analyse.add_parser(commands)
     size_report.add_parsers(commands)
     views.add_parser(commands)
+    enable.add_parser(commands)
+    bench_commands = cellbench.add_parser(commands)
     for command in (parser_models, parser_tables, commands.choices["analyse"], commands.choices["size"],
-                    commands.choices["check-prediction"], commands.choices["schematic"]):
+                    commands.choices["check-prediction"], commands.choices["schematic"],
+                    commands.choices["enable"], *bench_commands):
         command.add_argument("--root", help="project folder that relative paths start from, "
                                             "default the working directory")
     arguments = parser.parse_args(argv)

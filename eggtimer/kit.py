@@ -67,15 +67,16 @@ def spiceinit(kit=KIT):
     return "\n".join(lines) + "\n"
 
 
-def model_lines(corner, kit=KIT):
-    """.lib lines that select the corner's MOS, MIM and resistor models."""
+def model_lines(corner, kit=KIT, mismatch=False):
+    """.lib lines that select the corner's MOS, MIM and resistor models, the MOS with mismatch if asked."""
     if corner.process not in PROCESSES:
         raise KitError(f"corner {corner.name}: unknown process {corner.process!r}")
     for what, value in (("cap", corner.cap), ("res", corner.res)):
         if value not in PASSIVE_CORNERS:
             raise KitError(f"corner {corner.name}: unknown {what} corner {value!r}")
     folder = models_folder(kit)
-    return [f".lib {folder / MOS_LIB} mos_{corner.process}",
+    section = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
+    return [f".lib {folder / MOS_LIB} {section}",
             f".lib {folder / CAP_LIB} cap_{corner.cap}",
             f".lib {folder / RES_LIB} res_{corner.res}",
             f".temp {corner.temp:g}"]

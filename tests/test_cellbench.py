@@ -1,0 +1,271 @@
+"""Cascoded core bench tests"""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy
+import pytest
+
+from eggtimer import cellbench, cli, kit, spice, zin
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "cellbench"
+BENCHES = ROOT / "benches"
+NETLIST = ROOT / "design" / "pierce_cascode.spice"
+SUBCKT = "pierce_cascode"
+RESONATOR = ROOT / "build" / "resonators" / "resonator_1p05.inc"
+LIMITS = ROOT / "signoff" / "pierce.limits.toml"
+
+
+def run_of(corner, figures, seed=None):
+    return cellbench.Run(kit.corner_named(corner, LIMITS), seed, Path("/runs") / corner, figures)
+
+
+def headroom_run(corner, seed, xm1=0.04, xm1c=0.05, xm2=0.06, xm2c=0.07):
+    figures = {"headroom_xm1": xm1, "headroom_xm1c": xm1c, "headroom_xm2": xm2, "headroom_xm2c": xm2c}
+    return run_of(corner, figures, seed)
+
+
+# picker and spread
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([("a", 0.02), ("b", 0.03)], ("a", 0.02)),
+    ([("b", 0.03), ("a", 0.02)], ("a", 0.02)),
+    ([("a", -0.01), ("b", 0.0), ("c", -0.01)], ("a", -0.01)),
+    ([("c", -0.01), ("b", 0.0), ("a", -0.01)], ("c", -0.01)),
+])
+def test_least_picks_smallest_and_first_of_ties(pairs, expected):
+    print(f"least of {pairs}: {cellbench.least(pairs)}")
+    assert cellbench.least(pairs) == expected
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([("a", 12.0), ("b", 19.0)], ("b", 19.0)),
+    ([("b", 19.0), ("a", 12.0)], ("b", 19.0)),
+    ([("a", 19.0), ("b", 19.0)], ("a", 19.0)),
+    ([("b", 19.0), ("a", 19.0)], ("b", 19.0)),
+])
+def test_largest_picks_largest_and_first_of_ties(pairs, expected):
+    print(f"largest of {pairs}: {cellbench.largest(pairs)}")
+    assert cellbench.largest(pairs) == expected
+
+
+@pytest.mark.parametrize("pairs", [[("a", float("nan")), ("b", 1.0)], [("a", 1.0), ("b", float("inf"))], []])
+def test_least_refuses_bad_values(pairs):
+    with pytest.raises(cellbench.CellBenchError) as error:
+        cellbench.least(pairs)
+    print(error.value)
+
+
+def test_spread_matches_numpy():
+    values = [0.7211, 0.7405, 0.6983, 0.7812, 0.7534, 0.7090]
+    found = cellbench.spread(values)
+    print(f"spread {found:.6g} V, numpy {numpy.std(values, ddof=1):.6g} V")
+    assert found == pytest.approx(numpy.std(values, ddof=1), rel=1e-12, abs=0)
+    assert cellbench.spread([0.72]) is None
+
+
+def test_spread_per_corner():
+    runs = [run_of("ff_wcs_hot", {"vbn": vbn, "vbp": vbp}, seed)
+            for seed, (vbn, vbp) in enumerate([(0.70, 0.30), (0.74, 0.36), (0.71, 0.33)], 1)]
+    runs.append(run_of("ff_wcs_hot", {"vbn": 5.0, "vbp": 5.0}))
+    found = cellbench.spreads(runs)
+    print(found)
+    assert found["ff_wcs_hot"]["samples"] == 3
+    assert found["ff_wcs_hot"]["vbn"] == pytest.approx(numpy.std([0.70, 0.74, 0.71], ddof=1), rel=1e-12, abs=0)
+    assert found["ff_wcs_hot"]["vbp"] == pytest.approx(numpy.std([0.30, 0.36, 0.33], ddof=1), rel=1e-12, abs=0)
+
+
+
+def test_headroom_sigma_against_nominal():
+    devices = ("xm1", "xm1c", "xm2", "xm2c")
+
+    def figures(values):
+        return dict({"vbn": 0.75, "vbp": 0.35}, **{f"headroom_{name}": value for name, value in zip(devices, values)})
+
+    samples = [(0.040, 0.030, 0.050, 0.020), (0.050, 0.036, 0.040, 0.040), (0.045, 0.024, 0.060, 0.030)]
+    runs = [run_of("sf_hot", figures(values), seed) for seed, values in enumerate(samples, 1)]
+    runs.append(run_of("sf_hot", figures((0.046, 0.031, 0.052, 0.033))))
+    found = cellbench.spreads(runs)
+    lines = cellbench.sigma_lines(runs, found)
+    print("\n".join(lines))
+
+    # sigma of XM1C over 0.030, 0.036 and 0.024 V is 6.00 mV, and 31 mV over it is 5.17 sigma
+    assert found["sf_hot"]["headroom_xm1c"] == pytest.approx(0.006, rel=1e-9, abs=0)
+    assert lines[1] == "sf_hot XM1C: nominal +31.00 mV, sigma 6.00 mV, 5.17 sigma"
+    assert lines[3] == "sf_hot XM2C: nominal +33.00 mV, sigma 10.00 mV, 3.30 sigma"
+    assert len(lines) == 4
+
+    # a corner with samples and no nominal run gives no line
+    assert cellbench.sigma_lines(runs[:3], found) == []
+
+
+# outputs and failed runs
+
+def test_good_outputs_read():
+    headroom = cellbench.read_figures(CASES / "headroom_good.out", cellbench.HEADROOM_FIGURES)
+    leakage = cellbench.read_figures(CASES / "leakage_good.out", cellbench.LEAKAGE_FIGURES)
+    print(headroom, leakage)
+    assert headroom["headroom_xm2c"] == 0.00310807
+    assert leakage["ipd_na"] == 2.72611
+
+
+@pytest.mark.parametrize("output, names, words", [
+    ("headroom_garbled.out", cellbench.HEADROOM_FIGURES, "headroom_xm1c = '0.18q349' is not a number"),
+    ("headroom_missing.out", cellbench.HEADROOM_FIGURES, "printed no headroom_xm2c"),
+    ("headroom_nan.out", cellbench.HEADROOM_FIGURES, "headroom_xm1 = nan is not finite"),
+    ("leakage_garbled.out", cellbench.LEAKAGE_FIGURES, "ipd_na = '2.72611e' is not a number"),
+    ("leakage_missing.out", cellbench.LEAKAGE_FIGURES, "printed no ipd_na"),
+    ("leakage_nan.out", cellbench.LEAKAGE_FIGURES, "ipd_na = -nan is not finite"),
+])
+def test_bad_output_fails_naming_the_folder(output, names, words, tmp_path):
+    folder = tmp_path / "sf_hot-seed7"
+    folder.mkdir()
+    shutil.copy(CASES / output, folder / cellbench.OUTPUT)
+    print(f"reading {output}")
+    with pytest.raises(cellbench.CellBenchError) as error:
+        cellbench.read_figures(folder / cellbench.OUTPUT, names)
+    print(f"  {error.value}")
+    assert words in str(error.value)
+    assert f"run in {folder} failed" in str(error.value)
+
+
+def test_failed_run_fails_the_command(tmp_path, capsys):
+    folder = tmp_path / "leakage"
+    code = cli.main(["bench", "leakage", "--root", str(ROOT), "--corners", "typical", "--temps", "27",
+                     "--ngspice", "false", "--folder", str(folder)])
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert code == 1
+    assert f"{folder / 'typical_27C'}: ngspice exited with 1" in printed.err
+    assert "bench leakage: FAIL" in printed.out
+
+
+# pending rows
+
+def test_listed_miss_rules(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n"
+                       "project:cascode:headroom:sf_hot:3      listed: XM2C in triode\n"
+                       "project:cascode:headroom:ff_wcs_hot:5  listed: XM1C in triode\n"
+                       "project:cascode:leakage:ff_bcs_hot     listed: header leakage\n")
+    listed = cellbench.listed_rows(pending, cellbench.HEADROOM_KEY)
+    print(f"listed headroom rows: {sorted(listed)}")
+    assert listed == {"sf_hot:3", "ff_wcs_hot:5"}
+
+    # pass a listed miss, fail an unlisted one
+    listed_miss = [headroom_run("sf_hot", 3, xm2c=-0.002), headroom_run("ff_wcs_hot", 5, xm1c=-0.001)]
+    lines, failed = cellbench.verdict(cellbench.headroom_checks(listed_miss), listed, cellbench.HEADROOM_KEY)
+    print(lines)
+    assert not failed
+    assert lines == ["listed miss: sf_hot seed 3: XM2C headroom -2.0 mV",
+                     "listed miss: ff_wcs_hot seed 5: XM1C headroom -1.0 mV"]
+    lines, failed = cellbench.verdict(cellbench.headroom_checks([headroom_run("sf_hot", 4, xm2=-0.003)]), listed,
+                                      cellbench.HEADROOM_KEY)
+    print(lines)
+    assert failed
+    assert "miss: sf_hot seed 4: XM2 headroom -3.0 mV" in lines
+
+    # fail a listed row that now passes, so that it is removed
+    lines, failed = cellbench.verdict(
+        cellbench.headroom_checks([headroom_run("sf_hot", 3), headroom_run("ff_wcs_hot", 5, xm1c=-0.001)]),
+        listed, cellbench.HEADROOM_KEY)
+    print(lines)
+    assert failed
+    assert "listed miss passes: sf_hot seed 3: XM1 headroom +40.0 mV, remove " \
+           "project:cascode:headroom:sf_hot:3 from signoff/pending" in lines
+
+    # pass a run that holds and has no row
+    lines, failed = cellbench.verdict(cellbench.headroom_checks([headroom_run("sf_hot", 6)]), listed,
+                                      cellbench.HEADROOM_KEY)
+    print(lines)
+    assert not failed
+
+
+def test_zero_headroom_passes():
+    checks = cellbench.headroom_checks([headroom_run("fs_hot", None, xm1c=0.0)])
+    print(checks)
+    assert checks[0].passes and checks[0].key == "fs_hot"
+
+
+# leakage limit
+
+def test_powerdown_limit_comes_from_the_specification():
+    limit, temp = cellbench.powerdown_limit(LIMITS)
+    print(f"power-down limit {limit:g} nA at {temp:g} C")
+    assert math.isfinite(limit) and limit > 0
+    assert temp == 27
+
+
+@pytest.mark.parametrize("offset, listed, fails", [
+    (-0.001, set(), False),
+    (0.0, set(), False),
+    (0.001, set(), True),
+    (0.001, {"ff_bcs_hot"}, False),
+    (-0.001, {"ff_bcs_hot"}, True),
+])
+def test_leakage_limit_edges(offset, listed, fails):
+    limit, temp = cellbench.powerdown_limit(LIMITS)
+    runs = [cellbench.Run(kit.Corner("ff_bcs_hot", "ff", temp, "bcs", "bcs"), None, Path("/runs/a"),
+                          {"ipd_na": limit + offset}),
+            cellbench.Run(kit.Corner("ff_bcs_hot", "ff", 125.0, "bcs", "bcs"), None, Path("/runs/b"),
+                          {"ipd_na": 10 * limit})]
+    lines, failed = cellbench.verdict(cellbench.leakage_checks(runs, limit, temp), listed, cellbench.LEAKAGE_KEY)
+    print(f"{limit + offset:.3f} nA against {limit:g} nA, listed {sorted(listed)}: {lines}")
+    assert failed is fails
+
+
+# decks and real runs
+
+def test_model_lines_mismatch():
+    corner = kit.corner_named("sf_hot", LIMITS)
+    nominal, mismatch = kit.model_lines(corner), kit.model_lines(corner, mismatch=True)
+    print("\n".join(mismatch))
+    assert mismatch[0].endswith(" mos_sf_mismatch") and nominal[0].endswith(" mos_sf")
+    assert mismatch[1:] == nominal[1:]
+
+
+def test_zin_at_typical_matches_zin_simulate(tmp_path):
+    corner = kit.corner_named("typical", LIMITS)
+    bench = cellbench.zin_run(NETLIST, SUBCKT, corner, RESONATOR, tmp_path / "bench", benches=BENCHES)
+    direct = zin.simulate(NETLIST, SUBCKT, corner, RESONATOR, tmp_path / "direct", bench=BENCHES / zin.BENCH)
+    print(f"bench margin {bench.figures['gain_margin']}, zin.simulate {direct.gain_margin}")
+    assert bench.figures["gain_margin"] == direct.gain_margin
+    assert (tmp_path / "bench" / "run.sp").read_text() == (tmp_path / "direct" / "run.sp").read_text()
+
+
+def test_mismatch_seeds_differ_and_repeat(tmp_path):
+    corner = kit.corner_named("typical", LIMITS)
+    runs = {}
+    for label, seed in (("first", 1), ("again", 1), ("other", 2)):
+        runs[label] = cellbench.zin_run(NETLIST, SUBCKT, corner, RESONATOR, tmp_path / label, seed=seed,
+                                        benches=BENCHES)
+        print(f"seed {seed} ({label}): {runs[label].figures}")
+    deck = (tmp_path / "first" / "run.sp").read_text()
+    assert " mos_tt_mismatch\n.lib " in deck and "\n.option seed=1\n" in deck
+    assert runs["first"].figures == runs["again"].figures
+    for name in ("gain_margin", "rezin_ohm", "idd_op_ma", "v_xi"):
+        assert runs["first"].figures[name] != runs["other"].figures[name]
+
+
+def test_headroom_of_m1_by_hand(tmp_path):
+    corner = kit.corner_named("typical", LIMITS)
+    bench = BENCHES / cellbench.HEADROOM_BENCH
+    run = cellbench.op_run(bench, cellbench.HEADROOM_FIGURES, NETLIST, SUBCKT, corner, tmp_path / "bench")
+    print(f"bench: {run.figures}")
+
+    # print the nodes of M1 and the kit's own V_DSAT at the same operating point
+    deck = cellbench.op_deck(bench, NETLIST, SUBCKT, corner, cellbench.VDD)
+    deck = deck[:deck.index(".control")] + "\n".join([
+        ".control", "op", "let drain = v(xdut.cn)", "let gate = v(xi)", "let vdsat = @n.xdut.xm1.nsg13_lv_nmos[vdss]",
+        'echo "drain = $&drain"', 'echo "gate = $&gate"', 'echo "vdsat = $&vdsat"', ".endc", ".end", ""])
+    spice.run(deck, tmp_path / "hand", init=kit.spiceinit())
+    printed = spice.echoed(tmp_path / "hand" / "run.out", ("drain", "gate", "vdsat"))
+    print(f"second run: {printed}")
+
+    # M1 has its source and bulk on VSS, so V_DS is the drain voltage
+    hand = printed["drain"] - abs(printed["vdsat"])
+    print(f"XM1 headroom by hand {hand * 1e3:.4f} mV, bench {run.figures['headroom_xm1'] * 1e3:.4f} mV")
+    assert run.figures["headroom_xm1"] == pytest.approx(hand, abs=2e-6, rel=0)
+    assert run.figures["v_xi"] == pytest.approx(printed["gate"], abs=2e-6, rel=0)
