@@ -71,6 +71,37 @@ The bias point is solved from the tables with I_D,n = I_D,p. M3 carries no DC cu
 
 The headroom V_DS - V_DSAT is reported for M1, M2 and, in the cascoded core, M1C and M2C. The switch, M3 and the hold devices are in triode or off by design and are not counted.
 
+The bias cell
+-------------
+
+design/pierce_cascode.spice has the same pins as the plain core and makes its own cascode gate voltages in a replica bias cell on VP. The tool reads such a core whenever a cascoded subcircuit has no VBN and VBP pins, and it then models the cell with its own devices instead of gate sources. Every cell device is recognised by name and must sit on the nets below, otherwise the netlist is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - modelled nodes
+   * - replica of the inverter stack, input tied to output
+     - XMR1, XMR1C, XMR2C, XMR2
+     - VR, CNR, CPR
+   * - VBN branch
+     - XMBNS, XMBNC, XMBN1
+     - VBN, CNB
+   * - VBP branch
+     - XMBPS, XMBPC, XMBP2
+     - VBP, CPB
+   * - weak start-up, gates on EN
+     - XMSUN, XMSUP
+     - VBN, VBP
+   * - decaps (cap_cmim)
+     - XCBN (VBN to VSS), XCBP (VBP to VP)
+     - VBN, VBP
+
+The holds (XMHN, XMHR, XMHPN, XMHPP), the followers (XMFN, XMFP) and the start-pulse logic are off, or on VDD away from the modelled nodes, once EN is high and the pulse is over. They are named in the tool and left out of the model, and their nets are checked as well. Any other device on a modelled node is refused.
+
+The operating point is solved for all eleven node voltages together (VP, V_X, CN, CP, VR, CNR, CPR, VBN, CNB, VBP and CPB) by a damped Newton iteration on the table currents, with EN and VDD at 1.2 V. The header carries the core and the cell, so the current that the tool reports is the whole VDD1 current. The cell is self-biased and also balances with no current, with a replica cascode cut off (VBN at or below CNR, or VBP at or above CPR). The solver starts from three points near the biased state and keeps the biased solution of the largest current. It never returns the state of no current. Where no biased state is found, or its bias lies outside the tables, you get an error that names the corner and V_DD1.
+
 Nodal admittance matrix
 -----------------------
 
@@ -85,8 +116,10 @@ The matrix is written once with sympy in eggtimer/pierce.py, turned into a numpy
      - XI, XO, VP (the inner supply below the header switch)
    * - cascoded
      - XI, XO, VP, CN and CP (the cascode sources), VBN and VBP (the cascode gates)
+   * - cascoded with its bias cell
+     - the cascoded nodes, and VR, CNR, CPR, CNB and CPB
 
-Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. Each cascode gate has a decoupling capacitor to its rail and the output conductance of the bias cell, so the matrix shows what a small decap costs. With an ideal source the gate node is tied to its rail.
+Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. With gate sources (design/cascode_reference.spice and the sizing tool), each cascode gate has a decoupling capacitor to its rail and a fixed source conductance, so the matrix shows what a small decap costs. With an ideal source the gate node is tied to its rail. With the bias cell, every cell device is stamped with its own table values at its bias, and XCBN and XCBP are taken from the cap_cmim tables at their drawn size. The cell nodes are inner nodes, which the reduction to the port eliminates like the others.
 
 Z_in is the impedance between XI and XO that the motional branch sees, with C0 in place. From it the tool gives:
 
@@ -109,6 +142,31 @@ Z_in is the impedance between XI and XO that the motional branch sees, with C0 i
      - mu_n Cox W1/L1 (V_DD1/2 - V_Tn) + mu_p Cox W2/L2 (V_DD1/2 - abs(V_Tp)), the paper's equation (1), with mu Cox read from the table as g_m^2 / (2 I_D W/L) at 0.2 V overdrive
 
 C0' is read from the reverse admittance, so it holds only what couples XO back to XI. In the cascoded core the overlap current of M1 and M2 still reaches XO through the cascodes, but it no longer feeds back, and C0' falls to C0 plus wiring.
+
+Corner report
+-------------
+
+You run the corner report with the command below. --topology takes plain, cascode (design/pierce_cascode.spice with its bias cell), reference (design/cascode_reference.spice with the gate sources that --vbn, --vbp-below, --bias-kohm and --decap-pf set) or both (plain and cascode).
+
+::
+
+    .venv/bin/eggtimer analyse --topology cascode --workers 2
+
+For a core with a bias cell a second table follows the main one at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - meaning
+   * - I_VDD1 mA
+     - VDD1 current, cell included
+   * - cell mA
+     - the part of it that the cell draws
+   * - V_X V, VBN V, VBP V, VR V
+     - trip point, cascode gates and replica node
+   * - M1 mV, M1C mV, M2 mV, M2C mV
+     - V_DS - V_DSAT of each device of the stack
 
 V_DD1 searches
 --------------
@@ -172,3 +230,21 @@ The cascoded core is the reference netlist design/cascode_reference.spice (M1 50
      - 10 %
 
 The model reads -Re(Z_in) about 1 % low at all four points. The likely cause is the drain charge term, the only part of its capacitances that is not reciprocal, but it has not been separated out. Note that multilinear interpolation reads id and gm up to about 4 % high midway between points in weak inversion, where the cores never operate.
+
+The core with its bias cell is held to ngspice in tests/test_bias_cell.py, on design/pierce_cascode.spice with its plain pins. The test prints the figures of every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - against ngspice
+     - limit
+   * - Re(Z_in) at typical and at the tool's worst corner
+     - zin bench
+     - 10 %
+   * - VBN, VBP, VR and V_X at typical and ff_bcs_hot
+     - operating point
+     - 5 mV
+   * - VDD1 current at typical and ff_bcs_hot
+     - operating point
+     - 3 %

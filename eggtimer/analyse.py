@@ -10,15 +10,19 @@ from eggtimer.text import print_table
 NETLISTS = {
     "plain": (project.PLAIN_CORE, "pierce_core"),
     "cascode": (project.CASCODE_CORE, "pierce_cascode"),
+    "reference": (project.CASCODE_REFERENCE, "pierce_cascode"),
 }
+CHOICES = {"plain": ("plain",), "cascode": ("cascode",), "reference": ("reference",), "both": ("plain", "cascode")}
 
 HEAD = ("corner", "V_X V", "drop mV", "I mA", "gm1 mS", "gm2 mS", "sum mS", "sq-law mS", "C0' fF",
         "Re(Zin) ohm", "margin", "gm,crit mS", "tau ns", "bound", "least headroom", "I_crit mA",
         "best margin")
+CELL_HEAD = ("corner", "margin", "I_VDD1 mA", "cell mA", "V_X V", "VBN V", "VBP V", "VR V", "M1 mV", "M1C mV",
+             "M2 mV", "M2C mV")
 
 
-def conditions_from(arguments, topology):
-    cascoded = topology == "cascode"
+def conditions_from(arguments, form):
+    cascoded = form == "cascode"
     return pierce.Conditions(
         vdd1=arguments.vdd1, vbn=arguments.vbn, vbp_below=arguments.vbp_below,
         bias_conductance=1e-3 / arguments.bias_kohm if cascoded and arguments.bias_kohm > 0 else math.inf,
@@ -53,6 +57,13 @@ def row(result, critical, search, chosen):
             (supply_text(search),) if chosen else ())
 
 
+def cell_row(result):
+    bias = result.bias
+    room = [f"{result.headroom[name] * 1e3:+.0f}" for name in ("XM1", "XM1C", "XM2", "XM2C")]
+    return (result.corner, f"{result.gain_margin:.3f}", f"{bias.current * 1e3:.3f}", f"{bias.cell_current * 1e3:.3f}",
+            f"{bias.v_x:.3f}", f"{bias.v_bn:.3f}", f"{bias.v_bp:.3f}", f"{bias.nodes['VR']:.3f}", *room)
+
+
 def worst(results):
     """The result of least gain margin."""
     corner, _ = pierce.least({result.corner: result.gain_margin for result in results})
@@ -70,6 +81,11 @@ def report(core, tables_by_corner, resonator, conditions, margin=None):
         rows.append(row(result, critical, search, margin))
         results.append(result)
     print_table(rows)
+
+    # bias cell, headroom in mV
+    if core.cell:
+        print("\nbias cell: supply current with the cell, cell current, gate voltages and V_DS - V_DSAT")
+        print_table([CELL_HEAD] + [cell_row(result) for result in results])
     return results
 
 
@@ -83,18 +99,19 @@ def run(arguments):
                             log=lambda line: print(line, flush=True))
 
         # every corner of each core
-        topologies = pierce.TOPOLOGIES if arguments.topology == "both" else (arguments.topology,)
-        for topology in topologies:
-            parts, subckt = NETLISTS[topology]
+        for choice in CHOICES[arguments.topology]:
+            parts, subckt = NETLISTS[choice]
             netlist = project.file(parts)
             core = pierce.Core.from_netlist(netlist, subckt)
-            conditions = conditions_from(arguments, topology)
-            print(f"\n{topology} core {subckt} from {'/'.join(parts)}, {resonator.name} GHz resonator, "
+            conditions = conditions_from(arguments, core.form)
+            print(f"\n{core.topology} core {subckt} from {'/'.join(parts)}, {resonator.name} GHz resonator, "
                   f"V_DD1 {conditions.vdd1:g} V, wiring {conditions.wiring_xi_xo * 1e15:g} fF across the port")
-            if topology == "cascode":
+            if core.form == "cascode":
                 gate = ("ideal sources" if math.isinf(conditions.bias_conductance) else
                         f"{arguments.bias_kohm:g} kohm and {arguments.decap_pf:g} pF")
                 print(f"cascode gates VBN {conditions.vbn:g} V, VBP V_DD1 - {conditions.vbp_below:g} V, {gate}")
+            elif core.cell:
+                print("cascode gates from the core's own bias cell, decaps from its netlist")
             results = report(core, tables, resonator, conditions, arguments.margin)
             least = worst(results)
             print(f"worst corner {least.corner}: margin {least.gain_margin:.3f}, bound {least.bound_margin:.2f}")
@@ -107,14 +124,15 @@ def run(arguments):
 def add_parser(commands):
     parser = commands.add_parser("analyse", help="bias, Z_in, margin and bound of both cores at every corner")
     parser.add_argument("--resonator", default="1.05", help="f_s in GHz as in the table")
-    parser.add_argument("--topology", choices=("plain", "cascode", "both"), default="both")
+    parser.add_argument("--topology", choices=tuple(CHOICES), default="both",
+                        help="cascode is the core with its bias cell, reference the cascoded core with gate sources")
     parser.add_argument("--table", default="/".join(project.RESONATORS), help="resonator table, under the root")
     parser.add_argument("--corners", help="comma-separated corner names, default all")
     parser.add_argument("--vdd1", type=float, default=1.2)
     parser.add_argument("--vbn", type=float, default=0.75)
     parser.add_argument("--vbp-below", type=float, default=0.85, help="VDD1 - VBP in volts")
     parser.add_argument("--bias-kohm", type=float, default=20.0,
-                        help="bias cell output resistance at each cascode gate, 0 for ideal sources")
+                        help="source resistance at each cascode gate of the reference core, 0 for ideal sources")
     parser.add_argument("--decap-pf", type=float, default=5.0)
     parser.add_argument("--wiring-ff", type=float, default=0.0, help="wiring capacitance across XI and XO")
     parser.add_argument("--margin", type=float, help="also find the lowest V_DD1 that gives this gain margin")

@@ -13,11 +13,18 @@ from eggtimer.netlist import read_subcircuit
 
 TOPOLOGIES = ("plain", "cascode")
 
+# Matrix forms. The cell form is the cascoded core with its own bias cell in
+# place of gate sources.
+FORMS = TOPOLOGIES + ("cell",)
+
 # Small-signal nodes. Rails are AC ground. VP is the inner supply below the
 # header switch, CN and CP the cascode sources, VBN and VBP the cascode gates.
+# VR is the replica's input and output, CNR and CPR its cascode sources, and
+# CNB and CPB the sources of the diodes in the two bias branches.
 NODES = {
     "plain": ("XI", "XO", "VP"),
     "cascode": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP"),
+    "cell": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP", "VR", "CNR", "CPR", "CNB", "CPB"),
 }
 
 # drain, gate, source of each device in the small-signal circuit; every bulk is on a rail
@@ -55,6 +62,49 @@ NETLIST_NETS = {
 }
 CAPACITORS = {"XC1": ("XI", "VSS"), "XC2": ("XO", "VSS")}
 KINDS = {kit.NMOS: "nmos", kit.PMOS: "pmos"}
+
+# replica bias cell of a cascoded core without VBN and VBP pins, kind and d, g, s, b
+CELL_DEVICES = {
+    "XMR1": ("nmos", ("CNR", "VR", "VSS", "VSS")),
+    "XMR1C": ("nmos", ("VR", "VBN", "CNR", "VSS")),
+    "XMR2C": ("pmos", ("VR", "VBP", "CPR", "VDD1")),
+    "XMR2": ("pmos", ("CPR", "VR", "VP", "VDD1")),
+    "XMBNS": ("pmos", ("VBN", "VR", "VP", "VDD1")),
+    "XMBNC": ("nmos", ("VBN", "VBN", "CNB", "VSS")),
+    "XMBN1": ("nmos", ("CNB", "VR", "VSS", "VSS")),
+    "XMBPS": ("nmos", ("VBP", "VR", "VSS", "VSS")),
+    "XMBPC": ("pmos", ("VBP", "VBP", "CPB", "VDD1")),
+    "XMBP2": ("pmos", ("CPB", "VR", "VP", "VDD1")),
+    "XMSUN": ("nmos", ("VP", "EN", "VBN", "VSS")),
+    "XMSUP": ("nmos", ("VBP", "EN", "VSS", "VSS")),
+}
+CELL_CAPACITORS = {"XCBN": ("VBN", "VSS"), "XCBP": ("VBP", "VP")}
+
+# The holds and followers are off once EN is high and the start pulse is over,
+# and the pulse logic runs on VDD away from every modelled node, so all of them
+# stay out of the model. Each must sit on these nets, which keep it so.
+OFF_IN_OPERATION = {
+    "XMHN": ("nmos", ("VBN", "ENB", "VSS", "VSS")),
+    "XMHR": ("nmos", ("VR", "ENB", "VSS", "VSS")),
+    "XMHPN": ("nmos", ("VBP", "ENB", "VP", "VSS")),
+    "XMHPP": ("pmos", ("VBP", "EN", "VP", "VDD1")),
+    "XMFN": ("nmos", ("VP", "STP", "VBN", "VSS")),
+    "XMFP": ("pmos", ("VSS", "STPB", "VBP", "VDD1")),
+    "XMDP": ("pmos", ("END", "ENB", "VDD", "VDD")),
+    "XMDN": ("nmos", ("END", "ENB", "VSS", "VSS")),
+    "XCD": ("cmim", ("END", "VSS")),
+    "XMNP1": ("pmos", ("NM", "ENB", "VDD", "VDD")),
+    "XMNP2": ("pmos", ("STP", "END", "NM", "VDD")),
+    "XMNN1": ("nmos", ("STP", "ENB", "VSS", "VSS")),
+    "XMNN2": ("nmos", ("STP", "END", "VSS", "VSS")),
+    "XMSIP": ("pmos", ("STPB", "STP", "VDD", "VDD")),
+    "XMSIN": ("nmos", ("STPB", "STP", "VSS", "VSS")),
+}
+
+# drain, gate, source of every device of the cell form in the small-signal circuit
+RAILS = ("VSS", "VDD1", "VDD", "EN", "ENB")
+TERMINALS["cell"] = dict(TERMINALS["cascode"], **{
+    name: tuple(None if net in RAILS else net for net in nets[:3]) for name, (_, nets) in CELL_DEVICES.items()})
 
 # small-signal parameters of a device, in the order of gmid.Point
 DEVICE_SYMBOLS = ("gm", "gmb", "gds", "cm", "cgs", "cgd", "cgb", "cdb", "csb")
@@ -98,17 +148,38 @@ class Core:
     capacitors: dict
     name: str = ""
 
+    @property
+    def cell(self):
+        """True for a cascoded core that makes its own cascode gate voltages."""
+        return self.topology == "cascode" and "XMR1" in self.devices
+
+    @property
+    def form(self):
+        return "cell" if self.cell else self.topology
+
     @classmethod
     def from_netlist(cls, path, subckt):
-        """Sizes of a plain or cascoded core from its netlist."""
+        """Sizes of a plain or cascoded core from its netlist, with the bias cell where it has one."""
         circuit = read_subcircuit(path, subckt)
         names = set(circuit.devices)
         topology = "cascode" if {"XM1C", "XM2C"} <= names else "plain"
+
+        # a cascoded core without gate pins must carry its bias cell
+        gate_pins = {"VBN", "VBP"} <= {pin.upper() for pin in circuit.pins}
+        cell = topology == "cascode" and not gate_pins
+        form = "cell" if cell else topology
         expected = {name for name, nets in NETLIST_NETS.items() if topology in nets}
         missing = sorted(expected - names)
         if missing:
             raise PierceError(f"{path}: {subckt} has no {', '.join(missing)}, "
                               f"which the {topology} core needs")
+        if cell:
+            missing = [name for name in (*CELL_DEVICES, *CELL_CAPACITORS) if name not in names]
+            if missing:
+                raise PierceError(f"{path}: {subckt} has no VBN and VBP pins and no {', '.join(missing)}, "
+                                  f"which its bias cell needs")
+
+        # core devices and load capacitors
         devices, capacitors = {}, {}
         for name in sorted(expected):
             device = circuit.devices[name]
@@ -125,15 +196,39 @@ class Core:
                 raise PierceError(f"{path}:{device.line}: {name} must be a {kit.CMIM} from {nets[0]} to {nets[1]}")
             capacitors[name] = (device.w_um, device.l_um)
 
+        # bias cell, decaps and the devices that are off in operation
+        if cell:
+            for name, (kind, nets) in CELL_DEVICES.items():
+                devices[name] = Size(*cell_device(path, circuit.devices[name], kind, nets))
+            for name, nets in CELL_CAPACITORS.items():
+                capacitors[name] = cell_device(path, circuit.devices[name], "cmim", nets)
+            for name, (kind, nets) in OFF_IN_OPERATION.items():
+                if name in circuit.devices:
+                    cell_device(path, circuit.devices[name], kind, nets)
+        excused = set(OFF_IN_OPERATION) if cell else set()
+
         # the enable inverter may stay out of the model, nothing on its nodes may
         for name, device in circuit.devices.items():
-            if name in devices or name in capacitors:
+            if name in devices or name in capacitors or name in excused:
                 continue
-            touched = sorted(set(device.nets.values()) & set(NODES[topology]))
+            touched = sorted(set(device.nets.values()) & set(NODES[form]))
             if touched:
                 raise PierceError(f"{path}:{device.line}: {name} on {', '.join(touched)} is not in the "
                                   f"model of the {topology} core")
         return cls(topology, devices, capacitors, subckt)
+
+
+def cell_device(path, device, kind, nets):
+    """Kind and size of a bias cell device, which must sit on its own nets."""
+    found = KINDS.get(device.model, "cmim" if device.model == kit.CMIM else device.model)
+    pins = ("plus", "minus") if device.model == kit.CMIM else ("d", "g", "s", "b")
+    wired = tuple(device.nets[pin] for pin in pins)
+    if found != kind or wired != nets:
+        raise PierceError(f"{path}:{device.line}: {device.name} is a {found} on {' '.join(wired)}, "
+                          f"the bias cell has a {kind} on {' '.join(nets)}")
+    if kind == "cmim":
+        return device.w_um, device.l_um
+    return kind, device.w_um, device.l_um, device.fingers
 
 
 @dataclass(frozen=True)
@@ -149,6 +244,8 @@ class Conditions:
     wiring_xi_xo: float = 0.0
     wiring_xi: float = 0.0
     wiring_xo: float = 0.0
+    # VDD, which is also the EN level on the start-up gates of a bias cell
+    vdd: float = 1.2
 
     @property
     def vbp(self):
@@ -170,6 +267,17 @@ class Bias:
     v_cn: float = math.nan
     v_cp: float = math.nan
     operating: dict = field(default_factory=dict)
+    # node voltages and the current of a bias cell, where the core has one
+    nodes: dict = field(default_factory=dict)
+    cell_current: float = 0.0
+
+    @property
+    def v_bn(self):
+        return self.nodes.get("VBN", math.nan)
+
+    @property
+    def v_bp(self):
+        return self.nodes.get("VBP", math.nan)
 
     @property
     def drop(self):
@@ -246,9 +354,9 @@ def least(values):
 
 @cache
 def admittance(topology):
-    """Symbols and nodal admittance matrix of a topology, with s the Laplace variable."""
-    if topology not in TOPOLOGIES:
-        raise PierceError(f"unknown topology {topology!r}: {', '.join(TOPOLOGIES)}")
+    """Symbols and nodal admittance matrix of a topology or the cell form, with s the Laplace variable."""
+    if topology not in FORMS:
+        raise PierceError(f"unknown topology {topology!r}: {', '.join(FORMS)}")
     nodes = NODES[topology]
     index = {node: number for number, node in enumerate(nodes)}
     matrix = sympy.zeros(len(nodes), len(nodes))
@@ -296,6 +404,13 @@ def admittance(topology):
         symbols += list(gates.values())
         for node in ("VBN", "VBP"):
             branch(node, None, s * gates["CD"] + gates["GB"])
+
+    # decaps of the bias cell, VBN to VSS and VBP to VP
+    if topology == "cell":
+        decaps = {name: sympy.Symbol(name) for name in ("CBN", "CBP")}
+        symbols += list(decaps.values())
+        branch("VBN", None, s * decaps["CBN"])
+        branch("VBP", "VP", s * decaps["CBP"])
     return nodes, symbols, matrix
 
 
@@ -376,6 +491,8 @@ def solve(function, low, high, what):
 
 def bias_point(core, tables, conditions):
     """DC operating point with I_D,n = I_D,p through the header switch."""
+    if core.cell:
+        return cell_bias_point(core, tables, conditions)
     vdd1 = conditions.vdd1
     size = core.devices
     switch = size["XMSW"]
@@ -428,15 +545,188 @@ def bias_point(core, tables, conditions):
     return bias
 
 
-def operating_points(core, conditions, bias):
-    """V_GS, V_DS and V_SB of every device, as magnitudes."""
-    vdd1, v_x, v_p = conditions.vdd1, bias.v_x, bias.v_p
-    points = {
-        "XMSW": Operating(vdd1, vdd1 - v_p, 0.0),
+# bias point of the cascoded core with its bias cell
+
+# node voltages solved together, XI and XO sharing V_X
+CELL_UNKNOWNS = ("VP", "VX", "CN", "CP", "VR", "CNR", "CPR", "VBN", "CNB", "VBP", "CPB")
+CELL_RAILS = ("VSS", "VDD1", "EN", "ENB")
+
+# Starting points of the solver as fractions of V_DD1, in the order of
+# CELL_UNKNOWNS. Each is near the biased state, and the later ones spread the
+# trip point and the cascode gates further apart.
+CELL_STARTS = (
+    (0.98, 0.47, 0.19, 0.58, 0.47, 0.19, 0.58, 0.62, 0.05, 0.32, 0.68),
+    (0.98, 0.4, 0.16, 0.52, 0.4, 0.16, 0.52, 0.7, 0.04, 0.1, 0.64),
+    (0.98, 0.55, 0.22, 0.64, 0.55, 0.22, 0.64, 0.6, 0.06, 0.5, 0.73),
+)
+
+# Newton iteration. No node moves more than CELL_STEP volts in one step, and
+# a solution must settle below CELL_SETTLED volts with every node balanced to
+# CELL_BALANCE of the current through it. CELL_GMIN keeps the Jacobian regular
+# where a node carries almost no current, and it changes only the step.
+CELL_STEP = 0.1
+CELL_DIFFERENCE = 1e-6
+CELL_ITERATIONS = 100
+CELL_SETTLED = 1e-9
+CELL_BALANCE = 1e-6
+CELL_GMIN = 1e-12
+CELL_FLOOR = 1e-15
+
+
+def dc_devices(core):
+    """Nets of every device that carries DC current in the cell form."""
+    nets = {name: NETLIST_NETS[name]["cascode"] for name in ("XM1", "XM1C", "XM2", "XM2C", "XMSW")}
+    nets.update({name: net for name, (_, net) in CELL_DEVICES.items() if name in core.devices})
+    return nets
+
+
+class CellCircuit:
+    """Node balance of the core and its bias cell from the tables."""
+
+    def __init__(self, core, tables, conditions):
+        self.vdd1 = conditions.vdd1
+        self.rails = (0.0, conditions.vdd1, conditions.vdd, 0.0)
+        index = {name: number for number, name in enumerate(CELL_UNKNOWNS + CELL_RAILS)}
+        index.update(XI=index["VX"], XO=index["VX"])
+        grid = tables.grid
+        self.limits = (grid.vgs[0], grid.vgs[1], grid.vds[1], grid.vsb[1])
+        self.devices = []
+        for name, nets in dc_devices(core).items():
+            size = core.devices[name]
+            polarity = 1.0 if size.kind == "nmos" else -1.0
+            self.devices.append((name, table_for(tables, size), size.w_um, polarity,
+                                 *(index[net] for net in nets)))
+
+    def voltages(self, unknowns):
+        return list(unknowns) + list(self.rails)
+
+    def terminals(self, device, voltages):
+        """V_GS, V_DS, V_SB as magnitudes, and -1 where drain and source trade places."""
+        _, _, _, polarity, drain, gate, source, bulk = device
+        vd, vg, vs, vb = (polarity * voltages[node] for node in (drain, gate, source, bulk))
+        if vd >= vs:
+            return vg - vs, vd - vs, vs - vb, 1.0
+        return vg - vd, vs - vd, vd - vb, -1.0
+
+    def currents(self, unknowns):
+        """Current of every device from drain to source, with each bias held inside the tables."""
+        low, high, drain_high, body_high = self.limits
+        voltages = self.voltages(unknowns)
+        found = {}
+        for device in self.devices:
+            vgs, vds, vsb, sign = self.terminals(device, voltages)
+            vgs = min(max(vgs, low), high)
+            vds = min(vds, drain_high)
+            vsb = min(max(vsb, 0.0), body_high)
+            found[device[0]] = device[3] * sign * device[1].current(vgs, vds, vsb) * device[2]
+        return found
+
+    def balance(self, unknowns):
+        """Net current out of every unknown node, and the current through it."""
+        count = len(CELL_UNKNOWNS)
+        net = np.zeros(count)
+        through = np.full(count, CELL_FLOOR)
+        for device, current in zip(self.devices, self.currents(unknowns).values()):
+            drain, source = device[4], device[6]
+            if drain < count:
+                net[drain] += current
+                through[drain] += abs(current)
+            if source < count:
+                net[source] -= current
+                through[source] += abs(current)
+        return net, through
+
+    def operating(self, unknowns):
+        voltages = self.voltages(unknowns)
+        return {device[0]: Operating(*self.terminals(device, voltages)[:3]) for device in self.devices}
+
+    def outside(self, unknowns):
+        """Name of the first device biased outside the tables, or None."""
+        low, high, drain_high, body_high = self.limits
+        edge = 1e-6
+        for name, point in self.operating(unknowns).items():
+            if not (low - edge <= point.vgs <= high + edge and point.vds <= drain_high + edge
+                    and -edge <= point.vsb <= body_high + edge):
+                return name
+        return None
+
+    def solve(self, start):
+        """Damped Newton from a start, with every node held between the rails; None where it fails."""
+        unknowns = np.array(start, dtype=float)
+        count = len(unknowns)
+        for _ in range(CELL_ITERATIONS):
+            net, through = self.balance(unknowns)
+            jacobian = np.empty((count, count))
+            for column in range(count):
+                moved = unknowns.copy()
+                moved[column] += CELL_DIFFERENCE
+                jacobian[:, column] = (self.balance(moved)[0] - net) / CELL_DIFFERENCE
+            try:
+                step = -np.linalg.solve(jacobian + CELL_GMIN * np.eye(count), net)
+            except np.linalg.LinAlgError:
+                return None
+            largest = np.max(np.abs(step))
+            if largest > CELL_STEP:
+                step *= CELL_STEP / largest
+            unknowns = np.clip(unknowns + step, 0.0, self.vdd1)
+            if largest < CELL_SETTLED and np.max(np.abs(net) / through) < CELL_BALANCE:
+                return unknowns
+        return None
+
+
+def cut_off(nodes):
+    """True where a replica cascode has its gate at or beyond its source, the cell's state of no current."""
+    return nodes["VBN"] <= nodes["CNR"] or nodes["VBP"] >= nodes["CPR"]
+
+
+def cell_bias_point(core, tables, conditions):
+    """DC operating point of the core and its bias cell, in the biased state of the cell.
+
+    The self-biased cell also balances with no current, its replica cascodes
+    cut off. Such a state is never taken, and of the biased states that the
+    starts reach the one of the largest supply current is kept.
+    """
+    circuit = CellCircuit(core, tables, conditions)
+    biased, cut = [], 0
+    for start in CELL_STARTS:
+        unknowns = circuit.solve(np.array(start) * conditions.vdd1)
+        if unknowns is None:
+            continue
+        nodes = dict(zip(CELL_UNKNOWNS, (float(value) for value in unknowns)))
+        if cut_off(nodes):
+            cut += 1
+            continue
+        biased.append((-circuit.currents(unknowns)["XMSW"], unknowns, nodes))
+    where = f"{tables.corner.name}, V_DD1 = {conditions.vdd1:.4g} V"
+    if not biased:
+        found = "only the state with its replica cascodes cut off" if cut else "no balanced state"
+        raise PierceError(f"{core.name or 'core'} at {where}: no biased state of the bias cell ({found})")
+    current, unknowns, nodes = max(biased, key=lambda state: state[0])
+    name = circuit.outside(unknowns)
+    if name is not None:
+        raise PierceError(f"{core.name or 'core'} at {where}: the bias of {name} lies outside the tables")
+
+    # the header carries the core and the cell
+    core_current = circuit.currents(unknowns)["XM1"]
+    bias = Bias(current, nodes["VX"], nodes["VP"], nodes["CN"], nodes["CP"], nodes=nodes,
+                cell_current=current - core_current)
+    bias.operating = dict(circuit.operating(unknowns), **idle_points(conditions.vdd1, bias.v_x))
+    return bias
+
+
+def idle_points(vdd1, v_x):
+    """M3 and the holds, which carry no DC current."""
+    return {
         "XM3": Operating(vdd1 - v_x, 0.0, v_x),
         "XMHI": Operating(0.0, v_x, 0.0),
         "XMHO": Operating(0.0, v_x, 0.0),
     }
+
+
+def operating_points(core, conditions, bias):
+    """V_GS, V_DS and V_SB of every device, as magnitudes."""
+    vdd1, v_x, v_p = conditions.vdd1, bias.v_x, bias.v_p
+    points = dict(idle_points(vdd1, v_x), XMSW=Operating(vdd1, vdd1 - v_p, 0.0))
     if core.topology == "plain":
         points["XM1"] = Operating(v_x, v_x, 0.0)
         points["XM2"] = Operating(v_p - v_x, v_p - v_x, vdd1 - v_p)
@@ -500,8 +790,12 @@ def matrix_values(core, tables, conditions, resonator, points):
     values["C0"] = resonator.c0 + conditions.wiring_xi_xo
     values["CWI"] = conditions.wiring_xi
     values["CWO"] = conditions.wiring_xo
-    values["CD"] = conditions.decap
-    values["GB"] = conditions.bias_conductance
+    if core.cell:
+        values["CBN"] = tables.cmim(*core.capacitors["XCBN"])
+        values["CBP"] = tables.cmim(*core.capacitors["XCBP"])
+    else:
+        values["CD"] = conditions.decap
+        values["GB"] = conditions.bias_conductance
     return values
 
 
@@ -557,10 +851,10 @@ def analyse(core, tables, resonator, conditions=Conditions()):
     points = device_points(core, tables, bias)
     values = matrix_values(core, tables, conditions, resonator, points)
     omega = resonator.omega
-    zin, two_port = impedance(core.topology, values, omega)
+    zin, two_port = impedance(core.form, values, omega)
     c0, c1, c2 = port_capacitances(two_port, omega)
     gm1, gm2 = points["XM1"].gm, points["XM2"].gm
-    scale = critical_scale(core.topology, values, omega, resonator.r_m)
+    scale = critical_scale(core.form, values, omega, resonator.r_m)
     return Analysis(
         corner=tables.corner.name, topology=core.topology, conditions=conditions, resonator=resonator,
         bias=bias, points=points, zin=zin, gm1=gm1, gm2=gm2,
@@ -584,7 +878,7 @@ def quick(core, tables, resonator, conditions):
     bias = bias_point(core, tables, conditions)
     points = device_points(core, tables, bias)
     values = matrix_values(core, tables, conditions, resonator, points)
-    zin, _ = impedance(core.topology, values, resonator.omega)
+    zin, _ = impedance(core.form, values, resonator.omega)
     room = {name: value for name, value in headroom(bias, points).items() if name in SATURATED}
     return Quick(-zin.real / resonator.r_m, bias, room)
 

@@ -7,7 +7,8 @@ RESONATORS = ("data", "resonators.csv")
 PENDING = ("signoff", "pending")
 BENCHES = ("benches",)
 PLAIN_CORE = ("design", "pierce_core.spice")
-CASCODE_CORE = ("design", "cascode_reference.spice")
+CASCODE_CORE = ("design", "pierce_cascode.spice")
+CASCODE_REFERENCE = ("design", "cascode_reference.spice")
 
 _root = None
 

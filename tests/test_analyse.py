@@ -52,6 +52,36 @@ def test_core_that_never_starts_reads_not_reached(capsys):
     assert "below 0.4 V" not in printed
 
 
+def test_cascoded_core_reports_its_bias_cell(capsys):
+    argv = ["analyse", "--topology", "cascode", "--corners", "typical,ff_bcs_hot", "--folder", str(CACHE)]
+    assert cli.main(argv) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "cascode core pierce_cascode from design/pierce_cascode.spice" in printed
+    assert "gates from the core's own bias cell" in printed
+    cell = printed.split("bias cell:")[1]
+    assert cell.count("ff_bcs_hot  ") == 1
+
+    # every figure of the first corner's row is a number
+    for heading in ("margin", "I_VDD1 mA", "cell mA", "V_X V", "VBN V", "VBP V", "M1 mV", "M1C mV", "M2 mV",
+                    "M2C mV"):
+        value = float(table_column(cell, heading))
+        print(f"typical {heading}: {value:g}")
+        assert math.isfinite(value)
+    assert 0 < float(table_column(cell, "cell mA")) < float(table_column(cell, "I_VDD1 mA"))
+    assert float(table_column(cell, "VBP V")) < float(table_column(cell, "V_X V")) < float(table_column(cell, "VBN V"))
+
+
+def test_reference_core_keeps_its_gate_sources(capsys):
+    argv = ["analyse", "--topology", "reference", "--corners", "typical", "--folder", str(CACHE), "--bias-kohm", "0"]
+    assert cli.main(argv) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "cascode core pierce_cascode from design/cascode_reference.spice" in printed
+    assert "cascode gates VBN 0.75 V, VBP V_DD1 - 0.85 V, ideal sources" in printed
+    assert "bias cell:" not in printed
+
+
 @pytest.mark.parametrize("margins, corner", [
     ((2.5, 1.8), "b"),
     ((1.8, 2.5), "a"),
@@ -104,7 +134,7 @@ def test_installed_package_runs_with_root(installed, tmp_path):
         [sys.executable, "-c", "import eggtimer; print(eggtimer.__file__)"], cwd=tmp_path,
         env=dict(os.environ, PYTHONPATH=str(installed)), capture_output=True, text=True).stdout
     assert "plain core pierce_core from design/pierce_core.spice" in done.stdout
-    assert "cascode core pierce_cascode from design/cascode_reference.spice" in done.stdout
+    assert "cascode core pierce_cascode from design/pierce_cascode.spice" in done.stdout
     assert done.stdout.count("worst corner typical") == 2
 
 

@@ -245,8 +245,9 @@ def test_analyse_prints_both_cores(tables, capsys):
     assert cli.main(["analyse", "--corners", "typical,ss_wcs_cold", "--folder", str(CACHE), "--margin", "3.5"]) == 0
     printed = capsys.readouterr().out
     print(printed)
-    assert "plain core pierce_core" in printed and "cascode core pierce_cascode" in printed
-    assert printed.count("ss_wcs_cold  ") == 2
+    assert "plain core pierce_core" in printed and "cascode core pierce_cascode from design/pierce_cascode.spice" in printed
+    assert printed.count("bias cell:") == 1
+    assert printed.count("ss_wcs_cold  ") == 3
     assert printed.count("V_DD1 for 3.5") == 2
 
     # the plain core never reaches 3.5, the cascoded core does at both corners

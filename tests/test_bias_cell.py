@@ -1,0 +1,284 @@
+"""Cascoded core with its bias cell against ngspice"""
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from eggtimer import gmid, kit, pierce, spice, zin
+from eggtimer import resonator as bvd
+
+ROOT = Path(__file__).parents[1]
+NETLIST = ROOT / "design" / "pierce_cascode.spice"
+SUBCKT = "pierce_cascode"
+RESONATOR_INCLUDE = ROOT / "build" / "resonators" / "resonator_1p05.inc"
+CACHE = ROOT / "build" / "gmid"
+STARTUP = ("XMSUN", "XMSUP")
+SUPPLIES = [round(0.4 + 0.08 * step, 2) for step in range(12)] + [1.32]
+
+# limits against the ngspice operating point
+VOLTAGE_LIMIT = 0.005
+CURRENT_LIMIT = 0.03
+
+
+@pytest.fixture(scope="module")
+def tables():
+    corners = kit.select_corners()
+    print(f"tables of {len(corners)} corners from {CACHE}")
+    return gmid.sweep(corners, folder=CACHE, workers=2, log=lambda line: None)
+
+
+@pytest.fixture(scope="module")
+def resonator():
+    return bvd.find(bvd.read_table(ROOT / "data" / "resonators.csv"), "1.05")
+
+
+@pytest.fixture(scope="module")
+def core():
+    print(f"reading {NETLIST}")
+    return pierce.Core.from_netlist(NETLIST, SUBCKT)
+
+
+def operating_point(corner, vdd1, names, folder):
+    """Figures of the enabled core from an ngspice operating point."""
+    lines = [f"op: {SUBCKT} at {corner}", *kit.model_lines(kit.corner_named(corner)), f".include {NETLIST}",
+             f"VDD1 VDD1 0 {vdd1}", "VDD VDD 0 1.2", "VEN EN 0 1.2", f"XDUT XI XO EN VDD1 VDD 0 {SUBCKT}",
+             ".option num_threads=1", ".control", "op", "option numdgt=10"]
+    for name, expression in names.items():
+        lines += [f"let value = {expression}", f'echo "{name} = $&value"']
+    lines += [".endc", ".end", ""]
+    spice.run("\n".join(lines), folder, init=kit.spiceinit())
+    return spice.echoed(folder / "run.out", list(names))
+
+
+# netlist reading
+
+def test_core_reads_with_its_bias_cell(core):
+    cell = sorted(set(pierce.CELL_DEVICES) | set(pierce.CELL_CAPACITORS))
+    print(f"form {core.form}, {len(core.devices)} devices, cell {', '.join(cell)}")
+    assert core.cell and core.form == "cell"
+    assert set(pierce.CELL_DEVICES) <= set(core.devices)
+    assert set(pierce.CELL_CAPACITORS) <= set(core.capacitors)
+    assert not set(pierce.OFF_IN_OPERATION) & set(core.devices)
+
+
+def edited(tmp_path, change):
+    """The design netlist with one line changed, dropped or added."""
+    lines = NETLIST.read_text().splitlines()
+    path = tmp_path / "edited.spice"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def without(name):
+    return lambda lines: [line for line in lines if line.split()[:1] != [name]]
+
+
+def rewired(name, position, net):
+    def change(lines):
+        found = []
+        for line in lines:
+            words = line.split()
+            if words[:1] == [name]:
+                words[position] = net
+                line = " ".join(words)
+            found.append(line)
+        return found
+    return change
+
+
+def added(line):
+    def change(lines):
+        end = next(number for number, text in enumerate(lines) if text.lower().startswith(".ends"))
+        return lines[:end] + [line] + lines[end:]
+    return change
+
+
+@pytest.mark.parametrize("change, words", [
+    pytest.param(without("XMBNC"), "has no VBN and VBP pins and no XMBNC, which its bias cell needs",
+                 id="no XMBNC"),
+    pytest.param(without("XCBP"), "no XCBP, which its bias cell needs", id="no XCBP"),
+    pytest.param(without("XMSUN"), "no XMSUN, which its bias cell needs", id="no XMSUN"),
+    pytest.param(rewired("XMBN1", 3, "VP"),
+                 "XMBN1 is a nmos on CNB VR VP VSS, the bias cell has a nmos on CNB VR VSS VSS", id="XMBN1 source"),
+    pytest.param(rewired("XMR2C", 2, "VBN"), "XMR2C is a pmos on VR VBN CPR VDD1", id="XMR2C gate"),
+    pytest.param(rewired("XCBP", 2, "VDD1"), "XCBP is a cmim on VBP VDD1, the bias cell has a cmim on VBP VP",
+                 id="XCBP to VDD1"),
+    pytest.param(rewired("XMBPS", 5, "sg13_lv_pmos"), "XMBPS is a pmos on VBP VR VSS VSS, the bias cell has a nmos",
+                 id="XMBPS kind"),
+    pytest.param(rewired("XMHN", 2, "EN"),
+                 "XMHN is a nmos on VBN EN VSS VSS, the bias cell has a nmos on VBN ENB VSS VSS", id="XMHN gate"),
+    pytest.param(added("XMLOAD VR VR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1"), "XMLOAD on VR is not in the model",
+                 id="load on VR"),
+    pytest.param(added("XCEXTRA CPB VSS cap_cmim w=5u l=5u"), "XCEXTRA on CPB is not in the model",
+                 id="cap on CPB"),
+])
+def test_cell_the_model_cannot_describe_fails(change, words, tmp_path):
+    path = edited(tmp_path, change)
+    print(f"reading an edited netlist, expecting: {words}")
+    with pytest.raises(pierce.PierceError, match=words):
+        pierce.Core.from_netlist(path, SUBCKT)
+
+
+# bias point
+
+def worst_corner(core, tables, resonator):
+    margins = {name: pierce.analyse(core, found, resonator).gain_margin for name, found in tables.items()}
+    for name, margin in margins.items():
+        print(f"  {name}: tool margin {margin:.3f}")
+    return pierce.least(margins)[0]
+
+
+@pytest.mark.parametrize("which", ["typical", "worst"])
+def test_rezin_within_ten_percent_of_the_zin_bench(which, core, tables, resonator, tmp_path):
+    corner = "typical" if which == "typical" else worst_corner(core, tables, resonator)
+    result = pierce.analyse(core, tables[corner], resonator)
+    run = zin.simulate(NETLIST, SUBCKT, corner, RESONATOR_INCLUDE, tmp_path)
+    error = zin.relative_error(result.zin.real, run.rezin_ohm)
+    print(f"{which} corner {corner}: Re(Z_in) tool {result.zin.real:.2f} ohm, zin bench {run.rezin_ohm:.2f} ohm "
+          f"({error * 100:+.2f} %), margin {result.gain_margin:.3f} against {run.gain_margin:.3f}, "
+          f"IDD1 {result.bias.current * 1e3:.4f} mA against {run.idd1_ma:.4f} mA")
+    assert zin.within(result.zin.real, run.rezin_ohm)
+
+
+@pytest.mark.parametrize("corner", ["typical", "ff_bcs_hot"])
+def test_operating_point_matches_ngspice(corner, core, tables, tmp_path):
+    bias = pierce.bias_point(core, tables[corner], pierce.Conditions())
+    names = {"VBN": "v(xdut.vbn)", "VBP": "v(xdut.vbp)", "VR": "v(xdut.vr)", "VX": "v(xi)",
+             "current": "-i(vdd1)"}
+    found = operating_point(corner, 1.2, names, tmp_path)
+    tool = dict(bias.nodes, current=bias.current)
+    for name in names:
+        print(f"{corner}: {name} tool {tool[name]:.5g}, ngspice {found[name]:.5g}")
+    for name in ("VBN", "VBP", "VR", "VX"):
+        assert tool[name] == pytest.approx(found[name], abs=VOLTAGE_LIMIT)
+    assert tool["current"] == pytest.approx(found["current"], rel=CURRENT_LIMIT, abs=0)
+
+
+def test_biased_state_over_the_supply_range(core, tables):
+    for name, found in tables.items():
+        currents = []
+        for vdd1 in SUPPLIES:
+            bias = pierce.bias_point(core, found, pierce.Conditions(vdd1=vdd1))
+            assert not pierce.cut_off(bias.nodes), f"{name} at {vdd1} V: {bias.nodes}"
+            currents.append(bias.current)
+        print(f"{name}: IDD1 {currents[0] * 1e6:.4g} uA at {SUPPLIES[0]} V to {currents[-1] * 1e3:.4g} mA "
+              f"at {SUPPLIES[-1]} V")
+        assert all(later > earlier > 0 for earlier, later in zip(currents, currents[1:]))
+
+
+# The cell without its start-up devices keeps a state with no current. A start
+# at that state (VBN near VSS, VBP near VP) goes first, and the biased state
+# must still come back, with nearly the current of the whole cell.
+ZERO_START = (0.98, 0.5, 0.02, 0.97, 0.5, 0.02, 0.97, 0.014, 0.0, 0.98, 0.98)
+
+
+@pytest.mark.parametrize("corner", ["typical", "ss_wcs_cold"])
+def test_zero_current_state_is_never_returned(corner, core, tables, monkeypatch):
+    bare = replace(core, devices={name: size for name, size in core.devices.items() if name not in STARTUP})
+    whole = {vdd1: pierce.bias_point(core, tables[corner], pierce.Conditions(vdd1=vdd1)).current
+             for vdd1 in SUPPLIES}
+    monkeypatch.setattr(pierce, "CELL_STARTS", (ZERO_START,) + pierce.CELL_STARTS)
+    for vdd1 in SUPPLIES:
+        bias = pierce.bias_point(bare, tables[corner], pierce.Conditions(vdd1=vdd1))
+        print(f"{corner} at {vdd1} V without start-up: IDD1 {bias.current:.4g} A against {whole[vdd1]:.4g} A, "
+              f"VBN {bias.v_bn:.3f} V, VBP {bias.v_bp:.3f} V")
+        assert not pierce.cut_off(bias.nodes)
+        assert bias.current > 0.5 * whole[vdd1]
+
+
+def test_cut_off_cell_is_recognised():
+    print("the state of DR-17: VBN 0.017 V and VBP 1.177 V at 1.2 V")
+    state = {"VBN": 0.017, "CNR": 0.02, "VBP": 1.177, "CPR": 0.9}
+    assert pierce.cut_off(state)
+    assert pierce.cut_off(dict(state, VBN=0.5))
+    assert not pierce.cut_off(dict(state, VBN=0.5, VBP=0.5))
+
+
+def test_no_biased_state_fails(core, tables, monkeypatch):
+    bare = replace(core, devices={name: size for name, size in core.devices.items() if name not in STARTUP})
+    monkeypatch.setattr(pierce, "CELL_STARTS", (ZERO_START,))
+    print("the cell without start-up devices, solved only from its state of no current at typical")
+    with pytest.raises(pierce.PierceError, match="no biased state of the bias cell"):
+        pierce.bias_point(bare, tables["typical"], pierce.Conditions())
+
+
+def test_bias_beyond_the_tables_fails(core, tables):
+    print("V_DD1 = 1.5 V puts the start-up device beyond the tables' body bias")
+    with pytest.raises(pierce.PierceError, match="outside the tables"):
+        pierce.bias_point(core, tables["typical"], pierce.Conditions(vdd1=1.5))
+
+
+# small signal
+
+def test_cell_device_stamps_by_hand(core, tables, resonator):
+    found = tables["typical"]
+    result = pierce.analyse(core, found, resonator)
+    omega = resonator.omega
+    jw = 1j * omega
+
+    # the table point of XMBNS at its bias, by hand
+    size = core.devices["XMBNS"]
+    bias = result.bias.operating["XMBNS"]
+    table = found.device("pmos", size.l_um, size.finger_um)
+    point = table.at(bias.vgs, bias.vds, bias.vsb)
+    hand_gm = point.gm * size.w_um
+    print(f"XMBNS at V_SG {bias.vgs:.4f} V, V_SD {bias.vds:.4f} V: g_m {result.points['XMBNS'].gm * 1e6:.3f} uS, "
+          f"by hand {hand_gm * 1e6:.3f} uS")
+    assert result.points["XMBNS"].gm == pytest.approx(hand_gm, rel=1e-9)
+
+    # only XMBNS and the decaps in the matrix
+    values = pierce.matrix_values(core, found, pierce.Conditions(), resonator, result.points)
+    lone = {name: (value if name.endswith("_XMBNS") or name in ("CBN", "CBP") else 0.0)
+            for name, value in values.items()}
+    nodes, matrix = pierce.numeric_matrix("cell", lone, omega)
+    p = {name: values[f"{name}_XMBNS"] for name in pierce.DEVICE_SYMBOLS}
+    cbn, cbp = values["CBN"], values["CBP"]
+    w, l = core.capacitors["XCBN"]
+    assert cbn == pytest.approx(found.cmim_area * w * l + found.cmim_perimeter * 2 * (w + l), rel=1e-12)
+
+    # drain VBN, gate VR, source VP; VBN has its decap to VSS, VBP one to VP
+    hand = {
+        ("VBN", "VBN"): p["gds"] + jw * (p["cgd"] + p["cdb"]) + jw * cbn,
+        ("VBN", "VR"): p["gm"] - jw * p["cm"] - jw * p["cgd"],
+        ("VBN", "VP"): -p["gm"] - p["gmb"] - p["gds"] + jw * p["cm"],
+        ("VR", "VBN"): -jw * p["cgd"],
+        ("VR", "VR"): jw * (p["cgs"] + p["cgd"] + p["cgb"]),
+        ("VR", "VP"): -jw * p["cgs"],
+        ("VP", "VBN"): -p["gds"],
+        ("VP", "VR"): -p["gm"] + jw * p["cm"] - jw * p["cgs"],
+        ("VP", "VP"): p["gm"] + p["gmb"] + p["gds"] - jw * p["cm"] + jw * (p["cgs"] + p["csb"]) + jw * cbp,
+        ("VBP", "VBP"): jw * cbp,
+        ("VBP", "VP"): -jw * cbp,
+        ("VP", "VBP"): -jw * cbp,
+    }
+    index = {node: number for number, node in enumerate(nodes)}
+    for row in nodes:
+        for column in nodes:
+            expected = hand.get((row, column), 0.0)
+            entry = matrix[index[row], index[column]]
+            if expected:
+                print(f"  Y[{row},{column}] {entry:.4e} S, by hand {expected:.4e} S")
+            assert abs(entry - expected) <= 1e-9 * max(abs(expected), 1e-9), (row, column)
+
+
+def test_cell_nodes_and_decaps_enter_the_matrix(core, tables, resonator):
+    result = pierce.analyse(core, tables["typical"], resonator)
+    nodes, _, _ = pierce.evaluator("cell")
+    print(f"cell form nodes: {', '.join(nodes)}; margin {result.gain_margin:.3f}")
+    assert set(pierce.NODES["cascode"]) < set(nodes)
+    assert {"VR", "CNR", "CPR", "CNB", "CPB"} <= set(nodes)
+
+    # the margin falls as the decaps shrink, as with the fixed gate network
+    values = pierce.matrix_values(core, tables["typical"], pierce.Conditions(), resonator, result.points)
+    margins = []
+    for scale in (0.01, 0.1, 1.0):
+        scaled = dict(values, CBN=values["CBN"] * scale, CBP=values["CBP"] * scale)
+        margins.append(-pierce.impedance("cell", scaled, resonator.omega)[0].real / resonator.r_m)
+        print(f"decaps at {scale:g} of drawn: margin {margins[-1]:.3f}")
+    assert margins[-1] == pytest.approx(result.gain_margin, rel=1e-12)
+    assert margins[0] < margins[1] < margins[2]
+    assert not math.isnan(result.gm_crit)
+    assert np.isfinite(result.c0_prime)
