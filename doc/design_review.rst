@@ -194,12 +194,12 @@ After the first core landed, a schematic search found that the plain inverter ca
      - A small decoupling capacitor lets each cascode gate follow XO and costs margin. At ss_wcs_cold, 0.5 pF or less brings the margin of the ideal-bias core near or below 3 once extraction takes its share.
      - medium
      - At least 5 pF of cap_cmim on each cascode gate to its own rail. The zin testbench must run with the drawn bias cell and decaps.
-     - tests/test_pierce_tables.py, test_margin_rises_with_decap_at_ss_wcs_cold (table below). The bias cell and its zin run are not built yet.
+     - tests/test_pierce_tables.py, test_margin_rises_with_decap_at_ss_wcs_cold (table below). The drawn cell of design/pierce_cascode has 61 um square decaps of at least 5 pF at every capacitor corner, and the zin testbench on it gives a worst margin of 4.228 at ff_bcs_hot (Review of the replica bias cell, below).
    * - DR-15
      - With the header switch in place the cascodes have no headroom at the hot corners before any swing, and no fixed pair of gate voltages keeps all four devices in saturation at every corner.
      - medium
      - The bias cell makes the gate voltages from replicas that follow the trip point, the header, L and widths are sized for headroom, and the least headroom is reported at every corner.
-     - eggtimer analyse prints the least headroom at every corner (table below), and tests/test_pierce_tables.py, test_headroom_matches_ngspice_at_fs_hot, holds it to ngspice (M1C -12.4 mV against -11.7 mV). The sizing holds every saturated device 20 mV beyond saturation at every corner, and the sized cascoded core keeps at least +21 mV (XM1 at sf_hot) with its gates fixed at 0.75 V and VDD1 - 0.85 V (eggtimer size at commit b9d6be9, schematic level). The 40 samples and the kicked large-signal margin are not built yet.
+     - eggtimer analyse prints the least headroom at every corner (table below), and tests/test_pierce_tables.py, test_headroom_matches_ngspice_at_fs_hot, holds it to ngspice (M1C -12.4 mV against -11.7 mV). The sizing holds every saturated device 20 mV beyond saturation at every corner, and the sized cascoded core keeps at least +21 mV (XM1 at sf_hot) with its gates fixed at 0.75 V and VDD1 - 0.85 V (eggtimer size at commit b9d6be9, schematic level). With the drawn replica bias cell, make cascode at commit 7fe4366 gives at least +34.4 mV nominal (XM1C at ff_bcs_hot) and +20.2 mV over 40 samples at each of ff_wcs_hot and sf_hot (Review of the replica bias cell, below). The kicked large-signal margin at 300 mVpp is not built yet.
    * - DR-16
      - Amplitude control through the cascode gates is steep and moves with the corner. At ss_wcs_cold the margin falls from 3 to 1 over less than 100 mV of VBN, so an overshoot can stop the oscillation.
      - medium
@@ -227,7 +227,7 @@ At 5 pF the margin is the cascoded margin at ss_wcs_cold in the table under Both
 Both cores at every corner
 --------------------------
 
-The figures below are printed by make analyse (eggtimer analyse at V_DD1 = 1.2 V, schematic level with no wiring allowance, cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF) at commit aecd323. The bound is 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) divided by R_M, with the C0' that each core leaves between XI and XO. The plain core is design/pierce_core.spice, and the cascoded core is the reference netlist design/cascode_reference.spice with the sizes of the schematic search.
+The figures below were printed by make analyse (eggtimer analyse at V_DD1 = 1.2 V, schematic level with no wiring allowance, cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF) at commit aecd323. The bound is 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) divided by R_M, with the C0' that each core leaves between XI and XO. The plain core is design/pierce_core.spice, and the cascoded core is the reference netlist design/cascode_reference.spice with the sizes of the schematic search. make analyse now reports the plain core and design/pierce_cascode with its drawn bias cell, and the reference netlist is reported by eggtimer analyse --topology reference.
 
 The plain core predicts 1.96 at ss_wcs_cold, and its bound lies between 3.17 and 3.49, so its C0' leaves little room above 3 even before output conductance takes its share. The cascoded core predicts 3.72 at its worst corner (ss_wcs_hot) with a bound of 4.47 to 4.68, but M1C is 12 mV into triode at fs_hot and 1 mV from it at ff and 125 C, as DR-15 found. These are schematic figures. For the plain core at typical, signoff's zin testbench gives 2.48 on the extracted core (the signoff run at commit 5f85fdd).
 
@@ -365,10 +365,212 @@ The plain core predicts 1.96 at ss_wcs_cold, and its bound lies between 3.17 and
      - XM1C -12 mV
      - 4.242 at 1.32 V
 
+Review of the replica bias cell
+-------------------------------
+
+The third round of the architecture's review probed a self-biased replica cell for the cascode gates and found DR-17 to DR-22. The project's cell is drawn in design/pierce_cascode, which has the pins of pierce_core and is written by eggtimer schematic from design/pierce_cascode.toml. The core devices are the cascoded optimum of eggtimer size at commit b9d6be9 (doc/sizing.rst).
+
+The replica is the inverter stack at 2 of the 22 fingers of M1 (4, 20, 40 and 8 um for M1, M1C, M2C and M2), with its input tied to its output at VR, so VR follows the trip point of the core. Two branches copy the replica current into VBN and VBP. In the VBN branch a pMOS current copy (8/0.35 um, gate VR) feeds a diode-connected copy of M1C (2/0.13 um) stacked on a triode copy of M1 (4/0.35 um, gate VR). The VBP branch mirrors it with an nMOS current copy (4/0.35 um), a diode-connected copy of M2C (2/0.13 um) and a triode copy of M2 (25/0.2 um). The diode copies run at a higher current density than M1C and M2C, which sets the cascode source voltages near the middle of the headroom, and the triode copies follow M1 and M2 over process and temperature. The current copies are longer than M1 and M2 (0.35 um against 0.2 um) to lower their output conductance. Each gate has a 61 um square cap_cmim, VBN to VSS and VBP to VP, which tests/test_cascode_design.py holds to at least 5 pF at every capacitor corner.
+
+Two weak start-up devices (nMOS 0.15/4 um, gate EN) pull VBN up from VP and VBP down to VSS while the core is enabled. A short pulse after the EN edge, made by a 0.15/8 um pMOS charging a 10 um square cap_cmim and a NOR with ENB, drives an nMOS follower from VP onto VBN and a pMOS follower from VBP to VSS, and each stops near its target by itself. With EN low, the header cuts the core and the cell, XI, XO, VBN and VR are held at VSS, and VBP is held at VP through a transmission gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-17
+     - The self-biased cell has a second state with no current, and after a slow supply ramp it stays there.
+     - high
+     - Weak start-up devices pull VBN up and VBP down while the core is enabled.
+     - tests/test_enable.py, test_start_up_devices_leave_the_state_without_current, ramps VDD1 over 1 us with EN high. With XMSUN and XMSUP the core draws 1.061 mA at typical and 0.507 mA at ss_wcs_cold at 2 us. Without them it draws 0.1 uA and less than 0.1 uA, so the state exists and the devices lead the cell out of it. The EN transient from the held state reaches the bias point at all 12 corners (DR-20).
+   * - DR-18
+     - Returning the VBP decap to VDD1 cost margin.
+     - low
+     - The VBP decap returns to VP.
+     - XCBP in design/pierce_cascode.toml, and the zin testbench at 12 corners with the drawn decaps (table below). A return to VDD1 was not rerun here.
+   * - DR-19
+     - An always-on start-up device conducted through the VBP hold in sleep.
+     - high
+     - The start-up devices are switched by EN, VBN is held at VSS and VBP at VP.
+     - eggtimer bench leakage at 12 corners: at most 20.3 nA at 27 C (ff_bcs_cold) against 200 nA. At 125 C it is 132 nA to 766 nA, mostly the off current of the header, so the stretch row stays listed.
+   * - DR-20
+     - Bias wake-up through the weak start-up devices alone took 4.1 us at ss_wcs_cold.
+     - medium
+     - A pulse from the EN edge drives two followers that charge the decaps, and turns off by itself.
+     - eggtimer enable at 12 corners: the bias settles in 46 ns to 182 ns (fs_hot), 124 ns at ss_wcs_cold, against 0.5 us. Settled means VBN and VBP within 10 mV and the VDD1 current within 2 % of their final values. The t_valid of the tool with the bias settling included is not built yet (the startup testbench).
+   * - DR-21
+     - Mismatch of small bias-branch devices drove M2C into triode in 12 of 60 samples at sf_hot.
+     - medium
+     - The replica and branch devices are wide enough that the nominal headroom at the hot corners is at least three sigma of its spread.
+     - eggtimer bench headroom, 40 samples at each of ff_wcs_hot and sf_hot: none negative, least +20.2 mV (XM2C, sf_hot, seed 29). The least ratio of nominal headroom to its sigma is 3.37 (XM1C at ff_wcs_hot, +34.4 mV against 10.2 mV). VBN and VBP vary by 10.4 mV to 11.0 mV (one sigma).
+   * - DR-22
+     - The EN edge kicked VBP above the supply when it was held at VDD1.
+     - medium
+     - VBP is held at VP in sleep, so its decap holds no charge.
+     - eggtimer enable at 12 corners: the largest voltage across any gate is 1.236 V (XMFP, gate to drain, ss_wcs_cold) against 1.32 V.
+
+The figures of the cell come from make cascode at commit 7fe4366, at schematic level with V_DD1 = VDD = 1.2 V and no wiring allowance. It runs eggtimer bench zin (the signoff zin testbench at the 12 corners and 40 mismatch samples at typical), eggtimer bench leakage (EN low at each corner, at 27 C and at 125 C), eggtimer bench headroom (an operating point at each corner, and 40 mismatch samples at ff_wcs_hot and sf_hot) and eggtimer enable (2 us from the EN edge without the motional branch). Each ngspice run has its own folder and one thread, and make cascode took 69 s on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain margin
+     - I(VDD1) (mA)
+     - VBN (V)
+     - VBP (V)
+     - trip point (V)
+     - least headroom (mV)
+     - bias settles (ns)
+     - largest gate voltage (V)
+     - I_pd at 27 C (nA)
+     - I_pd at 125 C (nA)
+   * - typical
+     - 4.643
+     - 1.061
+     - 0.726
+     - 0.318
+     - 0.557
+     - +43.4 (XM1)
+     - 70.2
+     - 1.228
+     - 2.8
+     - 248.2
+   * - ss_wcs_cold
+     - 4.612
+     - 0.507
+     - 0.724
+     - 0.306
+     - 0.578
+     - +51.0 (XM1)
+     - 124.4
+     - 1.236
+     - 0.4
+     - 132.7
+   * - ss_bcs_cold
+     - 4.653
+     - 0.507
+     - 0.724
+     - 0.306
+     - 0.578
+     - +51.0 (XM1)
+     - 102.8
+     - 1.236
+     - 0.4
+     - 132.7
+   * - ss_wcs_hot
+     - 4.543
+     - 0.913
+     - 0.749
+     - 0.331
+     - 0.559
+     - +48.3 (XM1)
+     - 97.5
+     - 1.228
+     - 0.4
+     - 132.7
+   * - ff_bcs_cold
+     - 4.317
+     - 1.454
+     - 0.729
+     - 0.305
+     - 0.557
+     - +47.6 (XM1)
+     - 46.3
+     - 1.229
+     - 20.3
+     - 765.7
+   * - ff_wcs_cold
+     - 4.475
+     - 1.454
+     - 0.729
+     - 0.305
+     - 0.557
+     - +47.6 (XM1)
+     - 56.0
+     - 1.228
+     - 20.3
+     - 765.7
+   * - ff_bcs_hot
+     - 4.228
+     - 1.932
+     - 0.754
+     - 0.352
+     - 0.543
+     - +34.4 (XM1C)
+     - 126.8
+     - 1.219
+     - 20.3
+     - 765.7
+   * - ff_wcs_hot
+     - 4.356
+     - 1.932
+     - 0.754
+     - 0.352
+     - 0.543
+     - +34.4 (XM1C)
+     - 153.8
+     - 1.219
+     - 20.3
+     - 765.7
+   * - sf_cold
+     - 4.746
+     - 0.901
+     - 0.750
+     - 0.337
+     - 0.596
+     - +48.2 (XM1)
+     - 80.1
+     - 1.227
+     - 6.3
+     - 403.3
+   * - sf_hot
+     - 4.520
+     - 1.375
+     - 0.774
+     - 0.374
+     - 0.581
+     - +44.1 (XM1)
+     - 71.5
+     - 1.220
+     - 6.3
+     - 403.3
+   * - fs_cold
+     - 4.708
+     - 0.893
+     - 0.704
+     - 0.277
+     - 0.540
+     - +51.0 (XM1)
+     - 108.7
+     - 1.234
+     - 2.3
+     - 176.6
+   * - fs_hot
+     - 4.507
+     - 1.333
+     - 0.727
+     - 0.307
+     - 0.517
+     - +42.2 (XM1C)
+     - 181.9
+     - 1.225
+     - 2.3
+     - 176.6
+
+eggtimer analyse --topology cascode solves the operating point of the core and the cell from the tables and puts every device of the cell and both decaps into the small-signal matrix (doc/small_signal.rst). At commit fa2541b it gives a worst margin of 4.180 at ff_bcs_hot and 4.583 at typical, 1.1 % and 1.3 % below ngspice, with VBN 0.754 V, VBP 0.352 V and XM1C +33 mV at ff_bcs_hot against 0.754 V, 0.352 V and +34.4 mV from ngspice. tests/test_bias_cell.py holds the tool's Re(Z_in) to the zin testbench within 10 % at typical and at the tool's worst corner, and the operating point to an ngspice .op at typical and ff_bcs_hot.
+
+Over the 40 mismatch samples at typical the least margin is 4.603 (seed 24). The core and the cell draw 0.507 mA to 1.932 mA, so the 2.5 mA budget leaves room for the amplitude loop. The worst margin, 4.228 at ff_bcs_hot, lies 0.38 above the 3.85 of the cell in the architecture's probe, and the margin still has to meet 3 after extraction.
+
 Recorded attempts on the gain margin
 ------------------------------------
 
-The tool sizes the plain and the cascoded core of the 1.05 GHz resonator for the worst of the 12 locked corners at 1.2 V, with the wiring allowance of the extracted first core, at most 2.5 mA and at least 20 mV of headroom at every corner (doc/sizing.rst). These are the first two of the three recorded attempts. Their figures are the tool's schematic predictions from eggtimer size at commit b9d6be9. make check-prediction holds the cascoded core to ngspice at typical (margin 4.503 from the tool, 4.559 from ngspice). Neither core is extracted yet.
+The gain-margin row is pursued through three recorded attempts. The first is the tool's optimum of the plain core. The tool sizes it for the worst of the 12 locked corners at 1.2 V, with the wiring allowance of the extracted first core, at most 2.5 mA and at least 20 mV of headroom at every corner (doc/sizing.rst). Its figures are the tool's schematic predictions from eggtimer size at commit b9d6be9. The second is the cascoded core with its drawn replica bias cell, design/pierce_cascode, whose figures come from the signoff zin testbench at schematic level in make cascode at commit 7fe4366, without a wiring allowance. The third, the cascoded core laid out for the least capacitance between XI and XO and the least series resistance, is not made yet. No core of the first two is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -376,23 +578,23 @@ The tool sizes the plain and the cascoded core of the 1.05 GHz resonator for the
    * - attempt
      - core
      - worst margin
-     - tool's bound there
      - typical
      - largest current
+     - commit and run
    * - 1
      - plain, tool optimum
      - 2.455 at ff_bcs_hot
-     - 3.02
      - 2.690
      - 1.816 mA
+     - b9d6be9, eggtimer size (tool)
    * - 2
-     - cascoded, gates behind 20 kohm and 5 pF
-     - 4.223 at ss_wcs_hot
-     - 4.09
-     - 4.503
-     - 1.635 mA
+     - cascoded, with the replica bias cell
+     - 4.228 at ff_bcs_hot
+     - 4.643
+     - 1.932 mA
+     - 7fe4366, make cascode (ngspice)
 
-The plain optimum stays below 3 at every corner, as DR-1 found. The cascoded core keeps 1.22 of margin above 3 before extraction, which took 12 % to 15 % from the first core. Its bound is the plain-network formula, which the cascoded core exceeds, so it is given only for comparison.
+The plain optimum stays below 3 at every corner, as DR-1 found, and its bound there is 3.02. The cascoded core keeps 1.23 of margin above 3 before extraction, which took 12 % to 15 % from the first core. Before the bias cell was drawn, the tool predicted 4.223 at ss_wcs_hot for the same core devices with the gates fixed at 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF, with the wiring allowance (eggtimer size at commit b9d6be9). make check-prediction holds that form to ngspice at typical (4.503 from the tool, 4.559 from ngspice).
 
 Probe of the sizing and the prediction check
 --------------------------------------------

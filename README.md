@@ -39,6 +39,25 @@ To open the schematic in xschem with the kit's libraries, run from the project's
 
 make rebuilds the schematic, symbol and netlist from design/pierce_core.toml into build/views, and signoff's rebuilt check holds each committed view to the one just built, so after a change of the sizes you must run `make schematic` and commit the views. `eggtimer size` writes the same views of every sized core beside its netlist in build/cores, and xschem's netlist of each in build/cores/xschem. Both commands refuse a netlist from xschem whose devices, models, sizes or nets differ from the tool's own SPICE of the same core. The output buffer, the OUT pin and the amplitude regulation loop are not built yet (see signoff/pending).
 
+## The cascoded core and its bias cell
+
+design/pierce_cascode is the core that the project will lay out next, drawn so far at schematic level. It has the pins of pierce_core. M1 drives XO through the cascode M1C and M2 through M2C, whose gates VBN and VBP come from a replica bias cell on VP, the inner supply below the header. The replica is the inverter stack at 2 of the 22 fingers of M1 with its input tied to its output, so its node VR follows the trip point. Two branches copy its current into a diode-connected copy of each cascode stacked on a triode copy of M1 or M2, so the gate voltages follow the trip point over process and temperature. Each gate has a 61 um square cap_cmim to its rail, VBN to VSS and VBP to VP.
+
+The cell is self-biased. Two weak start-up devices, switched by EN, lead it out of its state without current, and a pulse from the EN edge drives two followers that charge the decaps. With EN low, the header cuts the core and the cell, XI, XO, VBN and VR are held at VSS, and VBP is held at VP. Every device, its nets and its size are listed in design/pierce_cascode.toml, from which `make schematic` writes the schematic, the symbol, xschem's netlist and the drawing:
+
+![pierce_cascode schematic](design/pierce_cascode.svg)
+
+Its schematic testbenches run with `make cascode`, each ngspice run in its own folder under build/benches with one thread:
+
+| command | what it runs | limit it holds |
+|---|---|---|
+| `eggtimer bench zin --samples 40` | benches/zin.sp at the 12 corners and at 40 mismatch samples at typical | none, it reports the margin |
+| `eggtimer bench leakage --temps 27,125` | benches/leakage.sp at every corner, at 27 C and at 125 C | the power-down current at 27 C |
+| `eggtimer bench headroom --samples 40` | benches/headroom.sp at the 12 corners and at 40 mismatch samples at ff_wcs_hot and sf_hot | V_DS - V_DSAT of M1, M1C, M2 and M2C at least 0 |
+| `eggtimer enable` | benches/enable.sp, 2 us from the EN edge without the motional branch, at every corner | bias settled within 0.5 us, at most 1.32 V across any gate |
+
+A miss fails the command unless its row stands in signoff/pending, and a listed row that passes fails it too. `eggtimer analyse --topology cascode` predicts the same core from the device tables, with the cell's own devices and decaps in the small-signal matrix. The figures of both, corner by corner, are in doc/design_review.rst, section Review of the replica bias cell.
+
 ## Resonator models
 
 The five resonators of the paper's Table I are kept in data/resonators.csv, extracted from the paper's text by data/extract_table.py. `eggtimer models` turns each row into a Butterworth-van Dyke model, prints L_m, C_m, C0 and the gain-margin bound 1/(2 omega C0) of each, checks every model with an ngspice AC sweep of its admittance (f_s and Q within 2 % of the table), and writes one SPICE include a resonator into build/resonators. The derivation of C0 and the sweep are described in doc/resonator_models.rst.
@@ -52,7 +71,7 @@ The tool sweeps its own device tables of sg13_lv_nmos, sg13_lv_pmos and cap_cmim
     .venv/bin/eggtimer tables --workers 2        # or make tables, cached in build/gmid
     .venv/bin/eggtimer analyse --resonator 1.05  # or make analyse, both cores at every corner
 
-`eggtimer analyse --topology plain` or `--topology cascode` prints one core. The plain core is read from design/pierce_core.spice and the cascoded one from the reference netlist design/cascode_reference.spice, with the cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF. `--bias-kohm 0` makes them ideal sources, and `--wiring-ff` adds wiring capacitance across the port.
+`eggtimer analyse --topology plain`, `--topology cascode` or `--topology reference` prints one core. The plain core is read from design/pierce_core.spice, and the cascoded one from design/pierce_cascode.spice with its bias cell. The reference netlist design/cascode_reference.spice is the cascoded core of the plan's search with the cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF, and `--bias-kohm 0` makes them ideal sources. `--wiring-ff` adds wiring capacitance across the port.
 
 Every command reads the specification, the resonator table, the netlists and benches/ from the working directory. To run an installed copy of the tool from elsewhere, give the project folder, and relative paths such as the table cache start from it:
 
@@ -97,7 +116,7 @@ You need the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk), ngspice, Magic, N
 On a fresh machine, two commands build and test everything:
 
     make          # Python package in .venv, device tables in build/gmid, resonator includes in build/resonators, layout in build/gds/pierce_core.gds
-    make test     # everything in make, the unit tests, eggtimer analyse, make check-prediction, then signoff run signoff/pierce.toml
+    make test     # everything in make, the unit tests, eggtimer analyse, make cascode, make check-prediction, then signoff run signoff/pierce.toml
 
 CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending. On an empty cache the device tables take about six minutes of that on two cores.
 
