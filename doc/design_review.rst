@@ -672,6 +672,11 @@ Probe of the schematic views
 
 A helper that had no part in eggtimer/xschem.py and eggtimer/views.py drew 30 one-line mutants of them (seed 20261224, the kind of change drawn first and then a line where it applies) and ran each against tests/test_xschem.py at commit 5c9e49d. 19 were caught. Of the 11 that passed, 8 now fail a new case: the MULTILINE flag of the models line (without it the check of another kit's models never fires on xschem's real output), the case of .LIB, the direction of VBP, a hung xschem, an empty drawing, and three changes of the drawn views, which the committed views now catch as signoff's rebuilt check does. The three left are a reordering of keyword arguments, a Path conversion that both callers make unneeded, and the check for the kit's xschemrc, whose absence xschem itself reports. The probe also found that xschem exits 0 when it skips an instance or a record, so the netlist step now refuses its "missing fields" and "SKIPPING" messages. The probe is a score and is not part of CI.
 
+Probe of the bias-cell benches and model
+----------------------------------------
+
+A helper that had no part in the code drew 40 one-line mutants (seed 20261224) of eggtimer/enable.py, eggtimer/cellbench.py and the bias-cell and listed-design parts of eggtimer/pierce.py and eggtimer/views.py, and ran each against its test file in a clone at commit b68cd80. 35 were caught. Three of the five survivors now fail a new case: a wrong sample index that crashed eggtimer bench zin with a sample, the peak supply current taken as the least step mean, and a leakage command that returned without a verdict. The other two change nothing a user can see: a progress line flushed one line later, and a second start point of the operating-point solver that reaches the same biased state at all 12 corners from 0.4 V to 1.32 V. The probe also found that eggtimer bench leakage passed when no run was at 27 C, the temperature of the power-down row, so the row was never judged. The command now fails then, and tests/test_cellbench.py, test_leakage_without_the_limit_temperature_fails, covers it. The probe is a score and is not part of CI.
+
 CI time
 -------
 

@@ -428,8 +428,10 @@ def leakage_command(arguments):
         results["largest"][f"{temp:g}"] = {"ipd_na": value, "at": name}
         print(f"largest at {temp:g} C: {value:.3f} nA at {name}")
     lines, failed = verdict(leakage_checks(runs, limit, limit_temp), listed, LEAKAGE_KEY)
+    # A run without the row's temperature cannot judge the row, so it fails.
     if limit_temp not in temps:
         lines.append(f"no run at {limit_temp:g} C, so the {POWERDOWN_ROW} row is not checked")
+        failed = True
     return finish(arguments, netlist, folder, "leakage", runs, start, lines, failed, results)
 
 

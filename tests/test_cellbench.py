@@ -1,5 +1,6 @@
 """Cascoded core bench tests"""
 
+import json
 import math
 import shutil
 from pathlib import Path
@@ -269,3 +270,62 @@ def test_headroom_of_m1_by_hand(tmp_path):
     print(f"XM1 headroom by hand {hand * 1e3:.4f} mV, bench {run.figures['headroom_xm1'] * 1e3:.4f} mV")
     assert run.figures["headroom_xm1"] == pytest.approx(hand, abs=2e-6, rel=0)
     assert run.figures["v_xi"] == pytest.approx(printed["gate"], abs=2e-6, rel=0)
+
+
+# commands end to end
+
+def test_zin_command_runs_a_corner_and_a_sample(tmp_path, capsys):
+    folder = tmp_path / "zin"
+    code = cli.main(["bench", "zin", "--root", str(ROOT), "--corners", "typical", "--sample-corner", "typical",
+                     "--samples", "1", "--folder", str(folder)])
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    assert code == 0
+
+    # compare the nominal run with a second run of zin.simulate
+    direct = zin.simulate(NETLIST, SUBCKT, "typical", RESONATOR, tmp_path / "direct", bench=BENCHES / zin.BENCH)
+    summary = json.loads((folder / cellbench.SUMMARY).read_text())
+    print(f"command margin {summary['least_margin_corners']}, zin.simulate {direct.gain_margin}")
+    assert summary["least_margin_corners"] == {"margin": direct.gain_margin, "at": "typical"}
+    assert summary["least_margin_samples"]["at"] == "typical seed 1"
+    assert "\n.option seed=1\n" in (folder / "typical-seed1" / "run.sp").read_text()
+
+
+def hand_leakage(corner, folder):
+    """Power-down current in nA from a deck written here, the two supply currents read apart."""
+    lines = [f"leakage by hand at {corner.name}", *kit.model_lines(corner), f".include {NETLIST}",
+             "VDD1 VDD1 0 1.2", "VDD VDD 0 1.2", "VEN EN 0 0", f"XDUT XI XO EN VDD1 VDD 0 {SUBCKT}",
+             ".option num_threads=1", ".control", "op", "option numdgt=10", "let one = i(vdd1)", "let two = i(vdd)",
+             'echo "one = $&one"', 'echo "two = $&two"', ".endc", ".end", ""]
+    spice.run("\n".join(lines), folder, init=kit.spiceinit())
+    found = spice.echoed(folder / "run.out", ("one", "two"))
+    return -(found["one"] + found["two"]) * 1e9
+
+
+def test_leakage_command_fails_a_listed_row_that_passes(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("project:cascode:leakage:typical  listed for this test\n")
+    folder = tmp_path / "leakage"
+    code = cli.main(["bench", "leakage", "--root", str(ROOT), "--corners", "typical", "--temps", "27",
+                     "--pending", str(pending), "--folder", str(folder)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert code == 1 and "bench leakage: FAIL" in printed
+    assert "listed miss passes: typical at 27 C" in printed
+
+    # compare the summary with a deck written by hand
+    summary = json.loads((folder / cellbench.SUMMARY).read_text())
+    hand = hand_leakage(kit.corner_named("typical", LIMITS), tmp_path / "hand")
+    print(f"command {summary['largest']['27']}, by hand {hand:.4f} nA")
+    assert summary["failed"] is True
+    assert summary["largest"]["27"]["ipd_na"] == pytest.approx(hand, rel=1e-4, abs=1e-3)
+
+
+def test_leakage_without_the_limit_temperature_fails(tmp_path, capsys):
+    folder = tmp_path / "leakage"
+    code = cli.main(["bench", "leakage", "--root", str(ROOT), "--corners", "typical", "--temps", "125",
+                     "--folder", str(folder)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "powerdown_current row is not checked" in printed
+    assert code == 1 and "bench leakage: FAIL" in printed

@@ -467,3 +467,19 @@ def test_start_up_devices_leave_the_state_without_current(corner, tmp_path):
 
     assert finals["with"] > 0.4e-3
     assert abs(finals["without"]) < 1e-6
+
+
+def test_supply_peaks_are_the_largest_step_means():
+    idd1 = flat(1e-3)
+    idd1[TIME.size // 2] = 3e-3
+    idd = flat(0.1e-3)
+    idd[TIME.size // 4] = 0.5e-3
+    waveforms = {"v(xdut.vbn)": flat(0.7), "v(xdut.vbp)": flat(0.2), "i(vdd1)": -idd1, "i(vdd)": -idd}
+    setup = enable.Setup("core", [], ["XM1"], [enable.Probe("XM1", "g-s", "v(xdut.vbn)", None)], VECTORS)
+    found = enable.figures("typical", TIME, waveforms, setup)
+
+    # one sample at 3 mA beside 1 mA gives a step mean of 2 mA, and 0.5 mA beside 0.1 mA gives 0.3 mA
+    print(f"peak I(VDD1) {found.peak_idd1 * 1e3:.6f} mA, by hand 2 mA; "
+          f"peak I(VDD) {found.peak_idd * 1e3:.6f} mA, by hand 0.3 mA")
+    assert found.peak_idd1 == pytest.approx(2e-3, rel=1e-12)
+    assert found.peak_idd == pytest.approx(0.3e-3, rel=1e-12)
