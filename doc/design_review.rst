@@ -689,4 +689,4 @@ The sizing and the prediction check added three runs of make check-prediction to
 The repairs of the review and the schematic views re-sweep the tables once, because the cache key now holds the resistor models, and add 99 unit tests, among them a real sweep of one geometry and an install of the package. For commit 52f5daa, .ci/run on a clean clone with an empty HOME, held to two cores, took 2054 s and passed, with 503 unit tests in 123 s and signoff's faults check in 859 s. Other CI runs, each held to two other cores, shared the machine for about 25 of its 34 minutes.
 
 
-The cascoded core with its bias cell adds make cascode (the four schematic benches, about 70 s on two cores), the cascoded core to make analyse (about 3 min for both cores on two cores) and 208 unit tests. For commit 16f0e9b, .ci/run on a clean clone with an empty HOME, held to two cores, took 3212 s and passed, with 712 unit tests in 361 s. For its first 35 minutes a second CI run shared the machine on two other cores, and its table sweep took 861 s against 551 s alone. Signoff's faults check, which ran alone, took 1045 s. The start-up testbench still has to fit in the rest of the 60 minutes.
+The cascoded core with its bias cell adds make cascode (the four schematic benches, about 70 s on two cores), the cascoded core to make analyse (about 3 min for both cores on two cores) and 208 unit tests. For commit 16f0e9b, .ci/run on a clean clone with an empty HOME, held to two cores, took 3212 s and passed, with 712 unit tests in 361 s. For its first 35 minutes a second CI run shared the machine on two other cores. Its table sweep took 861 s, and signoff's faults check, which ran alone, took 1045 s. The table sweep of a later run at commit 1cc5f8c, alone on the machine, took 799 s, so the sweep was not much slowed by the second run, and the whole of .ci/run now needs about 53 minutes of the 60. The start-up testbench must therefore come with a cut elsewhere, for example in the three runs of make check-prediction.
