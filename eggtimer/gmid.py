@@ -323,6 +323,23 @@ def models_digest(kit=pdk.KIT):
     return digest.hexdigest()
 
 
+def mos_key(corner):
+    """Corners of one process and temperature share their MOS sweeps.
+
+    The MIM and resistor corners set no MOS model parameter, so their MOS
+    tables are equal to the last bit.
+    """
+    return corner.process, corner.temp
+
+
+def mos_label(corner):
+    return f"{corner.process} {corner.temp:g} C"
+
+
+def mos_folder(corner):
+    return f"mos-{corner.process}-{corner.temp:g}C"
+
+
 def table_digest(kit, corner, grid, models):
     key = {"format": FORMAT, "kit": kit, "corner": asdict(corner), "grid": grid.digest, "models": models}
     return hashlib.sha256(json.dumps(key, sort_keys=True).encode()).hexdigest()
@@ -353,20 +370,18 @@ def device_deck(geometry, corner, grid, kit):
     vsb = " ".join(number(value) for value in grid.axis("vsb"))
     return "\n".join([
         f"gmid: {geometry.device} L={number(geometry.l_um)} um {geometry.fingers}x{number(geometry.finger_um)} um "
-        f"at {corner.name}",
+        f"at {mos_label(corner)}",
         *pdk.model_lines(corner, kit),
         *sources,
         f"XM1 d g 0 b {geometry.device} w={number(geometry.w_um)}u l={number(geometry.l_um)}u ng={geometry.fingers}",
         ".option num_threads=1",
         ".control",
         "save " + " ".join(vectors),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
+        "set filetype=binary",
         f"foreach vsb {vsb}",
         "  alter VB dc = $vsb",
         f"  dc VG {sweeps[0]} VD {sweeps[1]}",
-        "  wrdata vsb_{$vsb}.txt " + " ".join(vectors),
+        "  write vsb_{$vsb}.raw " + " ".join(vectors),
         "  destroy all",
         "end",
         ".endc",
@@ -376,20 +391,12 @@ def device_deck(geometry, corner, grid, kit):
 
 
 def read_sweep(path, vectors, geometry, grid, vsb):
-    """Fields of one V_SB plane from a wrdata file, shaped (field, V_DS, V_GS)."""
-    if not path.is_file():
-        raise TableError(f"{path}: ngspice wrote no sweep")
-    with path.open() as handle:
-        head = handle.readline().lower().split()
-    if head != ["v-sweep"] + vectors:
-        raise TableError(f"{path}:1: unexpected column head")
-    try:
-        rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise TableError(f"{path}: {error}") from None
-    if rows.shape != (grid.count("vds") * grid.count("vgs"), len(vectors) + 1):
-        raise TableError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns, expected "
-                         f"{grid.count('vds') * grid.count('vgs')} of {len(vectors) + 1}")
+    """Fields of one V_SB plane from a binary raw file, shaped (field, V_DS, V_GS)."""
+    names, rows = spice.read_raw(path, error=TableError)
+    if names != ["v-sweep"] + vectors:
+        raise TableError(f"{path}: unexpected vectors {' '.join(names)}")
+    if rows.shape[0] != grid.count("vds") * grid.count("vgs"):
+        raise TableError(f"{path}: {rows.shape[0]} points, expected {grid.count('vds') * grid.count('vgs')}")
     if not np.all(np.isfinite(rows)):
         raise TableError(f"{path}: the sweep holds values that are not finite")
     columns = {name: rows[:, index + 1].reshape(grid.count("vds"), grid.count("vgs"))
@@ -417,12 +424,12 @@ def read_sweep(path, vectors, geometry, grid, vsb):
 def sweep_device(geometry, corner, grid, kit, folder, ngspice, init):
     deck, vectors = device_deck(geometry, corner, grid, kit)
     spice.run(deck, folder, ngspice, init=init, error=TableError)
-    paths = [folder / f"vsb_{number(vsb)}.txt" for vsb in grid.axis("vsb")]
+    paths = [folder / f"vsb_{number(vsb)}.raw" for vsb in grid.axis("vsb")]
     data = np.stack([read_sweep(path, vectors, geometry, grid, vsb)
                      for path, vsb in zip(paths, grid.axis("vsb"))], axis=1)
 
-    # Delete the sweep text once it is read, because it takes about 15 MB a run.
-    # A failed read leaves it in the run folder.
+    # Delete the raw files once they are read, because they take about 9 MB a run.
+    # A failed read leaves them in the run folder.
     for path in paths:
         path.unlink()
 
@@ -433,7 +440,7 @@ def sweep_device(geometry, corner, grid, kit, folder, ngspice, init):
 
 def overlap_deck(corner, grid, kit):
     """Every geometry beside a twin of more fingers, at one bias."""
-    lines = [f"overlap: every geometry and its {TWIN_FINGERS}-finger twin at {corner.name}",
+    lines = [f"overlap: every geometry and its {TWIN_FINGERS}-finger twin at {mos_label(corner)}",
              *pdk.model_lines(corner, kit),
              f"VN gn 0 dc {OVERLAP_BIAS}", f"VP gp 0 dc {-OVERLAP_BIAS}"]
     control = []
@@ -617,22 +624,31 @@ def sweep(corners, grid=DEFAULT_GRID, kit=pdk.KIT, folder=Path("build/gmid"), wo
     except spice.SpiceError as error:
         raise TableError(str(error)) from None
 
-    # one run per geometry and one for the MIM, for every corner to sweep
-    extra = ("cmim", "overlap")
-    jobs = [(corner, geometry) for corner in pending for geometry in grid.geometries + extra]
+    # one run per geometry and one for the overlap at every process and
+    # temperature, and one for the MIM at every corner
+    groups = {}
+    for corner in pending:
+        groups.setdefault(mos_key(corner), []).append(corner)
+    jobs = [(group[0], geometry) for group in groups.values() for geometry in grid.geometries + ("overlap",)]
+    jobs += [(corner, "cmim") for corner in pending]
+    shared = {key: {} for key in groups}
     results = {corner.name: {} for corner in pending}
     done = 0
 
     def run(corner, geometry):
         start = time.monotonic()
-        runs = home / "runs" / corner.key
         if geometry == "cmim":
-            result = sweep_mim(corner, kit, runs / "cmim", ngspice, init)
-        elif geometry == "overlap":
-            result = sweep_overlap(corner, grid, kit, runs / "overlap", ngspice, init)
+            result = sweep_mim(corner, kit, home / "runs" / corner.key / "cmim", ngspice, init)
         else:
-            result = sweep_device(geometry, corner, grid, kit, runs / geometry.tag, ngspice, init)
+            runs = home / "runs" / mos_folder(corner)
+            if geometry == "overlap":
+                result = sweep_overlap(corner, grid, kit, runs / "overlap", ngspice, init)
+            else:
+                result = sweep_device(geometry, corner, grid, kit, runs / geometry.tag, ngspice, init)
         return result, time.monotonic() - start
+
+    def complete(corner):
+        return "cmim" in results[corner.name] and len(shared[mos_key(corner)]) == len(grid.geometries) + 1
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run, corner, geometry): (corner, geometry) for corner, geometry in jobs}
@@ -641,27 +657,36 @@ def sweep(corners, grid=DEFAULT_GRID, kit=pdk.KIT, folder=Path("build/gmid"), wo
                 corner, geometry = futures[future]
                 result, seconds = future.result()
                 done += 1
-                what = {"cmim": f"{pdk.CMIM}: 2 sizes", "overlap": "overlap against finger count"}.get(
-                    geometry) or f"{geometry.label}: {grid.size} points"
-                log(f"[{done}/{len(jobs)}] {corner.name} {what}, {seconds:.1f} s")
-                results[corner.name][geometry] = result
+                if geometry == "cmim":
+                    log(f"[{done}/{len(jobs)}] {corner.name} {pdk.CMIM}: 2 sizes, {seconds:.1f} s")
+                    results[corner.name]["cmim"] = result
+                else:
+                    what = "overlap against finger count" if geometry == "overlap" else \
+                        f"{geometry.label}: {grid.size} points"
+                    log(f"[{done}/{len(jobs)}] {mos_label(corner)} {what}, {seconds:.1f} s")
+                    shared[mos_key(corner)][geometry] = result
 
                 # write a corner as soon as its last run is in
-                if len(results[corner.name]) == len(grid.geometries) + len(extra):
-                    digest, path = pending[corner]
-                    found[corner.name] = finish(corner, grid, kit, models, digest, path, results[corner.name])
+                for waiting in groups[mos_key(corner)]:
+                    if waiting.name not in found and complete(waiting):
+                        digest, path = pending[waiting]
+                        first = waiting is groups[mos_key(waiting)][0]
+                        found[waiting.name] = finish(waiting, grid, kit, models, digest, path,
+                                                     dict(shared[mos_key(waiting)], **results[waiting.name]),
+                                                     len(grid.geometries) + 2 if first else 1)
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
     return {corner.name: found[corner.name] for corner in corners}
 
 
-def finish(corner, grid, kit, models, digest, path, results):
+def finish(corner, grid, kit, models, digest, path, results, runs):
+    """Tables of one corner from its runs, written to the cache; runs counts those swept for it alone."""
+    results = dict(results)
     area, perimeter = results.pop("cmim")
     edges = results.pop("overlap")
     devices = {geometry: DeviceTable(geometry, corner, grid, results[geometry], edges[geometry])
                for geometry in grid.geometries}
-    tables = CornerTables(corner, grid, devices, area, perimeter, kit, models, digest, path,
-                          runs=len(grid.geometries) + 2)
+    tables = CornerTables(corner, grid, devices, area, perimeter, kit, models, digest, path, runs=runs)
     save(tables, path)
     return tables

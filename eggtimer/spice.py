@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 # A hung ngspice is stopped after this long. Run lengths themselves are set by
 # point and cycle counts in the decks, never by this guard.
 HANG_GUARD_S = 900
@@ -81,3 +83,57 @@ def echoed(path, names):
     if missing:
         raise SpiceError(f"{path}: ngspice printed no {', '.join(missing)}")
     return found
+
+
+# binary raw files
+
+RAW_MARKER = b"Binary:\n"
+RAW_WRAPPED = re.compile(r"^v\(((?:@|v-sweep).*)\)$")
+
+
+def raw_name(name):
+    """A vector name as it was saved; ngspice wraps the scale and @-vectors of voltage type in v()."""
+    name = name.lower()
+    match = RAW_WRAPPED.match(name)
+    return match.group(1) if match else name
+
+
+def read_raw(path, error=SpiceError):
+    """Vector names and values of a binary raw file of one real plot, values shaped (point, vector)."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: ngspice wrote no raw file")
+    data = path.read_bytes()
+    at = data.find(RAW_MARKER)
+    if at < 0:
+        raise error(f"{path}: no binary data, or not a binary raw file")
+
+    # header fields, then the numbered variable lines
+    fields, names, listing = {}, [], False
+    for number, line in enumerate(data[:at].decode("ascii", errors="replace").splitlines(), start=1):
+        if listing:
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise error(f"{path}:{number}: unreadable variable line {line!r}")
+            names.append(raw_name(parts[1]))
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise error(f"{path}:{number}: unreadable header line {line!r}")
+        if key == "Variables":
+            listing = True
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise error(f"{path}: flags {fields.get('Flags')!r}, expected a real plot")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise error(f"{path}: no variable or point count") from None
+    if count != len(names) or count < 1 or points < 1:
+        raise error(f"{path}: {len(names)} variables listed, {count} counted, {points} points")
+
+    # doubles, one point after another
+    body = data[at + len(RAW_MARKER):]
+    if len(body) != 8 * count * points:
+        raise error(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    return names, np.frombuffer(body, dtype="<f8").reshape(points, count)
