@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from eggtimer import kit, project, spice, zin
+from eggtimer import kit, pending, project, spice, zin
+from eggtimer.pending import Check
 from eggtimer.text import print_table
 
 NETLIST = "design/pierce_cascode.spice"
@@ -34,6 +35,16 @@ POWERDOWN_ROW = "powerdown_current"
 LEAKAGE_KEY = "project:cascode:leakage:"
 HEADROOM_KEY = "project:cascode:headroom:"
 
+# lines of the operating-point benches that a run of the tool replaces, the core last
+VDD1_LINE = "VDD1 VDD1 0 {vdd}"
+VDD_LINE = "VDD VDD 0 {vdd}"
+EN_LINE = "VEN EN 0 {vdd}"
+OP_LINES = {
+    LEAKAGE_BENCH: (VDD1_LINE, VDD_LINE, "XDUT XI XO EN VDD1 VDD 0 pierce_core"),
+    HEADROOM_BENCH: (VDD1_LINE, VDD_LINE, EN_LINE, "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"),
+}
+PLACEHOLDERS = ("{vdd}", "$ROOT")
+
 
 class CellBenchError(spice.SpiceError):
     pass
@@ -54,13 +65,6 @@ class Run:
         corner = self.corner
         return {"corner": corner.name, "process": corner.process, "temp": corner.temp, "cap": corner.cap,
                 "res": corner.res, "seed": self.seed, "folder": str(self.folder), "figures": self.figures}
-
-
-@dataclass(frozen=True)
-class Check:
-    key: str
-    passes: bool
-    text: str
 
 
 def least(pairs):
@@ -129,30 +133,20 @@ def zin_deck(netlist, subckt, corner, include, vdd, seed=None, benches=None):
 def op_deck(bench, netlist, subckt, corner, vdd, seed=None):
     """An operating-point deck with the run's models, supply and core, and mismatch for a sample."""
     bench, netlist = Path(bench), Path(netlist).resolve()
-    try:
-        lines = bench.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CellBenchError(f"{bench}: {error}") from None
-    if not lines:
-        raise CellBenchError(f"{bench}: empty deck")
+    if bench.name not in OP_LINES:
+        raise CellBenchError(f"{bench}: no operating-point bench of eggtimer, which knows "
+                             f"{' and '.join(OP_LINES)}")
     nets = zin.core_nets(netlist, subckt, None)
     models = kit.model_lines(corner, mismatch=seed is not None)
     if seed is not None:
         models.append(f".option seed={seed}")
 
-    # keep the title first, then models and core, then the bench with its core line and supply in place
-    deck, placed = [lines[0], *models, f".include {netlist}"], 0
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if words and words[0].upper() == "XDUT":
-            placed += 1
-            deck.append(f"XDUT {' '.join(nets)} {subckt}")
-        elif "$ROOT" in line:
-            raise CellBenchError(f"{bench}:{number}: '{line.strip()}' is a line that eggtimer cannot render")
-        else:
-            deck.append(line.replace("{vdd}", f"{vdd:.10g}"))
-    if placed != 1:
-        raise CellBenchError(f"{bench}: {placed} XDUT lines, and eggtimer places the core exactly once")
+    # swap the supplies and the core, then put the models and the netlist under the title
+    *supplies, core = OP_LINES[bench.name]
+    swaps = {line: [line.replace("{vdd}", f"{vdd:.10g}")] for line in supplies}
+    swaps[core] = [f"XDUT {' '.join(nets)} {subckt}"]
+    deck = spice.render(bench, swaps, CellBenchError, PLACEHOLDERS).splitlines()
+    deck[1:1] = [*models, f".include {netlist}"]
     return "\n".join(deck) + "\n"
 
 
@@ -174,10 +168,8 @@ def simulate(deck, folder, names, ngspice="ngspice"):
 
 def zin_run(netlist, subckt, corner, include, folder, vdd=VDD, seed=None, ngspice="ngspice", benches=None):
     deck = zin_deck(netlist, subckt, corner, include, vdd, seed, benches)
-    spice.run(deck, folder, ngspice, zin.TIMEOUT_S, init=kit.spiceinit(), error=CellBenchError)
-    found = zin.read_run(Path(folder) / zin.OUTPUT)
-    figures = {"gain_margin": found.gain_margin, "rezin_ohm": found.rezin_ohm, "imzin_ohm": found.imzin_ohm,
-               "idd_op_ma": found.idd1_ma, "v_xi": found.v_xi, "v_xo": found.v_xo}
+    found = simulate(deck, folder, zin.FIGURES, ngspice)
+    figures = {name: found[name] for name in ("gain_margin", "rezin_ohm", "imzin_ohm", "idd_op_ma", "v_xi", "v_xo")}
     return Run(corner, seed, Path(folder), figures)
 
 
@@ -208,35 +200,16 @@ def run_all(jobs, workers, describe, log=print):
 
 def listed_rows(path, prefix):
     """What follows the prefix in each row of the pending list that starts with it."""
-    path = Path(path)
-    if not path.is_file():
-        raise CellBenchError(f"{path}: no pending list")
-    found = set()
-    for line in path.read_text().splitlines():
-        if line.startswith(prefix) and line[len(prefix):].split():
-            found.add(line[len(prefix):].split()[0])
-    return found
+    return pending.rows(path, prefix, CellBenchError)
 
 
 def verdict(checks, listed, prefix):
     """Lines to print and whether the command fails.
 
-    A miss fails unless its row is listed, and a listed row that now passes
-    fails as well, so that the pending list is kept up to date.
+    A listed row that no check covers is only named, because a command may
+    run a subset of the corners.
     """
-    lines, failed = [], False
-    for check in checks:
-        if check.passes and check.key in listed:
-            lines.append(f"listed miss passes: {check.text}, remove {prefix}{check.key} from signoff/pending")
-            failed = True
-        elif not check.passes and check.key in listed:
-            lines.append(f"listed miss: {check.text}")
-        elif not check.passes:
-            lines.append(f"miss: {check.text}")
-            failed = True
-    for key in sorted(listed - {check.key for check in checks}):
-        lines.append(f"listed row not covered by this run: {prefix}{key}")
-    return lines, failed
+    return pending.verdict(checks, listed, prefix, uncovered_fails=False)
 
 
 # leakage
@@ -345,8 +318,8 @@ def common(arguments):
     """Netlist, bench run folder and pending list of the command, from the project root."""
     netlist = project.file((arguments.netlist,))
     folder = project.path((arguments.folder,))
-    pending = project.path((arguments.pending,)) if hasattr(arguments, "pending") else None
-    return netlist, folder, pending
+    pending_list = project.path((arguments.pending,)) if hasattr(arguments, "pending") else None
+    return netlist, folder, pending_list
 
 
 def zin_command(arguments):
@@ -393,7 +366,7 @@ def zin_command(arguments):
 
 def leakage_command(arguments):
     start = time.monotonic()
-    netlist, folder, pending = common(arguments)
+    netlist, folder, pending_list = common(arguments)
     try:
         temps = [float(text) for text in arguments.temps.split(",") if text.strip()]
     except ValueError:
@@ -402,7 +375,7 @@ def leakage_command(arguments):
         raise CellBenchError("--temps: give at least one temperature")
     corners = kit.select_corners(arguments.corners)
     limit, limit_temp = powerdown_limit()
-    listed = listed_rows(pending, LEAKAGE_KEY)
+    listed = listed_rows(pending_list, LEAKAGE_KEY)
     bench = bench_folder() / LEAKAGE_BENCH
 
     # run every corner at each temperature in place of its own
@@ -437,10 +410,10 @@ def leakage_command(arguments):
 
 def headroom_command(arguments):
     start = time.monotonic()
-    netlist, folder, pending = common(arguments)
+    netlist, folder, pending_list = common(arguments)
     corners = kit.select_corners(arguments.corners)
     sample_corners = kit.select_corners(arguments.sample_corners)
-    listed = listed_rows(pending, HEADROOM_KEY)
+    listed = listed_rows(pending_list, HEADROOM_KEY)
     bench = bench_folder() / HEADROOM_BENCH
 
     # plan the nominal corners, then the mismatch samples of each sampled corner

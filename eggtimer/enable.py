@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eggtimer import kit, project, spice
+from eggtimer import kit, pending, project, spice
 from eggtimer.netlist import NetlistError, read_subcircuit
 from eggtimer.text import print_table
 
@@ -157,11 +157,6 @@ def setup(netlist, subckt):
 
 def render_deck(bench, netlist_path, bench_setup, corner, resonator, vdd, operating_point=False):
     """The enable deck with this run's models, resonator, supply and core, or its enabled .op."""
-    bench = Path(bench)
-    try:
-        lines = bench.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise EnableError(f"{bench}: {error}") from None
     if operating_point:
         enable = [f"VEN EN 0 {vdd:.10g}"]
         analysis = ["op"]
@@ -171,7 +166,7 @@ def render_deck(bench, netlist_path, bench_setup, corner, resonator, vdd, operat
         enable = [f"VEN EN 0 pwl(0 0 {EDGE:.10g} 0 {EDGE + RISE:.10g} {vdd:.10g})"]
         analysis = [f"tran {MAX_STEP:.10g} {STOP:.10g} 0 {MAX_STEP:.10g}"]
         written = [f"wrdata {WAVEFORM} {' '.join(bench_setup.vectors)}"]
-    replaced = {
+    swaps = {
         RESONATOR_LINE: [*kit.model_lines(corner), f".include {resonator}", f".include {netlist_path}"],
         VDD1_LINE: [f"VDD1 VDD1 0 {vdd:.10g}"],
         VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
@@ -180,22 +175,7 @@ def render_deck(bench, netlist_path, bench_setup, corner, resonator, vdd, operat
         TRAN_LINE: analysis,
         PROBE_LINE: written,
     }
-
-    # swap each known line, and refuse a placeholder left anywhere else
-    deck, found = [], {line: 0 for line in replaced}
-    for number, line in enumerate(lines, 1):
-        if line.strip() in replaced:
-            found[line.strip()] += 1
-            deck += replaced[line.strip()]
-        elif any(mark in line for mark in PLACEHOLDERS):
-            raise EnableError(f"{bench}:{number}: '{line.strip()}' is a line that eggtimer cannot render")
-        else:
-            deck.append(line)
-    for line, count in found.items():
-        if count != 1:
-            raise EnableError(f"{bench}: the line '{line}' is there {count} times, "
-                              f"and eggtimer renders a deck with it exactly once")
-    return "\n".join(deck) + "\n"
+    return spice.render(bench, swaps, EnableError, PLACEHOLDERS)
 
 
 def read_waveform(path, vectors, stop=STOP):
@@ -417,35 +397,14 @@ def run_corners(netlist, subckt, corners, resonator_include, folder, workers=2, 
 
 def listed_misses(path):
     """Corners whose enable miss stands in the pending list."""
-    path = Path(path)
-    if not path.is_file():
-        raise EnableError(f"{path}: no pending list")
-    names = set()
-    for line in path.read_text().splitlines():
-        if line.startswith(PENDING_KEY):
-            names.add(line[len(PENDING_KEY):].split()[0])
-    return names
+    return pending.rows(path, PENDING_KEY, EnableError)
 
 
 def verdict(results, listed, locked):
     """Lines to print and whether the command fails; locked names every corner of the specification."""
-    lines, failed = [], False
-    for transient in results:
-        if transient.passes and transient.corner in listed:
-            lines.append(f"listed miss passes: {transient.corner}, remove {PENDING_KEY}{transient.corner} "
-                         "from signoff/pending")
-            failed = True
-        elif not transient.passes:
-            text = f"{transient.corner}: {'; '.join(transient.misses)}"
-            if transient.corner in listed:
-                lines.append(f"listed {MISS}: {text}")
-            else:
-                lines.append(f"{MISS}: {text}")
-                failed = True
-    for name in sorted(listed - set(locked)):
-        lines.append(f"listed miss for no locked corner: {PENDING_KEY}{name}")
-        failed = True
-    return lines, failed
+    checks = [pending.Check(transient.corner, transient.passes, f"{transient.corner}: {'; '.join(transient.misses)}",
+                            transient.corner) for transient in results]
+    return pending.verdict(checks, listed, PENDING_KEY, MISS, "listed miss for no locked corner", known=locked)
 
 
 HEAD = ("corner", "settle ns", "set by", "VBN V", "VBP V", "I(VDD1) mA", "gate V", "device", "pair",

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from eggtimer import critical, growth, pierce, resonator as bvd, sizing, zin
+from eggtimer import critical, growth, pending, pierce, resonator as bvd, sizing, zin
 from eggtimer.text import print_table
 
 CURRENT_TOLERANCE = 0.25
@@ -119,36 +119,15 @@ def worst(comparisons, figure):
 
 def listed_misses(path):
     """Resonators whose prediction miss stands in the pending list."""
-    path = Path(path)
-    if not path.is_file():
-        raise PredictionError(f"{path}: no pending list")
-    names = set()
-    for line in path.read_text().splitlines():
-        if line.startswith(PENDING_KEY):
-            names.add(line[len(PENDING_KEY):].split()[0])
-    return names
+    return pending.rows(path, PENDING_KEY, PredictionError)
 
 
 def verdict(comparisons, listed):
     """Lines to print and whether the check fails."""
-    lines, failed = [], False
-    for comparison in comparisons:
-        if comparison.passes and comparison.name in listed:
-            lines.append(f"listed miss passes: {comparison.name} GHz, remove {PENDING_KEY}{comparison.name} "
-                         "from signoff/pending")
-            failed = True
-        elif not comparison.passes:
-            text = f"{comparison.name} GHz: {'; '.join(comparison.misses)}"
-            if comparison.name in listed:
-                lines.append(f"listed {MISS}: {text}")
-            else:
-                lines.append(f"{MISS}: {text}")
-                failed = True
-    unknown = sorted(listed - {comparison.name for comparison in comparisons})
-    for name in unknown:
-        lines.append(f"listed miss for no checked resonator: {PENDING_KEY}{name}")
-        failed = True
-    return lines, failed
+    checks = [pending.Check(comparison.name, comparison.passes,
+                            f"{comparison.name} GHz: {'; '.join(comparison.misses)}", f"{comparison.name} GHz")
+              for comparison in comparisons]
+    return pending.verdict(checks, listed, PENDING_KEY, MISS, "listed miss for no checked resonator")
 
 
 HEAD = ("f_s GHz", "core", "V_DD1", "margin tool", "margin ngspice", "Re(Zin) error", "I_crit tool mA",

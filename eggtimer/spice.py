@@ -54,6 +54,53 @@ def run(deck, folder, ngspice="ngspice", timeout=HANG_GUARD_S, init=None, error=
     return folder
 
 
+def render(bench, swaps, error=SpiceError, marks=("{vdd}", "$ROOT")):
+    """The bench with each swapped line replaced by its list of lines.
+
+    A swapped line is matched without its outer blanks and must stand in the
+    bench exactly once. A line left with one of the marks fails, and so does an
+    element below the title and outside .control that reuses the name of a
+    swapped element, because ngspice would then hold two of it.
+    """
+    bench = Path(bench)
+    try:
+        lines = bench.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{bench}: {problem}") from None
+    elements = {line.split()[0].upper(): line for line in swaps if line[:1].isalpha()}
+
+    # swap each known line, and refuse a placeholder left anywhere else
+    deck, found, control, strays = [], {line: 0 for line in swaps}, False, []
+    for number, line in enumerate(lines, 1):
+        stripped = line.strip()
+        words = stripped.split()
+        first = words[0].upper() if words else ""
+        if first == ".CONTROL":
+            control = True
+        elif first == ".ENDC":
+            control = False
+        if stripped in swaps:
+            found[stripped] += 1
+            deck += swaps[stripped]
+        elif any(mark in line for mark in marks):
+            raise error(f"{bench}:{number}: '{stripped}' is a line that eggtimer cannot render")
+        else:
+            if number > 1 and not control and first in elements:
+                strays.append((number, stripped, words[0]))
+            deck.append(line)
+
+    # refuse a swapped line that is missing or doubled, then a second instance of one
+    for line, count in found.items():
+        if count != 1:
+            raise error(f"{bench}: the line '{line}' is there {count} times, "
+                        f"and eggtimer renders a deck with it exactly once")
+    if strays:
+        number, stripped, name = strays[0]
+        raise error(f"{bench}:{number}: '{stripped}' names {name} again beside the line "
+                    f"'{elements[name.upper()]}', which eggtimer swaps")
+    return "\n".join(deck) + "\n"
+
+
 def echoed(path, names):
     """Read `name = value` lines that a deck echoed, one figure per name.
 

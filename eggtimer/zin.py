@@ -22,6 +22,7 @@ VDD1_LINE = "VDD1 VDD1 0 {vdd}"
 VDD_LINE = "VDD VDD 0 {vdd}"
 EN_LINE = "VEN EN 0 {vdd}"
 DUT_LINE = "XDUT XI XO EN VDD1 VDD 0 pierce_core"
+PLACEHOLDERS = ("{vdd}", "$ROOT")
 
 
 class ZinError(spice.SpiceError):
@@ -94,34 +95,14 @@ def bias_lines(bias):
 
 def render_deck(bench, netlist_path, subckt, corner, resonator, nets, vdd1, vdd, bias):
     """The signoff zin deck with this run's models, resonator, supplies and core."""
-    bench = Path(bench)
-    try:
-        lines = bench.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ZinError(f"{bench}: {error}") from None
-    replaced = {
+    swaps = {
         RESONATOR_LINE: [*kit.model_lines(corner), f".include {resonator}", f".include {netlist_path}"],
         VDD1_LINE: [f"VDD1 VDD1 0 {vdd1:.10g}"],
         VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
         EN_LINE: [f"VEN EN 0 {vdd:.10g}"],
         DUT_LINE: [f"XDUT {' '.join(nets)} {subckt}", *bias_lines(bias)],
     }
-
-    # swap each known line, and refuse a placeholder left anywhere else
-    deck, found = [], {line: 0 for line in replaced}
-    for number, line in enumerate(lines, 1):
-        if line.strip() in replaced:
-            found[line.strip()] += 1
-            deck += replaced[line.strip()]
-        elif "{vdd}" in line or "$ROOT" in line:
-            raise ZinError(f"{bench}:{number}: '{line.strip()}' is a line that eggtimer cannot render")
-        else:
-            deck.append(line)
-    for line, count in found.items():
-        if count != 1:
-            raise ZinError(f"{bench}: the line '{line}' is there {count} times, "
-                           f"and eggtimer renders a deck with it exactly once")
-    return "\n".join(deck) + "\n"
+    return spice.render(bench, swaps, ZinError, PLACEHOLDERS)
 
 
 def read_run(path):

@@ -227,6 +227,73 @@ def test_model_lines_mismatch():
     assert mismatch[1:] == nominal[1:]
 
 
+@pytest.mark.parametrize("bench, seed", [(cellbench.HEADROOM_BENCH, None), (cellbench.LEAKAGE_BENCH, 3)])
+def test_op_deck_swaps_supplies_and_core(bench, seed):
+    corner = kit.corner_named("sf_hot", LIMITS)
+    deck = cellbench.op_deck(BENCHES / bench, NETLIST, SUBCKT, corner, 1.08, seed).splitlines()
+    models = kit.model_lines(corner, mismatch=seed is not None) + ([] if seed is None else [f".option seed={seed}"])
+    print("\n".join(deck[:len(models) + 8]))
+    assert deck[0] == (BENCHES / bench).read_text().splitlines()[0]
+    assert deck[1:len(models) + 2] == [*models, f".include {NETLIST}"]
+    for line in ("VDD1 VDD1 0 1.08", "VDD VDD 0 1.08", f"XDUT XI XO EN VDD1 VDD 0 {SUBCKT}"):
+        assert deck.count(line) == 1, line
+    assert ("VEN EN 0 1.08" in deck) is (bench == cellbench.HEADROOM_BENCH)
+    assert not any("{vdd}" in line for line in deck)
+
+
+@pytest.mark.parametrize("bench, edit, words", [
+    (cellbench.HEADROOM_BENCH, lambda text: text.replace("XDUT XI XO EN VDD1 VDD 0 pierce_cascode\n", ""),
+     "the line 'XDUT XI XO EN VDD1 VDD 0 pierce_cascode' is there 0 times"),
+    (cellbench.LEAKAGE_BENCH, lambda text: text.replace("XDUT XI XO EN VDD1 VDD 0 pierce_core",
+                                                        "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"),
+     "the line 'XDUT XI XO EN VDD1 VDD 0 pierce_core' is there 0 times"),
+    (cellbench.LEAKAGE_BENCH, lambda text: text.replace("VDD VDD 0 {vdd}\n", ""),
+     "the line 'VDD VDD 0 {vdd}' is there 0 times"),
+    (cellbench.HEADROOM_BENCH, lambda text: text.replace("VEN EN 0 {vdd}", "VEN EN 0 1.2"),
+     "the line 'VEN EN 0 {vdd}' is there 0 times"),
+    (cellbench.HEADROOM_BENCH, lambda text: text.replace("VDD1 VDD1 0 {vdd}", "VDD1 VDD1 0 {vdd}\nVDD1 VDD1 0 {vdd}"),
+     "the line 'VDD1 VDD1 0 {vdd}' is there 2 times"),
+    (cellbench.LEAKAGE_BENCH, lambda text: text.replace("XDUT XI XO EN VDD1 VDD 0 pierce_core",
+                                                        "XDUT XI XO EN VDD1 VDD 0 pierce_core\n" * 2),
+     "the line 'XDUT XI XO EN VDD1 VDD 0 pierce_core' is there 2 times"),
+    (cellbench.LEAKAGE_BENCH, lambda text: text.replace("VEN EN 0 0", "VEN EN 0 0\nxdut XI XO EN VDD1 VDD 0 other"),
+     ":6: 'xdut XI XO EN VDD1 VDD 0 other' names xdut again"),
+    (cellbench.HEADROOM_BENCH, lambda text: text.replace("VEN EN 0 {vdd}", "VEN EN 0 {vdd}\nRLOAD XO 0 {vdd}"),
+     ":9: 'RLOAD XO 0 {vdd}' is a line that eggtimer cannot render"),
+])
+def test_op_deck_refuses_a_missing_doubled_or_stray_line(bench, edit, words, tmp_path):
+    path = tmp_path / bench
+    path.write_text(edit((BENCHES / bench).read_text()))
+    with pytest.raises(cellbench.CellBenchError) as error:
+        cellbench.op_deck(path, NETLIST, SUBCKT, kit.corner_named("typical", LIMITS), cellbench.VDD)
+    print(error.value)
+    assert words in str(error.value) and str(path) in str(error.value)
+
+
+def test_op_deck_refuses_an_unknown_bench(tmp_path):
+    path = tmp_path / "other.sp"
+    path.write_text((BENCHES / cellbench.HEADROOM_BENCH).read_text())
+    with pytest.raises(cellbench.CellBenchError, match="no operating-point bench of eggtimer"):
+        cellbench.op_deck(path, NETLIST, SUBCKT, kit.corner_named("typical", LIMITS), cellbench.VDD)
+
+
+def test_zin_run_goes_through_simulate(monkeypatch, tmp_path):
+    called = []
+
+    def fake(deck, folder, names, ngspice="ngspice"):
+        called.append((deck, folder, names))
+        return {name: float(number) for number, name in enumerate(names)}
+
+    monkeypatch.setattr(cellbench, "simulate", fake)
+    corner = kit.corner_named("typical", LIMITS)
+    run = cellbench.zin_run(NETLIST, SUBCKT, corner, RESONATOR, tmp_path / "run", seed=2, benches=BENCHES)
+    print(run.figures)
+    assert len(called) == 1 and called[0][2] == zin.FIGURES
+    assert called[0][0] == cellbench.zin_deck(NETLIST, SUBCKT, corner, RESONATOR, cellbench.VDD, 2, BENCHES)
+    assert list(run.figures) == ["gain_margin", "rezin_ohm", "imzin_ohm", "idd_op_ma", "v_xi", "v_xo"]
+    assert run.figures["idd_op_ma"] == zin.FIGURES.index("idd_op_ma")
+
+
 def test_zin_at_typical_matches_zin_simulate(tmp_path):
     corner = kit.corner_named("typical", LIMITS)
     bench = cellbench.zin_run(NETLIST, SUBCKT, corner, RESONATOR, tmp_path / "bench", benches=BENCHES)
