@@ -2,6 +2,7 @@
 
 import itertools
 import json
+import math
 import re
 import shutil
 from pathlib import Path
@@ -291,6 +292,76 @@ def test_small_sweep_matches_an_operating_point_and_the_full_table(small_sweep, 
     # repeat the call to read the file it wrote
     again = gmid.sweep([corner], grid=SMALL_GRID, folder=folder, ngspice="no-such-ngspice")["typical"]
     assert again.cached and again.runs == 0 and again.path == tables.path
+
+
+def test_corners_of_one_process_and_temperature_share_their_mos_runs(tmp_path):
+    names = ("ss_wcs_cold", "ss_bcs_cold")
+    print(f"sweeping {SMALL_GEOMETRY.label} at {', '.join(names)} into {tmp_path / 'both'}")
+    both = gmid.sweep([kit.corner_named(name) for name in names], grid=SMALL_GRID, folder=tmp_path / "both",
+                      workers=2)
+    runs = sorted(str(path.relative_to(tmp_path / "both" / kit.KIT / "runs"))
+                  for path in (tmp_path / "both" / kit.KIT / "runs").glob("*/*"))
+    print(f"runs: {', '.join(runs)}")
+    assert [both[name].runs for name in names] == [3, 1]
+    assert runs == sorted([f"mos-ss--40C/{SMALL_GEOMETRY.tag}", "mos-ss--40C/overlap",
+                           f"{kit.corner_named(names[0]).key}/cmim", f"{kit.corner_named(names[1]).key}/cmim"])
+
+    # the MIM differs between the corners, and the MOS equals a sweep of the second corner alone
+    assert both[names[0]].cmim_area > both[names[1]].cmim_area
+    alone = gmid.sweep([kit.corner_named(names[1])], grid=SMALL_GRID, folder=tmp_path / "alone",
+                       workers=1)[names[1]]
+    assert alone.runs == 3
+    for found in both.values():
+        table = found.devices[SMALL_GEOMETRY]
+        assert np.array_equal(table.data, alone.devices[SMALL_GEOMETRY].data)
+        assert table.edge == alone.devices[SMALL_GEOMETRY].edge
+    assert (both[names[1]].cmim_area, both[names[1]].cmim_perimeter) == (alone.cmim_area, alone.cmim_perimeter)
+
+
+def test_sweep_of_other_vectors_fails(tmp_path):
+    deck = "\n".join(["raw: one resistor", "VIN in 0 dc 0", "R1 in 0 1k", ".option num_threads=1", ".control",
+                      "set filetype=binary", "dc VIN 0 1 1", "write vsb_0.raw v(in) i(vin)", ".endc", ".end", ""])
+    spice.run(deck, tmp_path)
+    print(f"reading {tmp_path / 'vsb_0.raw'} as a sweep of {SMALL_GEOMETRY.label}")
+    with pytest.raises(gmid.TableError, match="vsb_0.raw: unexpected vectors v-sweep v\\(in\\) i\\(vin\\)"):
+        gmid.read_sweep(tmp_path / "vsb_0.raw", ["v(g)", "v(d)"], SMALL_GEOMETRY, SMALL_GRID, 0.0)
+
+
+def write_raw(path, names, rows):
+    """A binary raw file as ngspice writes it, with the given vectors and points."""
+    head = ["Title: made for a test", "Plotname: DC transfer characteristic", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{number}\t{name}\tvoltage" for number, name in enumerate(names)]
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+    return path
+
+
+def plane(edit=None):
+    """Every point of the small grid's V_SB = 0 plane, each field 1, with an edit of the rows."""
+    _, vectors = gmid.device_deck(SMALL_GEOMETRY, kit.corner_named("typical"), SMALL_GRID, kit.KIT)
+    rows = []
+    for vds in SMALL_GRID.axis("vds"):
+        for vgs in SMALL_GRID.axis("vgs"):
+            rows.append([-vgs, -vgs, -vds, 0.0] + [1.0] * (len(vectors) - 3))
+    return vectors, rows if edit is None else edit(rows)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda rows: rows[:-1], "5 points, expected 6"),
+    (lambda rows: [rows[0][:5] + [math.nan] + rows[0][6:]] + rows[1:], "values that are not finite"),
+    (lambda rows: [rows[0][:2] + [0.5] + rows[0][3:]] + rows[1:], "v\\(d\\) does not follow the grid"),
+])
+def test_garbled_sweep_fails(tmp_path, edit, words):
+    vectors, rows = plane()
+    good = write_raw(tmp_path / "good.raw", ["v(v-sweep)"] + vectors, rows)
+    data = gmid.read_sweep(good, vectors, SMALL_GEOMETRY, SMALL_GRID, 0.0)
+    print(f"good plane read as {data.shape}, drain current {data[0, 0, 0]:g}")
+    assert data.shape == (len(gmid.FIELDS), 2, 3) and data[0, 0, 0] == -1.0
+
+    vectors, rows = plane(edit)
+    path = write_raw(tmp_path / "garbled.raw", ["v(v-sweep)"] + vectors, rows)
+    with pytest.raises(gmid.TableError, match=words):
+        gmid.read_sweep(path, vectors, SMALL_GEOMETRY, SMALL_GRID, 0.0)
 
 
 def test_changed_resistor_models_refuse_the_cache(small_sweep, tmp_path, monkeypatch):
