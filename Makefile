@@ -10,7 +10,10 @@ GDS := build/gds/pierce_core.gds
 VIEWS := build/views
 NETLIST := design/pierce_core.spice
 TABLE := data/resonators.csv
-WORKERS ?= 2
+# ngspice runs and test processes at a time, the cores that make may use
+WORKERS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+# resonators of the prediction check, as f_s in GHz separated by commas, all when empty
+RESONATORS ?=
 
 .PHONY: all venv tables bench-tables models views schematic layout analyse size check-prediction cascode test unit signoff clean
 
@@ -54,7 +57,7 @@ $(GDS): $(NETLIST) $(wildcard layout/*.py) | venv
 	$(PY) -m layout.pierce_core $(NETLIST) $@
 
 unit: all
-	$(PY) -m pytest tests
+	$(PY) -m pytest -n $(WORKERS) tests
 
 # plain and cascoded cores at every locked corner, from the tables
 analyse: tables models
@@ -66,7 +69,7 @@ size: tables models
 
 # critical current, tau and Re(Z_in) of the sized cores against ngspice at typical
 check-prediction: tables models
-	$(PY) -m eggtimer check-prediction --workers $(WORKERS)
+	$(PY) -m eggtimer check-prediction --workers $(WORKERS) $(if $(RESONATORS),--resonator $(RESONATORS))
 
 # schematic benches of the cascoded core and its bias cell, one thread a run
 cascode: venv models

@@ -3,7 +3,7 @@
 import math
 import sys
 
-from eggtimer import gmid, kit, pierce, project
+from eggtimer import gmid, kit, pierce, project, spice
 from eggtimer import resonator as bvd
 from eggtimer.text import print_table
 
@@ -136,7 +136,7 @@ def add_parser(commands):
     parser.add_argument("--decap-pf", type=float, default=5.0)
     parser.add_argument("--wiring-ff", type=float, default=0.0, help="wiring capacitance across XI and XO")
     parser.add_argument("--margin", type=float, help="also find the lowest V_DD1 that gives this gain margin")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)
     parser.add_argument("--folder", default="build/gmid", help="table cache, under the root")
     parser.set_defaults(run=run)
     return parser

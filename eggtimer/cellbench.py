@@ -502,7 +502,7 @@ def add_parser(commands):
         sub.add_argument("--subckt", default=SUBCKT)
         sub.add_argument("--corners", help="comma-separated corner names, all locked corners by default")
         sub.add_argument("--vdd", type=float, default=VDD, help="VDD1 and VDD in volts")
-        sub.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+        sub.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)
         sub.add_argument("--folder", default=f"build/benches/{name}", help="run folders and summary")
         sub.add_argument("--ngspice", default="ngspice")
         if name == "zin":

@@ -14,6 +14,7 @@ from eggtimer import kit
 from eggtimer import project
 from eggtimer import resonator as bvd
 from eggtimer import size_report
+from eggtimer import spice
 from eggtimer import views
 from eggtimer.text import print_table
 
@@ -96,7 +97,7 @@ def tables(arguments):
     return 0
 
 
-def main(argv=None):
+def build_parser():
     parser = argparse.ArgumentParser(prog="eggtimer")
     commands = parser.add_subparsers(dest="command", required=True)
     parser_models = commands.add_parser("models", help="resonator models, their includes and their AC check")
@@ -112,7 +113,7 @@ def main(argv=None):
     parser_coupling.set_defaults(run=coupling_report)
     parser_tables = commands.add_parser("tables", help="MOS and MIM tables of the locked corners, swept in ngspice")
     parser_tables.add_argument("--corners", help="comma-separated corner names, all locked corners by default")
-    parser_tables.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    parser_tables.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)
     parser_tables.add_argument("--folder", default="build/gmid")
     parser_tables.add_argument("--ngspice", default="ngspice")
     parser_tables.set_defaults(run=tables)
@@ -126,7 +127,11 @@ def main(argv=None):
                     commands.choices["enable"], *bench_commands):
         command.add_argument("--root", help="project folder that relative paths start from, "
                                             "default the working directory")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
 
     # project folder
     try:

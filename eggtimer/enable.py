@@ -494,7 +494,7 @@ def add_parser(commands):
     parser.add_argument("--netlist", default="design/pierce_cascode.spice")
     parser.add_argument("--subckt", default="pierce_cascode")
     parser.add_argument("--corners", help="comma-separated corner names, all locked corners by default")
-    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)
     parser.add_argument("--folder", default="build/benches/enable", help="run folders and the summary")
     parser.add_argument("--resonators", default="build/resonators", help="folder of the resonator includes")
     parser.add_argument("--pending", default="/".join(project.PENDING))

@@ -683,11 +683,12 @@ def cell_bias_point(core, tables, conditions):
     """DC operating point of the core and its bias cell, in the biased state of the cell.
 
     The self-biased cell also balances with no current, its replica cascodes
-    cut off. Such a state is never taken, and of the biased states that the
-    starts reach the one of the largest supply current is kept.
+    cut off. Such a state is never taken. The starts are tried in turn, and
+    the first biased state that one reaches is kept, because every start
+    reaches the same biased state at the locked corners.
     """
     circuit = CellCircuit(core, tables, conditions)
-    biased, cut = [], 0
+    biased, cut = None, 0
     for start in CELL_STARTS:
         unknowns = circuit.solve(np.array(start) * conditions.vdd1)
         if unknowns is None:
@@ -696,12 +697,13 @@ def cell_bias_point(core, tables, conditions):
         if cut_off(nodes):
             cut += 1
             continue
-        biased.append((-circuit.currents(unknowns)["XMSW"], unknowns, nodes))
+        biased = (-circuit.currents(unknowns)["XMSW"], unknowns, nodes)
+        break
     where = f"{tables.corner.name}, V_DD1 = {conditions.vdd1:.4g} V"
-    if not biased:
+    if biased is None:
         found = "only the state with its replica cascodes cut off" if cut else "no balanced state"
         raise PierceError(f"{core.name or 'core'} at {where}: no biased state of the bias cell ({found})")
-    current, unknowns, nodes = max(biased, key=lambda state: state[0])
+    current, unknowns, nodes = biased
     name = circuit.outside(unknowns)
     if name is not None:
         raise PierceError(f"{core.name or 'core'} at {where}: the bias of {name} lies outside the tables")

@@ -122,12 +122,18 @@ def listed_misses(path):
     return pending.rows(path, PENDING_KEY, PredictionError)
 
 
-def verdict(comparisons, listed):
-    """Lines to print and whether the check fails."""
+def verdict(comparisons, listed, known=None):
+    """Lines to print and whether the check fails.
+
+    known names every resonator of the table where only some were checked, so
+    that a listed row of another real resonator stands.
+    """
     checks = [pending.Check(comparison.name, comparison.passes,
                             f"{comparison.name} GHz: {'; '.join(comparison.misses)}", f"{comparison.name} GHz")
               for comparison in comparisons]
-    return pending.verdict(checks, listed, PENDING_KEY, MISS, "listed miss for no checked resonator")
+    if known is not None:
+        known = set(known) | {comparison.name for comparison in comparisons}
+    return pending.verdict(checks, listed, PENDING_KEY, MISS, "listed miss for no checked resonator", known)
 
 
 HEAD = ("f_s GHz", "core", "V_DD1", "margin tool", "margin ngspice", "Re(Zin) error", "I_crit tool mA",
@@ -158,9 +164,14 @@ def row(comparison):
 
 
 def check(chosen, tables_by_corner, include_folder, cores, folder, pending, workers=2, ngspice="ngspice",
-          log=print):
-    """Run both benches for every chosen core at typical, compare and print."""
+          log=print, tool=None, known=None):
+    """Run both benches for every chosen core at typical, compare and print.
+
+    tool holds the tool's figures of the cores by subcircuit where the sizing
+    report has them already, and known every resonator of the table.
+    """
     typical = sizing.typical_of(tables_by_corner)
+    tool = {} if tool is None else tool
     comparisons = {}
 
     def job(name):
@@ -168,7 +179,8 @@ def check(chosen, tables_by_corner, include_folder, cores, folder, pending, work
         include = bvd.include_path(include_folder, sized.resonator)
         measured = ngspice_figures(sized, typical.corner, include, sizing.netlist_path(cores, sized),
                                    Path(folder) / sized.subckt, ngspice)
-        return compare(name, sized.topology, sized.vdd1, tool_figures(sized, typical), measured)
+        predicted = tool.get(sized.subckt) or tool_figures(sized, typical)
+        return compare(name, sized.topology, sized.vdd1, predicted, measured)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(job, name): name for name in chosen}
@@ -187,7 +199,7 @@ def check(chosen, tables_by_corner, include_folder, cores, folder, pending, work
         if found is not None:
             log(f"largest {figure} error: {found.errors[figure] * 100:+.1f} % at {found.name} GHz "
                 f"(limit {TOLERANCES[figure] * 100:g} %)")
-    lines, failed = verdict(ordered, listed_misses(pending))
+    lines, failed = verdict(ordered, listed_misses(pending), known)
     for line in lines:
         log(line)
     return ordered, failed

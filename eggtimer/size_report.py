@@ -3,7 +3,7 @@
 import sys
 import time
 
-from eggtimer import benches, gmid, kit, pierce, prediction, project, sizing, views, xschem
+from eggtimer import benches, gmid, kit, pierce, prediction, project, sizing, spice, views, xschem
 from eggtimer import resonator as bvd
 from eggtimer.text import print_table
 
@@ -37,11 +37,10 @@ HEAD = ("f_s GHz", "core", "chosen", "sizing corners", "worst margin", "at", "bo
         "margin", "I_crit mA", "tau ns")
 
 
-def row(sized, typical, chosen):
+def row(sized, figures, chosen):
     evaluation = sized.evaluation
     worst = evaluation.worst
     current = max(result.current for result in evaluation.corners.values())
-    figures = prediction.tool_figures(sized, typical) if sized.started else None
     return (sized.resonator.name, sized.topology, "yes" if chosen else "",
             str(len(evaluation.corners)), f"{worst.margin:.3f}", worst.corner, f"{sized.bound:.2f}",
             f"{current * 1e3:.3f}", supply_text(sized),
@@ -59,18 +58,20 @@ def corner_row(result):
 
 
 def load(arguments):
-    resonators = bvd.read_table(project.file((arguments.table,)))
+    """The resonators asked for, every resonator of the table, and the tables."""
+    table = bvd.read_table(project.file((arguments.table,)))
+    resonators = table
     if arguments.resonator:
-        resonators = [bvd.find(resonators, name.strip()) for name in arguments.resonator.split(",")]
+        resonators = [bvd.find(table, name.strip()) for name in arguments.resonator.split(",")]
     corners = kit.select_corners()
     tables = gmid.sweep(corners, workers=arguments.workers, folder=project.path((arguments.folder,)),
                         log=lambda line: print(line, flush=True))
-    return resonators, tables
+    return resonators, table, tables
 
 
 def size_and_report(arguments):
     start = time.monotonic()
-    resonators, tables = load(arguments)
+    resonators, table, tables = load(arguments)
     limits = sizing.Limits.from_spec()
     print(f"limits: core current {limits.current * 1e3:g} mA at every corner, headroom "
           f"{limits.headroom * 1e3:g} mV, header off current {limits.sleep * 1e9:g} nA at typical", flush=True)
@@ -79,10 +80,14 @@ def size_and_report(arguments):
                              log=lambda line: print(line, flush=True))
     typical = sizing.typical_of(tables)
 
+    # the tool's figures of every started core at typical, kept for the prediction check
+    figures = {sized.subckt: prediction.tool_figures(sized, typical)
+               for _, candidates in chosen.values() for sized in candidates if sized.started}
+
     # every core, then the sizes of the chosen ones
     rows = [HEAD]
     for name, (best, candidates) in chosen.items():
-        rows += [row(sized, typical, sized is best) for sized in candidates]
+        rows += [row(sized, figures.get(sized.subckt), sized is best) for sized in candidates]
     print_table(rows)
     for name, (best, _) in chosen.items():
         print(f"{name} GHz {best.topology}: {sizes_text(best.design)}")
@@ -101,7 +106,7 @@ def size_and_report(arguments):
     print(f"netlists written to {arguments.out}, schematics and symbols beside them, and the netlists that "
           f"xschem writes from them in {arguments.out}/xschem, each with the same devices, "
           f"{time.monotonic() - start:.0f} s")
-    return {name: best for name, (best, _) in chosen.items()}, tables
+    return {name: best for name, (best, _) in chosen.items()}, tables, figures, [r.name for r in table]
 
 
 def size_command(arguments):
@@ -116,11 +121,11 @@ def size_command(arguments):
 def check_command(arguments):
     start = time.monotonic()
     try:
-        chosen, tables = size_and_report(arguments)
+        chosen, tables, figures, known = size_and_report(arguments)
         _, failed = prediction.check(chosen, tables, project.path((arguments.resonators,)),
                                      project.path((arguments.out,)), project.path((arguments.runs,)),
                                      project.path((arguments.pending,)), workers=arguments.workers,
-                                     log=lambda line: print(line, flush=True))
+                                     log=lambda line: print(line, flush=True), tool=figures, known=known)
     except ERRORS as error:
         print(f"eggtimer check-prediction: {error}", file=sys.stderr)
         print("check-prediction: FAIL")
@@ -139,7 +144,7 @@ def add_parsers(commands):
         parser.add_argument("--resonator", help="comma-separated f_s in GHz as in the table, default all")
         parser.add_argument("--table", default="/".join(project.RESONATORS))
         parser.add_argument("--out", default="build/cores", help="folder of the netlists")
-        parser.add_argument("--workers", type=int, default=2)
+        parser.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)
         parser.add_argument("--folder", default="build/gmid", help="table cache")
         if name == "check-prediction":
             parser.add_argument("--resonators", default="build/resonators", help="folder of the resonator includes")

@@ -12,12 +12,18 @@ import numpy as np
 # A hung ngspice is stopped after this long. Run lengths themselves are set by
 # point and cycle counts in the decks, never by this guard.
 HANG_GUARD_S = 900
+WORKERS_HELP = "ngspice runs at a time, default the cores that this process may use"
 
 ECHO = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def cores():
+    """Cores that this process may run on, the default number of ngspice runs at a time."""
+    return len(os.sched_getaffinity(0))
 
 
 def executable(ngspice="ngspice"):

@@ -169,6 +169,42 @@ def test_biased_state_over_the_supply_range(core, tables):
         assert all(later > earlier > 0 for earlier, later in zip(currents, currents[1:]))
 
 
+def test_every_start_reaches_one_biased_state(core, tables):
+    for name, found in tables.items():
+        spread = 0.0
+        for vdd1 in SUPPLIES:
+            circuit = pierce.CellCircuit(core, found, pierce.Conditions(vdd1=vdd1))
+            states = [circuit.solve(np.array(start) * vdd1) for start in pierce.CELL_STARTS]
+            assert all(state is not None for state in states), f"{name} at {vdd1} V"
+            assert not any(pierce.cut_off(dict(zip(pierce.CELL_UNKNOWNS, state))) for state in states)
+            spread = max(spread, max(float(np.max(np.abs(state - states[0]))) for state in states))
+        print(f"{name}: the {len(pierce.CELL_STARTS)} starts agree within {spread * 1e9:.3g} nV "
+              f"from {SUPPLIES[0]} V to {SUPPLIES[-1]} V")
+        assert spread < 1e-6
+
+
+def test_solver_stops_at_the_first_biased_state(core, tables, monkeypatch):
+    starts = []
+    solve = pierce.CellCircuit.solve
+
+    def counted(circuit, start):
+        starts.append(start)
+        return solve(circuit, start)
+
+    monkeypatch.setattr(pierce.CellCircuit, "solve", counted)
+    pierce.bias_point(core, tables["typical"], pierce.Conditions())
+    print(f"{len(starts)} start solved at typical")
+    assert len(starts) == 1
+
+    # a start at the state of no current is passed over for the next
+    bare = replace(core, devices={name: size for name, size in core.devices.items() if name not in STARTUP})
+    monkeypatch.setattr(pierce, "CELL_STARTS", (ZERO_START,) + pierce.CELL_STARTS)
+    starts.clear()
+    bias = pierce.bias_point(bare, tables["typical"], pierce.Conditions())
+    print(f"{len(starts)} starts solved without start-up devices, VBN {bias.v_bn:.3f} V")
+    assert len(starts) == 2 and not pierce.cut_off(bias.nodes)
+
+
 # The cell without its start-up devices keeps a state with no current. A start
 # at that state (VBN near VSS, VBP near VP) goes first, and the biased state
 # must still come back, with nearly the current of the whole cell.

@@ -150,3 +150,31 @@ def test_listed_name_of_no_resonator_is_named():
     lines, failed = prediction.verdict([compared("1.05")], {"1.64"})
     assert failed and lines == ["listed miss for no checked resonator: project:check:prediction:1.64"]
     assert prediction.verdict([compared("1.05")], set()) == ([], False)
+
+
+def test_listed_row_of_a_resonator_left_out_of_the_run_stands():
+    table = ["0.84", "1.05", "1.17", "1.30", "1.64"]
+    print("1.05 GHz checked alone, with 1.64 listed and 2.00 listed")
+    assert prediction.verdict([compared("1.05")], {"1.64"}, table) == ([], False)
+    lines, failed = prediction.verdict([compared("1.05")], {"1.64", "2.00"}, table)
+    assert failed and lines == ["listed miss for no checked resonator: project:check:prediction:2.00"]
+
+
+def test_check_takes_the_tool_figures_it_is_given(monkeypatch, tmp_path):
+    def refuse(*arguments):
+        raise AssertionError("the tool's figures were computed again")
+
+    monkeypatch.setattr(prediction, "tool_figures", refuse)
+    monkeypatch.setattr(prediction, "ngspice_figures", lambda *arguments: figures())
+    monkeypatch.setattr(prediction.sizing, "netlist_path", lambda folder, sized: folder)
+    monkeypatch.setattr(prediction.sizing, "typical_of", lambda tables: SimpleNamespace(corner=None))
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    chosen = {name: SimpleNamespace(resonator=SimpleNamespace(name=name), subckt=f"core_{name}",
+                                    topology="cascode", vdd1=1.2) for name in ("1.05", "1.17")}
+    tool = {"core_1.05": figures(), "core_1.17": figures(tau=200e-9)}
+    monkeypatch.setattr(prediction.bvd, "include_path", lambda folder, resonator: tmp_path)
+    ordered, failed = prediction.check(chosen, {}, tmp_path, tmp_path, tmp_path, pending, workers=1,
+                                       log=print, tool=tool)
+    assert [comparison.name for comparison in ordered] == ["1.05", "1.17"]
+    assert failed and ordered[0].passes and not ordered[1].passes

@@ -1,10 +1,11 @@
 """Bench rendering tests"""
 
+import os
 from pathlib import Path
 
 import pytest
 
-from eggtimer import spice
+from eggtimer import cli, spice
 
 BENCH = Path(__file__).parent / "cases" / "spice" / "swap.sp"
 SUPPLY = "VDD VDD 0 {vdd}"
@@ -151,3 +152,23 @@ def test_garbled_raw_file_fails(raw_file, tmp_path, edit, words):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(BenchError, match="ngspice wrote no raw file"):
         spice.read_raw(tmp_path / "none.raw", BenchError)
+
+
+# workers
+
+WORKER_COMMANDS = [["tables"], ["analyse"], ["size"], ["check-prediction"], ["enable"], ["bench", "zin"],
+                   ["bench", "leakage"], ["bench", "headroom"]]
+
+
+def test_cores_follow_the_affinity():
+    print(f"this process may use {sorted(os.sched_getaffinity(0))}")
+    assert spice.cores() == len(os.sched_getaffinity(0))
+
+
+@pytest.mark.parametrize("words", WORKER_COMMANDS)
+def test_workers_default_to_the_cores_that_may_be_used(words, monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 3, 5})
+    arguments = cli.build_parser().parse_args(words)
+    print(f"eggtimer {' '.join(words)}: {arguments.workers} workers on 3 cores")
+    assert arguments.workers == 3
+    assert cli.build_parser().parse_args(words + ["--workers", "7"]).workers == 7
