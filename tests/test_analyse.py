@@ -10,7 +10,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from eggtimer import analyse, cli, pierce
+from eggtimer import analyse, cli, gmid, kit, pierce
+from eggtimer import resonator as bvd
 
 ROOT = Path(__file__).parents[1]
 CACHE = ROOT / "build" / "gmid"
@@ -80,6 +81,50 @@ def test_reference_core_keeps_its_gate_sources(capsys):
     assert "cascode core pierce_cascode from design/cascode_reference.spice" in printed
     assert "cascode gates VBN 0.75 V, VBP V_DD1 - 0.85 V, ideal sources" in printed
     assert "bias cell:" not in printed
+
+
+def reported(monkeypatch):
+    """Conditions and results of every report that analyse prints, kept at full precision."""
+    found = []
+    report = analyse.report
+
+    def kept(core, tables, resonator, conditions, margin=None):
+        results = report(core, tables, resonator, conditions, margin)
+        found.append((conditions, results))
+        return results
+
+    monkeypatch.setattr(analyse, "report", kept)
+    return found
+
+
+def test_reference_core_default_gate_resistance(capsys, monkeypatch):
+    found = reported(monkeypatch)
+    argv = ["analyse", "--topology", "reference", "--corners", "typical", "--folder", str(CACHE)]
+    for extra in ([], ["--bias-kohm", "20"], ["--bias-kohm", "40"]):
+        print(f"analyse of the reference core with {extra or 'the defaults'}")
+        assert cli.main(argv + extra) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert printed.count("VBP V_DD1 - 0.85 V, 20 kohm and 5 pF") == 2
+    (default, [typical]), (twenty, [again]), (forty, [far]) = found
+
+    # the fixed-gate model built here at 20 kohm and 5 pF
+    hand = pierce.Conditions(vdd1=1.2, vbn=0.75, vbp_below=0.85, bias_conductance=1 / 20e3, decap=5e-12)
+    core = pierce.Core.from_netlist(ROOT / "design" / "cascode_reference.spice", "pierce_cascode")
+    tables = gmid.sweep([kit.corner_named("typical")], folder=CACHE)["typical"]
+    resonator = bvd.find(bvd.read_table(ROOT / "data" / "resonators.csv"), "1.05")
+    expected = pierce.analyse(core, tables, resonator, hand)
+    print(f"margin {typical.gain_margin!r} by default, {again.gain_margin!r} at 20 kohm, "
+          f"{far.gain_margin!r} at 40 kohm, {expected.gain_margin!r} by hand")
+    for conditions in (default, twenty):
+        assert conditions.bias_conductance == pytest.approx(hand.bias_conductance, rel=1e-12, abs=0)
+        assert conditions.decap == pytest.approx(hand.decap, rel=1e-12, abs=0)
+    for result in (typical, again):
+        assert result.gain_margin == pytest.approx(expected.gain_margin, rel=1e-12, abs=0)
+        assert result.zin == pytest.approx(expected.zin, rel=1e-12, abs=0)
+
+    # check that 40 kohm moves Z_in by milliohms, so a wrong default shows
+    assert abs(far.zin - expected.zin) > 1e-3
 
 
 @pytest.mark.parametrize("margins, corner", [

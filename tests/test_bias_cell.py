@@ -169,6 +169,18 @@ def test_biased_state_over_the_supply_range(core, tables):
         assert all(later > earlier > 0 for earlier, later in zip(currents, currents[1:]))
 
 
+def test_every_start_reaches_the_same_biased_state(core, tables):
+    for name, found in tables.items():
+        for vdd1 in SUPPLIES if name == "typical" else [1.2]:
+            circuit = pierce.CellCircuit(core, found, pierce.Conditions(vdd1=vdd1))
+            states = [circuit.solve(np.array(start) * vdd1) for start in pierce.CELL_STARTS]
+            assert all(state is not None for state in states), f"{name} at {vdd1} V: a start found no state"
+            spread = max(np.max(np.abs(state - states[0])) for state in states)
+            print(f"{name} at {vdd1} V: {len(states)} starts within {spread:.2g} V")
+            assert not pierce.cut_off(dict(zip(pierce.CELL_UNKNOWNS, states[0])))
+            assert spread < 1e-6
+
+
 # The cell without its start-up devices keeps a state with no current. A start
 # at that state (VBN near VSS, VBP near VP) goes first, and the biased state
 # must still come back, with nearly the current of the whole cell.

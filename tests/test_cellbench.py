@@ -291,6 +291,30 @@ def test_zin_command_runs_a_corner_and_a_sample(tmp_path, capsys):
     assert "\n.option seed=1\n" in (folder / "typical-seed1" / "run.sp").read_text()
 
 
+def test_headroom_command_gives_each_run_its_own_folder(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("# no headroom rows\n")
+    folder = tmp_path / "headroom"
+    code = cli.main(["bench", "headroom", "--root", str(ROOT), "--corners", "typical,sf_hot",
+                     "--sample-corners", "typical", "--samples", "2", "--pending", str(pending),
+                     "--folder", str(folder)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert code == 0 and "bench headroom: PASS" in printed
+
+    # one folder per run, right under the bench folder, each with its own deck
+    summary = json.loads((folder / cellbench.SUMMARY).read_text())
+    found = [(run["corner"], run["seed"], Path(run["folder"])) for run in summary["runs"]]
+    assert found == [("typical", None, folder / "typical"), ("sf_hot", None, folder / "sf_hot"),
+                     ("typical", 1, folder / "typical-seed1"), ("typical", 2, folder / "typical-seed2")]
+    for corner, seed, run_folder in found:
+        deck = (run_folder / "run.sp").read_text()
+        print(f"{run_folder.name}: {corner}, seed {seed}")
+        assert (f"\n.option seed={seed}\n" in deck) is (seed is not None)
+    assert sorted(path.name for path in folder.iterdir() if path.is_dir()) == sorted(
+        path.name for _, _, path in found)
+
+
 def hand_leakage(corner, folder):
     """Power-down current in nA from a deck written here, the two supply currents read apart."""
     lines = [f"leakage by hand at {corner.name}", *kit.model_lines(corner), f".include {NETLIST}",

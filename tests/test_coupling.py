@@ -153,6 +153,25 @@ def test_port_list_gives_the_spelling(capsys):
     assert capsys.readouterr().out == "XI to XO: 1.500 fF (2 capacitors)\n"
 
 
+def test_instance_nets_give_the_spelling():
+    case = CASES / "instance_nets.spice"
+    print("asking instance_nets.spice for BN to BP, in capitals only on the instance X1")
+    found = between(case, "bn", "bp")
+    assert (found.farads, found.count) == (pytest.approx(0.25e-15, rel=1e-12, abs=0), 1)
+    assert found.describe() == "BN to BP: 0.250 fF (1 capacitor)"
+
+    # VBIAS is the fourth net of X1 and on no capacitor, the last word is the cell
+    print("asking for VBIAS, on X1 alone, and for bias, the cell of X1")
+    found = between(case, "vbias", "XI")
+    assert found.describe() == "VBIAS to XI: 0.000 fF (0 capacitors)"
+    with pytest.raises(CouplingError, match="no node of net bias"):
+        between(case, "bias", "XI")
+
+    print("listing every pair of instance_nets.spice")
+    assert [(pair.net_a, pair.net_b, pair.count) for pair in all_pairs(case)] == [
+        ("BN", "XI", 1), ("BP", "XO", 1), ("BN", "BP", 1)]
+
+
 def test_first_port_without_capacitors_reads_zero():
     print("asking port_only_first.spice for VDD, its first port and on no element, to XI")
     found = between(CASES / "port_only_first.spice", "VDD", "XI")

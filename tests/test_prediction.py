@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from eggtimer import critical, prediction
+from eggtimer import critical, growth, prediction
 
 BEST = (1.2, 4.0)
 
@@ -133,6 +133,37 @@ def test_ngspice_figures_take_the_crossing(monkeypatch, tmp_path):
     assert result.current == pytest.approx(1.5e-3, rel=1e-6, abs=0)
     assert result.margin == pytest.approx(1.5, rel=1e-6, abs=0) and result.tau is None
     assert result.best == (1.2, pytest.approx(1.5, rel=1e-6, abs=0))
+
+
+@pytest.mark.parametrize("margin, started, grows", [
+    (1.5, True, True),
+    (1.0, True, False),
+    (1.5, False, False),
+])
+def test_growth_runs_only_for_a_started_core_above_one(margin, started, grows, monkeypatch, tmp_path):
+    found = critical.Sweep([critical.Point(1.1, 1e-3, -0.5 * 82, 82.0),
+                            critical.Point(1.2, 2e-3, -margin * 82, 82.0)])
+    monkeypatch.setattr(critical, "simulate", lambda *arguments, **settings: found)
+    calls = []
+
+    # record the run length asked of the growth bench, and give a fixed tau
+    def grown(netlist, subckt, corner, resonator, include, conditions, folder, cycles, ngspice="ngspice"):
+        calls.append(cycles)
+        return growth.Growth(120e-9, 1e-3, 20, 100, cycles, folder)
+
+    monkeypatch.setattr(growth, "simulate", grown)
+    resonator = SimpleNamespace(name="1.05", r_m=82.0, l_m=18e-6, f_s=1.05e9)
+    sized = SimpleNamespace(resonator=resonator, conditions=SimpleNamespace(vdd1=1.2), subckt="x", started=started)
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("")
+    result = prediction.ngspice_figures(sized, None, None, netlist, tmp_path)
+    print(f"margin {margin}, started {started}: growth runs {calls}, tau {result.tau}")
+    assert result.margin == pytest.approx(margin, rel=1e-6, abs=0)
+    if grows:
+        assert calls == [growth.run_cycles(resonator, margin)]
+        assert result.tau == 120e-9
+    else:
+        assert calls == [] and result.tau is None
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -47,6 +47,8 @@ def test_c0_returns_the_coupling():
 @pytest.mark.parametrize("case, words", [
     ("non_numeric", "Q_s of '14x0' is not a number"),
     ("negative_q", "Q_s of '-1450' is not positive"),
+    ("garbled_r_m", "R_M of '8O' is not a number"),
+    ("zero_r_m", "R_M of '0' is not positive"),
     ("kt2_percent_hundred", "k_t^2 of 100% is 1 or more"),
     ("kt2_one", "k_t^2 of 1 is 1 or more"),
     ("kt2_two_signs", "k_t^2 of '1.20%' is not a number"),
@@ -58,7 +60,7 @@ def test_bad_row_is_named(case, words):
     print(f"reading {case}.csv")
     with pytest.raises(bvd.ResonatorError) as error:
         bvd.read_table(CASES / f"{case}.csv")
-    assert f"{case}.csv:4: row '" in str(error.value)
+    assert str(error.value).startswith(f"{CASES / case}.csv:4: row '")
     assert words in str(error.value)
 
 

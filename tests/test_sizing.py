@@ -167,6 +167,24 @@ def test_supply_is_chosen_for_the_target(typical, resonators):
     assert margin == pytest.approx(found.target, abs=2e-3)
 
 
+def test_laid_out_core_keeps_its_conditions_and_its_search(typical, resonators):
+    found = sizing.size(resonators["1.05"], {"typical": typical}, "plain", LIMITS, log=lambda line: None)
+    base = sizing.conditions_for("plain")
+    print(f"1.05 GHz plain laid out: worst margin {found.merit:.4f} at {found.vdd1} V, "
+          f"best {found.best[1]:.3f} at {found.best[0]:.2f} V")
+    assert found.laid_out and found.target is None
+    assert found.base == base and found.vdd1 == base.vdd1
+    assert found.conditions == found.design.conditions(base)
+
+    # the record holds the search's own evaluation of the design it returns
+    assert found.evaluation.design == found.design
+    assert found.evaluation.violation(LIMITS) == 0
+    assert found.merit == found.evaluation.worst_margin
+    margin, _ = pierce.margin_at(found.core(), typical, found.resonator, found.conditions, found.vdd1)
+    print(f"margin of the returned core at {found.vdd1} V: {margin:.4f}")
+    assert found.merit == pytest.approx(margin, abs=2e-3)
+
+
 def test_resonator_that_never_starts_has_no_supply(typical, resonators):
     found = sizing.size(resonators["1.64"], {"typical": typical}, "plain", LIMITS, log=lambda line: None)
     print(f"1.64 GHz plain: best {found.best[1]:.3f} at {found.best[0]:.2f} V")

@@ -95,6 +95,18 @@ def test_missing_ngspice_fails(tmp_path):
     assert "no-such-ngspice" in str(error.value)
 
 
+def test_hung_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(zin, "TIMEOUT_S", 1)
+    program = tmp_path / "fake-ngspice"
+    program.write_text("#!/bin/sh\nexec sleep 30\n")
+    program.chmod(0o755)
+    print("running the zin bench with an ngspice that never finishes, guard 1 s")
+    with pytest.raises(zin.ZinError) as error:
+        zin.simulate(PLAIN, "pierce_core", "typical", RESONATOR, tmp_path / "run", ngspice=str(program))
+    print(error.value)
+    assert f"{tmp_path / 'run'}: ngspice did not finish in 1 s" in str(error.value)
+
+
 def test_cascode_core_without_bias_raises(tmp_path):
     with pytest.raises(zin.ZinError) as error:
         zin.simulate(CASCODE, "pierce_cascode", "typical", RESONATOR, tmp_path)
