@@ -677,6 +677,35 @@ Probe of the bias-cell benches and model
 
 A helper that had no part in the code drew 40 one-line mutants (seed 20261224) of eggtimer/enable.py, eggtimer/cellbench.py and the bias-cell and listed-design parts of eggtimer/pierce.py and eggtimer/views.py, and ran each against its test file in a clone at commit b68cd80. 35 were caught. Three of the five survivors now fail a new case: a wrong sample index that crashed eggtimer bench zin with a sample, the peak supply current taken as the least step mean, and a leakage command that returned without a verdict. The other two change nothing a user can see: a progress line flushed one line later, and a second start point of the operating-point solver that reaches the same biased state at all 12 corners from 0.4 V to 1.32 V. The probe also found that eggtimer bench leakage passed when no run was at 27 C, the temperature of the power-down row, so the row was never judged. The command now fails then, and tests/test_cellbench.py, test_leakage_without_the_limit_temperature_fails, covers it. The probe is a score and is not part of CI.
 
+Probe of the whole unit suite
+-----------------------------
+
+A random draw of 40 one-line mutants over eggtimer/ and layout/ (seed 20261225) was run against the whole unit suite in a clone at commit 342fd9c, and 31 were caught. Six of the nine survivors now fail a new case. Each case was run on a scratch copy with its mutant applied, where it failed, and on the unchanged code, where it passed. The other three change nothing a user can see, and the table gives the reason. The mutant of eggtimer bench headroom crashed the command whenever it ran, but no test ran that command. The probe is a score and is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mutant
+     - caught by
+   * - the default of --bias-kohm in eggtimer analyse set to 40 kohm in place of 20 kohm
+     - tests/test_analyse.py, test_reference_core_default_gate_resistance (the reference core at typical with the defaults, against a run at 20 kohm and against the fixed-gate model built in the test, at full precision)
+   * - a run folder of eggtimer bench headroom formed with ``*`` in place of ``/``
+     - tests/test_cellbench.py, test_headroom_command_gives_each_run_its_own_folder (two corners and two samples, one folder for each run under the bench folder)
+   * - only the first net of an instance line read in eggtimer coupling
+     - tests/test_coupling.py, test_instance_nets_give_the_spelling (nets spelled in capitals only on an instance, one of them on no capacitor)
+   * - the growth run of the prediction check taken only above a margin of 2 in place of 1
+     - tests/test_prediction.py, test_growth_runs_only_for_a_started_core_above_one (both benches replaced in the test, margins of 1.5 and 1.0 and a core that does not start)
+   * - the field name and the location exchanged in the error of an unreadable R_M
+     - tests/test_resonator.py, test_bad_row_is_named, now with a garbled and a zero R_M and with the location at the start of every message
+   * - base and best exchanged in the record of the laid-out core
+     - tests/test_sizing.py, test_laid_out_core_keeps_its_conditions_and_its_search (the 1.05 GHz plain core sized at typical, both fields read)
+   * - the kick of the growth bench doubled to 20 uA
+     - none: the fit is on the exponential growth after the first 20 cycles and the kick only sets its start level, so the fitted tau of the plan's cascoded start at typical moved from 134.44 ns to 134.53 ns
+   * - the third start of the bias-cell solver with CNB at 0.12 of V_DD1 in place of 0.06
+     - none: every start, the changed one included, reaches the same biased state within 1e-14 V at all 12 corners from 0.4 V to 1.32 V. tests/test_bias_cell.py, test_every_start_reaches_one_biased_state, now holds this for the three starts. The solver now stops at the first biased state, so the third start is solved only where the first two fail
+   * - the time-out of the zin bench doubled to 240 s
+     - none: it is a guard against a hung ngspice and not a run length, and a zin run ends in seconds. tests/test_zin.py, test_hung_ngspice_fails, now shows that a hung run fails with the guard in its message
+
 CI time
 -------
 

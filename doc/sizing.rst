@@ -5,7 +5,7 @@ eggtimer/sizing.py sizes a plain and a cascoded core for every resonator of the 
 
 ::
 
-    .venv/bin/eggtimer size --workers 2        # or make size
+    .venv/bin/eggtimer size                    # or make size
 
 It writes a SPICE subcircuit of every sized core into build/cores (pierce_0p84_plain.spice, pierce_0p84_cascode.spice and so on) and prints the sizes, the worst margin, the supply and the predicted critical current and tau of each. The cascode gates are pins of the cascoded subcircuit (VBN and VBP), so the testbench drives them from named sources and the subcircuit holds no ideal element.
 

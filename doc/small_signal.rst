@@ -10,7 +10,7 @@ You build the tables with the command below (or with make tables).
 
 ::
 
-    .venv/bin/eggtimer tables --workers 2
+    .venv/bin/eggtimer tables
 
 It sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process and temperature of every locked corner, and cap_cmim through cornerCAP.lib. Each device of the grid below is swept as a reference device of two fingers, and every field is stored per um of width. pMOS axes and values are stored as magnitudes (V_SG, V_SD, V_BS).
 
@@ -62,7 +62,7 @@ PSP's cgd leaves out the gate-drain overlap, which is almost all of C_gd, so the
    * - cgdol
      - 18.2 fF
 
-Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
+Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread, and writes binary raw files that are read and then deleted. Corners that differ only in their MIM and resistor corners (ss_wcs_cold and ss_bcs_cold, for example) share one MOS sweep, because those sections of the model files set no MOS parameter. tests/test_gmid.py holds the shared tables equal, bit for bit, to a sweep of either corner alone. The 12 locked corners therefore need 9 MOS sweeps and 264 ngspice runs. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
 
 Bias point
 ----------
@@ -100,7 +100,7 @@ design/pierce_cascode.spice has the same pins as the plain core and makes its ow
 
 The holds (XMHN, XMHR, XMHPN, XMHPP), the followers (XMFN, XMFP) and the start-pulse logic are off, or on VDD away from the modelled nodes, once EN is high and the pulse is over. They are named in the tool and left out of the model, and their nets are checked as well. Any other device on a modelled node is refused.
 
-The operating point is solved for all eleven node voltages together (VP, V_X, CN, CP, VR, CNR, CPR, VBN, CNB, VBP and CPB) by a damped Newton iteration on the table currents, with EN and VDD at 1.2 V. The header carries the core and the cell, so the current that the tool reports is the whole VDD1 current. The cell is self-biased and also balances with no current, with a replica cascode cut off (VBN at or below CNR, or VBP at or above CPR). The solver starts from three points near the biased state and keeps the biased solution of the largest current. It never returns the state of no current. Where no biased state is found, or its bias lies outside the tables, you get an error that names the corner and V_DD1.
+The operating point is solved for all eleven node voltages together (VP, V_X, CN, CP, VR, CNR, CPR, VBN, CNB, VBP and CPB) by a damped Newton iteration on the table currents, with EN and VDD at 1.2 V. The header carries the core and the cell, so the current that the tool reports is the whole VDD1 current. The cell is self-biased and also balances with no current, with a replica cascode cut off (VBN at or below CNR, or VBP at or above CPR). The solver tries three starts near the biased state in turn and keeps the first biased solution. It never returns the state of no current. All three starts reach the same biased state, within 1 uV, at every locked corner from 0.4 V to 1.32 V (tests/test_bias_cell.py, test_every_start_reaches_one_biased_state), so the later starts are solved only where an earlier one fails or lands in the state of no current. Where no biased state is found, or its bias lies outside the tables, you get an error that names the corner and V_DD1.
 
 Nodal admittance matrix
 -----------------------
@@ -150,7 +150,7 @@ You run the corner report with the command below. --topology takes plain, cascod
 
 ::
 
-    .venv/bin/eggtimer analyse --topology cascode --workers 2
+    .venv/bin/eggtimer analyse --topology cascode
 
 For a core with a bias cell a second table follows the main one at every corner.
 

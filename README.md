@@ -68,7 +68,7 @@ The five resonators of the paper's Table I are kept in data/resonators.csv, extr
 
 The tool sweeps its own device tables of sg13_lv_nmos, sg13_lv_pmos and cap_cmim in ngspice at every locked corner, and predicts from them the bias point, Z_in, gain margin, critical g_m, start-up time constant and the bound that C0' sets, for the plain core and for a cascoded core. doc/small_signal.rst describes the tables and the model, and gives its agreement with ngspice.
 
-    .venv/bin/eggtimer tables --workers 2        # or make tables, cached in build/gmid
+    .venv/bin/eggtimer tables                    # or make tables, cached in build/gmid
     .venv/bin/eggtimer analyse --resonator 1.05  # or make analyse, both cores at every corner
 
 `eggtimer analyse --topology plain`, `--topology cascode` or `--topology reference` prints one core. The plain core is read from design/pierce_core.spice, and the cascoded one from design/pierce_cascode.spice with its bias cell. The reference netlist design/cascode_reference.spice is the cascoded core of the plan's search with the cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF, and `--bias-kohm 0` makes them ideal sources. `--wiring-ff` adds wiring capacitance across the port.
@@ -84,8 +84,9 @@ A full sweep of the 12 corners from an empty cache (`make bench-tables WORKERS=2
 
 `eggtimer size` sizes a plain and a cascoded core for each of the five resonators from the device tables, chooses the topology with the larger margin, and writes every core's subcircuit into build/cores. The 1.05 GHz cores are sized for the worst of the 12 locked corners at V_DD1 = 1.2 V. The others are sized at typical, and V_DD1 is set for a margin of 2, or for 80 % of the best margin where 2 is out of reach. doc/sizing.rst describes the search, its limits and the wiring allowance.
 
-    .venv/bin/eggtimer size --workers 2          # or make size
+    .venv/bin/eggtimer size                      # or make size
     .venv/bin/eggtimer check-prediction          # or make check-prediction
+    .venv/bin/eggtimer check-prediction --resonator 1.05   # or make check-prediction RESONATORS=1.05
 
 `make check-prediction` also runs benches/critical_current.sp and benches/growth.sp on every chosen core at typical, and holds the tool's critical current and tau to them within 25 % and its Re(Z_in) within 10 %. The chosen cores and both sides of the check, from `make check-prediction` at commit b9d6be9 (schematic level, typical):
 
@@ -117,6 +118,8 @@ On a fresh machine, two commands build and test everything:
 
     make          # Python package in .venv, device tables in build/gmid, resonator includes in build/resonators, layout in build/gds/pierce_core.gds
     make test     # everything in make, the unit tests, eggtimer analyse, make cascode, make check-prediction, then signoff run signoff/pierce.toml
+
+Every command that runs ngspice or tests side by side takes `--workers` (WORKERS in make), which defaults to the cores that the process may use (its CPU affinity, so taskset limits it too). Each ngspice run has one thread and its own folder, and the unit tests run in that many pytest-xdist processes.
 
 CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending. On an empty cache the device tables take about six minutes of that on two cores.
 
