@@ -19,7 +19,7 @@ First review
      - A gain margin of 3 is out of reach with this topology. Searches over W1 from 5 um to 160 um, W2/W1, L up to 0.5 um and C1, C2 up to 3 pF found 2.78 at typical and 2.33 at ss_wcs_cold at best, before switches, M3 and wiring, because the overlap capacitance grows with g_m.
      - high
      - The row stays binding and stands in signoff/pending with its best figure. It is pursued through three recorded attempts: the tool's optimum, a layout with the least capacitance between XI and XO, and C_gd neutralisation.
-     - signoff rows gain_margin and gain_margin_mismatch on the extracted core, at all 12 corners and 40 samples. The tool's bound is printed by eggtimer analyse for both cores (table below) and tested in tests/test_pierce_model.py, test_bound_limits_the_negative_resistance. The first two attempts are the tool's sized cores (Recorded attempts on the gain margin, below). The third, the cascoded core laid out, is not made yet.
+     - signoff rows gain_margin and gain_margin_mismatch on the extracted core, at all 12 corners and 40 samples. The tool's bound, the largest -Re(Z_in) over a common factor on the core's transconductance, is printed by eggtimer analyse for both cores. tests/test_bound.py holds it at or above the margin at all 12 corners for the plain core, the cascoded core with its cell and the reference netlist, and tests/test_pierce_model.py, test_bound_limits_the_negative_resistance, holds it to the two-node formula where that applies. The first two attempts are the tool's sized cores (Recorded attempts on the gain margin, below). The third, the cascoded core laid out, is not made yet.
    * - DR-2
      - Halving M1 cannot fail the gain margin row, which already fails at every corner, and it raises the margin at ff and 125 C.
      - high
@@ -227,7 +227,7 @@ At 5 pF the margin is the cascoded margin at ss_wcs_cold in the table under Both
 Both cores at every corner
 --------------------------
 
-The figures below were printed by make analyse (eggtimer analyse at V_DD1 = 1.2 V, schematic level with no wiring allowance, cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF) at commit aecd323. The bound is 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) divided by R_M, with the C0' that each core leaves between XI and XO. The plain core is design/pierce_core.spice, and the cascoded core is the reference netlist design/cascode_reference.spice with the sizes of the schematic search. make analyse now reports the plain core and design/pierce_cascode with its drawn bias cell, and the reference netlist is reported by eggtimer analyse --topology reference.
+The figures below were printed by make analyse (eggtimer analyse at V_DD1 = 1.2 V, schematic level with no wiring allowance, cascode gates at VBN = 0.75 V and VDD1 - 0.85 V behind 20 kohm and 5 pF) at commit aecd323. The bound in this table is the two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) divided by R_M, with the C0' that each core leaves between XI and XO, which the tool printed at that commit. It is derived for the plain two-node network with g_ds = 0, and the cascoded core with its bias cell, whose inner nodes lie outside that network, later exceeded it (4.180 against 3.91 at ff_bcs_hot). eggtimer analyse now prints the numeric bound that Device tables and the small-signal model describes under Nodal admittance matrix. The plain core is design/pierce_core.spice, and the cascoded core is the reference netlist design/cascode_reference.spice with the sizes of the schematic search. make analyse now reports the plain core and design/pierce_cascode with its drawn bias cell, and the reference netlist is reported by eggtimer analyse --topology reference.
 
 The plain core predicts 1.96 at ss_wcs_cold, and its bound lies between 3.17 and 3.49, so its C0' leaves little room above 3 even before output conductance takes its share. The cascoded core predicts 3.72 at its worst corner (ss_wcs_hot) with a bound of 4.47 to 4.68, but M1C is 12 mV into triode at fs_hot and 1 mV from it at ff and 125 C, as DR-15 found. These are schematic figures. For the plain core at typical, signoff's zin testbench gives 2.48 on the extracted core (the signoff run at commit 5f85fdd).
 

@@ -145,4 +145,4 @@ The 1.05 GHz cores over the 12 corners at 1.2 V, from `eggtimer size` at commit 
      - 1.635 mA
      - XM1 +21 mV at sf_hot
 
-The bound is 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) over R_M, with C0', C1' and C2' read from the core's two-port. It is derived for the plain two-node network with g_ds = 0. The cascoded core exceeds it at its worst corner, so for that core the figure is a comparison and not a bound. The cause was not separated.
+The bound in this table is the two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) over R_M that eggtimer size printed at that commit, with C0', C1' and C2' read from the core's two-port. It is derived for the plain two-node network with g_ds = 0, and the cascoded core, whose inner nodes lie outside that network, exceeds it at its worst corner. eggtimer size now prints the numeric bound of Device tables and the small-signal model (Nodal admittance matrix), the largest -Re(Z_in) over a common factor on the core's transconductance at the worst corner, which is never below the worst margin. The bound is only printed, and the search never reads it.

@@ -137,11 +137,39 @@ Z_in is the impedance between XI and XO that the motional branch sees, with C0 i
    * - C0', C1', C2'
      - -Im(Y12)/omega across the port, and Im(Y11 + Y12)/omega, Im(Y22 + Y12)/omega to ground, from the reduced two-port
    * - bound
-     - 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')), the largest -Re(Z_in) with g_ds = 0, as a multiple of R_M
+     - the largest -Re(Z_in) over a common factor on the core's transconductance, as a multiple of R_M (below)
    * - square law
      - mu_n Cox W1/L1 (V_DD1/2 - V_Tn) + mu_p Cox W2/L2 (V_DD1/2 - abs(V_Tp)), the paper's equation (1), with mu Cox read from the table as g_m^2 / (2 I_D W/L) at 0.2 V overdrive
 
 C0' is read from the reverse admittance, so it holds only what couples XO back to XI. In the cascoded core the overlap current of M1 and M2 still reaches XO through the cascodes, but it no longer feeds back, and C0' falls to C0 plus wiring.
+
+The bound is found numerically on the core's own matrix. g_m and g_mb of every device that carries current, the bias cell included, are multiplied by one factor, while every capacitance and g_ds keeps its value at the corner. The transcapacitance cm is kept as well, because it is drain charge set by the device's geometry and bias and does not follow its current as g_m does. M3 and the holds carry no current, so their table g_m is numerical noise (M3 reads -0.7 nS at V_DS = 0 at ff_bcs_hot), and they keep their own values. Scaled a millionfold that noise would become a feedback path of its own, which gives the plain core a false peak of 4.5 near a factor of 10^6 at ff_bcs_hot.
+
+The factor is scanned from 0 (the passive network) and then from 10^-6 to 10^6 in 5 % steps with 1 exactly on the grid, and the best step is refined between its neighbours by bounded minimisation. The bound can therefore never lie below the margin. A maximum at the end of the scan is an error, because the peak lies beyond it. A core that shows no negative resistance at any factor has no bound, and the report prints none. The bound is printed with the digits of the margin, so rounding never puts it below the margin.
+
+The two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) is the same maximum for the plain core only with g_ds = 0, no transcapacitance and VP at AC ground. It is kept in eggtimer/pierce.py as a hand check, and tests/test_pierce_model.py holds the numeric bound to it there within 1e-6. It is not printed, because g_ds and the inner nodes of a real core lie outside its assumptions. With its bias cell the cascoded core reaches a margin of 4.180 at ff_bcs_hot where the formula gives 3.91.
+
+.. list-table::
+   :header-rows: 1
+
+   * - core at V_DD1 = 1.2 V
+     - margin range
+     - bound range
+     - factor at the peak
+   * - plain (design/pierce_core.spice)
+     - 1.958 to 2.675
+     - 2.385 to 3.224
+     - 1.07 to 3.38
+   * - cascoded with its bias cell (design/pierce_cascode.spice)
+     - 4.180 to 4.686
+     - 4.231 to 4.801
+     - 0.76 to 1.33
+   * - reference (design/cascode_reference.spice, 20 kohm and 5 pF)
+     - 3.718 to 4.811
+     - 4.694 to 5.136
+     - 1.16 to 2.22
+
+The figures cover the 12 locked corners as eggtimer analyse prints them with its defaults, with --topology reference for the last row. The margin of the cascoded core with its cell lies within 5.1 % of its bound at every corner and within 0.1 % at typical, so more transconductance at fixed capacitance would gain it little.
 
 Corner report
 -------------

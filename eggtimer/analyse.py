@@ -42,6 +42,14 @@ def critical_text(search, current):
     return "not reached" if current is None else f"{current * 1e3:.3f}"
 
 
+def bound_text(value):
+    """Bound as a multiple of R_M, none where no scale of the core's g_m gives negative resistance.
+
+    It has the digits of the margin, so that rounding never prints it below the margin.
+    """
+    return "none" if math.isnan(value) else f"{value:.3f}"
+
+
 def row(result, critical, search, chosen):
     bias = result.bias
     name, value = result.least_headroom
@@ -52,7 +60,7 @@ def row(result, critical, search, chosen):
             f"{result.gm1 * 1e3:.2f}", f"{result.gm2 * 1e3:.2f}", f"{result.gm_sum * 1e3:.2f}",
             f"{result.gm_square_law * 1e3:.2f}", f"{result.c0_prime * 1e15:.1f}", f"{result.zin.real:.1f}",
             f"{result.gain_margin:.3f}", "none" if math.isnan(result.gm_crit) else f"{result.gm_crit * 1e3:.3f}",
-            "no start" if tau is None else f"{tau * 1e9:.1f}", f"{result.bound_margin:.2f}",
+            "no start" if tau is None else f"{tau * 1e9:.1f}", bound_text(result.bound_margin),
             f"{name} {value * 1e3:+.0f} mV", current, f"{best_margin:.3f} at {best_vdd1:.2f} V") + (
             (supply_text(search),) if chosen else ())
 
@@ -114,7 +122,7 @@ def run(arguments):
                 print("cascode gates from the core's own bias cell, decaps from its netlist")
             results = report(core, tables, resonator, conditions, arguments.margin)
             least = worst(results)
-            print(f"worst corner {least.corner}: margin {least.gain_margin:.3f}, bound {least.bound_margin:.2f}")
+            print(f"worst corner {least.corner}: margin {least.gain_margin:.3f}, bound {bound_text(least.bound_margin)}")
     except (bvd.ResonatorError, kit.KitError, gmid.TableError, pierce.PierceError, project.ProjectError) as error:
         print(f"eggtimer analyse: {error}", file=sys.stderr)
         return 1

@@ -2,11 +2,11 @@
 
 import math
 from dataclasses import dataclass, field, replace
-from functools import cache
+from functools import cache, cached_property
 
 import numpy as np
 import sympy
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from eggtimer import kit
 from eggtimer.netlist import read_subcircuit
@@ -117,6 +117,12 @@ SQUARE_LAW_OVERDRIVE = 0.2
 
 # critical g_m scan: first and last factor on the core's g_m, and the step
 CRITICAL_SCAN = (1e-6, 1e3, 1.1)
+
+# bound scan: first and last factor on every g_m and g_mb of the core, and the step
+BOUND_SCAN = (1e-6, 1e6, 1.05)
+
+# devices without DC current in operation
+IDLE = ("XM3", "XMHI", "XMHO")
 
 # V_DD1 searches
 SUPPLY_RANGE = (0.8, 1.32)
@@ -302,6 +308,9 @@ class Analysis:
     gm_crit: float
     gm_crit_vittoz: float
     headroom: dict
+    # matrix form and values at this corner, which the bound search scales
+    form: str = ""
+    values: dict = field(default_factory=dict, repr=False)
 
     @property
     def gm_sum(self):
@@ -317,9 +326,14 @@ class Analysis:
         excess = -self.zin.real - self.resonator.r_m
         return 2 * self.resonator.l_m / excess if excess > 0 else None
 
+    @cached_property
+    def bound_peak(self):
+        """Largest -Re(Z_in) over a common factor on the core's transconductance, or None."""
+        return negative_resistance_peak(self.form, self.values, self.resonator.omega)
+
     @property
     def bound_ohm(self):
-        return bound(self.resonator.omega, self.c0_prime, self.c1_prime, self.c2_prime)
+        return math.nan if self.bound_peak is None else self.bound_peak.resistance
 
     @property
     def bound_margin(self):
@@ -330,8 +344,13 @@ class Analysis:
         return least(self.headroom)
 
 
-def bound(omega, c0, c1, c2):
-    """Largest -Re(Z_in) that C0' allows with g_ds = 0."""
+def two_node_bound(omega, c0, c1, c2):
+    """Largest -Re(Z_in) of the two-node network of g_m, C0, C1 and C2.
+
+    It holds for the plain core only with g_ds = 0 and VP at AC ground, and the
+    cascoded core's inner nodes can exceed it. It is kept as a hand check of
+    the numeric bound.
+    """
     return 1 / (2 * omega * c0 * (1 + c0 / c1 + c0 / c2))
 
 
@@ -805,6 +824,85 @@ def impedance(topology, values, omega):
     return port_impedance(two_port), two_port
 
 
+@dataclass(frozen=True)
+class Peak:
+    scale: float
+    resistance: float
+
+
+def gain_scaled(values, scale):
+    """Values with g_m and g_mb of every device that carries current multiplied by scale.
+
+    The transcapacitance cm stays with the other capacitances, because it is
+    drain charge of the device and does not follow its current as g_m does.
+    M3 and the holds carry no current and keep their own values. Their table
+    g_m is zero but for numerical noise (M3 reads -0.7 nS at V_DS = 0 at
+    ff_bcs_hot), and scaled a millionfold that noise makes a feedback path of
+    its own.
+    """
+    def scaled(name):
+        kind, _, device = name.partition("_")
+        return kind in ("gm", "gmb") and device not in IDLE
+
+    return {name: value * scale if scaled(name) else value for name, value in values.items()}
+
+
+def greatest(function, scan=BOUND_SCAN):
+    """Scale and value of the largest function(scale) from 0 upward, or None where it never exceeds 0.
+
+    The scan starts at 0, steps geometrically over the scan range with 1
+    exactly on the grid, and refines the best step between its neighbours. A
+    maximum at the end of the scan is refused, because the peak lies beyond it.
+    """
+    first, last, step = scan
+    if not (0 < first < 1 < last and step > 1):
+        raise PierceError(f"bound scan {scan} must run from below 1 to above 1 in steps above 1")
+    below = math.ceil(math.log(1 / first) / math.log(step) - 1e-9)
+    above = math.ceil(math.log(last) / math.log(step) - 1e-9)
+    scales = [0.0] + [step**number for number in range(-below, above + 1)]
+
+    # scan every step, refusing anything that is not a number
+    found = []
+    for scale in scales:
+        value = function(scale)
+        if not number(value) or not math.isfinite(value):
+            raise PierceError(f"-Re(Z_in) is {value!r} at {scale:.4g} times the core's transconductance")
+        found.append(float(value))
+    best = int(np.argmax(found))
+    if best == len(scales) - 1:
+        raise PierceError(f"-Re(Z_in) still rises at {scales[-1]:.4g} times the core's transconductance, "
+                          f"the end of the bound scan")
+    if found[best] <= 0:
+        return None
+
+    # refine between the neighbours of the best step
+    low, high = scales[max(best - 1, 0)], scales[best + 1]
+    refined = minimize_scalar(lambda scale: -function(scale), bounds=(low, high), method="bounded",
+                              options={"xatol": scales[best] * 1e-10})
+    if refined.success and math.isfinite(refined.fun) and -refined.fun > found[best]:
+        return Peak(float(refined.x), float(-refined.fun))
+    return Peak(scales[best], found[best])
+
+
+def number(value):
+    return isinstance(value, (int, float, np.floating)) and not isinstance(value, bool)
+
+
+def negative_resistance_peak(topology, values, omega, scan=BOUND_SCAN):
+    """Largest -Re(Z_in) with every transconductance of the core scaled together, or None."""
+    for name, value in values.items():
+        if not number(value) or math.isnan(value):
+            raise PierceError(f"{name}: {value!r} is not a number")
+
+    def resistance(scale):
+        try:
+            return -impedance(topology, gain_scaled(values, scale), omega)[0].real
+        except np.linalg.LinAlgError as error:
+            raise PierceError(f"singular matrix at {scale:.4g} times the core's transconductance") from error
+
+    return greatest(resistance, scan)
+
+
 def critical_scale(topology, values, omega, r_m):
     """Factor on g_m1 and g_m2 where -Re(Z_in) first reaches R_M, or None."""
     def excess(scale):
@@ -846,7 +944,7 @@ def headroom(bias, points):
 
 
 def analyse(core, tables, resonator, conditions=Conditions()):
-    """Bias, Z_in, margin, critical g_m and bound of a core at one corner."""
+    """Bias, Z_in, margin and critical g_m of a core at one corner, and its values for the bound."""
     bias = bias_point(core, tables, conditions)
     points = device_points(core, tables, bias)
     values = matrix_values(core, tables, conditions, resonator, points)
@@ -863,6 +961,7 @@ def analyse(core, tables, resonator, conditions=Conditions()):
         gm_crit=math.nan if scale is None else scale * (gm1 + gm2),
         gm_crit_vittoz=vittoz_gm_crit(omega, resonator.r_m, c0, c1, c2),
         headroom={name: value for name, value in headroom(bias, points).items() if name in SATURATED},
+        form=core.form, values=values,
     )
 
 

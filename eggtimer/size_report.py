@@ -3,7 +3,7 @@
 import sys
 import time
 
-from eggtimer import benches, gmid, kit, pierce, prediction, project, sizing, views, xschem
+from eggtimer import analyse, benches, gmid, kit, pierce, prediction, project, sizing, views, xschem
 from eggtimer import resonator as bvd
 from eggtimer.text import print_table
 
@@ -43,7 +43,7 @@ def row(sized, typical, chosen):
     current = max(result.current for result in evaluation.corners.values())
     figures = prediction.tool_figures(sized, typical) if sized.started else None
     return (sized.resonator.name, sized.topology, "yes" if chosen else "",
-            str(len(evaluation.corners)), f"{worst.margin:.3f}", worst.corner, f"{sized.bound:.2f}",
+            str(len(evaluation.corners)), f"{worst.margin:.3f}", worst.corner, analyse.bound_text(sized.bound),
             f"{current * 1e3:.3f}", supply_text(sized),
             "-" if figures is None else f"{figures.margin:.3f}",
             "-" if figures is None else prediction.milli(figures.current),

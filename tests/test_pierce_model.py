@@ -158,19 +158,122 @@ def test_port_capacitance_of_the_plain_core():
     assert moving > expected * 1.001
 
 
-def test_bound_limits_the_negative_resistance():
-    print("no g_m exceeds the bound with g_ds = 0")
-    c1, c2 = 400e-15, 800e-15
-    limit = pierce.bound(OMEGA, C0, c1, c2)
-    best = 0.0
-    for gm in np.geomspace(1e-4, 1, 400):
-        values = core_values("plain", gm_XM1=gm, gm_XM2=0, gds_XM1=0, gds_XM2=0, cgd_XM1=0, cgd_XM2=0,
-                             cgs_XM1=0, cgs_XM2=0, cdb_XM1=0, cdb_XM2=0, cdb_XMSW=0, csb_XM2=0, gmb_XM2=0,
-                             gds_XM3=0, cdb_XMHI=0, cdb_XMHO=0, gds_XMSW=1e9, C1=c1, C2=c2)
-        best = max(best, -pierce.impedance("plain", values, OMEGA)[0].real)
-    print(f"largest -Re(Z) {best:.2f} ohm, bound {limit:.2f} ohm")
-    assert best <= limit * (1 + 1e-6)
-    assert best == pytest.approx(limit, rel=1e-3, abs=0)
+def two_node_core(**changes):
+    """The plain core with g_ds = 0, no transcapacitance, M3 off and VP at AC ground."""
+    return core_values("plain", gds_XM1=0, gds_XM2=0, gds_XM3=0, gds_XMSW=1e9, **changes)
+
+
+def formula_of(values):
+    _, port = pierce.impedance("plain", values, OMEGA)
+    c0, c1, c2 = pierce.port_capacitances(port, OMEGA)
+    return pierce.two_node_bound(OMEGA, c0, c1, c2), (c0, c1, c2)
+
+
+@pytest.mark.parametrize("values", [linear_core(15e-3), two_node_core()], ids=["linear", "with device capacitances"])
+def test_bound_limits_the_negative_resistance(values):
+    print("the numeric bound of the two-node plain core against 1/(2 omega C0' (1 + C0'/C1' + C0'/C2'))")
+    formula, (c0, c1, c2) = formula_of(values)
+    peak = pierce.negative_resistance_peak("plain", values, OMEGA)
+
+    # the peak lies where g_m = omega (C1' C2' + C0' C1' + C0' C2') / C0'
+    gm = values["gm_XM1"] + values["gm_XM2"]
+    scale = OMEGA * (c1 * c2 + c0 * (c1 + c2)) / c0 / gm
+    print(f"peak {peak.resistance:.6f} ohm at {peak.scale:.6f}, formula {formula:.6f} ohm at {scale:.6f}")
+    assert peak.resistance == pytest.approx(formula, rel=1e-6, abs=0)
+    assert peak.scale == pytest.approx(scale, rel=1e-4, abs=0)
+
+
+def test_bound_is_never_below_the_core_as_it_is():
+    values = core_values("plain")
+    found = -pierce.impedance("plain", values, OMEGA)[0].real
+    peak = pierce.negative_resistance_peak("plain", values, OMEGA)
+    print(f"-Re(Z_in) {found:.3f} ohm, bound {peak.resistance:.3f} ohm at {peak.scale:.4f}")
+    assert peak.resistance >= found
+
+
+def test_bound_keeps_the_transcapacitance_and_the_idle_devices():
+    values = core_values("plain", cm_XM1=5e-15, gm_XM3=-1e-9, gmb_XM3=1e-9, gm_XMHI=1e-7)
+    scaled = pierce.gain_scaled(values, 3.0)
+    changed = sorted(name for name in values if scaled[name] != values[name])
+    print(f"scaled by 3: {', '.join(changed)}")
+    assert changed == ["gm_XM1", "gm_XM2", "gmb_XM2"]
+    assert scaled["gm_XM1"] == 3 * values["gm_XM1"] and scaled["cm_XM1"] == values["cm_XM1"]
+
+
+def last_scale():
+    first, last, step = pierce.BOUND_SCAN
+    return step ** math.ceil(math.log(last) / math.log(step) - 1e-9)
+
+
+@pytest.mark.parametrize("steps, found", [(-2, True), (2, False)])
+def test_peak_at_the_end_of_the_scan(steps, found):
+    step = pierce.BOUND_SCAN[2]
+    where = last_scale() * step**steps
+    gm_peak = OMEGA * (400e-15 * 800e-15 + C0 * 1200e-15) / C0
+    values = linear_core(gm_peak / where)
+    print(f"peak at {where:.4g} times the core's g_m, the scan ends at {last_scale():.4g}")
+    if found:
+        peak = pierce.negative_resistance_peak("plain", values, OMEGA)
+        assert peak.scale == pytest.approx(where, rel=1e-4, abs=0)
+    else:
+        with pytest.raises(pierce.PierceError, match="still rises"):
+            pierce.negative_resistance_peak("plain", values, OMEGA)
+
+
+def test_resistance_that_rises_to_the_end_of_the_scan_fails():
+    print("C0 of 1e-24 F puts the peak a hundred thousand times beyond the scan")
+    with pytest.raises(pierce.PierceError, match="still rises at 1.042e\\+06 times"):
+        pierce.negative_resistance_peak("plain", dict(linear_core(15e-3), C0=1e-24), OMEGA)
+
+
+@pytest.mark.parametrize("values", [linear_core(-15e-3), core_values("plain", gm_XM1=0.0, gm_XM2=0.0, gmb_XM2=0.0)],
+                         ids=["inverted two-node", "no gain"])
+def test_network_without_negative_resistance_has_no_bound(values):
+    print(f"-Re(Z_in) of the core as it is: {-pierce.impedance('plain', values, OMEGA)[0].real:.3f} ohm")
+    assert pierce.negative_resistance_peak("plain", values, OMEGA) is None
+
+
+def test_inverted_gain_with_device_capacitances_still_has_a_peak():
+    # With g_ds and the device capacitances in place, a non-inverting gain
+    # also reaches negative resistance at some factor.
+    values = core_values("plain", gm_XM1=-9e-3, gm_XM2=-6e-3, gmb_XM2=-1e-3)
+    peak = pierce.negative_resistance_peak("plain", values, OMEGA)
+    print(f"inverted core: peak {peak.resistance:.1f} ohm at {peak.scale:.3f} times its g_m")
+    assert peak.resistance > 0 and 1 < peak.scale < 1e3
+
+
+@pytest.mark.parametrize("name", ["gm_XM1", "C1", "cm_XM2"])
+def test_bound_of_a_garbled_value_fails(name):
+    values = core_values("plain", **{name: math.nan})
+    with pytest.raises(pierce.PierceError, match=f"{name}: nan is not a number"):
+        pierce.negative_resistance_peak("plain", values, OMEGA)
+
+
+def bump(scale, where, height):
+    return height * math.exp(-math.log(scale / where) ** 2) if scale > 0 else 0.0
+
+
+@pytest.mark.parametrize("first, second, where", [(2.0, 3.0, 100.0), (3.0, 2.0, 0.01)])
+def test_greatest_of_two_peaks_in_both_orders(first, second, where):
+    peak = pierce.greatest(lambda scale: bump(scale, 0.01, first) + bump(scale, 100.0, second))
+    print(f"peaks {first} at 0.01 and {second} at 100: found {peak.resistance:.6f} at {peak.scale:.6g}")
+    assert peak.scale == pytest.approx(where, rel=1e-3, abs=0)
+    assert peak.resistance == pytest.approx(max(first, second), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, None])
+def test_greatest_of_a_garbled_curve_fails(value):
+    def curve(scale):
+        return value if scale == 1.0 else bump(scale, 2.0, 1.0)
+
+    with pytest.raises(pierce.PierceError, match="at 1 times"):
+        pierce.greatest(curve)
+
+
+@pytest.mark.parametrize("scan", [(1.0, 1e6, 1.05), (1e-6, 1e6, 1.0), (1e-6, 0.5, 1.05)])
+def test_greatest_of_a_garbled_scan_fails(scan):
+    with pytest.raises(pierce.PierceError, match="bound scan"):
+        pierce.greatest(lambda scale: bump(scale, 2.0, 1.0), scan)
 
 
 def peaked(peak_at, height=3.0, width=0.3):

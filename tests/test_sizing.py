@@ -1,6 +1,7 @@
 """Sizing search, supply choice and the netlists it writes"""
 
 import math
+import re
 from dataclasses import replace
 from types import SimpleNamespace
 from pathlib import Path
@@ -220,6 +221,20 @@ def test_size_command_prints_what_the_netlist_gives(tmp_path, typical, resonator
     print(f"printed {margin} at {vdd1} V, netlist gives {again:.4f}")
     assert again == pytest.approx(margin, abs=6e-4)
     assert (tmp_path / "pierce_1p30_plain.spice").is_file()
+
+    # no printed bound below the worst margin of its row
+    head = next(line for line in printed.splitlines() if line.strip().startswith("f_s GHz"))
+    names = re.split(r"\s{2,}", head.strip())
+    for line in printed.splitlines():
+        if line.split()[:2] in (["1.30", "plain"], ["1.30", "cascode"]):
+            cells = re.split(r"\s{2,}", line.strip())
+
+            # the chosen column is blank for the core that is not chosen
+            if len(cells) == len(names) - 1:
+                cells.insert(names.index("chosen"), "")
+            row = dict(zip(names, cells))
+            print(f"{row['core']}: worst margin {row['worst margin']}, bound {row['bound']}")
+            assert float(row["bound"]) >= float(row["worst margin"])
 
 
 def test_soft_least_of_equal_and_distant_margins():

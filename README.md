@@ -66,7 +66,7 @@ The five resonators of the paper's Table I are kept in data/resonators.csv, extr
 
 ## Sizing tool
 
-The tool sweeps its own device tables of sg13_lv_nmos, sg13_lv_pmos and cap_cmim in ngspice at every locked corner, and predicts from them the bias point, Z_in, gain margin, critical g_m, start-up time constant and the bound that C0' sets, for the plain core and for a cascoded core. doc/small_signal.rst describes the tables and the model, and gives its agreement with ngspice.
+The tool sweeps its own device tables of sg13_lv_nmos, sg13_lv_pmos and cap_cmim in ngspice at every locked corner, and predicts from them the bias point, Z_in, gain margin, critical g_m, start-up time constant and the bound on -Re(Z_in) that the core's capacitances set, for the plain core and for a cascoded core. doc/small_signal.rst describes the tables and the model, and gives its agreement with ngspice.
 
     .venv/bin/eggtimer tables --workers 2        # or make tables, cached in build/gmid
     .venv/bin/eggtimer analyse --resonator 1.05  # or make analyse, both cores at every corner
