@@ -677,8 +677,30 @@ Probe of the bias-cell benches and model
 
 A helper that had no part in the code drew 40 one-line mutants (seed 20261224) of eggtimer/enable.py, eggtimer/cellbench.py and the bias-cell and listed-design parts of eggtimer/pierce.py and eggtimer/views.py, and ran each against its test file in a clone at commit b68cd80. 35 were caught. Three of the five survivors now fail a new case: a wrong sample index that crashed eggtimer bench zin with a sample, the peak supply current taken as the least step mean, and a leakage command that returned without a verdict. The other two change nothing a user can see: a progress line flushed one line later, and a second start point of the operating-point solver that reaches the same biased state at all 12 corners from 0.4 V to 1.32 V. The probe also found that eggtimer bench leakage passed when no run was at 27 C, the temperature of the power-down row, so the row was never judged. The command now fails then, and tests/test_cellbench.py, test_leakage_without_the_limit_temperature_fails, covers it. The probe is a score and is not part of CI.
 
-Probe of the whole unit suite
------------------------------
+Review of the code at commit 342fd9c
+------------------------------------
+
+A review of the landed code at commit 342fd9c asked for room in CI for the start-up testbench, found a printed bound that lay below the margin, found the deck rendering and the listed-miss rule written three times each, and drew 40 one-line mutants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - finding
+     - fix
+     - covered by
+   * - .ci/run took 2873 s on two cores, which leaves no room for the start-up testbench in 60 minutes.
+     - The cuts described under CI time, below.
+     - CI time, below
+   * - eggtimer analyse printed a bound of 3.91 for the cascoded core at ff_bcs_hot, below its margin of 4.180. The two-node formula was applied to a core whose inner nodes lie outside it.
+     - Each core gets the largest -Re(Z_in) over a common factor on its transconductance, found on its own matrix (Device tables and the small-signal model, Nodal admittance matrix). The two-node formula is kept as a hand check and is no longer printed.
+     - tests/test_bound.py (bound at or above the margin at the 12 corners for the plain, cascoded and reference cores, and the formula below the margin of the cascoded core at ff_bcs_hot), tests/test_pierce_model.py, test_bound_limits_the_negative_resistance (the numeric bound of the plain core held to the formula within 1e-6)
+   * - zin, enable and cellbench each rendered their decks, and cellbench.op_deck found the core by its first word and replaced {vdd} anywhere in the bench.
+     - One renderer, spice.render, swaps exact lines and refuses a missing or doubled line, a placeholder left elsewhere and a second element of a swapped name. All three use it.
+     - tests/test_spice.py and the op_deck cases of tests/test_cellbench.py. The decks of the real benches and netlists, 1596 of them over the corners, supplies and seeds, were rendered with the code of 342fd9c and with the new code and were the same byte for byte.
+   * - prediction, enable and cellbench each applied the listed-miss rule and read the pending list, and a row with nothing after its key crashed enable and prediction.
+     - eggtimer/pending.py reads the rows of a key and applies the rule, with a listed row that no check covers failing in prediction and enable and only named in cellbench. A garbled row or a key listed twice now fails with its line.
+     - tests/test_pending.py. The verdict lines of the three commands were compared with those of 342fd9c in 1215 combinations of passing, missing and listed rows and were the same.
 
 A random draw of 40 one-line mutants over eggtimer/ and layout/ (seed 20261225) was run against the whole unit suite in a clone at commit 342fd9c, and 31 were caught. Six of the nine survivors now fail a new case. Each case was run on a scratch copy with its mutant applied, where it failed, and on the unchanged code, where it passed. The other three change nothing a user can see, and the table gives the reason. The mutant of eggtimer bench headroom crashed the command whenever it ran, but no test ran that command. The probe is a score and is not part of CI.
 
@@ -718,4 +740,47 @@ The sizing and the prediction check added three runs of make check-prediction to
 The repairs of the review and the schematic views re-sweep the tables once, because the cache key now holds the resistor models, and add 99 unit tests, among them a real sweep of one geometry and an install of the package. For commit 52f5daa, .ci/run on a clean clone with an empty HOME, held to two cores, took 2054 s and passed, with 503 unit tests in 123 s and signoff's faults check in 859 s. Other CI runs, each held to two other cores, shared the machine for about 25 of its 34 minutes.
 
 
-The cascoded core with its bias cell adds make cascode (the four schematic benches, about 70 s on two cores), the cascoded core to make analyse (about 3 min for both cores on two cores) and 208 unit tests. For commit 16f0e9b, .ci/run on a clean clone with an empty HOME, held to two cores, took 3212 s and passed, with 712 unit tests in 361 s. For its first 35 minutes a second CI run shared the machine on two other cores. Its table sweep took 861 s, and signoff's faults check, which ran alone, took 1045 s. The table sweep of a later run at commit 1cc5f8c, alone on the machine, took 799 s, so the sweep was not much slowed by the second run, and the whole of .ci/run now needs about 53 minutes of the 60. The start-up testbench must therefore come with a cut elsewhere, for example in the three runs of make check-prediction.
+The cascoded core with its bias cell adds make cascode (the four schematic benches, about 70 s on two cores), the cascoded core to make analyse (about 3 min for both cores on two cores) and 208 unit tests. For commit 16f0e9b, .ci/run on a clean clone with an empty HOME, held to two cores, took 3212 s and passed, with 712 unit tests in 361 s. For its first 35 minutes a second CI run shared the machine on two other cores. Its table sweep took 861 s, and signoff's faults check, which ran alone, took 1045 s. The table sweep of a later run at commit 1cc5f8c, alone on the machine, took 799 s, so the sweep was not much slowed by the second run. The estimate of about 53 minutes that stood here came from that shared run. At commit 342fd9c, .ci/run alone on the machine, on a clean clone with an empty HOME held to two cores, took 2873 s (about 48 minutes): table sweep 767 s, unit tests 235 s, check-prediction 453 s and signoff's faults check 1097 s.
+
+The start-up testbench needs room in CI, so the time was cut without a change of the circuit. The MOS tables are swept once for each process and temperature, because the MIM and resistor corners set no MOS parameter (264 ngspice runs in place of 348), and each run writes binary raw files in place of text. The bias-cell solver stops at its first biased state. The unit tests run in pytest-xdist processes, and every command that takes --workers, WORKERS in make included, defaults to the cores that the process may use. The gm2_dropped fault runs make check-prediction RESONATORS=1.05, which checks the 1.05 GHz resonator alone and still prints prediction miss on the patched copy, while make test still checks all five. make check-prediction also takes the tool's figures from the sizing report in place of computing them twice.
+
+The table below gives both runs on this machine, each on a clean clone with an empty HOME held to two cores by taskset, started together on two other pairs of cores of an otherwise idle machine. Before is commit 342fd9c, after is commit bf0e5a0. The stage times are taken from a time stamp on every line that .ci/run printed, and the faults check from signoff's report.json.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - before (s)
+     - after (s)
+   * - Debian packages, venv and pip install
+     - 24
+     - 28
+   * - table sweep (eggtimer tables, from an empty cache)
+     - 361
+     - 217
+   * - resonator models, views and layout
+     - 6
+     - 6
+   * - unit tests
+     - 141 (712 tests, one process)
+     - 90 (819 tests, two processes)
+   * - make analyse
+     - 48
+     - 30
+   * - make cascode
+     - 36
+     - 31
+   * - make check-prediction, five resonators
+     - 251
+     - 253
+   * - signoff run, of which the faults check
+     - 460, 440
+     - 151, 131
+   * - eggtimer coupling and the pending list
+     - 2
+     - 2
+   * - whole of .ci/run
+     - 1328
+     - 808
+
+The table sweep took 40 % less. Run on their own pairs of cores at the same time, while other runs shared the machine, the sweep of commit 342fd9c took 520 s and that of commit 331b98a 213 s. Every figure that make analyse prints for both cores at the 12 corners is unchanged to its last printed digit, except the bound, which is now the numeric bound of Device tables and the small-signal model (Nodal admittance matrix) on purpose. Tables swept both ways differ by at most 1.2e-7 of each field's full scale, which is the rounding of the text that the old sweep read. The check-prediction stage gained nothing from reusing the tool's figures, because the sizing searches and the ngspice benches take almost all of it. The run of 2873 s took more than twice as long as the before column with the same code, so the before column is the reference for the cut, not that run.

@@ -52,7 +52,7 @@ The check against ngspice
      - transient with the full BVD model and no noise source. Two current sources hold 10 uA in L_m at the operating point and let go at the start.
      - waveform of the motional current. tau is fitted to the logarithm of the envelope (half the peak-to-peak value of each cycle between rising zero crossings) from cycle 20 up to the last cycle below 10 % of the final value, which is the mean of the last tenth of the cycles. The fit needs at least 30 cycles, and the final tenth must lie within 5 %.
 
-The growth run lasts 12 time constants past the 20 skipped cycles, with tau estimated from the ngspice margin of the critical_current run at the chosen V_DD1, 2 L_m / (R_M (m - 1)), and 50 time steps a cycle. The check holds the tool's critical current and tau to these within 25 %, and the tool's Re(Z_in) at the chosen V_DD1 within 10 %. A resonator that misses fails the check unless its row project:check:prediction:NAME stands in signoff/pending. A listed row whose resonator passes also fails the check, so that you remove the row. The planted fault gm2_dropped (tests/faults/gm2_dropped.patch) drops g_m2 from the stamps of the model, and signoff runs the check on the patched copy, where it must print "prediction miss".
+The growth run lasts 12 time constants past the 20 skipped cycles, with tau estimated from the ngspice margin of the critical_current run at the chosen V_DD1, 2 L_m / (R_M (m - 1)), and 50 time steps a cycle. The check holds the tool's critical current and tau to these within 25 %, and the tool's Re(Z_in) at the chosen V_DD1 within 10 %. A resonator that misses fails the check unless its row project:check:prediction:NAME stands in signoff/pending. A listed row whose resonator passes also fails the check, so that you remove the row. With --resonator (RESONATORS in make) only the named resonators are checked, and a listed row of another resonator of the table stands without failing. The planted fault gm2_dropped (tests/faults/gm2_dropped.patch) drops g_m2 from the stamps of the model, and signoff runs `make check-prediction RESONATORS=1.05` on the patched copy, where it must print "prediction miss", and on a clean copy, where it must pass. One resonator is enough to show the miss and keeps the two runs short.
 
 Results
 -------

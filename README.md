@@ -78,7 +78,7 @@ Every command reads the specification, the resonator table, the netlists and ben
     pip install .
     eggtimer analyse --corners typical --root /path/to/eggtimer-pierce
 
-A full sweep of the 12 corners from an empty cache (`make bench-tables WORKERS=2`) took 359 s of wall time for 348 ngspice runs (29 a corner) on two cores of the development machine, with the tables code of commit aecd323.
+Corners that differ only in their MIM and resistor corners share one MOS sweep, so the 12 locked corners need 264 ngspice runs. A full sweep from an empty cache (`make bench-tables WORKERS=2`) took 217 s of wall time inside a CI run held to two cores, with the tables code of commit 331b98a (doc/design_review.rst, CI time).
 
 ## Sizing each resonator's core
 
@@ -121,7 +121,7 @@ On a fresh machine, two commands build and test everything:
 
 Every command that runs ngspice or tests side by side takes `--workers` (WORKERS in make), which defaults to the cores that the process may use (its CPU affinity, so taskset limits it too). Each ngspice run has one thread and its own folder, and the unit tests run in that many pytest-xdist processes.
 
-CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending. On an empty cache the device tables take about six minutes of that on two cores.
+CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending. On an empty cache the whole run took 808 s on two cores at commit bf0e5a0, of which the device tables took 217 s (doc/design_review.rst, CI time).
 
 ## Layout
 
