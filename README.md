@@ -78,7 +78,7 @@ Every command reads the specification, the resonator table, the netlists and ben
     pip install .
     eggtimer analyse --corners typical --root /path/to/eggtimer-pierce
 
-Corners that differ only in their MIM and resistor corners share one MOS sweep, so the 12 locked corners need 264 ngspice runs. A full sweep from an empty cache (`make bench-tables WORKERS=2`) took 217 s of wall time inside a CI run held to two cores, with the tables code of commit 331b98a (doc/design_review.rst, CI time).
+Corners that differ only in their MIM and resistor corners share one MOS sweep, so the 12 locked corners need 264 ngspice runs. A full sweep from an empty cache took 217 s of wall time in a CI run held to two cores at commit bf0e5a0 (doc/design_review.rst, CI time). `make bench-tables` repeats the sweep in build/gmid-bench to time it.
 
 ## Sizing each resonator's core
 
