@@ -12,6 +12,8 @@ KIT = "ihp-sg13g2"
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 CMIM = "cap_cmim"
+RPPD = "rppd"
+RHIGH = "rhigh"
 
 # OSDI instance inside each kit MOS subcircuit, for @-vectors
 INNER = {NMOS: "nsg13_lv_nmos", PMOS: "nsg13_lv_pmos"}
@@ -23,6 +25,10 @@ RES_LIB = "cornerRES.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+
+# poly resistors at res_typ: sheet resistance in ohm/sq, head resistance of each end in ohm m, width offset in m
+RESISTORS = {RPPD: (260.0, 35e-6, 6e-9), RHIGH: (1360.0, 80e-6, -40e-9)}
+
 
 class KitError(RuntimeError):
     pass
@@ -80,6 +86,19 @@ def model_lines(corner, kit=KIT, mismatch=False):
             f".lib {folder / CAP_LIB} cap_{corner.cap}",
             f".lib {folder / RES_LIB} res_{corner.res}",
             f".temp {corner.temp:g}"]
+
+
+def resistance(model, w, l):
+    """Resistance in ohm of a straight kit poly resistor at res_typ, w and l in m.
+
+    The kit's subcircuit adds the width offset to w, and its r3_cmc card adds it once more, so the
+    offset counts twice here. The kit symbol's label counts it once, which reads 9 % low on a 0.5 um
+    wide rhigh.
+    """
+    if model not in RESISTORS:
+        raise KitError(f"{model!r} is not a poly resistor of {KIT}")
+    sheet, head, offset = RESISTORS[model]
+    return 2 * head / w + sheet * l / (w + 2 * offset)
 
 
 def limits_path(path=None):

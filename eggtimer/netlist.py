@@ -9,6 +9,8 @@ DEVICE_PINS = {
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "sg13_lv_pmos": ("d", "g", "s", "b"),
     "cap_cmim": ("plus", "minus"),
+    "rppd": ("plus", "minus", "body"),
+    "rhigh": ("plus", "minus", "body"),
 }
 
 # size parameters that each device must carry
@@ -16,7 +18,12 @@ DEVICE_SIZES = {
     "sg13_lv_nmos": ("w", "l", "ng"),
     "sg13_lv_pmos": ("w", "l", "ng"),
     "cap_cmim": ("w", "l"),
+    "rppd": ("w", "l"),
+    "rhigh": ("w", "l"),
 }
+
+# resistors are drawn straight, with b=0 written out
+STRAIGHT = ("rppd", "rhigh")
 
 SUFFIXES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
@@ -124,6 +131,11 @@ def parse_device(words, where, number):
             raise NetlistError(f"{where}:{number}: {name} has no {key}")
         if params[key] <= 0:
             raise NetlistError(f"{where}:{number}: {name} has {key}={written[key]}, not positive")
+    if model in STRAIGHT:
+        if "b" not in params:
+            raise NetlistError(f"{where}:{number}: {name} has no b")
+        if params["b"] != 0:
+            raise NetlistError(f"{where}:{number}: {name} has b={written['b']}, but resistors are drawn without bends")
     if "ng" in params and params["ng"] != int(params["ng"]):
         raise NetlistError(f"{where}:{number}: {name} has ng={written['ng']}, a fractional finger count")
 

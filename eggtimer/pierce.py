@@ -189,6 +189,9 @@ class Core:
         devices, capacitors = {}, {}
         for name in sorted(expected):
             device = circuit.devices[name]
+            if device.model not in KINDS:
+                raise PierceError(f"{path}:{device.line}: {name} is a {device.model}, the {topology} core "
+                                  f"has a MOS here")
             nets = tuple(device.nets[pin] for pin in ("d", "g", "s", "b"))
             if nets != NETLIST_NETS[name][topology]:
                 raise PierceError(f"{path}:{device.line}: {name} on {' '.join(nets)}, the {topology} "
@@ -227,8 +230,7 @@ class Core:
 def cell_device(path, device, kind, nets):
     """Kind and size of a bias cell device, which must sit on its own nets."""
     found = KINDS.get(device.model, "cmim" if device.model == kit.CMIM else device.model)
-    pins = ("plus", "minus") if device.model == kit.CMIM else ("d", "g", "s", "b")
-    wired = tuple(device.nets[pin] for pin in pins)
+    wired = tuple(device.nets.values())
     if found != kind or wired != nets:
         raise PierceError(f"{path}:{device.line}: {device.name} is a {found} on {' '.join(wired)}, "
                           f"the bias cell has a {kind} on {' '.join(nets)}")

@@ -18,6 +18,8 @@ KINDS = {
     "nmos": (kit.NMOS, ("d", "g", "s", "b"), ("w_um", "l_um", "fingers")),
     "pmos": (kit.PMOS, ("d", "g", "s", "b"), ("w_um", "l_um", "fingers")),
     "cmim": (kit.CMIM, ("plus", "minus"), ("side_um",)),
+    "rppd": (kit.RPPD, ("plus", "minus", "body"), ("w_um", "l_um")),
+    "rhigh": (kit.RHIGH, ("plus", "minus", "body"), ("w_um", "l_um")),
 }
 FIELDS = ("subckt", "topology", "resonator", "pins", "group")
 NAME = re.compile(r"X[A-Za-z0-9_]+", re.IGNORECASE)
@@ -43,6 +45,8 @@ class Part:
         size = dict(self.sizes)
         if self.kind == "cmim":
             text = f"w={size['side_um']:.6g}u l={size['side_um']:.6g}u"
+        elif model in kit.RESISTORS:
+            text = f"w={size['w_um']:.6g}u l={size['l_um']:.6g}u b=0"
         else:
             text = f"w={size['w_um']:.6g}u l={size['l_um']:.6g}u ng={size['fingers']}"
         return f"{self.name} {' '.join(self.nets)} {model} {text}"
@@ -174,7 +178,7 @@ def read_part(group, index, entry, refuse):
         refuse(where, "no kind")
     kind = entry["kind"]
     if not isinstance(kind, str) or kind not in KINDS:
-        refuse(where, f"kind {kind!r} is not nmos, pmos or cmim")
+        refuse(where, f"kind {kind!r} is not {', '.join(list(KINDS)[:-1])} or {list(KINDS)[-1]}")
     _, terminals, fields = KINDS[kind]
     for key in ("nets", *fields):
         if key not in entry:

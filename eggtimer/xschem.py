@@ -18,8 +18,12 @@ SYMBOLS = {
     kit.NMOS: ("sg13g2_pr/sg13_lv_nmos.sym", ((20, -30), (-20, 0), (20, 30), (20, 0))),
     kit.PMOS: ("sg13g2_pr/sg13_lv_pmos.sym", ((20, 30), (-20, 0), (20, -30), (20, 0))),
     kit.CMIM: ("sg13g2_pr/cap_cmim.sym", ((0, -30), (0, 30))),
+    kit.RPPD: ("sg13g2_pr/rppd.sym", ((0, -30), (0, 30))),
+    kit.RHIGH: ("sg13g2_pr/rhigh.sym", ((0, -30), (0, 30))),
 }
-PARAMETERS = {kit.NMOS: ("w", "l", "ng"), kit.PMOS: ("w", "l", "ng"), kit.CMIM: ("w", "l")}
+PARAMETERS = {kit.NMOS: ("w", "l", "ng"), kit.PMOS: ("w", "l", "ng"), kit.CMIM: ("w", "l"),
+              kit.RPPD: ("w", "l", "b"), kit.RHIGH: ("w", "l", "b")}
+COUNTS = ("ng", "b")
 INPUTS = ("EN", "VBN", "VBP")
 COLUMNS = 4
 PITCH = (260, 200)
@@ -49,6 +53,10 @@ def micro(value):
 
 def metres(value):
     return f"{value:.6g}"
+
+
+def ohms(value):
+    return f"{value / 1e3:.4g}k" if value >= 1e3 else f"{value:.4g}"
 
 
 def header(command, source):
@@ -145,8 +153,14 @@ def schematic_text(core, command, source, groups=None):
         # the capacitor sizes in metres. The plain grid keeps the u suffix of its committed views.
         symbol, offsets = SYMBOLS[device.model]
         size = metres if groups and device.model == kit.CMIM else micro
-        sizes = " ".join(f"{name}={size(device.params[name]) if name != 'ng' else device.fingers}"
+        sizes = " ".join(f"{name}={int(device.params[name]) if name in COUNTS else size(device.params[name])}"
                          for name in PARAMETERS[device.model])
+
+        # A resistor's body net is a property of its symbol, not a pin. xschem 3.4.7 leaves the symbol's
+        # resistance formula unevaluated, so the label is given the typical resistance instead.
+        if device.model in kit.RESISTORS:
+            resistance = kit.resistance(device.model, device.params["w"], device.params["l"])
+            sizes += f" body={device.nets['body']} value={ohms(resistance)}"
 
         # the device, named without the prefix that its symbol adds
         lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={device.name[1:]} model={device.model} {sizes} m=1 "

@@ -18,6 +18,16 @@ def test_reads_sizes_and_continuation():
     assert core.device("XC1").nets == {"plus": "XI", "minus": "VSS"}
 
 
+def test_reads_resistors_with_their_body():
+    print("reading resistors.spice")
+    core = read_subcircuit(CASES / "resistors.spice", "core")
+    feedback, divider = core.device("XRF"), core.device("XRD")
+    assert (feedback.model, feedback.nets) == ("rppd", {"plus": "XI", "minus": "XO", "body": "VSS"})
+    assert (feedback.w_um, feedback.l_um, feedback.params["b"]) == (0.5, 20.0, 0)
+    assert (divider.model, divider.nets) == ("rhigh", {"plus": "VDD", "minus": "XI", "body": "VSS"})
+    assert (divider.w_um, divider.l_um) == (0.5, 10.0)
+
+
 def test_reads_the_project_netlist():
     print("reading design/pierce_core.spice")
     core = read_subcircuit(Path(__file__).parents[1] / "design" / "pierce_core.spice", "pierce_core")
@@ -43,6 +53,13 @@ def test_reads_the_project_netlist():
     ("resistor_card", 5, "R1 is not a subcircuit instance of a kit device"),
     ("placed_twice", 5, "XM1 is placed twice"),
     ("continuation_first", 2, "continuation with nothing before it"),
+    ("resistor_two_nets", 3, "XRF has 2 nets, rppd needs 3"),
+    ("resistor_four_nets", 4, "XRD has 4 nets, rhigh needs 3"),
+    ("resistor_bends", 4, "XRF has b=1, but resistors are drawn without bends"),
+    ("resistor_no_bends", 3, "XRD has no b"),
+    ("resistor_multiplier", 4, "XRF has m=2; repeat the instance instead"),
+    ("resistor_no_length", 3, "XRD has no l"),
+    ("resistor_rpoly", 3, "unknown device rpoly in XRF"),
 ])
 def test_bad_netlist_names_the_line(case, line, words):
     print(f"reading {case}.spice")

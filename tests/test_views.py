@@ -255,11 +255,11 @@ PLAIN_DEVICES = "[devices]\nXM1 = { kind = 'nmos', w_um = 40, l_um = 0.13, finge
 
     # unknown kinds
     ("kind nmoss", on_device("XM1", r'kind = "nmos"', 'kind = "nmoss"'), "XM1 in group 3",
-     "kind 'nmoss' is not nmos, pmos or cmim"),
+     "kind 'nmoss' is not nmos, pmos, cmim, rppd or rhigh"),
     ("kind in capitals", on_device("XM2", r'kind = "pmos"', 'kind = "PMOS"'), "XM2 in group 3",
-     "kind 'PMOS' is not nmos, pmos or cmim"),
+     "kind 'PMOS' is not nmos, pmos, cmim, rppd or rhigh"),
     ("kind of the kit", on_device("XC1", r'kind = "cmim"', 'kind = "cap_cmim"'), "XC1 in group 6",
-     "kind 'cap_cmim' is not nmos, pmos or cmim"),
+     "kind 'cap_cmim' is not nmos, pmos, cmim, rppd or rhigh"),
 
     # wrong net counts, too few and too many
     ("nmos with three nets", on_device("XM1", r', "VSS"\]', "]"), "XM1 in group 3",

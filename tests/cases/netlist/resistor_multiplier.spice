@@ -1,0 +1,5 @@
+* reader case: an rppd with m=2
+.subckt core XI XO VDD VSS
+XM1 XO XI VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+XRF XI XO VSS rppd w=0.5u l=20u m=2 b=0
+.ends core

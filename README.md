@@ -47,6 +47,18 @@ The cell is self-biased. Two weak start-up devices, switched by EN, lead it out 
 
 ![pierce_cascode schematic](design/pierce_cascode.svg)
 
+Each device of a listed design file is a table with its name, kind, nets and size, for example `{ name = "XRREF", kind = "rppd", nets = ["A", "B", "VSS"], w_um = 0.5, l_um = 20 }`. These kinds are placed on the kit's symbols:
+
+| kind | kit device | nets | size fields |
+|---|---|---|---|
+| nmos | sg13_lv_nmos | drain, gate, source, bulk | w_um, l_um, fingers |
+| pmos | sg13_lv_pmos | drain, gate, source, bulk | w_um, l_um, fingers |
+| cmim | cap_cmim | top plate, bottom plate | side_um |
+| rppd | rppd | both ends, body | w_um, l_um |
+| rhigh | rhigh | both ends, body | w_um, l_um |
+
+No kind takes m=, so repeat the instance instead. Resistors are drawn without bends (b=0). Their body, normally VSS, is a property of the kit symbol rather than a pin, so it has no net label in the drawing. The drawing labels each resistor with its resistance at res_typ as the kit's ngspice model gives it. The model counts the width offset twice, in the subcircuit and in the model card, while the kit symbol's own formula counts it once and would read about 9 % low on an rhigh 0.5 um wide.
+
 Its schematic testbenches run with `make cascode`, each ngspice run in its own folder under build/benches with one thread:
 
 | command | what it runs | limit it holds |
