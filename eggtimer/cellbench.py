@@ -25,7 +25,8 @@ TIMEOUT_S = zin.TIMEOUT_S
 VDD = 1.2
 
 DEVICES = ("XM1", "XM1C", "XM2", "XM2C")
-HEADROOM_FIGURES = ("vbn", "vbp", "v_xi", "idd_op_ma") + tuple(f"headroom_{name.lower()}" for name in DEVICES)
+HEADROOM_FIGURES = (("vbn", "vbp", "v_xi", "idd_op_ma", "start_ma", "headroom_xmsrc") +
+                    tuple(f"headroom_{name.lower()}" for name in DEVICES))
 LEAKAGE_FIGURES = ("ipd_na",)
 ZIN_SAMPLE_CORNER = "typical"
 HEADROOM_SAMPLE_CORNERS = "ff_wcs_hot,sf_hot"
@@ -34,6 +35,9 @@ TEMPS = "27,125"
 POWERDOWN_ROW = "powerdown_current"
 LEAKAGE_KEY = "project:cascode:leakage:"
 HEADROOM_KEY = "project:cascode:headroom:"
+ZIN_KEY = "project:cascode:zin:"
+# quiescent gain margin that the design holds at schematic level, above the row's 3 for extraction
+MARGIN_TARGET = 4.0
 
 # lines of the operating-point benches that a run of the tool replaces, the core last
 VDD1_LINE = "VDD1 VDD1 0 {vdd}"
@@ -324,7 +328,7 @@ def common(arguments):
 
 def zin_command(arguments):
     start = time.monotonic()
-    netlist, folder, _ = common(arguments)
+    netlist, folder, pending_list = common(arguments)
     include = project.path((arguments.include,))
     corners = kit.select_corners(arguments.corners)
     sampled = kit.select_corners(arguments.sample_corner)
@@ -351,17 +355,26 @@ def zin_command(arguments):
                 [(run.corner.name, "-" if run.seed is None else str(run.seed),
                   f"{run.figures['gain_margin']:.3f}", f"{run.figures['rezin_ohm']:.2f}",
                   f"{run.figures['idd_op_ma']:.4f}", f"{run.figures['v_xi']:.4f}") for run in runs])
-    results = {}
+    results = {"target": MARGIN_TARGET}
     for title, chosen in (("corners", [run for run in runs if run.seed is None]),
                           ("samples", [run for run in runs if run.seed is not None])):
         if chosen:
             label, value = least((run.label, run.figures["gain_margin"]) for run in chosen)
             results[f"least_margin_{title}"] = {"margin": value, "at": label}
             print(f"least margin over the {len(chosen)} {title}: {value:.3f} at {label}")
-    seconds = time.monotonic() - start
-    path = write_summary(folder, "zin", arguments, netlist, runs, seconds, **results)
-    print(f"{len(runs)} ngspice runs in {seconds:.1f} s with {arguments.workers} workers, summary in {path}")
-    return 0
+    listed = listed_rows(pending_list, ZIN_KEY)
+    lines, failed = verdict(margin_checks(runs), listed, ZIN_KEY)
+    return finish(arguments, netlist, folder, "zin", runs, start, lines, failed, results)
+
+
+def margin_checks(runs, target=MARGIN_TARGET):
+    """One check per run against the design's quiescent margin, keyed CORNER or CORNER:SEED."""
+    checks = []
+    for run in runs:
+        value = run.figures["gain_margin"]
+        checks.append(Check(headroom_key(run), value >= target,
+                            f"{run.label}: gain margin {value:.3f} (target {target:g})"))
+    return checks
 
 
 def leakage_command(arguments):
@@ -435,13 +448,14 @@ def headroom_command(arguments):
     runs = run_all(jobs, arguments.workers, describe, log=lambda line: print(line, flush=True))
 
     # print every run with its least device, the spread per corner, then the least
-    rows = [("corner", "seed", "VBN V", "VBP V", "V_XI V", "I(VDD1) mA", *(f"{name} mV" for name in DEVICES),
-             "least mV", "device")]
+    rows = [("corner", "seed", "VBN V", "VBP V", "V_XI V", "I(VDD1) mA", "start mA", "source mV",
+             *(f"{name} mV" for name in DEVICES), "least mV", "device")]
     for run in runs:
         device, value = least_headroom(run)
         rows.append((run.corner.name, "-" if run.seed is None else str(run.seed),
                      f"{run.figures['vbn']:.4f}", f"{run.figures['vbp']:.4f}", f"{run.figures['v_xi']:.4f}",
-                     f"{run.figures['idd_op_ma']:.4f}",
+                     f"{run.figures['idd_op_ma']:.4f}", f"{run.figures['start_ma']:.4f}",
+                     millivolts(run.figures["headroom_xmsrc"]),
                      *(millivolts(run.figures[f"headroom_{name.lower()}"]) for name in DEVICES),
                      millivolts(value), device))
     print_table(rows)
@@ -516,8 +530,7 @@ def add_parser(commands):
         if name == "headroom":
             sub.add_argument("--sample-corners", default=HEADROOM_SAMPLE_CORNERS,
                              help="comma-separated corners of the mismatch samples")
-        if name != "zin":
-            sub.add_argument("--pending", default="/".join(project.PENDING))
+        sub.add_argument("--pending", default="/".join(project.PENDING))
         sub.set_defaults(run=command(function, name))
         found.append(sub)
     return found

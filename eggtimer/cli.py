@@ -4,6 +4,7 @@ import argparse
 import sys
 import time
 
+from eggtimer import amplitude
 from eggtimer import analyse
 from eggtimer import bvd_ac
 from eggtimer import cellbench
@@ -121,6 +122,7 @@ def build_parser():
     size_report.add_parsers(commands)
     views.add_parser(commands)
     enable.add_parser(commands)
+    amplitude.add_parser(commands)
     bench_commands = cellbench.add_parser(commands)
     for command in (parser_models, parser_tables, commands.choices["analyse"], commands.choices["size"],
                     commands.choices["check-prediction"], commands.choices["schematic"],

@@ -1,0 +1,517 @@
+"""Amplitude loop of the cascoded core"""
+
+import json
+import sys
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from eggtimer import cellbench, enable, envelope, kit, pending, project, spice
+from eggtimer.netlist import NetlistError, read_subcircuit
+from eggtimer.text import print_table
+
+TRANSIENT_BENCH = "amplitude.sp"
+BIAS_BENCH = "settled_bias.sp"
+DETECTOR_BENCH = "detector.sp"
+WAVEFORM = "amplitude.txt"
+DETECTOR_WAVEFORM = "detector.txt"
+OUTPUT = "run.out"
+SUMMARY = "summary.json"
+RESONATOR = "resonator_1p05.inc"
+
+# EN edge, kick and run length
+EDGE = 10e-9
+STOP = 2210e-9
+PERIOD = 1 / 1.05e9
+
+# settled window: a count of cycles longer than the loop's slowest ringing
+WINDOW_CYCLES = 200
+BAND = 0.01
+CURRENT_WINDOW = 100e-9
+
+# detector burst
+BURST = 50e-9
+BURST_STOP = 350e-9
+BURST_AMPLITUDE = 0.36
+ATTACK_WINDOW = 50e-9
+ATTACK_FRACTION = 0.9
+
+# targets of the design
+TARGETS = {"im_peak_a": 1.35e-3, "swing_v": 0.350, "overshoot": 0.05, "t90_s": 1.5e-6, "gate_v": 1.32,
+           "attack_s": 30e-9}
+
+PINS = ("XI", "XO")
+CHECKS = ("check_im_max", "check_im_min", "check_cm_pp", "check_xi_pp", "check_xo_pp", "check_idd1")
+CHECK_TOLERANCE = 0.02
+HEADROOM_DEVICES = ("XM1", "XM1C", "XM2", "XM2C", "XMSRC")
+MEANS = {"VP": "v(xdut.vp)", "VG": "v(xdut.vg)", "VBN": "v(xdut.vbn)", "VBP": "v(xdut.vbp)"}
+WAVES = ("v(xi)", "v(xo)", "im", "idd1", "idd", *MEANS.values())
+PENDING_KEY = "project:cascode:amplitude:"
+MISS = "amplitude miss"
+
+# lines of the benches that a run of the tool replaces
+RESONATOR_LINE = ".include $ROOT/build/resonators/resonator_1p05.inc"
+VDD1_LINE = "VDD1 VDD1 0 {vdd}"
+VDD_LINE = "VDD VDD 0 {vdd}"
+EN_EDGE_LINE = "VEN EN 0 pwl(0 0 10n 0 10.1n {vdd})"
+EN_HIGH_LINE = "VEN EN 0 {vdd}"
+DUT_LINE = "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"
+PROBE_LINE = "wrdata amplitude.txt {probes}"
+PEAKS_LINE = "{peaks}"
+MEASURES_LINE = "{measures}"
+VP_LINE = "VPF xdut.vp 0 {vp}"
+VG_LINE = "VGF xdut.vg 0 {vg}"
+HEADROOM_LINE = "{headroom}"
+BURST_LINE = "VBURST DRIVE 0 sin(0 {amplitude} {fs} 50n)"
+PLACEHOLDERS = ("{vdd}", "{probes}", "{peaks}", "{measures}", "{vp}", "{vg}", "{headroom}", "{amplitude}", "$ROOT")
+
+
+class AmplitudeError(spice.SpiceError):
+    pass
+
+
+@dataclass
+class Loop:
+    """Figures of one kicked transient and its settled bias."""
+    corner: str
+    seed: int | None
+    im_settled: float
+    im_peak: float
+    overshoot: float
+    swings: dict
+    t90: float
+    idd1: float
+    idd1_peak: float
+    means: dict
+    gate: enable.GatePeak
+    settled: bool
+    deviation: float
+    settled_by: str = "Im"
+    headroom: dict = field(default_factory=dict)
+    seconds: float = 0.0
+    misses: list = field(default_factory=list)
+
+    @property
+    def label(self):
+        return self.corner if self.seed is None else f"{self.corner}:{self.seed}"
+
+    @property
+    def smaller(self):
+        return envelope.smaller_swing(self.swings)
+
+
+# decks
+
+def models(corner, seed):
+    lines = kit.model_lines(corner, mismatch=seed is not None)
+    return lines + ([f".option seed={seed}"] if seed is not None else [])
+
+
+def peak_lines(probes):
+    """ngspice lines that echo the largest |V(g) - V(x)| of every probe over the run."""
+    lines = []
+    for number, probe in enumerate(probes):
+        gate = "0" if probe.gate is None else probe.gate
+        other = "0" if probe.other is None else probe.other
+        lines += [f"let peak{number} = vecmax(abs({gate} - {other}))", f'echo "peak{number} = $&peak{number}"']
+    return lines
+
+
+def measure_lines():
+    """ngspice's own measures of the figures that the waveform gives, for the cross-check."""
+    window = f"from={STOP - WINDOW_CYCLES * PERIOD:.10g} to={STOP:.10g}"
+    current = f"from={STOP - CURRENT_WINDOW:.10g} to={STOP:.10g}"
+    lines = ["let vcm = v(ma) - v(mb)", "meas tran check_im_max max im", "meas tran check_im_min min im",
+             f"meas tran check_cm_pp pp vcm {window}", f"meas tran check_xi_pp pp v(xi) {window}",
+             f"meas tran check_xo_pp pp v(xo) {window}", f"meas tran check_idd1 avg idd1 {current}"]
+    return lines + [f'echo "{name} = $&{name}"' for name in CHECKS]
+
+
+def transient_deck(bench, netlist, bench_setup, corner, resonator, vdd, seed=None):
+    swaps = {
+        RESONATOR_LINE: [*models(corner, seed), f".include {resonator}", f".include {netlist}"],
+        VDD1_LINE: [f"VDD1 VDD1 0 {vdd:.10g}"],
+        VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
+        EN_EDGE_LINE: [f"VEN EN 0 pwl(0 0 {EDGE:.10g} 0 {EDGE + enable.RISE:.10g} {vdd:.10g})"],
+        DUT_LINE: [f"XDUT {' '.join(bench_setup.nets)} {bench_setup.subckt}"],
+        PROBE_LINE: [f"wrdata {WAVEFORM} {' '.join(WAVES)}"],
+        PEAKS_LINE: peak_lines(bench_setup.probes),
+        MEASURES_LINE: measure_lines(),
+    }
+    return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
+
+
+def headroom_lines(devices):
+    lines = []
+    for name, model in devices:
+        inner = f"@n.xdut.{name.lower()}.{kit.INNER[model]}"
+        key = f"headroom_{name.lower()}"
+        lines += [f"let {key} = abs({inner}[vds]) - abs({inner}[vdss])", f'echo "{key} = $&{key}"']
+    source = f"@n.xdut.xmsrc.{kit.INNER[kit.PMOS]}"
+    return lines + [f"let isrc_ma = abs({source}[ids]) * 1e3", 'echo "isrc_ma = $&isrc_ma"']
+
+
+def bias_deck(bench, netlist, subckt, corner, vdd, vp, vg, devices, seed=None):
+    swaps = {
+        VDD1_LINE: [*models(corner, seed), f".include {netlist}", f"VDD1 VDD1 0 {vdd:.10g}"],
+        VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
+        EN_HIGH_LINE: [f"VEN EN 0 {vdd:.10g}"],
+        DUT_LINE: [f"XDUT XI XO EN VDD1 VDD 0 {subckt}"],
+        VP_LINE: [f"VPF xdut.vp 0 {vp:.10g}"],
+        VG_LINE: [f"VGF xdut.vg 0 {vg:.10g}"],
+        HEADROOM_LINE: headroom_lines(devices),
+    }
+    return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
+
+
+def detector_deck(bench, netlist, subckt, corner, resonator, vdd, amplitude, seed=None):
+    swaps = {
+        RESONATOR_LINE: [*models(corner, seed), f".include {resonator}", f".include {netlist}"],
+        VDD1_LINE: [f"VDD1 VDD1 0 {vdd:.10g}"],
+        VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
+        EN_HIGH_LINE: [f"VEN EN 0 {vdd:.10g}"],
+        DUT_LINE: [f"XDUT XI XO EN VDD1 VDD 0 {subckt}"],
+        BURST_LINE: [f"VBURST DRIVE 0 sin(0 {amplitude:.10g} {{fs}} {BURST:.10g})"],
+    }
+    return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
+
+
+# figures
+
+def motional_capacitance(resonator):
+    """C_m of the resonator include, from its .param line."""
+    for line in Path(resonator).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".param", "cm"] and len(words) == 4 and words[2] == "=":
+            try:
+                return float(words[3])
+            except ValueError:
+                break
+    raise AmplitudeError(f"{resonator}: no .param cm = VALUE line")
+
+
+def echoed(folder, names):
+    try:
+        return spice.echoed(Path(folder) / OUTPUT, names)
+    except spice.SpiceError as error:
+        raise AmplitudeError(f"{folder}: {error}") from None
+
+
+def read(path, vectors, stop):
+    try:
+        return envelope.read_waveform(path, vectors, stop)
+    except spice.SpiceError as error:
+        raise AmplitudeError(str(error)) from None
+
+
+def loop_figures(corner, seed, time, waves, peaks):
+    """Settled and peak motional current, swings, time to 90 %, supply and bias of one run."""
+    start = EDGE
+    middles, current = envelope.cycle_amplitude(time, waves["im"], PERIOD, start)
+    found = envelope.settled_value(middles, current, WINDOW_CYCLES, BAND)
+    peak = envelope.envelope_peak(middles, current, found.value)
+
+    # swing of each pin and the later of their 90 % times
+    swings, times, unsettled = {}, [], {}
+    if not found.settled:
+        unsettled["Im"] = found.deviation
+    for pin in PINS:
+        pin_middles, swing = envelope.cycle_envelope(time, waves[f"v({pin.lower()})"], PERIOD, start)
+        pin_found = envelope.settled_value(pin_middles, swing, WINDOW_CYCLES, BAND)
+        swings[pin] = pin_found.least
+        times.append(envelope.time_to_fraction(pin_middles, swing, pin_found.value, EDGE))
+        if not pin_found.settled:
+            unsettled[pin] = pin_found.deviation
+    window = WINDOW_CYCLES * PERIOD
+    means = {name: envelope.settled_mean(time, waves[vector], window) for name, vector in MEANS.items()}
+    worst = max(unsettled, key=unsettled.get) if unsettled else "Im"
+    return Loop(corner, seed, found.value, envelope.largest_magnitude(waves["im"]), peak.overshoot, swings,
+                max(times), envelope.settled_mean(time, waves["idd1"], CURRENT_WINDOW),
+                envelope.step_peak(time, waves["idd1"]), means, enable.largest(peaks), not unsettled,
+                unsettled.get(worst, found.deviation), settled_by=worst)
+
+
+def cross_check(loop, measured, cm):
+    """Differences between the figures of the waveform and ngspice's own measures; a list of the ones too large.
+
+    The motional current is checked against the charge of C_m, i = omega C_m V, and
+    the swings against the peak-to-peak of the whole final window, which the
+    least cycle can only lie below. A run that has not settled is a miss of its
+    own, and only its peak is checked.
+    """
+    omega = 2 * np.pi / PERIOD
+    pairs = (("peak motional current", loop.im_peak, max(abs(measured["check_im_max"]), abs(measured["check_im_min"]))),
+             ("settled motional current", loop.im_settled, omega * cm * measured["check_cm_pp"] / 2),
+             ("XI swing", loop.swings["XI"], measured["check_xi_pp"]),
+             ("XO swing", loop.swings["XO"], measured["check_xo_pp"]),
+             ("settled I(VDD1)", loop.idd1, measured["check_idd1"]))
+    if not loop.settled:
+        pairs = pairs[:1]
+    found = []
+    for name, value, check in pairs:
+        if not (np.isfinite(check) and check != 0):
+            found.append(f"{name}: ngspice measured {check!r}")
+        elif abs(value / check - 1) > CHECK_TOLERANCE:
+            found.append(f"{name}: {value:.5g} from the waveform, {check:.5g} from ngspice "
+                         f"({value / check - 1:+.2%}, at most {CHECK_TOLERANCE:.0%})")
+    return found
+
+
+def attack_time(time, pk, burst=BURST, window=ATTACK_WINDOW, fraction=ATTACK_FRACTION):
+    """Time from the burst to the moment PK has covered the fraction of its fall."""
+    before = time < burst
+    if before.sum() < 2 or time[-1] - burst < 2 * window:
+        raise AmplitudeError(f"the detector run of {time[-1] * 1e9:.4g} ns does not hold the burst at "
+                             f"{burst * 1e9:g} ns and a final window of {window * 1e9:g} ns")
+    initial = float(pk[before][-1])
+    final = enable.final_value(time, pk, window)
+    fall = initial - final
+    if not fall > 0:
+        raise AmplitudeError(f"PK does not fall after the burst ({initial:.4f} V before, {final:.4f} V after)")
+    target = initial - fraction * fall
+    after = np.flatnonzero((time >= burst) & (pk <= target))
+    if after.size == 0:
+        raise AmplitudeError(f"PK never covers {fraction:.0%} of its fall")
+    index = int(after[0])
+    if index == 0 or time[index - 1] < burst:
+        return float(time[index] - burst)
+    ratio = (pk[index - 1] - target) / (pk[index - 1] - pk[index])
+    return float(time[index - 1] + ratio * (time[index] - time[index - 1]) - burst)
+
+
+def misses(loop):
+    found = []
+    if not loop.settled:
+        found.append(f"the {loop.settled_by} envelope has not settled, {loop.deviation:.2%} off its mean over the "
+                     f"last {WINDOW_CYCLES} cycles (band {BAND:.0%})")
+    if loop.im_peak > TARGETS["im_peak_a"]:
+        found.append(f"peak motional current {loop.im_peak * 1e3:.3f} mA, target {TARGETS['im_peak_a'] * 1e3:g} mA")
+    pin, swing = loop.smaller
+    if swing < TARGETS["swing_v"]:
+        found.append(f"swing {swing * 1e3:.1f} mVpp on {pin}, target {TARGETS['swing_v'] * 1e3:g} mVpp")
+    if loop.overshoot > TARGETS["overshoot"]:
+        found.append(f"overshoot {loop.overshoot:.2%}, target {TARGETS['overshoot']:.0%}")
+    if loop.t90 > TARGETS["t90_s"]:
+        found.append(f"90 % of the envelope {loop.t90 * 1e6:.3f} us after EN, target {TARGETS['t90_s'] * 1e6:g} us")
+    if loop.gate.value > TARGETS["gate_v"]:
+        found.append(f"{loop.gate.value:.3f} V across {loop.gate.device} {loop.gate.pair}, "
+                     f"target {TARGETS['gate_v']:g} V")
+    for device, value in loop.headroom.items():
+        if value < 0:
+            found.append(f"{device} {value * 1e3:+.1f} mV out of saturation at the settled bias")
+    return found
+
+
+# runs
+
+def stack_devices(netlist, subckt):
+    try:
+        core = read_subcircuit(netlist, subckt)
+    except NetlistError as error:
+        raise AmplitudeError(str(error)) from None
+    devices = []
+    for name in HEADROOM_DEVICES:
+        device = core.devices.get(name.upper()) or core.devices.get(name)
+        if device is None or device.model not in kit.INNER:
+            raise AmplitudeError(f"{netlist}: {subckt} has no MOS {name}")
+        devices.append((name, device.model))
+    return devices
+
+
+def simulate(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngspice="ngspice", benches=None):
+    """Kicked transient, then the settled bias, of one corner or mismatch sample."""
+    benches = cellbench.bench_folder(benches)
+    netlist, resonator = Path(netlist).resolve(), Path(resonator).resolve()
+    if not resonator.is_file():
+        raise AmplitudeError(f"{resonator}: no resonator include (run make models)")
+    try:
+        bench_setup = enable.setup(netlist, subckt)
+        init = kit.spiceinit()
+    except (enable.EnableError, kit.KitError) as error:
+        raise AmplitudeError(str(error)) from None
+    devices = stack_devices(netlist, subckt)
+    folder = Path(folder)
+    start = clock.monotonic()
+
+    # transient with the resonator
+    deck = transient_deck(benches / TRANSIENT_BENCH, netlist, bench_setup, corner, resonator, vdd, seed)
+    spice.run(deck, folder / "transient", ngspice, init=init, error=AmplitudeError)
+    time, waves = read(folder / "transient" / WAVEFORM, list(WAVES), STOP)
+    values = echoed(folder / "transient", [f"peak{number}" for number in range(len(bench_setup.probes))] +
+                    list(CHECKS))
+    peaks = [enable.GatePeak(values[f"peak{number}"], probe.device, probe.pair)
+             for number, probe in enumerate(bench_setup.probes)]
+    try:
+        loop = loop_figures(corner.name, seed, time, waves, peaks)
+    except envelope.EnvelopeError as error:
+        raise AmplitudeError(f"{folder / 'transient'}: {error}") from None
+    disagreements = cross_check(loop, values, motional_capacitance(resonator))
+    if disagreements:
+        raise AmplitudeError(f"{folder / 'transient'}: the waveform and ngspice disagree: {'; '.join(disagreements)}")
+
+    # operating point at the settled VP and VG
+    deck = bias_deck(benches / BIAS_BENCH, netlist, subckt, corner, vdd, loop.means["VP"], loop.means["VG"], devices,
+                     seed)
+    spice.run(deck, folder / "bias", ngspice, init=init, error=AmplitudeError)
+    figures = echoed(folder / "bias", [f"headroom_{name.lower()}" for name, _ in devices])
+    loop.headroom = {name: figures[f"headroom_{name.lower()}"] for name, _ in devices}
+    loop.seconds = clock.monotonic() - start
+    loop.misses = misses(loop)
+    return loop
+
+
+def detector(netlist, subckt, corner, resonator, folder, amplitude=BURST_AMPLITUDE, vdd=1.2, ngspice="ngspice",
+             benches=None):
+    """Attack time of the detector at one corner, in s."""
+    benches = cellbench.bench_folder(benches)
+    netlist, resonator = Path(netlist).resolve(), Path(resonator).resolve()
+    deck = detector_deck(benches / DETECTOR_BENCH, netlist, subckt, corner, resonator, vdd, amplitude)
+    try:
+        init = kit.spiceinit()
+    except kit.KitError as error:
+        raise AmplitudeError(str(error)) from None
+    spice.run(deck, folder, ngspice, init=init, error=AmplitudeError)
+    time, waves = read(Path(folder) / DETECTOR_WAVEFORM, ["v(xdut.pk)", "v(xi)"], BURST_STOP)
+    return attack_time(time, waves["v(xdut.pk)"])
+
+
+# verdict and report
+
+def key(loop):
+    return loop.label
+
+
+def checks(loops, attacks):
+    found = [pending.Check(key(loop), not loop.misses, f"{loop.label}: {'; '.join(loop.misses)}", loop.label)
+             for loop in loops]
+    for corner, value in attacks.items():
+        found.append(pending.Check(f"attack:{corner}", value <= TARGETS["attack_s"],
+                                   f"{corner}: detector attack {value * 1e9:.2f} ns, "
+                                   f"target {TARGETS['attack_s'] * 1e9:g} ns", corner))
+    return found
+
+
+HEAD = ("run", "Im mA", "peak mA", "over %", "XI mVpp", "XO mVpp", "t90 us", "I(VDD1) mA", "peak I(VDD1) mA",
+        "VP V", "VBN V", "VBP V", "M1 mV", "M1C mV", "M2 mV", "M2C mV", "source mV", "most V", "device", "verdict")
+
+
+def row(loop):
+    return (loop.label, f"{loop.im_settled * 1e3:.4f}", f"{loop.im_peak * 1e3:.4f}", f"{loop.overshoot * 100:.2f}",
+            f"{loop.swings['XI'] * 1e3:.1f}", f"{loop.swings['XO'] * 1e3:.1f}", f"{loop.t90 * 1e6:.3f}",
+            f"{loop.idd1 * 1e3:.4f}", f"{loop.idd1_peak * 1e3:.3f}", f"{loop.means['VP']:.4f}",
+            f"{loop.means['VBN']:.4f}", f"{loop.means['VBP']:.4f}",
+            *(f"{loop.headroom[name] * 1e3:+.1f}" for name in HEADROOM_DEVICES), f"{loop.gate.value:.3f}",
+            f"{loop.gate.device} {loop.gate.pair}", "pass" if not loop.misses else "miss")
+
+
+def extremes(loops):
+    """Lines naming the run at each end of every figure."""
+    figures = (("settled motional current", lambda loop: loop.im_settled, 1e3, "mA"),
+               ("peak motional current", lambda loop: loop.im_peak, 1e3, "mA"),
+               ("overshoot", lambda loop: loop.overshoot, 100, "%"),
+               ("smaller swing", lambda loop: loop.smaller[1], 1e3, "mVpp"),
+               ("time to 90 %", lambda loop: loop.t90, 1e6, "us"),
+               ("settled I(VDD1)", lambda loop: loop.idd1, 1e3, "mA"),
+               ("peak I(VDD1)", lambda loop: loop.idd1_peak, 1e3, "mA"),
+               ("settled VP", lambda loop: loop.means["VP"], 1, "V"),
+               ("least headroom", lambda loop: min(loop.headroom.values()), 1e3, "mV"),
+               ("largest device voltage", lambda loop: loop.gate.value, 1, "V"))
+    lines = []
+    for title, value, scale, unit in figures:
+        low = min(loops, key=value)
+        high = max(loops, key=value)
+        lines.append(f"{title}: {value(low) * scale:.4g} {unit} at {low.label} to {value(high) * scale:.4g} {unit} "
+                     f"at {high.label}")
+    return lines
+
+
+def summary(loops, attacks, lines, failed, netlist):
+    runs = {}
+    for loop in loops:
+        runs[loop.label] = {
+            "corner": loop.corner, "seed": loop.seed, "im_settled_a": loop.im_settled, "im_peak_a": loop.im_peak,
+            "overshoot": loop.overshoot, "swing_v": loop.swings, "t90_s": loop.t90, "idd1_a": loop.idd1,
+            "idd1_peak_a": loop.idd1_peak, "means_v": loop.means, "headroom_v": loop.headroom,
+            "gate_v": loop.gate.value, "gate_device": loop.gate.device, "gate_pair": loop.gate.pair,
+            "settled": loop.settled, "deviation": loop.deviation, "settled_by": loop.settled_by, "run_s": loop.seconds, "misses": loop.misses}
+    return {"netlist": str(netlist), "targets": TARGETS, "window_cycles": WINDOW_CYCLES, "band": BAND,
+            "runs": runs, "attack_s": attacks, "verdict": lines, "failed": failed}
+
+
+def run(arguments):
+    start = clock.monotonic()
+    try:
+        corners = kit.select_corners(arguments.corners)
+        sampled = kit.select_corners(arguments.sample_corners) if arguments.samples else []
+        listed = pending.rows(project.path((arguments.pending,)), PENDING_KEY, AmplitudeError)
+        netlist = project.file((arguments.netlist,))
+        include = project.file((arguments.resonators, RESONATOR))
+        folder = project.path((arguments.folder,))
+        seeds = cellbench.seeds(arguments.samples, arguments.seed_base)
+        plan = [(corner, None) for corner in corners] + [(corner, seed) for corner in sampled for seed in seeds]
+        print(f"{arguments.subckt} from {arguments.netlist}: {len(corners)} corners and {len(seeds)} samples at "
+              f"{len(sampled)} corners, {arguments.workers} workers, {STOP * 1e6:g} us runs", flush=True)
+
+        # detector bursts first, they are short
+        jobs = [(f"detector {corner.name}", lambda corner=corner: detector(
+            netlist, arguments.subckt, corner, include, folder / "detector" / corner.name))
+            for corner in (corners if arguments.detector else [])]
+        jobs += [(corner.name if seed is None else f"{corner.name} seed {seed}",
+                  lambda corner=corner, seed=seed: simulate(
+                      netlist, arguments.subckt, corner, include,
+                      folder / (corner.name if seed is None else f"{corner.name}-seed{seed}"), seed))
+                 for corner, seed in plan]
+        done = cellbench.run_all(jobs, arguments.workers, describe, log=lambda line: print(line, flush=True))
+    except (kit.KitError, AmplitudeError, cellbench.CellBenchError, project.ProjectError,
+            pending.PendingError) as error:
+        print(f"eggtimer amplitude: {error}", file=sys.stderr)
+        print("amplitude: FAIL")
+        return 1
+    attacks = {corner.name: value for corner, value in zip(corners if arguments.detector else [], done)}
+    loops = done[len(attacks):]
+
+    # one row per run, the ends of every figure, the verdict
+    print_table([HEAD] + [row(loop) for loop in loops])
+    for line in extremes(loops):
+        print(line)
+    if attacks:
+        print_table([("corner", "attack ns")] + [(name, f"{value * 1e9:.2f}") for name, value in attacks.items()])
+        slowest = max(attacks, key=attacks.get)
+        print(f"slowest detector attack: {attacks[slowest] * 1e9:.2f} ns at {slowest}, "
+              f"target {TARGETS['attack_s'] * 1e9:g} ns")
+    lines, failed = pending.verdict(checks(loops, attacks), listed, PENDING_KEY, MISS, uncovered_fails=False)
+    for line in lines:
+        print(line)
+    path = folder / SUMMARY
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary(loops, attacks, lines, failed, netlist), indent=2) + "\n")
+    print(f"summary written to {path}, {clock.monotonic() - start:.0f} s")
+    print("amplitude: FAIL" if failed else "amplitude: PASS")
+    return 1 if failed else 0
+
+
+def describe(result):
+    if isinstance(result, Loop):
+        return (f"Im {result.im_settled * 1e3:.3f} mA, peak {result.im_peak * 1e3:.3f} mA, "
+                f"t90 {result.t90 * 1e6:.3f} us, {result.seconds:.0f} s")
+    return f"attack {result * 1e9:.2f} ns"
+
+
+def add_parser(commands):
+    parser = commands.add_parser("amplitude", help="kicked EN transient of the cascoded core with its amplitude loop")
+    parser.add_argument("--netlist", default=cellbench.NETLIST)
+    parser.add_argument("--subckt", default=cellbench.SUBCKT)
+    parser.add_argument("--corners", help="comma-separated corner names, all locked corners by default")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples at each sample corner")
+    parser.add_argument("--sample-corners", default="typical,ff_wcs_hot")
+    parser.add_argument("--seed-base", type=int, default=cellbench.SEED_BASE)
+    parser.add_argument("--no-detector", dest="detector", action="store_false",
+                        help="leave out the detector bursts")
+    parser.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)
+    parser.add_argument("--folder", default="build/benches/amplitude", help="run folders and the summary")
+    parser.add_argument("--resonators", default="build/resonators", help="folder of the resonator includes")
+    parser.add_argument("--pending", default="/".join(project.PENDING))
+    parser.set_defaults(run=run)
+    return parser

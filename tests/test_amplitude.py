@@ -1,0 +1,266 @@
+"""Amplitude loop bench"""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from eggtimer import amplitude, cellbench, enable, kit, pending, project
+
+PERIOD = amplitude.PERIOD
+ROOT = project.root()
+
+
+def carrier(envelope_of, stop=amplitude.STOP, samples=40, offset=0.0, phase=0.0):
+    """Time and a 1.05 GHz sine whose amplitude follows envelope_of(time), on uneven steps."""
+    count = int(stop / PERIOD * samples)
+    steps = np.full(count, stop / count) * (1 + 0.3 * np.sin(np.arange(count) * 0.7))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time *= stop / time[-1]
+    return time, offset + envelope_of(time) * np.sin(2 * np.pi * time / PERIOD + phase)
+
+
+def rising(final, tau=100e-9, start=amplitude.EDGE + 20e-9, overshoot=0.0):
+    """Exponential rise to final after start, with an optional bump of the given height near 600 ns."""
+    def envelope_of(time):
+        grown = final * np.clip(1 - np.exp(-(time - start) / tau), 0, None)
+        return grown * (1 + overshoot * np.exp(-((time - 600e-9) / 60e-9) ** 2))
+    return envelope_of
+
+
+def waves(im=1.1e-3, xi=0.38, xo=0.21, tau=100e-9, overshoot=0.0):
+    time, current = carrier(rising(im, tau, overshoot=overshoot))
+    _, pin_i = carrier(rising(xi, tau, overshoot=overshoot), offset=0.5)
+    _, pin_o = carrier(rising(xo, tau, overshoot=overshoot), offset=0.45, phase=np.pi)
+    flat = np.ones_like(time)
+    return time, {"v(xi)": pin_i, "v(xo)": pin_o, "im": current, "idd1": 3.5e-4 * flat, "idd": 1e-6 * flat,
+                  "v(xdut.vp)": 0.79 * flat, "v(xdut.vg)": 0.7 * flat, "v(xdut.vbn)": 0.48 * flat,
+                  "v(xdut.vbp)": 0.08 * flat}
+
+
+def peaks(value=1.2):
+    return [enable.GatePeak(value, "XM2", "g-b"), enable.GatePeak(0.5, "XM1", "g-s")]
+
+
+def loop(**changes):
+    found = amplitude.Loop("typical", None, 1.1e-3, 1.12e-3, 0.02, {"XI": 0.76, "XO": 0.42}, 1.1e-6, 3.5e-4,
+                           9e-4, {"VP": 0.79, "VG": 0.7, "VBN": 0.48, "VBP": 0.08}, enable.GatePeak(1.25, "XM2", "g-b"),
+                           True, 0.002, headroom={name: 0.05 for name in amplitude.HEADROOM_DEVICES})
+    for name, value in changes.items():
+        setattr(found, name, value)
+    return found
+
+
+# figures of a synthetic run against the hand calculation
+
+def test_loop_figures_give_back_a_known_start():
+    print("synthetic start: 1.1 mA settled, 760 and 420 mVpp, tau 100 ns from 30 ns")
+    time, signals = waves()
+    found = amplitude.loop_figures("typical", None, time, signals, peaks())
+    assert found.im_settled == pytest.approx(1.1e-3, rel=2e-3)
+    assert found.im_peak == pytest.approx(1.1e-3, rel=2e-3)
+    assert found.swings["XI"] == pytest.approx(0.76, rel=3e-3)
+    assert found.swings["XO"] == pytest.approx(0.42, rel=3e-3)
+    assert found.smaller == ("XO", found.swings["XO"])
+
+    # 90 % of an exponential lies tau ln 10 after its start, which is 20 ns after EN
+    assert found.t90 == pytest.approx(20e-9 + 100e-9 * math.log(10), abs=1.5e-9)
+    assert found.idd1 == pytest.approx(3.5e-4)
+    assert found.means["VP"] == pytest.approx(0.79)
+    assert found.gate == enable.GatePeak(1.2, "XM2", "g-b")
+    assert found.settled
+
+
+def test_overshoot_is_read_from_the_envelope_peak():
+    time, signals = waves(overshoot=0.04)
+    found = amplitude.loop_figures("typical", None, time, signals, peaks())
+
+    # the bump sits on a rise that is 570 ns old, so the crest is 1.04 (1 - exp(-5.7))
+    crest = 1.04 * (1 - math.exp(-5.7))
+    assert found.overshoot == pytest.approx(crest - 1, abs=1e-3)
+    assert found.im_peak == pytest.approx(1.1e-3 * crest, rel=3e-3)
+
+
+@pytest.mark.parametrize("xi, xo, pin", [(0.30, 0.42, "XI"), (0.42, 0.30, "XO")])
+def test_the_smaller_swing_is_picked_in_both_orders(xi, xo, pin):
+    time, signals = waves(xi=xi / 2, xo=xo / 2)
+    found = amplitude.loop_figures("typical", None, time, signals, peaks())
+    assert found.smaller[0] == pin
+    assert found.smaller[1] == pytest.approx(min(xi, xo), rel=3e-3)
+
+
+def test_an_envelope_still_growing_is_not_settled():
+    time, signals = waves(tau=1.5e-6)
+    found = amplitude.loop_figures("typical", None, time, signals, peaks())
+    assert not found.settled
+    assert any("not settled" in text for text in amplitude.misses(found))
+
+
+def test_a_pin_that_wanders_is_not_settled_though_the_current_is():
+    time, signals = waves()
+    signals["v(xo)"] = signals["v(xo)"] * (1 + 0.03 * np.sin(2 * np.pi * time / 190e-9))
+    found = amplitude.loop_figures("typical", None, time, signals, peaks())
+    assert not found.settled and found.settled_by == "XO"
+    assert found.deviation > 0.02
+    assert amplitude.cross_check(found, measured(swing_xo=0.6), 1.2748e-15) == []
+
+
+def test_a_truncated_waveform_fails(tmp_path):
+    time, signals = waves()
+    path = tmp_path / amplitude.WAVEFORM
+    cut = time < amplitude.STOP / 2
+    columns = [time[cut]] + [signals[name][cut] for name in amplitude.WAVES]
+    path.write_text(" ".join(["time", *amplitude.WAVES]) + "\n" +
+                    "\n".join(" ".join(f"{value:.10g}" for value in row) for row in zip(*columns)) + "\n")
+    with pytest.raises(amplitude.AmplitudeError, match="ended early"):
+        amplitude.read(path, list(amplitude.WAVES), amplitude.STOP)
+    with pytest.raises(amplitude.AmplitudeError, match="no waveform"):
+        amplitude.read(tmp_path / "none.txt", list(amplitude.WAVES), amplitude.STOP)
+
+
+# targets, each just past its limit
+
+@pytest.mark.parametrize("name, over, under, text", [
+    ("im_peak", 1.3501e-3, 1.3499e-3, "peak motional current"),
+    ("overshoot", 0.0501, 0.0499, "overshoot"),
+    ("t90", 1.5001e-6, 1.4999e-6, "90 %"),
+])
+def test_each_target_fails_just_past_its_limit(name, over, under, text):
+    assert any(text in miss for miss in amplitude.misses(loop(**{name: over})))
+    assert not amplitude.misses(loop(**{name: under}))
+
+
+def test_the_swing_target_fails_just_below_350_mvpp():
+    assert any("swing 349.9 mVpp on XO" in miss for miss in amplitude.misses(loop(swings={"XI": 0.76, "XO": 0.3499})))
+    assert any("on XI" in miss for miss in amplitude.misses(loop(swings={"XI": 0.3499, "XO": 0.76})))
+    assert not amplitude.misses(loop(swings={"XI": 0.3501, "XO": 0.76}))
+
+
+def test_device_voltage_and_headroom_targets():
+    assert any("XM2 g-b" in miss for miss in amplitude.misses(loop(gate=enable.GatePeak(1.3201, "XM2", "g-b"))))
+    assert not amplitude.misses(loop(gate=enable.GatePeak(1.3199, "XM2", "g-b")))
+    headroom = {name: 0.05 for name in amplitude.HEADROOM_DEVICES}
+    headroom["XMSRC"] = -0.0001
+    assert any("XMSRC -0.1 mV" in miss for miss in amplitude.misses(loop(headroom=headroom)))
+    headroom["XMSRC"] = 0.0
+    assert not amplitude.misses(loop(headroom=headroom))
+
+
+def test_attack_target_is_a_check_of_its_own():
+    found = amplitude.checks([loop()], {"ss_wcs_hot": 30.01e-9, "typical": 29.99e-9})
+    assert [(check.key, check.passes) for check in found] == [
+        ("typical", True), ("attack:ss_wcs_hot", False), ("attack:typical", True)]
+
+
+# extremes pick the right run in both orders
+
+def test_extremes_name_both_ends_in_both_orders():
+    low, high = loop(im_settled=1.0e-3), loop(im_settled=1.2e-3)
+    low.corner, high.corner = "ss_wcs_cold", "ff_wcs_hot"
+    for order in ([low, high], [high, low]):
+        line = amplitude.extremes(order)[0]
+        assert line == "settled motional current: 1 mA at ss_wcs_cold to 1.2 mA at ff_wcs_hot"
+
+
+# attack time against the hand calculation of an exponential fall
+
+def fall(tau, stop=amplitude.BURST_STOP):
+    time = np.linspace(0, stop, 20001)
+    pk = np.where(time < amplitude.BURST, 1.0, 0.7 + 0.3 * np.exp(-(time - amplitude.BURST) / tau))
+    return time, pk
+
+
+@pytest.mark.parametrize("tau", [5e-9, 12e-9])
+def test_attack_of_an_exponential_is_tau_ln_10(tau):
+    time, pk = fall(tau)
+    assert amplitude.attack_time(time, pk) == pytest.approx(tau * math.log(10), rel=2e-3)
+
+
+def test_attack_refuses_a_rise_and_a_short_run():
+    time, pk = fall(5e-9)
+    with pytest.raises(amplitude.AmplitudeError, match="does not fall"):
+        amplitude.attack_time(time, 2 - pk)
+    with pytest.raises(amplitude.AmplitudeError, match="does not hold the burst"):
+        amplitude.attack_time(time[time < 120e-9], pk[time < 120e-9])
+
+
+# cross-check with ngspice's own measures
+
+def measured(current=1.1e-3, swing_xi=0.77, swing_xo=0.425, idd1=3.5e-4, cm=1.2748e-15):
+    omega = 2 * np.pi / PERIOD
+    return {"check_im_max": 1.12e-3, "check_im_min": -1.119e-3, "check_cm_pp": 2 * current / (omega * cm),
+            "check_xi_pp": swing_xi, "check_xo_pp": swing_xo, "check_idd1": idd1}
+
+
+def test_cross_check_passes_a_consistent_run_and_catches_a_factor_of_two():
+    assert amplitude.cross_check(loop(), measured(), 1.2748e-15) == []
+    found = amplitude.cross_check(loop(im_settled=2.2e-3), measured(), 1.2748e-15)
+    assert len(found) == 1 and "settled motional current" in found[0]
+    found = amplitude.cross_check(loop(swings={"XI": 0.42, "XO": 0.76}), measured(), 1.2748e-15)
+    assert [text.split(":")[0] for text in found] == ["XI swing", "XO swing"]
+    found = amplitude.cross_check(loop(), dict(measured(), check_idd1=float("nan")), 1.2748e-15)
+    assert found == ["settled I(VDD1): ngspice measured nan"]
+
+
+def test_motional_capacitance_is_read_from_the_include(tmp_path):
+    path = tmp_path / "resonator.inc"
+    path.write_text(".param fs = 1050000000\n.param cm = 1.2748203219e-15\n")
+    assert amplitude.motional_capacitance(path) == pytest.approx(1.2748203219e-15)
+    path.write_text(".param cm = twelve\n")
+    with pytest.raises(amplitude.AmplitudeError, match="no .param cm"):
+        amplitude.motional_capacitance(path)
+
+
+# decks
+
+def test_the_transient_deck_holds_every_probe_peak_and_measure():
+    netlist = ROOT / cellbench.NETLIST
+    bench_setup = enable.setup(netlist, cellbench.SUBCKT)
+    corner = kit.corner_named("typical")
+    deck = amplitude.transient_deck(ROOT / "benches" / amplitude.TRANSIENT_BENCH, netlist, bench_setup, corner,
+                                    ROOT / cellbench.INCLUDE, 1.2)
+    assert deck.count("vecmax(abs(") == len(bench_setup.probes)
+    assert all(f'echo "{name} = $&{name}"' in deck for name in amplitude.CHECKS)
+    assert "VKICK MK XO pwl(0 0 30n 0 30.1n 50m)" in deck
+    assert "{" + "probes}" not in deck
+    sample = amplitude.transient_deck(ROOT / "benches" / amplitude.TRANSIENT_BENCH, netlist, bench_setup, corner,
+                                      ROOT / cellbench.INCLUDE, 1.2, seed=7)
+    assert "mos_tt_mismatch" in sample and ".option seed=7" in sample
+
+
+def test_the_bias_deck_holds_vp_and_vg():
+    netlist = ROOT / cellbench.NETLIST
+    devices = amplitude.stack_devices(netlist, cellbench.SUBCKT)
+    assert [name for name, _ in devices] == list(amplitude.HEADROOM_DEVICES)
+    deck = amplitude.bias_deck(ROOT / "benches" / amplitude.BIAS_BENCH, netlist, cellbench.SUBCKT,
+                               kit.corner_named("typical"), 1.2, 0.79, 0.7, devices)
+    assert "VPF xdut.vp 0 0.79" in deck and "VGF xdut.vg 0 0.7" in deck
+    assert 'echo "headroom_xmsrc = $&headroom_xmsrc"' in deck
+
+
+def test_a_core_without_the_source_is_refused(tmp_path):
+    netlist = tmp_path / "core.spice"
+    text = (ROOT / cellbench.NETLIST).read_text().replace("XMSRC ", "XMSWAP ")
+    netlist.write_text(text)
+    with pytest.raises(amplitude.AmplitudeError, match="no MOS XMSRC"):
+        amplitude.stack_devices(netlist, cellbench.SUBCKT)
+
+
+# one real burst, the attack time against the first sample past 90 %
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
+def test_detector_attack_matches_the_first_sample_past_the_target(tmp_path):
+    print("detector burst at typical, about 10 s")
+    corner = kit.corner_named("typical")
+    folder = tmp_path / "detector"
+    value = amplitude.detector(ROOT / cellbench.NETLIST, cellbench.SUBCKT, corner, ROOT / cellbench.INCLUDE, folder)
+    time, signals = amplitude.read(folder / amplitude.DETECTOR_WAVEFORM, ["v(xdut.pk)", "v(xi)"],
+                                   amplitude.BURST_STOP)
+    pk = signals["v(xdut.pk)"]
+    initial = pk[time < amplitude.BURST][-1]
+    final = enable.final_value(time, pk, amplitude.ATTACK_WINDOW)
+    target = initial - 0.9 * (initial - final)
+    crossing = time[np.flatnonzero((time >= amplitude.BURST) & (pk <= target))[0]]
+    assert value == pytest.approx(crossing - amplitude.BURST, abs=40e-12)
+    assert 2e-9 < value < 30e-9
