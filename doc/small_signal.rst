@@ -28,7 +28,7 @@ It sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process a
    * - L and finger width
      - 0.13, 0.2, 0.35 and 0.5 um, each with 2, 5 and 10 um fingers
    * - further L and finger width
-     - 0.13 um with 1 um fingers, and nMOS 4 um with one 0.15 um finger (M3)
+     - 0.13 um with 1 um fingers, nMOS 4 um with one 0.15 um finger (M3), and pMOS 0.3 um with 5 um fingers (the header source XMSRC) or one 4 um finger (the swing detector XMD)
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,7 @@ PSP's cgd leaves out the gate-drain overlap, which is almost all of C_gd, so the
    * - cgdol
      - 18.2 fF
 
-Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread, and writes binary raw files that are read and then deleted. Corners that differ only in their MIM and resistor corners (ss_wcs_cold and ss_bcs_cold, for example) share one MOS sweep, because those sections of the model files set no MOS parameter. tests/test_gmid.py holds the shared tables equal, bit for bit, to a sweep of either corner alone. The 12 locked corners therefore need 9 MOS sweeps and 264 ngspice runs. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
+Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread, and writes binary raw files that are read and then deleted. Corners that differ only in their MIM and resistor corners (ss_wcs_cold and ss_bcs_cold, for example) share one MOS sweep, because those sections of the model files set no MOS parameter. tests/test_gmid.py holds the shared tables equal, bit for bit, to a sweep of either corner alone. The 12 locked corners therefore need 9 MOS sweeps and 282 ngspice runs. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
 
 Bias point
 ----------
@@ -98,9 +98,35 @@ design/pierce_cascode.spice has the same pins as the plain core and makes its ow
      - XCBN (VBN to VSS), XCBP (VBP to VP)
      - VBN, VBP
 
+The header of the drawn core is the current source XMSRC (VP, VG, VDD1, VDD1), not a switch. Its gate VG is the diode node of a 1:40 mirror whose reference is set by an rppd resistor, which the MOS tables do not hold. The tool therefore takes VG from ngspice. eggtimer analyse runs one DC sweep of V_DD1 from 0.4 V to 1.32 V in 20 mV steps for each corner, with EN and VDD at 1.2 V, in its own folder under build/header (--op-folder) with one thread. The sweep gives V_DD1 - V_G and the voltages of DG and PK, and the tool interpolates them linearly at the V_DD1 of each solution, so the V_DD1 searches follow the reference as well. The bias solver then takes the table current of XMSRC at that gate drive like any other device. This covers the triode case at the slow and typical corners (V_G of 0.59 V to 0.67 V) and the saturated source at the fast corners. The amplitude control injects almost no current into VG at the quiescent point, so it needs no model of its own. A core with XMSRC but without such a sweep is refused, and so is a sweep that is missing, garbled, off its V_DD1 grid or has a node outside the rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - nets
+     - in the model
+   * - XMSRC (pMOS 200/0.3 um, 40 fingers)
+     - VP, VG, VDD1, VDD1
+     - table current at the swept gate drive, g_ds and capacitances on VP, gate at AC ground
+   * - XCVP (cap_cmim, 81 um)
+     - VP to VSS
+     - cap_cmim table
+   * - XCC (cap_cmim, 4.2 um)
+     - XI to DG
+     - cap_cmim table
+   * - XMD (pMOS 4/0.3 um)
+     - VSS, DG, PK, PK
+     - gate capacitances on DG at the swept bias, source and drain at AC ground
+   * - XRG (rhigh 0.5/60 um)
+     - VB to DG
+     - conductance at res_typ from DG to AC ground
+
+XCC loads XI in series with the detector's gate. At typical the margin is 4.558 without XCC, 4.547 with the series model and 4.528 with XCC to ground, and at ss_wcs_hot 4.110, 4.084 and 4.011. The zin bench on netlist copies with XCC removed or tied to ground moves by the same amounts within 0.1 of a percent, so the series model is kept.
+
 The holds (XMHN, XMHR, XMHPN, XMHPP), the followers (XMFN, XMFP) and the start-pulse logic are off, or on VDD away from the modelled nodes, once EN is high and the pulse is over. They are named in the tool and left out of the model, and their nets are checked as well. Any other device on a modelled node is refused.
 
-The operating point is solved for all eleven node voltages together (VP, V_X, CN, CP, VR, CNR, CPR, VBN, CNB, VBP and CPB) by a damped Newton iteration on the table currents, with EN and VDD at 1.2 V. The header carries the core and the cell, so the current that the tool reports is the whole VDD1 current. The cell is self-biased and also balances with no current, with a replica cascode cut off (VBN at or below CNR, or VBP at or above CPR). The solver tries three starts near the biased state in turn and keeps the first biased solution. It never returns the state of no current. All three starts reach the same biased state, within 1 uV, at every locked corner from 0.4 V to 1.32 V (tests/test_bias_cell.py, test_every_start_reaches_one_biased_state), so the later starts are solved only where an earlier one fails or lands in the state of no current. Where no biased state is found, or its bias lies outside the tables, you get an error that names the corner and V_DD1.
+The operating point is solved for all eleven node voltages together (VP, V_X, CN, CP, VR, CNR, CPR, VBN, CNB, VBP and CPB) by a damped Newton iteration on the table currents, with EN and VDD at 1.2 V. The header carries the core and the cell, so the current that the tool reports is their current. The reference, the divider and the detector draw VDD1 current of their own (about 74 uA at typical), which the tool does not report. The cell is self-biased and also balances with no current, with a replica cascode cut off (VBN at or below CNR, or VBP at or above CPR). The solver tries three starts near the biased state in turn and keeps the first biased solution. It never returns the state of no current. All three starts reach the same biased state, within 1 uV, at every locked corner from 0.4 V to 1.32 V (tests/test_bias_cell.py, test_every_start_reaches_one_biased_state), so the later starts are solved only where an earlier one fails or lands in the state of no current. Where no biased state is found, or its bias lies outside the tables, you get an error that names the corner and V_DD1.
 
 Nodal admittance matrix
 -----------------------
@@ -117,7 +143,7 @@ The matrix is written once with sympy in eggtimer/pierce.py, turned into a numpy
    * - cascoded
      - XI, XO, VP, CN and CP (the cascode sources), VBN and VBP (the cascode gates)
    * - cascoded with its bias cell
-     - the cascoded nodes, and VR, CNR, CPR, CNB and CPB
+     - the cascoded nodes, and VR, CNR, CPR, CNB, CPB and DG (the swing detector's gate)
 
 Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. With gate sources (design/cascode_reference.spice and the sizing tool), each cascode gate has a decoupling capacitor to its rail and a fixed source conductance, so the matrix shows what a small decap costs. With an ideal source the gate node is tied to its rail. With the bias cell, every cell device is stamped with its own table values at its bias, and XCBN and XCBP are taken from the cap_cmim tables at their drawn size. The cell nodes are inner nodes, which the reduction to the port eliminates like the others.
 
@@ -147,7 +173,7 @@ The bound is found numerically on the core's own matrix. g_m and g_mb of every d
 
 The factor is scanned from 0 (the passive network) and then from 10^-6 to 10^6 in 5 % steps with 1 exactly on the grid, and the best step is refined between its neighbours by bounded minimisation. The bound can therefore never lie below the margin. A maximum at the end of the scan is an error, because the peak lies beyond it. A core that shows no negative resistance at any factor has no bound, and the report prints none. The bound is printed with the digits of the margin, so rounding never puts it below the margin.
 
-The two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) is the same maximum for the plain core only with g_ds = 0, no transcapacitance and VP at AC ground. It is kept in eggtimer/pierce.py as a hand check, and tests/test_pierce_model.py holds the numeric bound to it there within 1e-6. It is not printed, because g_ds and the inner nodes of a real core lie outside its assumptions. With its bias cell the cascoded core reaches a margin of 4.180 at ff_bcs_hot where the formula gives 3.91.
+The two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) is the same maximum for the plain core only with g_ds = 0, no transcapacitance and VP at AC ground. It is kept in eggtimer/pierce.py as a hand check, and tests/test_pierce_model.py holds the numeric bound to it there within 1e-6. It is not printed, because g_ds and the inner nodes of a real core lie outside its assumptions. With its bias cell and header source the cascoded core reaches a margin of 4.423 at ff_bcs_hot where the formula gives 3.94.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +187,15 @@ The two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) is the same maxim
      - 2.385 to 3.224
      - 1.07 to 3.38
    * - cascoded with its bias cell (design/pierce_cascode.spice)
-     - 4.180 to 4.686
-     - 4.231 to 4.801
-     - 0.76 to 1.33
+     - 4.084 to 4.710
+     - 4.569 to 4.877
+     - 1.03 to 1.63
    * - reference (design/cascode_reference.spice, 20 kohm and 5 pF)
      - 3.718 to 4.811
      - 4.694 to 5.136
      - 1.16 to 2.22
 
-The figures cover the 12 locked corners as eggtimer analyse prints them with its defaults, with --topology reference for the last row. The margin of the cascoded core with its cell lies within 5.1 % of its bound at every corner and within 0.1 % at typical, so more transconductance at fixed capacitance would gain it little.
+The figures cover the 12 locked corners as eggtimer analyse prints them with its defaults, with --topology reference for the last row. The margin of the cascoded core with its cell and header source lies 4.2 % below its bound at typical and 14.4 % below it at ss_wcs_hot, where the current source holds the current low, so more current would gain it more at the slow corners than at the fast ones.
 
 Corner report
 -------------
@@ -187,8 +213,8 @@ For a core with a bias cell a second table follows the main one at every corner.
 
    * - column
      - meaning
-   * - I_VDD1 mA
-     - VDD1 current, cell included
+   * - header mA
+     - current of the header source, cell included
    * - cell mA
      - the part of it that the cell draws
    * - V_X V, VBN V, VBP V, VR V
@@ -270,9 +296,15 @@ The core with its bias cell is held to ngspice in tests/test_bias_cell.py, on de
    * - Re(Z_in) at typical and at the tool's worst corner
      - zin bench
      - 10 %
+   * - gain margin and Re(Z_in) at typical and at the tool's worst corner
+     - zin bench
+     - 2 %
+   * - XMSRC current from the tables at the swept gate drive, typical and ff_bcs_hot
+     - ngspice sweep (tests/test_header.py)
+     - 1 %
    * - VBN, VBP, VR and V_X at typical and ff_bcs_hot
      - operating point
      - 5 mV
-   * - VDD1 current at typical and ff_bcs_hot
-     - operating point
+   * - header current at typical and ff_bcs_hot
+     - XMSRC in the operating point
      - 3 %

@@ -3,7 +3,7 @@
 import math
 import sys
 
-from eggtimer import gmid, kit, pierce, project, spice
+from eggtimer import gmid, header, kit, pierce, project, spice
 from eggtimer import resonator as bvd
 from eggtimer.text import print_table
 
@@ -17,7 +17,7 @@ CHOICES = {"plain": ("plain",), "cascode": ("cascode",), "reference": ("referenc
 HEAD = ("corner", "V_X V", "drop mV", "I mA", "gm1 mS", "gm2 mS", "sum mS", "sq-law mS", "C0' fF",
         "Re(Zin) ohm", "margin", "gm,crit mS", "tau ns", "bound", "least headroom", "I_crit mA",
         "best margin")
-CELL_HEAD = ("corner", "margin", "I_VDD1 mA", "cell mA", "V_X V", "VBN V", "VBP V", "VR V", "M1 mV", "M1C mV",
+CELL_HEAD = ("corner", "margin", "header mA", "cell mA", "V_X V", "VBN V", "VBP V", "VR V", "M1 mV", "M1C mV",
              "M2 mV", "M2C mV")
 
 
@@ -79,20 +79,24 @@ def worst(results):
 
 
 def report(core, tables_by_corner, resonator, conditions, margin=None):
+    """Rows of every corner; conditions is one set for all corners or a set for each corner by name."""
     rows = [HEAD + ((f"V_DD1 for {margin:g}",) if margin else ())]
     results = []
     for name, tables in tables_by_corner.items():
         # margin at the given supply, then the supply searches
-        result = pierce.analyse(core, tables, resonator, conditions)
-        search = pierce.supply_for_margin(core, tables, resonator, margin or math.inf, conditions)
-        critical = pierce.critical_current(core, tables, resonator, conditions)
+        found = conditions.get(name) if isinstance(conditions, dict) else conditions
+        if found is None:
+            raise pierce.PierceError(f"no conditions for the corner {name}")
+        result = pierce.analyse(core, tables, resonator, found)
+        search = pierce.supply_for_margin(core, tables, resonator, margin or math.inf, found)
+        critical = pierce.critical_current(core, tables, resonator, found)
         rows.append(row(result, critical, search, margin))
         results.append(result)
     print_table(rows)
 
     # bias cell, headroom in mV
     if core.cell:
-        print("\nbias cell: supply current with the cell, cell current, gate voltages and V_DS - V_DSAT")
+        print("\nbias cell: header current with the cell, cell current, gate voltages and V_DS - V_DSAT")
         print_table([CELL_HEAD] + [cell_row(result) for result in results])
     return results
 
@@ -120,10 +124,16 @@ def run(arguments):
                 print(f"cascode gates VBN {conditions.vbn:g} V, VBP V_DD1 - {conditions.vbp_below:g} V, {gate}")
             elif core.cell:
                 print("cascode gates from the core's own bias cell, decaps from its netlist")
+                sweeps = header.simulate_corners(netlist, subckt, corners, project.path((arguments.op_folder,)),
+                                                 arguments.workers, conditions.vdd1, ngspice=arguments.ngspice,
+                                                 log=lambda line: print(f"header {line}", flush=True))
+                print(f"header source {core.header} at the gate voltage of an ngspice V_DD1 sweep of each corner")
+                conditions = {name: sweep.conditions(conditions) for name, sweep in sweeps.items()}
             results = report(core, tables, resonator, conditions, arguments.margin)
             least = worst(results)
             print(f"worst corner {least.corner}: margin {least.gain_margin:.3f}, bound {bound_text(least.bound_margin)}")
-    except (bvd.ResonatorError, kit.KitError, gmid.TableError, pierce.PierceError, project.ProjectError) as error:
+    except (bvd.ResonatorError, kit.KitError, gmid.TableError, pierce.PierceError, project.ProjectError,
+            spice.SpiceError) as error:
         print(f"eggtimer analyse: {error}", file=sys.stderr)
         return 1
     return 0
@@ -146,5 +156,8 @@ def add_parser(commands):
     parser.add_argument("--margin", type=float, help="also find the lowest V_DD1 that gives this gain margin")
     parser.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)
     parser.add_argument("--folder", default="build/gmid", help="table cache, under the root")
+    parser.add_argument("--op-folder", default="build/header",
+                        help="run folders of the header operating points, under the root")
+    parser.add_argument("--ngspice", default="ngspice")
     parser.set_defaults(run=run)
     return parser

@@ -152,7 +152,9 @@ DEFAULT_GRID = Grid(
     vsb=(0.0, 0.9, 0.1),
     geometries=tuple(Geometry(kind, l_um, finger_um) for kind in ("nmos", "pmos")
                      for l_um in (0.13, 0.2, 0.35, 0.5) for finger_um in (2.0, 5.0, 10.0))
-    + (Geometry("nmos", 0.13, 1.0, 1), Geometry("pmos", 0.13, 1.0, 1), Geometry("nmos", 4.0, 0.15, 1)),
+    + (Geometry("nmos", 0.13, 1.0, 1), Geometry("pmos", 0.13, 1.0, 1), Geometry("nmos", 4.0, 0.15, 1))
+    # header source and swing detector of the drawn cascoded core
+    + (Geometry("pmos", 0.3, 5.0), Geometry("pmos", 0.3, 4.0, 1)),
 )
 
 # The current per um changes by several percent from one finger width to the

@@ -18,14 +18,20 @@ TOPOLOGIES = ("plain", "cascode")
 FORMS = TOPOLOGIES + ("cell",)
 
 # Small-signal nodes. Rails are AC ground. VP is the inner supply below the
-# header switch, CN and CP the cascode sources, VBN and VBP the cascode gates.
+# header, CN and CP the cascode sources, VBN and VBP the cascode gates.
 # VR is the replica's input and output, CNR and CPR its cascode sources, and
-# CNB and CPB the sources of the diodes in the two bias branches.
+# CNB and CPB the sources of the diodes in the two bias branches. DG is the
+# swing detector's gate, which XCC couples to XI.
 NODES = {
     "plain": ("XI", "XO", "VP"),
     "cascode": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP"),
-    "cell": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP", "VR", "CNR", "CPR", "CNB", "CPB"),
+    "cell": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP", "VR", "CNR", "CPR", "CNB", "CPB", "DG"),
 }
+
+# The plain and reference cores have a header switch. The drawn cascoded core
+# has a current source, whose gate VG comes from an ngspice operating point
+# because a kit resistor sets its reference.
+HEADERS = {"plain": "XMSW", "cascode": "XMSW", "cell": "XMSRC"}
 
 # drain, gate, source of each device in the small-signal circuit; every bulk is on a rail
 TERMINALS = {
@@ -56,6 +62,7 @@ NETLIST_NETS = {
     "XM1C": {"cascode": ("XO", "VBN", "CN", "VSS")},
     "XM2C": {"cascode": ("XO", "VBP", "CP", "VDD1")},
     "XMSW": {"plain": ("VP", "ENB", "VDD1", "VDD1"), "cascode": ("VP", "ENB", "VDD1", "VDD1")},
+    "XMSRC": {"cell": ("VP", "VG", "VDD1", "VDD1")},
     "XM3": {"plain": ("XI", "VDD1", "XO", "VSS"), "cascode": ("XI", "VDD1", "XO", "VSS")},
     "XMHI": {"plain": ("XI", "ENB", "VSS", "VSS"), "cascode": ("XI", "ENB", "VSS", "VSS")},
     "XMHO": {"plain": ("XO", "ENB", "VSS", "VSS"), "cascode": ("XO", "ENB", "VSS", "VSS")},
@@ -80,6 +87,13 @@ CELL_DEVICES = {
 }
 CELL_CAPACITORS = {"XCBN": ("VBN", "VSS"), "XCBP": ("VBP", "VP")}
 
+# VP decap and the swing detector's input, which loads XI through XCC. The
+# detector's source PK sits on a large cap and its bias resistor returns to the
+# divider, so both count as AC ground.
+HEADER_CAPACITORS = {"XCVP": ("VP", "VSS"), "XCC": ("XI", "DG")}
+DETECTOR = {"XMD": ("pmos", ("VSS", "DG", "PK", "PK"))}
+DETECTOR_RESISTOR = {"XRG": (kit.RHIGH, ("VB", "DG", "VSS"))}
+
 # The holds and followers are off once EN is high and the start pulse is over,
 # and the pulse logic runs on VDD away from every modelled node, so all of them
 # stay out of the model. Each must sit on these nets, which keep it so.
@@ -102,14 +116,18 @@ OFF_IN_OPERATION = {
 }
 
 # drain, gate, source of every device of the cell form in the small-signal circuit
-RAILS = ("VSS", "VDD1", "VDD", "EN", "ENB")
-TERMINALS["cell"] = dict(TERMINALS["cascode"], **{
-    name: tuple(None if net in RAILS else net for net in nets[:3]) for name, (_, nets) in CELL_DEVICES.items()})
+RAILS = ("VSS", "VDD1", "VDD", "EN", "ENB", "VG", "PK")
+TERMINALS["cell"] = {name: terminals for name, terminals in TERMINALS["cascode"].items() if name != "XMSW"}
+TERMINALS["cell"].update({
+    name: tuple(None if net in RAILS else net for net in nets[:3])
+    for name, (_, nets) in dict(CELL_DEVICES, XMSRC=("pmos", NETLIST_NETS["XMSRC"]["cell"]), **DETECTOR).items()})
 
 # small-signal parameters of a device, in the order of gmid.Point
 DEVICE_SYMBOLS = ("gm", "gmb", "gds", "cm", "cgs", "cgd", "cgb", "cdb", "csb")
 
-# devices that must stay in saturation; the switch, M3 and the hold devices are in triode or off
+# Devices that must stay in saturation. The header switch, M3 and the hold
+# devices are in triode or off, and the header source is in triode at the slow
+# corners by design.
 SATURATED = ("XM1", "XM2", "XM1C", "XM2C")
 
 # The square-law mobility factor is read where velocity saturation is still mild.
@@ -147,12 +165,26 @@ class Size:
         return self.w_um / self.fingers
 
 
+def core_nets(form):
+    """Nets d, g, s, b of every core device of a form, with the header of that form alone."""
+    topology = "cascode" if form == "cell" else form
+    found = {}
+    for name, nets in NETLIST_NETS.items():
+        if form in nets:
+            found[name] = nets[form]
+        elif topology in nets and name not in HEADERS.values():
+            found[name] = nets[topology]
+    return found
+
+
 @dataclass(frozen=True)
 class Core:
     topology: str
     devices: dict
     capacitors: dict
     name: str = ""
+    # width and length in um of each kit resistor in the model
+    resistors: dict = field(default_factory=dict)
 
     @property
     def cell(self):
@@ -162,6 +194,10 @@ class Core:
     @property
     def form(self):
         return "cell" if self.cell else self.topology
+
+    @property
+    def header(self):
+        return HEADERS[self.form]
 
     @classmethod
     def from_netlist(cls, path, subckt):
@@ -174,16 +210,21 @@ class Core:
         gate_pins = {"VBN", "VBP"} <= {pin.upper() for pin in circuit.pins}
         cell = topology == "cascode" and not gate_pins
         form = "cell" if cell else topology
-        expected = {name for name, nets in NETLIST_NETS.items() if topology in nets}
+        wanted = core_nets(form)
+        expected = set(wanted)
         missing = sorted(expected - names)
         if missing:
-            raise PierceError(f"{path}: {subckt} has no {', '.join(missing)}, "
-                              f"which the {topology} core needs")
+            which = f"{topology} core with its bias cell" if cell else f"{topology} core"
+            raise PierceError(f"{path}: {subckt} has no {', '.join(missing)}, which the {which} needs")
         if cell:
             missing = [name for name in (*CELL_DEVICES, *CELL_CAPACITORS) if name not in names]
             if missing:
                 raise PierceError(f"{path}: {subckt} has no VBN and VBP pins and no {', '.join(missing)}, "
                                   f"which its bias cell needs")
+            missing = [name for name in (*HEADER_CAPACITORS, *DETECTOR, *DETECTOR_RESISTOR) if name not in names]
+            if missing:
+                raise PierceError(f"{path}: {subckt} has no {', '.join(missing)}, which the model of its "
+                                  f"header source and swing detector needs")
 
         # core devices and load capacitors
         devices, capacitors = {}, {}
@@ -193,9 +234,9 @@ class Core:
                 raise PierceError(f"{path}:{device.line}: {name} is a {device.model}, the {topology} core "
                                   f"has a MOS here")
             nets = tuple(device.nets[pin] for pin in ("d", "g", "s", "b"))
-            if nets != NETLIST_NETS[name][topology]:
+            if nets != wanted[name]:
                 raise PierceError(f"{path}:{device.line}: {name} on {' '.join(nets)}, the {topology} "
-                                  f"core has it on {' '.join(NETLIST_NETS[name][topology])}")
+                                  f"core has it on {' '.join(wanted[name])}")
             devices[name] = Size(KINDS[device.model], device.w_um, device.l_um, device.fingers)
         for name, nets in CAPACITORS.items():
             if name not in circuit.devices:
@@ -205,12 +246,15 @@ class Core:
                 raise PierceError(f"{path}:{device.line}: {name} must be a {kit.CMIM} from {nets[0]} to {nets[1]}")
             capacitors[name] = (device.w_um, device.l_um)
 
-        # bias cell, decaps and the devices that are off in operation
+        # bias cell, decaps, detector input and the devices that are off in operation
+        resistors = {}
         if cell:
-            for name, (kind, nets) in CELL_DEVICES.items():
+            for name, (kind, nets) in dict(CELL_DEVICES, **DETECTOR).items():
                 devices[name] = Size(*cell_device(path, circuit.devices[name], kind, nets))
-            for name, nets in CELL_CAPACITORS.items():
+            for name, nets in dict(CELL_CAPACITORS, **HEADER_CAPACITORS).items():
                 capacitors[name] = cell_device(path, circuit.devices[name], "cmim", nets)
+            for name, (kind, nets) in DETECTOR_RESISTOR.items():
+                resistors[name] = cell_device(path, circuit.devices[name], kind, nets)
             for name, (kind, nets) in OFF_IN_OPERATION.items():
                 if name in circuit.devices:
                     cell_device(path, circuit.devices[name], kind, nets)
@@ -218,13 +262,13 @@ class Core:
 
         # the enable inverter may stay out of the model, nothing on its nodes may
         for name, device in circuit.devices.items():
-            if name in devices or name in capacitors or name in excused:
+            if name in devices or name in capacitors or name in resistors or name in excused:
                 continue
             touched = sorted(set(device.nets.values()) & set(NODES[form]))
             if touched:
                 raise PierceError(f"{path}:{device.line}: {name} on {', '.join(touched)} is not in the "
                                   f"model of the {topology} core")
-        return cls(topology, devices, capacitors, subckt)
+        return cls(topology, devices, capacitors, subckt, resistors)
 
 
 def cell_device(path, device, kind, nets):
@@ -234,7 +278,7 @@ def cell_device(path, device, kind, nets):
     if found != kind or wired != nets:
         raise PierceError(f"{path}:{device.line}: {device.name} is a {found} on {' '.join(wired)}, "
                           f"the bias cell has a {kind} on {' '.join(nets)}")
-    if kind == "cmim":
+    if kind in ("cmim", kit.RHIGH):
         return device.w_um, device.l_um
     return kind, device.w_um, device.l_um, device.fingers
 
@@ -254,6 +298,8 @@ class Conditions:
     wiring_xo: float = 0.0
     # VDD, which is also the EN level on the start-up gates of a bias cell
     vdd: float = 1.2
+    # gate drive of a header source and bias of the swing detector over V_DD1 (HeaderBias)
+    header: object = None
 
     @property
     def vbp(self):
@@ -267,6 +313,36 @@ class Operating:
     vsb: float
 
 
+@dataclass(frozen=True)
+class HeaderBias:
+    """V_DD1 - V_G of the header source and V(DG), V(PK) of the swing detector on a rising V_DD1 grid.
+
+    eggtimer.header takes them from an ngspice sweep of the drawn core, because
+    a kit resistor sets the source's reference. Between grid points they are
+    interpolated linearly.
+    """
+    vdd1: tuple
+    drive: tuple
+    detector_gate: tuple
+    detector_source: tuple
+
+    def at(self, vdd1):
+        """Gate drive of the header source and the Operating of XMD at one V_DD1."""
+        grid = self.vdd1
+        columns = (self.drive, self.detector_gate, self.detector_source)
+        if not (len(grid) >= 2 and all(len(column) == len(grid) for column in columns)
+                and all(later > earlier for earlier, later in zip(grid, grid[1:]))):
+            raise PierceError("header bias needs one value of each figure at two or more rising V_DD1 points")
+        if not all(number(value) and math.isfinite(value) for column in (grid, *columns) for value in column):
+            raise PierceError("header bias holds a value that is not a number")
+        if not grid[0] - 1e-9 <= vdd1 <= grid[-1] + 1e-9:
+            raise PierceError(f"V_DD1 = {vdd1:g} V lies outside the header sweep, {grid[0]:g} V to {grid[-1]:g} V")
+        drive, gate, source = (float(np.interp(vdd1, grid, column)) for column in columns)
+        if not 0 < drive <= vdd1 + 1e-3:
+            raise PierceError(f"header source gate drive {drive:g} V at V_DD1 = {vdd1:g} V is not between 0 and V_DD1")
+        return min(drive, vdd1), Operating(source - gate, source, 0.0)
+
+
 @dataclass
 class Bias:
     current: float
@@ -278,6 +354,7 @@ class Bias:
     # node voltages and the current of a bias cell, where the core has one
     nodes: dict = field(default_factory=dict)
     cell_current: float = 0.0
+    header: str = "XMSW"
 
     @property
     def v_bn(self):
@@ -289,7 +366,7 @@ class Bias:
 
     @property
     def drop(self):
-        return self.operating["XMSW"].vds
+        return self.operating[self.header].vds
 
 
 @dataclass
@@ -426,12 +503,15 @@ def admittance(topology):
         for node in ("VBN", "VBP"):
             branch(node, None, s * gates["CD"] + gates["GB"])
 
-    # decaps of the bias cell, VBN to VSS and VBP to VP
+    # decaps of the bias cell, VBN to VSS and VBP to VP, the VP decap and the detector's input
     if topology == "cell":
-        decaps = {name: sympy.Symbol(name) for name in ("CBN", "CBP")}
+        decaps = {name: sympy.Symbol(name) for name in ("CBN", "CBP", "CVP", "CC", "GRG")}
         symbols += list(decaps.values())
         branch("VBN", None, s * decaps["CBN"])
         branch("VBP", "VP", s * decaps["CBP"])
+        branch("VP", None, s * decaps["CVP"])
+        branch("XI", "DG", s * decaps["CC"])
+        branch("DG", None, decaps["GRG"])
     return nodes, symbols, matrix
 
 
@@ -570,7 +650,7 @@ def bias_point(core, tables, conditions):
 
 # node voltages solved together, XI and XO sharing V_X
 CELL_UNKNOWNS = ("VP", "VX", "CN", "CP", "VR", "CNR", "CPR", "VBN", "CNB", "VBP", "CPB")
-CELL_RAILS = ("VSS", "VDD1", "EN", "ENB")
+CELL_RAILS = ("VSS", "VDD1", "EN", "ENB", "VG")
 
 # Starting points of the solver as fractions of V_DD1, in the order of
 # CELL_UNKNOWNS. Each is near the biased state, and the later ones spread the
@@ -596,7 +676,8 @@ CELL_FLOOR = 1e-15
 
 def dc_devices(core):
     """Nets of every device that carries DC current in the cell form."""
-    nets = {name: NETLIST_NETS[name]["cascode"] for name in ("XM1", "XM1C", "XM2", "XM2C", "XMSW")}
+    wanted = core_nets("cell")
+    nets = {name: wanted[name] for name in ("XM1", "XM1C", "XM2", "XM2C", HEADERS["cell"])}
     nets.update({name: net for name, (_, net) in CELL_DEVICES.items() if name in core.devices})
     return nets
 
@@ -606,7 +687,7 @@ class CellCircuit:
 
     def __init__(self, core, tables, conditions):
         self.vdd1 = conditions.vdd1
-        self.rails = (0.0, conditions.vdd1, conditions.vdd, 0.0)
+        self.rails = (0.0, conditions.vdd1, conditions.vdd, 0.0, conditions.vdd1 - header_bias(conditions)[0])
         index = {name: number for number, name in enumerate(CELL_UNKNOWNS + CELL_RAILS)}
         index.update(XI=index["VX"], XO=index["VX"])
         grid = tables.grid
@@ -718,7 +799,7 @@ def cell_bias_point(core, tables, conditions):
         if cut_off(nodes):
             cut += 1
             continue
-        biased = (-circuit.currents(unknowns)["XMSW"], unknowns, nodes)
+        biased = (-circuit.currents(unknowns)[HEADERS["cell"]], unknowns, nodes)
         break
     where = f"{tables.corner.name}, V_DD1 = {conditions.vdd1:.4g} V"
     if biased is None:
@@ -732,9 +813,18 @@ def cell_bias_point(core, tables, conditions):
     # the header carries the core and the cell
     core_current = circuit.currents(unknowns)["XM1"]
     bias = Bias(current, nodes["VX"], nodes["VP"], nodes["CN"], nodes["CP"], nodes=nodes,
-                cell_current=current - core_current)
+                cell_current=current - core_current, header=HEADERS["cell"])
     bias.operating = dict(circuit.operating(unknowns), **idle_points(conditions.vdd1, bias.v_x))
+    bias.operating.update({name: header_bias(conditions)[1] for name in DETECTOR})
     return bias
+
+
+def header_bias(conditions):
+    """Gate drive of the header source and bias of the swing detector at the conditions' V_DD1."""
+    if not isinstance(conditions.header, HeaderBias):
+        raise PierceError(f"no gate voltage of the header source {HEADERS['cell']} "
+                          f"(got {conditions.header!r}; eggtimer.header sweeps it in ngspice)")
+    return conditions.header.at(conditions.vdd1)
 
 
 def idle_points(vdd1, v_x):
@@ -816,6 +906,10 @@ def matrix_values(core, tables, conditions, resonator, points):
     if core.cell:
         values["CBN"] = tables.cmim(*core.capacitors["XCBN"])
         values["CBP"] = tables.cmim(*core.capacitors["XCBP"])
+        values["CVP"] = tables.cmim(*core.capacitors["XCVP"])
+        values["CC"] = tables.cmim(*core.capacitors["XCC"])
+        width, length = core.resistors["XRG"]
+        values["GRG"] = 1 / kit.resistance(kit.RHIGH, width * 1e-6, length * 1e-6)
     else:
         values["CD"] = conditions.decap
         values["GB"] = conditions.bias_conductance

@@ -53,8 +53,9 @@ def test_core_that_never_starts_reads_not_reached(capsys):
     assert "below 0.4 V" not in printed
 
 
-def test_cascoded_core_reports_its_bias_cell(capsys):
-    argv = ["analyse", "--topology", "cascode", "--corners", "typical,ff_bcs_hot", "--folder", str(CACHE)]
+def test_cascoded_core_reports_its_bias_cell(capsys, tmp_path):
+    argv = ["analyse", "--topology", "cascode", "--corners", "typical,ff_bcs_hot", "--folder", str(CACHE),
+            "--op-folder", str(tmp_path)]
     assert cli.main(argv) == 0
     printed = capsys.readouterr().out
     print(printed)
@@ -64,12 +65,12 @@ def test_cascoded_core_reports_its_bias_cell(capsys):
     assert cell.count("ff_bcs_hot  ") == 1
 
     # every figure of the first corner's row is a number
-    for heading in ("margin", "I_VDD1 mA", "cell mA", "V_X V", "VBN V", "VBP V", "M1 mV", "M1C mV", "M2 mV",
+    for heading in ("margin", "header mA", "cell mA", "V_X V", "VBN V", "VBP V", "M1 mV", "M1C mV", "M2 mV",
                     "M2C mV"):
         value = float(table_column(cell, heading))
         print(f"typical {heading}: {value:g}")
         assert math.isfinite(value)
-    assert 0 < float(table_column(cell, "cell mA")) < float(table_column(cell, "I_VDD1 mA"))
+    assert 0 < float(table_column(cell, "cell mA")) < float(table_column(cell, "header mA"))
     assert float(table_column(cell, "VBP V")) < float(table_column(cell, "V_X V")) < float(table_column(cell, "VBN V"))
 
 

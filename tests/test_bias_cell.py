@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from eggtimer import gmid, kit, pierce, spice, zin
+from eggtimer import gmid, header, kit, pierce, spice, zin
 from eggtimer import resonator as bvd
 
 ROOT = Path(__file__).parents[1]
@@ -21,6 +21,8 @@ SUPPLIES = [round(0.4 + 0.08 * step, 2) for step in range(12)] + [1.32]
 # limits against the ngspice operating point
 VOLTAGE_LIMIT = 0.005
 CURRENT_LIMIT = 0.03
+# gain margin and Re(Z_in) against the zin bench
+PREDICTION_LIMIT = 0.02
 
 
 @pytest.fixture(scope="module")
@@ -39,6 +41,18 @@ def resonator():
 def core():
     print(f"reading {NETLIST}")
     return pierce.Core.from_netlist(NETLIST, SUBCKT)
+
+
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    """Header source gate voltage of every corner over V_DD1, from ngspice."""
+    folder = tmp_path_factory.mktemp("header")
+    print(f"header sweeps of {len(kit.select_corners())} corners in {folder}")
+    return header.simulate_corners(NETLIST, SUBCKT, kit.select_corners(), folder, workers=1, log=print)
+
+
+def at(sweeps, corner, vdd1=1.2):
+    return sweeps[corner].conditions(pierce.Conditions(vdd1=vdd1))
 
 
 def operating_point(corner, vdd1, names, folder):
@@ -114,6 +128,20 @@ def added(line):
                  id="load on VR"),
     pytest.param(added("XCEXTRA CPB VSS cap_cmim w=5u l=5u"), "XCEXTRA on CPB is not in the model",
                  id="cap on CPB"),
+    pytest.param(without("XMSRC"), "has no XMSRC, which the cascode core with its bias cell needs",
+                 id="no XMSRC"),
+    pytest.param(rewired("XMSRC", 2, "ENB"), "XMSRC on VP ENB VDD1 VDD1, the cascode core has it on VP VG VDD1 VDD1",
+                 id="XMSRC as a switch"),
+    pytest.param(without("XCVP"), "no XCVP, which the model of its header source and swing detector needs",
+                 id="no XCVP"),
+    pytest.param(without("XCC"), "no XCC, which the model of its header source and swing detector needs",
+                 id="no XCC"),
+    pytest.param(rewired("XCC", 1, "XO"), "XCC is a cmim on XO DG, the bias cell has a cmim on XI DG",
+                 id="XCC on XO"),
+    pytest.param(rewired("XRG", 1, "VB2"), "XRG is a rhigh on VB2 DG VSS, the bias cell has a rhigh on VB DG VSS",
+                 id="XRG from VB2"),
+    pytest.param(rewired("XMD", 1, "VDD1"), "XMD is a pmos on VDD1 DG PK PK", id="XMD drain"),
+    pytest.param(added("XCEXTRA DG VSS cap_cmim w=5u l=5u"), "XCEXTRA on DG is not in the model", id="cap on DG"),
 ])
 def test_cell_the_model_cannot_describe_fails(change, words, tmp_path):
     path = edited(tmp_path, change)
@@ -124,30 +152,58 @@ def test_cell_the_model_cannot_describe_fails(change, words, tmp_path):
 
 # bias point
 
-def worst_corner(core, tables, resonator):
-    margins = {name: pierce.analyse(core, found, resonator).gain_margin for name, found in tables.items()}
+def worst_corner(core, tables, resonator, sweeps):
+    margins = {name: pierce.analyse(core, found, resonator, at(sweeps, name)).gain_margin
+               for name, found in tables.items()}
     for name, margin in margins.items():
         print(f"  {name}: tool margin {margin:.3f}")
     return pierce.least(margins)[0]
 
 
 @pytest.mark.parametrize("which", ["typical", "worst"])
-def test_rezin_within_ten_percent_of_the_zin_bench(which, core, tables, resonator, tmp_path):
-    corner = "typical" if which == "typical" else worst_corner(core, tables, resonator)
-    result = pierce.analyse(core, tables[corner], resonator)
+def test_rezin_within_ten_percent_of_the_zin_bench(which, core, tables, resonator, sweeps, tmp_path):
+    corner = "typical" if which == "typical" else worst_corner(core, tables, resonator, sweeps)
+    result = pierce.analyse(core, tables[corner], resonator, at(sweeps, corner))
     run = zin.simulate(NETLIST, SUBCKT, corner, RESONATOR_INCLUDE, tmp_path)
     error = zin.relative_error(result.zin.real, run.rezin_ohm)
     print(f"{which} corner {corner}: Re(Z_in) tool {result.zin.real:.2f} ohm, zin bench {run.rezin_ohm:.2f} ohm "
           f"({error * 100:+.2f} %), margin {result.gain_margin:.3f} against {run.gain_margin:.3f}, "
-          f"IDD1 {result.bias.current * 1e3:.4f} mA against {run.idd1_ma:.4f} mA")
+          f"header {result.bias.current * 1e3:.4f} mA, IDD1 in the bench {run.idd1_ma:.4f} mA")
     assert zin.within(result.zin.real, run.rezin_ohm)
 
 
+@pytest.mark.parametrize("which", ["typical", "worst"])
+def test_margin_within_two_percent_of_the_zin_bench(which, core, tables, resonator, sweeps, tmp_path):
+    corner = "typical" if which == "typical" else worst_corner(core, tables, resonator, sweeps)
+    result = pierce.analyse(core, tables[corner], resonator, at(sweeps, corner))
+    run = zin.simulate(NETLIST, SUBCKT, corner, RESONATOR_INCLUDE, tmp_path)
+    margin = zin.relative_error(result.gain_margin, run.gain_margin)
+    resistance = zin.relative_error(result.zin.real, run.rezin_ohm)
+    print(f"{which} corner {corner}: margin tool {result.gain_margin:.4f}, zin bench {run.gain_margin:.4f} "
+          f"({margin * 100:+.2f} %); Re(Z_in) tool {result.zin.real:.2f} ohm, bench {run.rezin_ohm:.2f} ohm "
+          f"({resistance * 100:+.2f} %)")
+    assert zin.within(result.gain_margin, run.gain_margin, PREDICTION_LIMIT)
+    assert zin.within(result.zin.real, run.rezin_ohm, PREDICTION_LIMIT)
+
+
+def test_detector_coupling_loads_xi(core, tables, resonator, sweeps):
+    # XCC in series with the detector's gate takes less margin than XCC to ground, and more than none
+    result = pierce.analyse(core, tables["typical"], resonator, at(sweeps, "typical"))
+    values, omega = result.values, resonator.omega
+    margins = {name: -pierce.impedance("cell", dict(values, **change), omega)[0].real / resonator.r_m
+               for name, change in (("none", {"CC": 0.0}), ("drawn", {}), ("to ground", {"GRG": 1e6}))}
+    print(", ".join(f"XCC {name}: margin {margin:.4f}" for name, margin in margins.items()))
+    assert margins["drawn"] == pytest.approx(result.gain_margin, rel=1e-12)
+    assert margins["to ground"] < margins["drawn"] < margins["none"]
+
+
 @pytest.mark.parametrize("corner", ["typical", "ff_bcs_hot"])
-def test_operating_point_matches_ngspice(corner, core, tables, tmp_path):
-    bias = pierce.bias_point(core, tables[corner], pierce.Conditions())
+def test_operating_point_matches_ngspice(corner, core, tables, sweeps, tmp_path):
+    bias = pierce.bias_point(core, tables[corner], at(sweeps, corner))
+
+    # the header carries the core and the cell, the reference and detector have their own VDD1 branches
     names = {"VBN": "v(xdut.vbn)", "VBP": "v(xdut.vbp)", "VR": "v(xdut.vr)", "VX": "v(xi)",
-             "current": "-i(vdd1)"}
+             "current": f"abs({header.INNER}[ids])"}
     found = operating_point(corner, 1.2, names, tmp_path)
     tool = dict(bias.nodes, current=bias.current)
     for name in names:
@@ -157,11 +213,11 @@ def test_operating_point_matches_ngspice(corner, core, tables, tmp_path):
     assert tool["current"] == pytest.approx(found["current"], rel=CURRENT_LIMIT, abs=0)
 
 
-def test_biased_state_over_the_supply_range(core, tables):
+def test_biased_state_over_the_supply_range(core, tables, sweeps):
     for name, found in tables.items():
         currents = []
         for vdd1 in SUPPLIES:
-            bias = pierce.bias_point(core, found, pierce.Conditions(vdd1=vdd1))
+            bias = pierce.bias_point(core, found, at(sweeps, name, vdd1))
             assert not pierce.cut_off(bias.nodes), f"{name} at {vdd1} V: {bias.nodes}"
             currents.append(bias.current)
         print(f"{name}: IDD1 {currents[0] * 1e6:.4g} uA at {SUPPLIES[0]} V to {currents[-1] * 1e3:.4g} mA "
@@ -169,11 +225,11 @@ def test_biased_state_over_the_supply_range(core, tables):
         assert all(later > earlier > 0 for earlier, later in zip(currents, currents[1:]))
 
 
-def test_every_start_reaches_one_biased_state(core, tables):
+def test_every_start_reaches_one_biased_state(core, tables, sweeps):
     for name, found in tables.items():
         spread = 0.0
         for vdd1 in SUPPLIES:
-            circuit = pierce.CellCircuit(core, found, pierce.Conditions(vdd1=vdd1))
+            circuit = pierce.CellCircuit(core, found, at(sweeps, name, vdd1))
             states = [circuit.solve(np.array(start) * vdd1) for start in pierce.CELL_STARTS]
             assert all(state is not None for state in states), f"{name} at {vdd1} V"
             assert not any(pierce.cut_off(dict(zip(pierce.CELL_UNKNOWNS, state))) for state in states)
@@ -183,7 +239,7 @@ def test_every_start_reaches_one_biased_state(core, tables):
         assert spread < 1e-6
 
 
-def test_solver_stops_at_the_first_biased_state(core, tables, monkeypatch):
+def test_solver_stops_at_the_first_biased_state(core, tables, sweeps, monkeypatch):
     starts = []
     solve = pierce.CellCircuit.solve
 
@@ -192,7 +248,7 @@ def test_solver_stops_at_the_first_biased_state(core, tables, monkeypatch):
         return solve(circuit, start)
 
     monkeypatch.setattr(pierce.CellCircuit, "solve", counted)
-    pierce.bias_point(core, tables["typical"], pierce.Conditions())
+    pierce.bias_point(core, tables["typical"], at(sweeps, "typical"))
     print(f"{len(starts)} start solved at typical")
     assert len(starts) == 1
 
@@ -200,7 +256,7 @@ def test_solver_stops_at_the_first_biased_state(core, tables, monkeypatch):
     bare = replace(core, devices={name: size for name, size in core.devices.items() if name not in STARTUP})
     monkeypatch.setattr(pierce, "CELL_STARTS", (ZERO_START,) + pierce.CELL_STARTS)
     starts.clear()
-    bias = pierce.bias_point(bare, tables["typical"], pierce.Conditions())
+    bias = pierce.bias_point(bare, tables["typical"], at(sweeps, "typical"))
     print(f"{len(starts)} starts solved without start-up devices, VBN {bias.v_bn:.3f} V")
     assert len(starts) == 2 and not pierce.cut_off(bias.nodes)
 
@@ -212,13 +268,13 @@ ZERO_START = (0.98, 0.5, 0.02, 0.97, 0.5, 0.02, 0.97, 0.014, 0.0, 0.98, 0.98)
 
 
 @pytest.mark.parametrize("corner", ["typical", "ss_wcs_cold"])
-def test_zero_current_state_is_never_returned(corner, core, tables, monkeypatch):
+def test_zero_current_state_is_never_returned(corner, core, tables, sweeps, monkeypatch):
     bare = replace(core, devices={name: size for name, size in core.devices.items() if name not in STARTUP})
-    whole = {vdd1: pierce.bias_point(core, tables[corner], pierce.Conditions(vdd1=vdd1)).current
+    whole = {vdd1: pierce.bias_point(core, tables[corner], at(sweeps, corner, vdd1)).current
              for vdd1 in SUPPLIES}
     monkeypatch.setattr(pierce, "CELL_STARTS", (ZERO_START,) + pierce.CELL_STARTS)
     for vdd1 in SUPPLIES:
-        bias = pierce.bias_point(bare, tables[corner], pierce.Conditions(vdd1=vdd1))
+        bias = pierce.bias_point(bare, tables[corner], at(sweeps, corner, vdd1))
         print(f"{corner} at {vdd1} V without start-up: IDD1 {bias.current:.4g} A against {whole[vdd1]:.4g} A, "
               f"VBN {bias.v_bn:.3f} V, VBP {bias.v_bp:.3f} V")
         assert not pierce.cut_off(bias.nodes)
@@ -233,25 +289,29 @@ def test_cut_off_cell_is_recognised():
     assert not pierce.cut_off(dict(state, VBN=0.5, VBP=0.5))
 
 
-def test_no_biased_state_fails(core, tables, monkeypatch):
+def test_no_biased_state_fails(core, tables, sweeps, monkeypatch):
     bare = replace(core, devices={name: size for name, size in core.devices.items() if name not in STARTUP})
     monkeypatch.setattr(pierce, "CELL_STARTS", (ZERO_START,))
     print("the cell without start-up devices, solved only from its state of no current at typical")
     with pytest.raises(pierce.PierceError, match="no biased state of the bias cell"):
-        pierce.bias_point(bare, tables["typical"], pierce.Conditions())
+        pierce.bias_point(bare, tables["typical"], at(sweeps, "typical"))
 
 
-def test_bias_beyond_the_tables_fails(core, tables):
+def test_bias_beyond_the_tables_fails(core, tables, sweeps):
+    # the header sweep ends at 1.32 V, so the header gate is put at VSS as the old switch had it
+    sweep = at(sweeps, "typical", 1.32).header
+    held = pierce.HeaderBias((1.32, 1.5), (1.32, 1.5), (sweep.detector_gate[-1],) * 2,
+                             (sweep.detector_source[-1],) * 2)
     print("V_DD1 = 1.5 V puts the start-up device beyond the tables' body bias")
     with pytest.raises(pierce.PierceError, match="outside the tables"):
-        pierce.bias_point(core, tables["typical"], pierce.Conditions(vdd1=1.5))
+        pierce.bias_point(core, tables["typical"], pierce.Conditions(vdd1=1.5, header=held))
 
 
 # small signal
 
-def test_cell_device_stamps_by_hand(core, tables, resonator):
+def test_cell_device_stamps_by_hand(core, tables, resonator, sweeps):
     found = tables["typical"]
-    result = pierce.analyse(core, found, resonator)
+    result = pierce.analyse(core, found, resonator, at(sweeps, "typical"))
     omega = resonator.omega
     jw = 1j * omega
 
@@ -266,7 +326,7 @@ def test_cell_device_stamps_by_hand(core, tables, resonator):
     assert result.points["XMBNS"].gm == pytest.approx(hand_gm, rel=1e-9)
 
     # only XMBNS and the decaps in the matrix
-    values = pierce.matrix_values(core, found, pierce.Conditions(), resonator, result.points)
+    values = pierce.matrix_values(core, found, at(sweeps, "typical"), resonator, result.points)
     lone = {name: (value if name.endswith("_XMBNS") or name in ("CBN", "CBP") else 0.0)
             for name, value in values.items()}
     nodes, matrix = pierce.numeric_matrix("cell", lone, omega)
@@ -300,15 +360,15 @@ def test_cell_device_stamps_by_hand(core, tables, resonator):
             assert abs(entry - expected) <= 1e-9 * max(abs(expected), 1e-9), (row, column)
 
 
-def test_cell_nodes_and_decaps_enter_the_matrix(core, tables, resonator):
-    result = pierce.analyse(core, tables["typical"], resonator)
+def test_cell_nodes_and_decaps_enter_the_matrix(core, tables, resonator, sweeps):
+    result = pierce.analyse(core, tables["typical"], resonator, at(sweeps, "typical"))
     nodes, _, _ = pierce.evaluator("cell")
     print(f"cell form nodes: {', '.join(nodes)}; margin {result.gain_margin:.3f}")
     assert set(pierce.NODES["cascode"]) < set(nodes)
     assert {"VR", "CNR", "CPR", "CNB", "CPB"} <= set(nodes)
 
     # the margin falls as the decaps shrink, as with the fixed gate network
-    values = pierce.matrix_values(core, tables["typical"], pierce.Conditions(), resonator, result.points)
+    values = pierce.matrix_values(core, tables["typical"], at(sweeps, "typical"), resonator, result.points)
     margins = []
     for scale in (0.01, 0.1, 1.0):
         scaled = dict(values, CBN=values["CBN"] * scale, CBP=values["CBP"] * scale)

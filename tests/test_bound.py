@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from eggtimer import analyse, cli, gmid, kit, pierce
+from eggtimer import analyse, cli, gmid, header, kit, pierce
 from eggtimer import resonator as bvd
 
 ROOT = Path(__file__).parents[1]
@@ -26,6 +26,19 @@ def resonator():
     return bvd.find(bvd.read_table(ROOT / "data" / "resonators.csv"), "1.05")
 
 
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    """Header source gate voltage of the drawn cascoded core at every corner, from ngspice."""
+    parts, subckt = analyse.NETLISTS["cascode"]
+    folder = tmp_path_factory.mktemp("header")
+    return header.simulate_corners(ROOT.joinpath(*parts), subckt, kit.select_corners(), folder, workers=1)
+
+
+def conditions_at(core, name, sweeps):
+    conditions = analyse.conditions_from(command_defaults(), core.form)
+    return sweeps[name].conditions(conditions) if core.cell else conditions
+
+
 def command_defaults():
     parser = argparse.ArgumentParser()
     analyse.add_parser(parser.add_subparsers())
@@ -38,29 +51,29 @@ def core_of(choice):
 
 
 @pytest.mark.parametrize("choice", ["plain", "cascode", "reference"])
-def test_no_printed_bound_lies_below_the_margin(choice, tables, resonator):
+def test_no_printed_bound_lies_below_the_margin(choice, tables, resonator, sweeps):
     core = core_of(choice)
-    conditions = analyse.conditions_from(command_defaults(), core.form)
     assert len(tables) == 12
     for name, found in tables.items():
-        result = pierce.analyse(core, found, resonator, conditions)
+        result = pierce.analyse(core, found, resonator, conditions_at(core, name, sweeps))
         margin, bound = f"{result.gain_margin:.3f}", analyse.bound_text(result.bound_margin)
         print(f"{choice} at {name}: margin {margin}, bound {bound} at {result.bound_peak.scale:.3f} times its g_m")
         assert result.bound_margin >= result.gain_margin
         assert float(bound) >= float(margin)
 
 
-def test_two_node_formula_is_not_a_bound_of_the_cascoded_core(tables, resonator):
+def test_two_node_formula_is_not_a_bound_of_the_cascoded_core(tables, resonator, sweeps):
     core = core_of("cascode")
-    result = pierce.analyse(core, tables["ff_bcs_hot"], resonator, analyse.conditions_from(command_defaults(), core.form))
+    result = pierce.analyse(core, tables["ff_bcs_hot"], resonator, conditions_at(core, "ff_bcs_hot", sweeps))
     formula = pierce.two_node_bound(resonator.omega, result.c0_prime, result.c1_prime, result.c2_prime) / resonator.r_m
     print(f"cascoded core at ff_bcs_hot: margin {result.gain_margin:.3f}, two-node formula {formula:.3f}, "
           f"bound {result.bound_margin:.3f}")
     assert formula < result.gain_margin <= result.bound_margin
 
 
-def test_analyse_prints_no_bound_below_the_margin(capsys):
-    argv = ["analyse", "--topology", "cascode", "--corners", "typical,ff_bcs_hot", "--folder", str(CACHE)]
+def test_analyse_prints_no_bound_below_the_margin(capsys, tmp_path):
+    argv = ["analyse", "--topology", "cascode", "--corners", "typical,ff_bcs_hot", "--folder", str(CACHE),
+            "--op-folder", str(tmp_path)]
     assert cli.main(argv) == 0
     printed = capsys.readouterr().out
     print(printed)

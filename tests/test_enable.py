@@ -443,30 +443,42 @@ def test_command_fails_on_a_listed_corner_that_passes(tmp_path, capsys):
 
 # The self-biased cell has a state with no current. After a slow VDD1 ramp with
 # EN already high, only the weak start-up devices XMSUN and XMSUP lead it out.
+SOURCE_CURRENT = "@n.xdut.xmsrc.nsg13_lv_pmos[ids]"
+
+
 @pytest.mark.parametrize("corner", ["typical", "ss_wcs_cold"])
 def test_start_up_devices_leave_the_state_without_current(corner, tmp_path):
+    # The header source carries the core and the cell, while the reference, the
+    # divider and the detector draw VDD1 current of their own in either state,
+    # so the state without current is read from the header alone.
     text = NETLIST.read_text()
     without = tmp_path / "without_start_up.spice"
     without.write_text("\n".join(line for line in text.splitlines()
                                  if line.split()[:1] not in (["XMSUN"], ["XMSUP"])) + "\n")
     assert without.read_text().count("\n") == text.count("\n") - 2
 
-    finals = {}
+    finals, headers = {}, {}
     for label, netlist in (("with", NETLIST), ("without", without)):
         bench_setup, deck, init = enable.prepare(netlist, "pierce_cascode", kit.corner_named(corner), RESONATOR,
                                                  1.2, False, BENCH)
 
-        # ramp VDD1 over 1 us with EN high from the start
+        # ramp VDD1 over 1 us with EN high from the start, and write the header current
         deck = deck.replace("VDD1 VDD1 0 1.2\n", "VDD1 VDD1 0 pwl(0 0 10n 0 1.01u 1.2)\n", 1)
         deck = deck.replace("VEN EN 0 pwl(0 0 1e-08 0 1.01e-08 1.2)\n", "VEN EN 0 1.2\n", 1)
-        assert "pwl(0 0 10n" in deck and "VEN EN 0 1.2\n" in deck
+        vectors = bench_setup.vectors + [SOURCE_CURRENT]
+        deck = deck.replace(f"wrdata {enable.WAVEFORM} {' '.join(bench_setup.vectors)}",
+                            f"wrdata {enable.WAVEFORM} {' '.join(vectors)}", 1)
+        deck = deck.replace("\ntran ", f"\nsave all {SOURCE_CURRENT}\ntran ", 1)
+        assert "pwl(0 0 10n" in deck and "VEN EN 0 1.2\n" in deck and f"save all {SOURCE_CURRENT}" in deck
         folder = enable.spice.run(deck, tmp_path / label, init=init, error=enable.EnableError)
-        time, waveforms = enable.read_waveform(folder / enable.WAVEFORM, bench_setup.vectors)
+        time, waveforms = enable.read_waveform(folder / enable.WAVEFORM, vectors)
         finals[label] = enable.final_value(time, -waveforms["i(vdd1)"])
-        print(f"{corner}, {label} start-up devices: I(VDD1) {finals[label] * 1e3:.4f} mA at 2 us")
+        headers[label] = enable.final_value(time, abs(waveforms[SOURCE_CURRENT]))
+        print(f"{corner}, {label} start-up devices: I(VDD1) {finals[label] * 1e3:.4f} mA, "
+              f"header {headers[label] * 1e3:.4f} mA at 2 us")
 
     assert finals["with"] > 0.4e-3
-    assert abs(finals["without"]) < 1e-6
+    assert abs(headers["without"]) < 1e-6
 
 
 def test_supply_peaks_are_the_largest_step_means():
