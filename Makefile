@@ -15,7 +15,7 @@ WORKERS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))'
 # resonators of the prediction check, as f_s in GHz separated by commas, all when empty
 RESONATORS ?=
 
-.PHONY: all venv tables bench-tables models views schematic layout analyse size check-prediction cascode test unit signoff clean
+.PHONY: all venv tables bench-tables models views schematic layout analyse size check-prediction cascode amplitude-mismatch test unit signoff clean
 
 all: venv tables models views layout
 
@@ -71,12 +71,18 @@ size: tables models
 check-prediction: tables models
 	$(PY) -m eggtimer check-prediction --workers $(WORKERS) $(if $(RESONATORS),--resonator $(RESONATORS))
 
-# schematic benches of the cascoded core and its bias cell, one thread a run
+# schematic benches of the cascoded core, its bias cell and its amplitude loop, one thread a run
 cascode: venv models
 	$(PY) -m eggtimer bench zin --samples 40 --workers $(WORKERS)
 	$(PY) -m eggtimer bench leakage --temps 27,125 --workers $(WORKERS)
 	$(PY) -m eggtimer bench headroom --samples 40 --workers $(WORKERS)
 	$(PY) -m eggtimer enable --workers $(WORKERS)
+	$(PY) -m eggtimer amplitude --workers $(WORKERS)
+
+# the amplitude loop over 40 mismatch samples at four corners, outside CI (about 160 runs of 100 s)
+amplitude-mismatch: venv models
+	$(PY) -m eggtimer amplitude --corners ff_bcs_hot --samples 40 --no-detector \
+		--sample-corners typical,ff_wcs_hot,ff_wcs_cold,ss_wcs_cold --workers $(WORKERS) --folder build/benches/amplitude-mismatch
 
 signoff: all
 	signoff run signoff/pierce.toml

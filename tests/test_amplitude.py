@@ -58,16 +58,16 @@ def test_loop_figures_give_back_a_known_start():
     print("synthetic start: 1.1 mA settled, 760 and 420 mVpp, tau 100 ns from 30 ns")
     time, signals = waves()
     found = amplitude.loop_figures("typical", None, time, signals, peaks())
-    assert found.im_settled == pytest.approx(1.1e-3, rel=2e-3)
-    assert found.im_peak == pytest.approx(1.1e-3, rel=2e-3)
-    assert found.swings["XI"] == pytest.approx(0.76, rel=3e-3)
-    assert found.swings["XO"] == pytest.approx(0.42, rel=3e-3)
+    assert found.im_settled == pytest.approx(1.1e-3, rel=2e-3, abs=0)
+    assert found.im_peak == pytest.approx(1.1e-3, rel=2e-3, abs=0)
+    assert found.swings["XI"] == pytest.approx(0.76, rel=3e-3, abs=0)
+    assert found.swings["XO"] == pytest.approx(0.42, rel=3e-3, abs=0)
     assert found.smaller == ("XO", found.swings["XO"])
 
     # 90 % of an exponential lies tau ln 10 after its start, which is 20 ns after EN
     assert found.t90 == pytest.approx(20e-9 + 100e-9 * math.log(10), abs=1.5e-9)
-    assert found.idd1 == pytest.approx(3.5e-4)
-    assert found.means["VP"] == pytest.approx(0.79)
+    assert found.idd1 == pytest.approx(3.5e-4, rel=1e-9, abs=0)
+    assert found.means["VP"] == pytest.approx(0.79, rel=1e-9, abs=0)
     assert found.gate == enable.GatePeak(1.2, "XM2", "g-b")
     assert found.settled
 
@@ -79,7 +79,7 @@ def test_overshoot_is_read_from_the_envelope_peak():
     # the bump sits on a rise that is 570 ns old, so the crest is 1.04 (1 - exp(-5.7))
     crest = 1.04 * (1 - math.exp(-5.7))
     assert found.overshoot == pytest.approx(crest - 1, abs=1e-3)
-    assert found.im_peak == pytest.approx(1.1e-3 * crest, rel=3e-3)
+    assert found.im_peak == pytest.approx(1.1e-3 * crest, rel=3e-3, abs=0)
 
 
 @pytest.mark.parametrize("xi, xo, pin", [(0.30, 0.42, "XI"), (0.42, 0.30, "XO")])
@@ -87,7 +87,7 @@ def test_the_smaller_swing_is_picked_in_both_orders(xi, xo, pin):
     time, signals = waves(xi=xi / 2, xo=xo / 2)
     found = amplitude.loop_figures("typical", None, time, signals, peaks())
     assert found.smaller[0] == pin
-    assert found.smaller[1] == pytest.approx(min(xi, xo), rel=3e-3)
+    assert found.smaller[1] == pytest.approx(min(xi, xo), rel=3e-3, abs=0)
 
 
 def test_an_envelope_still_growing_is_not_settled():
@@ -174,7 +174,7 @@ def fall(tau, stop=amplitude.BURST_STOP):
 @pytest.mark.parametrize("tau", [5e-9, 12e-9])
 def test_attack_of_an_exponential_is_tau_ln_10(tau):
     time, pk = fall(tau)
-    assert amplitude.attack_time(time, pk) == pytest.approx(tau * math.log(10), rel=2e-3)
+    assert amplitude.attack_time(time, pk) == pytest.approx(tau * math.log(10), rel=2e-3, abs=0)
 
 
 def test_attack_refuses_a_rise_and_a_short_run():
@@ -206,7 +206,7 @@ def test_cross_check_passes_a_consistent_run_and_catches_a_factor_of_two():
 def test_motional_capacitance_is_read_from_the_include(tmp_path):
     path = tmp_path / "resonator.inc"
     path.write_text(".param fs = 1050000000\n.param cm = 1.2748203219e-15\n")
-    assert amplitude.motional_capacitance(path) == pytest.approx(1.2748203219e-15)
+    assert amplitude.motional_capacitance(path) == pytest.approx(1.2748203219e-15, rel=1e-12, abs=0)
     path.write_text(".param cm = twelve\n")
     with pytest.raises(amplitude.AmplitudeError, match="no .param cm"):
         amplitude.motional_capacitance(path)

@@ -193,7 +193,7 @@ def test_detector_coupling_loads_xi(core, tables, resonator, sweeps):
     margins = {name: -pierce.impedance("cell", dict(values, **change), omega)[0].real / resonator.r_m
                for name, change in (("none", {"CC": 0.0}), ("drawn", {}), ("to ground", {"GRG": 1e6}))}
     print(", ".join(f"XCC {name}: margin {margin:.4f}" for name, margin in margins.items()))
-    assert margins["drawn"] == pytest.approx(result.gain_margin, rel=1e-12)
+    assert margins["drawn"] == pytest.approx(result.gain_margin, rel=1e-12, abs=0)
     assert margins["to ground"] < margins["drawn"] < margins["none"]
 
 
@@ -323,7 +323,7 @@ def test_cell_device_stamps_by_hand(core, tables, resonator, sweeps):
     hand_gm = point.gm * size.w_um
     print(f"XMBNS at V_SG {bias.vgs:.4f} V, V_SD {bias.vds:.4f} V: g_m {result.points['XMBNS'].gm * 1e6:.3f} uS, "
           f"by hand {hand_gm * 1e6:.3f} uS")
-    assert result.points["XMBNS"].gm == pytest.approx(hand_gm, rel=1e-9)
+    assert result.points["XMBNS"].gm == pytest.approx(hand_gm, rel=1e-9, abs=0)
 
     # only XMBNS and the decaps in the matrix
     values = pierce.matrix_values(core, found, at(sweeps, "typical"), resonator, result.points)
@@ -333,7 +333,7 @@ def test_cell_device_stamps_by_hand(core, tables, resonator, sweeps):
     p = {name: values[f"{name}_XMBNS"] for name in pierce.DEVICE_SYMBOLS}
     cbn, cbp = values["CBN"], values["CBP"]
     w, l = core.capacitors["XCBN"]
-    assert cbn == pytest.approx(found.cmim_area * w * l + found.cmim_perimeter * 2 * (w + l), rel=1e-12)
+    assert cbn == pytest.approx(found.cmim_area * w * l + found.cmim_perimeter * 2 * (w + l), rel=1e-12, abs=0)
 
     # drain VBN, gate VR, source VP; VBN has its decap to VSS, VBP one to VP
     hand = {
@@ -374,7 +374,7 @@ def test_cell_nodes_and_decaps_enter_the_matrix(core, tables, resonator, sweeps)
         scaled = dict(values, CBN=values["CBN"] * scale, CBP=values["CBP"] * scale)
         margins.append(-pierce.impedance("cell", scaled, resonator.omega)[0].real / resonator.r_m)
         print(f"decaps at {scale:g} of drawn: margin {margins[-1]:.3f}")
-    assert margins[-1] == pytest.approx(result.gain_margin, rel=1e-12)
+    assert margins[-1] == pytest.approx(result.gain_margin, rel=1e-12, abs=0)
     assert margins[0] < margins[1] < margins[2]
     assert not math.isnan(result.gm_crit)
     assert np.isfinite(result.c0_prime)

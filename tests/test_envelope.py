@@ -77,7 +77,7 @@ def test_sine_reads_its_amplitude(uneven, phase):
     print(f"sine of 1 mA, phase {phase:.3f}, steps +-{uneven * 100:.0f} %: {swings.size} cycles, "
           f"worst error {worst * 100:.4f} %")
     assert swings.size == 200
-    assert middles[0] == pytest.approx(PERIOD / 2) and np.allclose(np.diff(middles), PERIOD)
+    assert middles[0] == pytest.approx(PERIOD / 2, rel=1e-12, abs=0) and np.allclose(np.diff(middles), PERIOD)
     assert worst < 1e-3
 
 
@@ -125,8 +125,8 @@ def test_window_starts_at_the_start_time():
     values = np.where(time < 20 * PERIOD, 0.0, carrier(time, 0.3))
     middles, swings = envelope.cycle_envelope(time, values, PERIOD, start=20 * PERIOD)
     print(f"windows from cycle 20: {swings.size}, first middle {middles[0] / PERIOD:.3f} periods")
-    assert swings.size == 40 and middles[0] == pytest.approx(20.5 * PERIOD)
-    assert swings == pytest.approx(0.6, rel=1e-3)
+    assert swings.size == 40 and middles[0] == pytest.approx(20.5 * PERIOD, rel=1e-12, abs=0)
+    assert swings == pytest.approx(0.6, rel=1e-3, abs=0)
 
 
 # a synthetic start: loop response on a 1.05 GHz carrier
@@ -148,8 +148,8 @@ def test_start_settles_at_its_amplitude(start):
     assert envelope.require_settled(found) == found.value
 
     # within the sampling error of 0.1 %, far from a factor of 2
-    assert found.value == pytest.approx(2 * AMPLITUDE, rel=1e-3)
-    assert found.least == pytest.approx(2 * AMPLITUDE, rel=1e-3)
+    assert found.value == pytest.approx(2 * AMPLITUDE, rel=1e-3, abs=0)
+    assert found.least == pytest.approx(2 * AMPLITUDE, rel=1e-3, abs=0)
 
 
 def test_start_peak_and_overshoot(start):
@@ -161,7 +161,7 @@ def test_start_peak_and_overshoot(start):
 
     # Both the peak and the settled value are within 0.1 %, so the overshoot
     # is within 0.2 % of the settled value. The sense swapped gives -8.7 %.
-    assert peak.value == pytest.approx(2 * AMPLITUDE * (1 + OVERSHOOT), rel=1e-3)
+    assert peak.value == pytest.approx(2 * AMPLITUDE * (1 + OVERSHOOT), rel=1e-3, abs=0)
     assert peak.overshoot == pytest.approx(OVERSHOOT, abs=2e-3)
 
     # the crest is flat, so its time is only known to some cycles
@@ -214,8 +214,8 @@ def test_ringing_envelope_never_settles():
     found = envelope.settled_value(middles, swings, 100, 0.01)
     print(found)
     assert not found.settled
-    assert found.value == pytest.approx(0.4, rel=1e-9) and found.deviation == pytest.approx(0.03, rel=1e-6)
-    assert found.least == pytest.approx(0.4 * 0.97, rel=1e-9)
+    assert found.value == pytest.approx(0.4, rel=1e-9, abs=0) and found.deviation == pytest.approx(0.03, rel=1e-6, abs=0)
+    assert found.least == pytest.approx(0.4 * 0.97, rel=1e-9, abs=0)
     with pytest.raises(envelope.EnvelopeError) as error:
         envelope.require_settled(found)
     print(error.value)
@@ -229,8 +229,8 @@ def test_band_edge(deviation, settled):
     found = envelope.settled_value(cycles(400), swings, 100, 0.01)
     print(f"{deviation * 100:.2f} % against a 1 % band: deviation {found.deviation * 100:.4f} %, "
           f"settled {found.settled}")
-    assert found.value == pytest.approx(0.4, rel=1e-12)
-    assert found.deviation == pytest.approx(deviation, rel=1e-9)
+    assert found.value == pytest.approx(0.4, rel=1e-12, abs=0)
+    assert found.deviation == pytest.approx(deviation, rel=1e-9, abs=0)
     assert found.settled is settled
 
 
@@ -240,7 +240,7 @@ def test_change_edge(change, settled):
     swings[-21:] = 0.4 * (1 + change * (np.arange(21) / 20 - 0.5))
     found = envelope.settled_value(cycles(400), swings, 21, 0.05)
     print(f"{change * 100:.2f} % over the last 20 cycles: change {found.change * 100:.4f} %, settled {found.settled}")
-    assert found.change == pytest.approx(change, rel=1e-9)
+    assert found.change == pytest.approx(change, rel=1e-9, abs=0)
     assert found.settled is settled
     if not settled:
         with pytest.raises(envelope.EnvelopeError, match="changes 1.01 % over the last 20 cycles, limit 1 %"):
@@ -285,8 +285,8 @@ def test_envelope_peak_in_both_orders(first, second, time):
     swings[100], swings[300] = first, second
     peak = envelope.envelope_peak(cycles(1000), swings, 0.4)
     print(f"{first} then {second}: {peak}")
-    assert peak.value == 0.46 and peak.time == pytest.approx(time * PERIOD)
-    assert peak.overshoot == pytest.approx(0.15)
+    assert peak.value == 0.46 and peak.time == pytest.approx(time * PERIOD, rel=1e-12, abs=0)
+    assert peak.overshoot == pytest.approx(0.15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("high, low, expected", [(1.3e-3, -1.4e-3, 1.4e-3), (1.4e-3, -1.3e-3, 1.4e-3)])
@@ -314,7 +314,7 @@ def test_fraction_is_interpolated_between_points():
     swings = np.clip((middles - 20 * PERIOD) / (50 * PERIOD), 0, 1) * 0.4
     found = envelope.time_to_fraction(middles, swings, 0.4, 10 * PERIOD, 0.9)
     print(f"ramp from cycle 20 to 70: 90 % at {found / PERIOD:.4f} periods after the edge")
-    assert found == pytest.approx(55 * PERIOD, rel=1e-9)
+    assert found == pytest.approx(55 * PERIOD, rel=1e-9, abs=0)
 
 
 def test_fraction_counts_the_first_crossing_after_the_edge():
@@ -324,7 +324,7 @@ def test_fraction_counts_the_first_crossing_after_the_edge():
     swings[30:], swings[60:] = 0.37, 0.4
     found = envelope.time_to_fraction(middles, swings, 0.4, 10 * PERIOD)
     print(f"crossing before the edge and after: {found / PERIOD:.3f} periods")
-    assert found == pytest.approx(19.5 * PERIOD + (0.36 - 0.1) / (0.37 - 0.1) * PERIOD, rel=1e-9)
+    assert found == pytest.approx(19.5 * PERIOD + (0.36 - 0.1) / (0.37 - 0.1) * PERIOD, rel=1e-9, abs=0)
 
 
 def test_fraction_never_reached_fails():
@@ -376,8 +376,8 @@ def test_settled_mean_and_step_peak():
     peak = envelope.step_peak(time, -ringing)
     print(f"1 mA with 4 % ringing from step to step: mean {found * 1e3:.5f} mA, step peak {peak * 1e3:.5f} mA, "
           f"largest sample {envelope.largest_magnitude(ringing) * 1e3:.5f} mA")
-    assert found == pytest.approx(1e-3, rel=1e-3)
-    assert peak == pytest.approx(1e-3, rel=1e-9)
+    assert found == pytest.approx(1e-3, rel=1e-3, abs=0)
+    assert peak == pytest.approx(1e-3, rel=1e-9, abs=0)
     with pytest.raises(envelope.EnvelopeError, match="shorter than the final window"):
         envelope.settled_mean(time, ringing, 3e-6)
     with pytest.raises(envelope.EnvelopeError, match="not finite"):

@@ -121,7 +121,7 @@ def test_gate_at_the_rail_reads(sweeps, tmp_path):
     folder = copied(sweeps["typical"], tmp_path / "rail", set_gate(1.32 + 0.5e-3))
     found = header.read(folder, "typical")
     print(f"V_G {found.gate[-1]:.4f} V at V_DD1 = {found.vdd1[-1]:g} V reads")
-    assert found.gate[-1] == pytest.approx(1.3205)
+    assert found.gate[-1] == pytest.approx(1.3205, rel=1e-12, abs=0)
 
 
 def test_missing_raw_fails(tmp_path):
@@ -148,8 +148,8 @@ BIAS = pierce.HeaderBias((1.0, 1.2), (0.5, 0.55), (0.5, 0.6), (0.9, 1.0))
 def test_header_bias_interpolates():
     drive, detector = BIAS.at(1.1)
     print(f"at 1.1 V: drive {drive:.4f} V, XMD {detector}")
-    assert drive == pytest.approx(0.525)
-    assert detector == pierce.Operating(pytest.approx(0.4), pytest.approx(0.95), 0.0)
+    assert drive == pytest.approx(0.525, rel=1e-12, abs=0)
+    assert detector == pierce.Operating(pytest.approx(0.4, rel=1e-12, abs=0), pytest.approx(0.95, rel=1e-12, abs=0), 0.0)
 
 
 @pytest.mark.parametrize("bias, vdd1, words", [
@@ -169,8 +169,8 @@ def test_garbled_header_bias_fails(bias, vdd1, words):
 
 
 def test_drive_at_the_edges_reads():
-    assert BIAS.at(1.2)[0] == pytest.approx(0.55)
-    assert BIAS.at(1.0)[0] == pytest.approx(0.5)
+    assert BIAS.at(1.2)[0] == pytest.approx(0.55, rel=1e-12, abs=0)
+    assert BIAS.at(1.0)[0] == pytest.approx(0.5, rel=1e-12, abs=0)
     assert replace(BIAS, drive=(0.5, 1.2 + 0.5e-3)).at(1.2)[0] == 1.2
 
 

@@ -101,7 +101,7 @@ def test_schematic_gives_body_and_typical_resistance(reference):
 def test_typical_resistance_formula(model, w, l, ohms):
     found = kit.resistance(model, w, l)
     print(f"{model} {w * 1e6:g}u x {l * 1e6:g}u: {found:.2f} ohm, by hand {ohms:.2f} ohm")
-    assert found == pytest.approx(ohms, rel=1e-12)
+    assert found == pytest.approx(ohms, rel=1e-12, abs=0)
 
 
 def test_resistance_of_another_model_fails():
@@ -260,10 +260,10 @@ def test_xschem_lines_simulate_at_typical(pair, tmp_path):
     found = measure(pair, "typ", tmp_path / "typ")
     expected = by_hand("typ")
     print(f"res_typ: ngspice {found}, by hand {expected}")
-    assert found["r_ppd"] == pytest.approx(expected["r_ppd"], rel=1e-4)
-    assert found["r_high"] == pytest.approx(expected["r_high"], rel=1e-4)
-    assert found["r_ppd"] == pytest.approx(kit.resistance(kit.RPPD, 0.5e-6, 20e-6), rel=1e-4)
-    assert found["r_high"] == pytest.approx(kit.resistance(kit.RHIGH, 0.5e-6, 10e-6), rel=1e-4)
+    assert found["r_ppd"] == pytest.approx(expected["r_ppd"], rel=1e-4, abs=0)
+    assert found["r_high"] == pytest.approx(expected["r_high"], rel=1e-4, abs=0)
+    assert found["r_ppd"] == pytest.approx(kit.resistance(kit.RPPD, 0.5e-6, 20e-6), rel=1e-4, abs=0)
+    assert found["r_high"] == pytest.approx(kit.resistance(kit.RHIGH, 0.5e-6, 10e-6), rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("order", [("wcs", "bcs"), ("bcs", "wcs")])
@@ -272,6 +272,6 @@ def test_worst_case_is_higher_than_best_case(order, pair, tmp_path):
     for res in order:
         print(f"res_{res}: ngspice {found[res]}, by hand {by_hand(res)}")
         for name, ohms in by_hand(res).items():
-            assert found[res][name] == pytest.approx(ohms, rel=1e-4)
+            assert found[res][name] == pytest.approx(ohms, rel=1e-4, abs=0)
     for name in ("r_ppd", "r_high"):
         assert found["wcs"][name] > found["bcs"][name]
