@@ -728,6 +728,75 @@ A random draw of 40 one-line mutants over eggtimer/ and layout/ (seed 20261225) 
    * - the time-out of the zin bench doubled to 240 s
      - none: it is a guard against a hung ngspice and not a run length, and a zin run ends in seconds. tests/test_zin.py, test_hung_ngspice_fails, now shows that a hung run fails with the guard in its message
 
+Review of the amplitude control
+-------------------------------
+
+The fourth round of the architecture's review (DR-23 to DR-25) found three limits that the current-limited core with its fast control must respect. The project drew the control in design/pierce_cascode (doc/amplitude.rst), and a reviewer who had no part in it got the statement of work, the plan and the drawn design at commit 33de1e1, and worked cases at the worst corner of each with schematic runs of the committed netlist and of edited copies. Its findings are AR-1 to AR-7. The design was then changed, and the fix column gives the figures of the changed design at commit 0e15c22 (eggtimer amplitude at the 12 corners, eggtimer bench zin, headroom and leakage, schematic level, V_DD1 = VDD = 1.2 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-23
+     - A start-up run of 16 us at 12 corners does not fit in CI.
+     - high
+     - The kicked transient of eggtimer amplitude runs 2.2 us after EN, which the slowest corner needs to settle (1.475 us to 90 % at ss_wcs_hot). One run takes about 90 s on one core. The start-up testbench from thermal noise is not built yet.
+     - make cascode in CI. The CI time is under CI time.
+   * - DR-24
+     - A slow filter and a high threshold overshoot above 1.5 mA.
+     - medium
+     - The detector's attack time is at most 16.9 ns (ss_wcs_hot), and the overshoot at most 2.30 % (ss_wcs_cold). The threshold is centred as far as the spread over corners lets it, which leaves ff_bcs_hot at 1.419 mA and ss_wcs_cold at 1.079 mA. The highest settled sample at ff_wcs_cold is the high extreme of the threshold for the start-up testbench, given under Mismatch of the amplitude loop below. The start-up run at that threshold is not built yet.
+     - eggtimer amplitude, benches/detector.sp and benches/amplitude.sp at 12 corners, and make amplitude-mismatch
+   * - DR-25
+     - A real pMOS source cannot force 0.55 mA at the cold corners.
+     - medium
+     - The source is 200 um by 0.3 um and acts as a switch where the core draws less than its mirrored current. eggtimer bench headroom prints the start current at every corner, 0.36 mA at ss_wcs_cold to 0.73 mA at ff_bcs_cold. Every margin is taken with the drawn source.
+     - eggtimer bench zin and headroom. The least margin is 3.956 at ss_wcs_hot, under the design's 4.0 (listed in signoff/pending), and 4.446 over 40 samples at typical.
+   * - AR-1
+     - The loop limit-cycles at ss_wcs_cold: in mismatch sample 8 the XO envelope alternated between 276 and 490 mVpp with a period of about 200 ns until 2.6 us, the least XO swing reaching 267 mVpp, and the nominal corner was lightly damped.
+     - high
+     - The pair runs in strong inversion (2 um by 0.7 um in place of 10 um by 0.3 um), which lowers the loop gain near balance. The settled check now covers XI and XO as well as the motional current, and the swing is the least cycle of the window.
+     - eggtimer amplitude at 12 corners: every envelope settles, and the motional current stays within 0.11 % of its mean over the window (fs_cold). On a copy with the old pair the envelope of XO wandered by 59 % to 69 % at ss_wcs_cold, nominal and in samples 2 and 8. make amplitude-mismatch at ss_wcs_cold (below).
+   * - AR-2
+     - The settled motional current rises with temperature and is 1.431 mA at ff_bcs_hot, above 1.35 mA, and 1.386 mA to 1.479 mA over 10 samples there.
+     - high
+     - Partly fixed. The middle leg of the divider is rhigh and the outer legs rppd, so the threshold falls with temperature, and the detector's coupling capacitor is larger. The nominal spread is 1.079 mA to 1.419 mA, still above 1.35 mA at ff_bcs_hot. Making the replica see the detector's pulsed conduction was not tried.
+     - eggtimer amplitude at 12 corners, listed in signoff/pending as a missed target at ff_bcs_hot
+   * - AR-3
+     - The swing at ss_wcs_cold lies close to 350 mVpp (377.5 mVpp nominal, 339 mVpp least over 8 samples).
+     - medium
+     - The smaller swing at ss_wcs_cold is now 402 mVpp nominal.
+     - eggtimer amplitude, and make amplitude-mismatch at ss_wcs_cold
+   * - AR-4
+     - Stack devices leave saturation in the settled state, and VBP falls to a few mV at -40 C.
+     - medium
+     - Not fixed. The settled state is defined as the operating point with VP and the header gate held at their means over the final window, which leaves out the swing (benches/settled_bias.sp). There M1C is up to 95 mV into triode at the cold fast corners and M1 up to 12 mV at the hot corners. The bias cell would have to move VBN with the trip point as VP falls.
+     - eggtimer amplitude, listed in signoff/pending corner by corner
+   * - AR-5
+     - Power-down at 125 C is 196 nA to 894 nA, 30 nA to 348 nA of it the source.
+     - low
+     - None, it is the stretch row. At 27 C the largest is 21.5 nA (ff_bcs_cold), and at 125 C 898 nA (ff_wcs_cold).
+     - eggtimer bench leakage at 12 corners
+   * - AR-6
+     - The source is in triode at the quiescent point at 8 of 12 corners, and at rest the transconductor passes up to 10 % of the reference into VG.
+     - low
+     - The start current is printed at every corner. With the strong-inversion pair the rest current is larger, which lowers the start current and the quiescent point: the margin at ss_wcs_hot falls to 3.956 and the quiescent headroom of M1 and M1C at ff_wcs_hot to +12.0 mV and +18.6 mV. A dead zone in the transconductor's mirror removed it (4.151 at ss_wcs_hot) but raised the settled current at ff_bcs_hot to 1.580 mA, above the row, so it was not taken.
+     - eggtimer bench zin and headroom, listed in signoff/pending (zin at ss_wcs_hot, and five headroom samples at ff_wcs_hot and sf_hot)
+   * - AR-7
+     - REF and the n-well of XMDR float with EN low.
+     - low
+     - XMREFH holds REF at VDD1 while EN is low.
+     - eggtimer bench leakage, at most 21.5 nA at 27 C
+
+Checked and found sound by the reviewer: the start from the held state (PK stays at least 90 mV above REF until the bias is valid), the overshoot and the time to 90 %, the attack time (13 ns to 19 ns with a forced sine), the largest device voltage (1.292 V), the settled VDD1 current and that the control acts only through VG. Not examined by the reviewer: more than 10 samples, a start from thermal noise, the EN falling edge, VDD1 other than 1.2 V and extraction.
+
+Three changes of the header were tried after the review, each at the worst corner of what it changed, on netlist copies at commit 0e15c22. A 300 um source with a 7.5 um diode gave a margin of 4.017 at ss_wcs_hot and 1.453 mA at ff_bcs_hot. A reference and tail of 25 uA gave 4.153 and 1.604 mA. A dead zone of 11 uA in the mirror with a 30 uA tail and a lower threshold gave 4.151 and 1.580 mA. The drawn design keeps the quiescent margin within 1 % of its target and the peak motional current 5 % above its target, because the specification's row of 1.5 mA is the one that the start-up testbench will judge after extraction.
+
 CI time
 -------
 

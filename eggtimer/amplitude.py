@@ -122,10 +122,11 @@ def peak_lines(probes):
 def measure_lines():
     """ngspice's own measures of the figures that the waveform gives, for the cross-check."""
     window = f"from={STOP - WINDOW_CYCLES * PERIOD:.10g} to={STOP:.10g}"
+    cycle = f"from={STOP - PERIOD:.10g} to={STOP:.10g}"
     current = f"from={STOP - CURRENT_WINDOW:.10g} to={STOP:.10g}"
     lines = ["let vcm = v(ma) - v(mb)", "meas tran check_im_max max im", "meas tran check_im_min min im",
-             f"meas tran check_cm_pp pp vcm {window}", f"meas tran check_xi_pp pp v(xi) {window}",
-             f"meas tran check_xo_pp pp v(xo) {window}", f"meas tran check_idd1 avg idd1 {current}"]
+             f"meas tran check_cm_pp pp vcm {window}", f"meas tran check_xi_pp pp v(xi) {cycle}",
+             f"meas tran check_xo_pp pp v(xo) {cycle}", f"meas tran check_idd1 avg idd1 {current}"]
     return lines + [f'echo "{name} = $&{name}"' for name in CHECKS]
 
 
@@ -237,9 +238,9 @@ def cross_check(loop, measured, cm):
     """Differences between the figures of the waveform and ngspice's own measures; a list of the ones too large.
 
     The motional current is checked against the charge of C_m, i = omega C_m V, and
-    the swings against the peak-to-peak of the whole final window, which the
-    least cycle can only lie below. A run that has not settled is a miss of its
-    own, and only its peak is checked.
+    the swings against the peak-to-peak of the last period of the run, which lies
+    within the settling band of the least cycle. A run that has not settled is a
+    miss of its own, and only its peak is checked.
     """
     omega = 2 * np.pi / PERIOD
     pairs = (("peak motional current", loop.im_peak, max(abs(measured["check_im_max"]), abs(measured["check_im_min"]))),
@@ -304,6 +305,11 @@ def misses(loop):
     return found
 
 
+def judged(loop, disagreements):
+    """The misses of a run, with every disagreement of the cross-check among them."""
+    return misses(loop) + [f"the waveform and ngspice disagree on the {text}" for text in disagreements]
+
+
 # runs
 
 def stack_devices(netlist, subckt):
@@ -348,8 +354,6 @@ def simulate(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngs
     except envelope.EnvelopeError as error:
         raise AmplitudeError(f"{folder / 'transient'}: {error}") from None
     disagreements = cross_check(loop, values, motional_capacitance(resonator))
-    if disagreements:
-        raise AmplitudeError(f"{folder / 'transient'}: the waveform and ngspice disagree: {'; '.join(disagreements)}")
 
     # operating point at the settled VP and VG
     deck = bias_deck(benches / BIAS_BENCH, netlist, subckt, corner, vdd, loop.means["VP"], loop.means["VG"], devices,
@@ -358,7 +362,7 @@ def simulate(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngs
     figures = echoed(folder / "bias", [f"headroom_{name.lower()}" for name, _ in devices])
     loop.headroom = {name: figures[f"headroom_{name.lower()}"] for name, _ in devices}
     loop.seconds = clock.monotonic() - start
-    loop.misses = misses(loop)
+    loop.misses = judged(loop, disagreements)
     return loop
 
 

@@ -203,6 +203,13 @@ def test_cross_check_passes_a_consistent_run_and_catches_a_factor_of_two():
     assert found == ["settled I(VDD1): ngspice measured nan"]
 
 
+def test_a_disagreement_is_a_miss_of_the_run():
+    found = amplitude.cross_check(loop(im_settled=2.2e-3), measured(), 1.2748e-15)
+    misses = amplitude.judged(loop(im_settled=2.2e-3), found)
+    assert misses == [f"the waveform and ngspice disagree on the {found[0]}"]
+    assert amplitude.judged(loop(), []) == []
+
+
 def test_motional_capacitance_is_read_from_the_include(tmp_path):
     path = tmp_path / "resonator.inc"
     path.write_text(".param fs = 1050000000\n.param cm = 1.2748203219e-15\n")

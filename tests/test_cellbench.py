@@ -259,7 +259,7 @@ def test_op_deck_swaps_supplies_and_core(bench, seed):
     (cellbench.LEAKAGE_BENCH, lambda text: text.replace("VEN EN 0 0", "VEN EN 0 0\nxdut XI XO EN VDD1 VDD 0 other"),
      ":6: 'xdut XI XO EN VDD1 VDD 0 other' names xdut again"),
     (cellbench.HEADROOM_BENCH, lambda text: text.replace("VEN EN 0 {vdd}", "VEN EN 0 {vdd}\nRLOAD XO 0 {vdd}"),
-     ":9: 'RLOAD XO 0 {vdd}' is a line that eggtimer cannot render"),
+     ":11: 'RLOAD XO 0 {vdd}' is a line that eggtimer cannot render"),
 ])
 def test_op_deck_refuses_a_missing_doubled_or_stray_line(bench, edit, words, tmp_path):
     path = tmp_path / bench
