@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from eggtimer import amplitude, cellbench, enable, kit, pending, project
+from eggtimer import amplitude, cellbench, enable, kit, project, spice
 
 PERIOD = amplitude.PERIOD
 ROOT = project.root()
@@ -271,3 +271,30 @@ def test_detector_attack_matches_the_first_sample_past_the_target(tmp_path):
     crossing = time[np.flatnonzero((time >= amplitude.BURST) & (pk <= target))[0]]
     assert value == pytest.approx(crossing - amplitude.BURST, abs=40e-12)
     assert 2e-9 < value < 30e-9
+
+
+# the settled bias at the quiescent VP and VG against the headroom bench
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
+def test_settled_bias_at_the_quiescent_point_matches_the_headroom_bench(tmp_path):
+    print("headroom bench and settled bias at typical, a few seconds")
+    corner = kit.corner_named("typical")
+    netlist = ROOT / cellbench.NETLIST
+    quiet = cellbench.op_run(ROOT / "benches" / cellbench.HEADROOM_BENCH,
+                             cellbench.HEADROOM_FIGURES, netlist, cellbench.SUBCKT, corner, tmp_path / "headroom")
+
+    # VP and VG of the same quiescent point, then the bias deck held there
+    deck = "\n".join(["quiescent VP and VG", *kit.model_lines(corner), f".include {netlist}", "VDD1 VDD1 0 1.2",
+                      "VDD VDD 0 1.2", "VEN EN 0 1.2", f"XDUT XI XO EN VDD1 VDD 0 {cellbench.SUBCKT}",
+                      ".option num_threads=1", ".control", "op", "let vp = v(xdut.vp)", "let vg = v(xdut.vg)",
+                      'echo "vp = $&vp"', 'echo "vg = $&vg"', ".endc", ".end"]) + "\n"
+    spice.run(deck, tmp_path / "point", init=kit.spiceinit())
+    point = spice.echoed(tmp_path / "point" / "run.out", ["vp", "vg"])
+    devices = amplitude.stack_devices(netlist, cellbench.SUBCKT)
+    deck = amplitude.bias_deck(ROOT / "benches" / amplitude.BIAS_BENCH, netlist, cellbench.SUBCKT, corner, 1.2,
+                               point["vp"], point["vg"], devices)
+    spice.run(deck, tmp_path / "bias", init=kit.spiceinit())
+    held = spice.echoed(tmp_path / "bias" / "run.out", [f"headroom_{name.lower()}" for name, _ in devices])
+    for name, _ in devices:
+        key = f"headroom_{name.lower()}"
+        assert held[key] == pytest.approx(quiet.figures[key], rel=0, abs=1e-4), name
