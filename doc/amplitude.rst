@@ -371,6 +371,11 @@ The table below gives the quiescent point with the control at rest, from eggtime
 
 The stack keeps at least +12 mV at every corner, but over 40 mismatch samples at ff_wcs_hot and sf_hot five samples leave saturation, by up to 19.8 mV (M1, ff_wcs_hot, seed 27). With the header switch before the current source, none of those samples did (DR-21).
 
+Small-signal prediction
+-----------------------
+
+eggtimer analyse models the source at its quiescent current. It takes the gate voltage of XMSRC from an ngspice sweep of V_DD1 of the drawn core at each corner, because the reference is set by a kit resistor that the device tables do not hold, and it solves the bias with XMSRC's table current at that gate voltage, so the triode and the saturated source are both covered. The small-signal matrix holds XMSRC's g_ds and capacitances on VP, the VP decap, and XCC in series with the detector's gate on XI (doc/small_signal.rst). For the design at commit 0e15c22 it predicts 4.481 at typical and 3.913 at ss_wcs_hot, its worst corner, against 4.540 and 3.956 from the zin testbench, 1.30 % and 1.09 % low. tests/test_bias_cell.py holds this to 2 % at both corners.
+
 Mismatch
 --------
 
