@@ -1,12 +1,15 @@
 """Amplitude loop bench"""
 
+import argparse
+import json
 import math
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from eggtimer import amplitude, cellbench, enable, kit, pending, project
+from eggtimer import amplitude, cellbench, enable, kit, pending, project, spice
 
 PERIOD = amplitude.PERIOD
 ROOT = project.root()
@@ -70,6 +73,17 @@ def test_loop_figures_give_back_a_known_start():
     assert found.means["VP"] == pytest.approx(0.79, rel=1e-9, abs=0)
     assert found.gate == enable.GatePeak(1.2, "XM2", "g-b")
     assert found.settled
+
+
+def test_time_to_90_percent_counts_from_the_en_edge_at_10_ns():
+    print("synthetic start from the kick at 30 ns, 20 ns after EN")
+    time, current = carrier(rising(1.1e-3, start=30e-9))
+    _, pin_i = carrier(rising(0.38, start=30e-9), offset=0.5)
+    _, pin_o = carrier(rising(0.21, start=30e-9), offset=0.45, phase=np.pi)
+    _, signals = waves()
+    signals.update({"im": current, "v(xi)": pin_i, "v(xo)": pin_o})
+    found = amplitude.loop_figures("typical", None, time, signals, peaks())
+    assert found.t90 == pytest.approx(20e-9 + 100e-9 * math.log(10), abs=1.5e-9)
 
 
 def test_overshoot_is_read_from_the_envelope_peak():
@@ -163,6 +177,32 @@ def test_extremes_name_both_ends_in_both_orders():
         assert line == "settled motional current: 1 mA at ss_wcs_cold to 1.2 mA at ff_wcs_hot"
 
 
+def test_every_extreme_names_its_own_ends_in_both_orders():
+    first = loop(im_settled=1.0e-3, im_peak=1.3e-3, overshoot=0.01, swings={"XI": 0.6, "XO": 0.45}, t90=1.0e-6,
+                 idd1=4e-4, idd1_peak=8e-4, means={"VP": 0.9, "VG": 0.7, "VBN": 0.48, "VBP": 0.08},
+                 headroom={name: 0.01 if name == "XM2C" else 0.05 for name in amplitude.HEADROOM_DEVICES},
+                 gate=enable.GatePeak(1.3, "XM2", "g-b"))
+    second = loop(im_settled=1.2e-3, im_peak=1.05e-3, overshoot=0.03, swings={"XI": 0.4, "XO": 0.5}, t90=1.4e-6,
+                  idd1=3e-4, idd1_peak=9e-4, means={"VP": 0.7, "VG": 0.7, "VBN": 0.48, "VBP": 0.08},
+                  headroom={name: 0.03 for name in amplitude.HEADROOM_DEVICES},
+                  gate=enable.GatePeak(1.2, "XM1", "g-s"))
+    first.corner, second.corner = "first", "second"
+    expected = ["settled motional current: 1 mA at first to 1.2 mA at second",
+                "peak motional current: 1.05 mA at second to 1.3 mA at first",
+                "overshoot: 1 % at first to 3 % at second",
+                "smaller swing: 400 mVpp at second to 450 mVpp at first",
+                "time to 90 %: 1 us at first to 1.4 us at second",
+                "settled I(VDD1): 0.3 mA at second to 0.4 mA at first",
+                "peak I(VDD1): 0.8 mA at first to 0.9 mA at second",
+                "settled VP: 0.7 V at second to 0.9 V at first",
+                "least headroom: 10 mV at first to 30 mV at second",
+                "largest device voltage: 1.2 V at second to 1.3 V at first"]
+    for order in ([first, second], [second, first]):
+        lines = amplitude.extremes(order)
+        print("\n".join(lines))
+        assert lines == expected
+
+
 # attack time against the hand calculation of an exponential fall
 
 def fall(tau, stop=amplitude.BURST_STOP):
@@ -175,6 +215,16 @@ def fall(tau, stop=amplitude.BURST_STOP):
 def test_attack_of_an_exponential_is_tau_ln_10(tau):
     time, pk = fall(tau)
     assert amplitude.attack_time(time, pk) == pytest.approx(tau * math.log(10), rel=2e-3, abs=0)
+
+
+def test_attack_of_a_step_is_the_time_to_the_first_sample_past_the_burst():
+    time = (np.arange(351) + 0.5) * 1e-9
+    pk = np.where(time < amplitude.BURST, 1.0, 0.7)
+
+    # the sample before lies ahead of the burst, so nothing is interpolated across it
+    found = amplitude.attack_time(time, pk)
+    print(f"step at the first sample after the burst: {found * 1e9:.4f} ns")
+    assert found == pytest.approx(0.5e-9, rel=1e-9, abs=0)
 
 
 def test_attack_refuses_a_rise_and_a_short_run():
@@ -236,6 +286,24 @@ def test_the_transient_deck_holds_every_probe_peak_and_measure():
     assert "mos_tt_mismatch" in sample and ".option seed=7" in sample
 
 
+def test_peak_lines_take_ground_for_a_missing_terminal():
+    probes = [enable.Probe("XM1", "g-s", "v(xi)", "v(xdut.vp)"), enable.Probe("XM1", "g-b", "v(xi)", None),
+              enable.Probe("XM2", "g-d", None, "v(xo)")]
+    assert amplitude.peak_lines(probes) == [
+        "let peak0 = vecmax(abs(v(xi) - v(xdut.vp)))", 'echo "peak0 = $&peak0"',
+        "let peak1 = vecmax(abs(v(xi) - 0))", 'echo "peak1 = $&peak1"',
+        "let peak2 = vecmax(abs(0 - v(xo)))", 'echo "peak2 = $&peak2"']
+
+
+def test_the_en_edge_lies_20_ns_before_the_kick():
+    netlist = ROOT / cellbench.NETLIST
+    bench_setup = enable.setup(netlist, cellbench.SUBCKT)
+    deck = amplitude.transient_deck(ROOT / "benches" / amplitude.TRANSIENT_BENCH, netlist, bench_setup,
+                                    kit.corner_named("typical"), ROOT / cellbench.INCLUDE, 1.2)
+    assert "VEN EN 0 pwl(0 0 1e-08 0 1.01e-08 1.2)" in deck
+    assert "VKICK MK XO pwl(0 0 30n 0 30.1n 50m)" in deck
+
+
 def test_the_bias_deck_holds_vp_and_vg():
     netlist = ROOT / cellbench.NETLIST
     devices = amplitude.stack_devices(netlist, cellbench.SUBCKT)
@@ -252,6 +320,89 @@ def test_a_core_without_the_source_is_refused(tmp_path):
     netlist.write_text(text)
     with pytest.raises(amplitude.AmplitudeError, match="no MOS XMSRC"):
         amplitude.stack_devices(netlist, cellbench.SUBCKT)
+
+
+# one run and the command, with ngspice and the runs stood in for
+
+HEADROOM = {"XM1": 0.011, "XM1C": 0.012, "XM2": 0.013, "XM2C": -0.014, "XMSRC": 0.015}
+
+
+def fake_ngspice(decks):
+    """A stand-in for spice.run that writes the synthetic start and the echoed figures of a consistent run."""
+    cm = amplitude.motional_capacitance(ROOT / cellbench.INCLUDE)
+
+    def run(deck, folder, ngspice="ngspice", init=None, error=spice.SpiceError):
+        folder = Path(folder)
+        folder.mkdir(parents=True)
+        decks[folder.name] = deck
+        if folder.name == "transient":
+            time, signals = waves()
+            columns = np.column_stack([time] + [signals[name] for name in amplitude.WAVES])
+            np.savetxt(folder / amplitude.WAVEFORM, columns, fmt="%.10e", header=" ".join(["time", *amplitude.WAVES]),
+                       comments="")
+            figures = {f"peak{number}": 1.25 if number == 0 else 0.5 for number in range(deck.count("vecmax("))}
+            figures.update(dict(measured(cm=cm), check_xi_pp=0.76, check_xo_pp=0.42))
+        else:
+            figures = {f"headroom_{name.lower()}": value for name, value in HEADROOM.items()}
+        (folder / amplitude.OUTPUT).write_text("".join(f"{name} = {value!r}\n" for name, value in figures.items()))
+        return folder
+
+    return run
+
+
+def test_one_run_passes_its_settled_means_to_the_bias_deck(tmp_path, monkeypatch):
+    decks = {}
+    corner = kit.corner_named("typical")
+    monkeypatch.setattr(spice, "run", fake_ngspice(decks))
+
+    # a run folder given relative to the project would land in tmp_path
+    monkeypatch.chdir(tmp_path)
+    found = amplitude.simulate(ROOT / cellbench.NETLIST, cellbench.SUBCKT, corner, ROOT / cellbench.INCLUDE,
+                               tmp_path / "run", benches=ROOT / "benches")
+    print(found.misses)
+    assert sorted(decks) == ["bias", "transient"]
+    assert "VDD1 VDD1 0 1.2" in decks["transient"] and "VDD1 VDD1 0 1.2" in decks["bias"]
+    assert "VPF xdut.vp 0 0.79" in decks["bias"] and "VGF xdut.vg 0 0.7" in decks["bias"]
+    assert found.headroom == HEADROOM
+    assert found.settled and found.im_settled == pytest.approx(1.1e-3, rel=2e-3, abs=0)
+    assert found.misses == ["XM2C -14.0 mV out of saturation at the settled bias"]
+
+
+def test_the_command_runs_every_corner_sample_and_burst(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def simulate(netlist, subckt, corner, resonator, folder, seed=None):
+        calls.append(("run", corner.name, seed, folder))
+        misses = ["swing 300.0 mVpp on XO, target 350 mVpp"] if corner.name == "ss_wcs_hot" else []
+        found = loop(seed=seed, misses=misses)
+        found.corner = corner.name
+        return found
+
+    def detector(netlist, subckt, corner, resonator, folder):
+        calls.append(("detector", corner.name, None, folder))
+        return 20e-9
+
+    monkeypatch.setattr(amplitude, "simulate", simulate)
+    monkeypatch.setattr(amplitude, "detector", detector)
+    (tmp_path / amplitude.RESONATOR).write_text(".param cm = 1.2748e-15\n")
+    listed = tmp_path / "pending"
+    listed.write_text(f"{amplitude.PENDING_KEY}ss_wcs_hot    target missed: swing\n")
+    parser = argparse.ArgumentParser()
+    amplitude.add_parser(parser.add_subparsers())
+    arguments = parser.parse_args(["amplitude", "--corners", "typical,ss_wcs_hot", "--samples", "2",
+                                   "--sample-corners", "typical", "--workers", "1", "--folder", str(tmp_path / "out"),
+                                   "--resonators", str(tmp_path), "--pending", str(listed)])
+    assert amplitude.run(arguments) == 0
+    print(capsys.readouterr().out)
+    out = tmp_path / "out"
+    assert sorted(calls, key=str) == sorted([
+        ("detector", "typical", None, out / "detector" / "typical"),
+        ("detector", "ss_wcs_hot", None, out / "detector" / "ss_wcs_hot"),
+        ("run", "typical", None, out / "typical"), ("run", "ss_wcs_hot", None, out / "ss_wcs_hot"),
+        ("run", "typical", 1, out / "typical-seed1"), ("run", "typical", 2, out / "typical-seed2")], key=str)
+    summary = json.loads((out / amplitude.SUMMARY).read_text())
+    assert sorted(summary["runs"]) == ["ss_wcs_hot", "typical", "typical:1", "typical:2"]
+    assert summary["attack_s"] == {"typical": 20e-9, "ss_wcs_hot": 20e-9} and not summary["failed"]
 
 
 # one real burst, the attack time against the first sample past 90 %
@@ -271,3 +422,17 @@ def test_detector_attack_matches_the_first_sample_past_the_target(tmp_path):
     crossing = time[np.flatnonzero((time >= amplitude.BURST) & (pk <= target))[0]]
     assert value == pytest.approx(crossing - amplitude.BURST, abs=40e-12)
     assert 2e-9 < value < 30e-9
+
+
+# verdict of a listed corner
+
+def test_a_disagreement_fails_the_command_at_a_listed_corner():
+    found = loop(headroom={name: -0.002 if name == "XM1" else 0.05 for name in amplitude.HEADROOM_DEVICES})
+    found.misses = amplitude.judged(found, amplitude.cross_check(loop(im_settled=2.2e-3), measured(), 1.2748e-15))
+    print(found.misses)
+
+    # The corner's row lists its headroom miss, and a broken measurement must still fail the command.
+    lines, failed = pending.verdict(amplitude.checks([found], {}), {"typical"}, amplitude.PENDING_KEY, amplitude.MISS,
+                                    uncovered_fails=False)
+    print("\n".join(lines))
+    assert failed

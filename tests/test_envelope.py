@@ -129,6 +129,20 @@ def test_window_starts_at_the_start_time():
     assert swings == pytest.approx(0.6, rel=1e-3, abs=0)
 
 
+def test_crest_between_the_last_two_samples_is_read_whatever_the_level_before_the_start():
+    step = PERIOD / 20
+    time = np.arange(241) * step
+    crest = time[-1] - 0.4 * step
+
+    # the pin stands at 1.2 V before the start, above every later sample
+    values = np.where(time < 2 * PERIOD, 1.2, 0.5 + 0.2 * np.cos(2 * math.pi * (time - crest) / PERIOD))
+    _, swings = envelope.cycle_envelope(time, values, PERIOD, start=2 * PERIOD)
+    print(f"crest 0.4 of a step before the end: last cycle {swings[-1]:.6f} V, a straight line reads "
+          f"{0.2 + 0.2 * math.cos(2 * math.pi * 0.4 / 20):.6f} V")
+    assert swings.size == 10
+    assert swings == pytest.approx(0.4, rel=1e-3, abs=0)
+
+
 # a synthetic start: loop response on a 1.05 GHz carrier
 
 @pytest.fixture(scope="module")
