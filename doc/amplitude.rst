@@ -100,7 +100,7 @@ eggtimer amplitude runs three decks at every locked corner, each in its own run 
      - -Re(Z_in)/R_M at f_s with the control at rest
      - at least 4.0
 
-The figures of each run are checked against ngspice's own measures of the same run: the peak motional current against meas max and min, the settled motional current against omega C_m times half the peak-to-peak of the voltage across C_m, the swings against the peak-to-peak of the whole final window, and the VDD1 current against meas avg. A difference above 2 % stops the command, and a run that has not settled is a miss of its own. At typical, the time to 90 % agrees with a hand calculation within 16 %: the kick starts the motional current at 50 mV / sqrt(L_m/C_m) = 0.42 uA, the envelope grows with tau = 2 L_m / (R_M (m - 1)) = 124 ns at the quiescent margin m = 4.54, so 0.9 of 1.217 mA is reached 20 ns + 124 ns ln(2607) = 0.996 us after EN, against 1.184 us from the run, which also holds the bias settling and the last part of the growth under control.
+The figures of each run are checked against ngspice's own measures of the same run: the peak motional current against meas max and min, the settled motional current against omega C_m times half the peak-to-peak of the voltage across C_m, the swings against the peak-to-peak of the last period, and the VDD1 current against meas avg. A difference above 2 % fails the command under a check of its own, which no row of signoff/pending can hold, and a run that has not settled is a miss of its own. At typical, the time to 90 % agrees with a hand calculation within 16 %: the kick starts the motional current at 50 mV / sqrt(L_m/C_m) = 0.42 uA, the envelope grows with tau = 2 L_m / (R_M (m - 1)) = 124 ns at the quiescent margin m = 4.54, so 0.9 of 1.217 mA is reached 20 ns + 124 ns ln(2607) = 0.996 us after EN, against 1.184 us from the run, which also holds the bias settling and the last part of the growth under control.
 
 Figures at the 12 corners
 -------------------------

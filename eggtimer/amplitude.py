@@ -89,7 +89,9 @@ class Loop:
     settled: bool
     deviation: float
     settled_by: str = "Im"
+    change: float = 0.0
     headroom: dict = field(default_factory=dict)
+    disagreements: list = field(default_factory=list)
     seconds: float = 0.0
     misses: list = field(default_factory=list)
 
@@ -216,22 +218,24 @@ def loop_figures(corner, seed, time, waves, peaks):
 
     # swing of each pin and the later of their 90 % times
     swings, times, unsettled = {}, [], {}
+    deviations, changes = {"Im": found.deviation}, {"Im": found.change}
     if not found.settled:
-        unsettled["Im"] = found.deviation
+        unsettled["Im"] = max(found.deviation, found.change)
     for pin in PINS:
         pin_middles, swing = envelope.cycle_envelope(time, waves[f"v({pin.lower()})"], PERIOD, start)
         pin_found = envelope.settled_value(pin_middles, swing, WINDOW_CYCLES, BAND)
         swings[pin] = pin_found.least
         times.append(envelope.time_to_fraction(pin_middles, swing, pin_found.value, EDGE))
+        deviations[pin], changes[pin] = pin_found.deviation, pin_found.change
         if not pin_found.settled:
-            unsettled[pin] = pin_found.deviation
+            unsettled[pin] = max(pin_found.deviation, pin_found.change)
     window = WINDOW_CYCLES * PERIOD
     means = {name: envelope.settled_mean(time, waves[vector], window) for name, vector in MEANS.items()}
     worst = max(unsettled, key=unsettled.get) if unsettled else "Im"
     return Loop(corner, seed, found.value, envelope.largest_magnitude(waves["im"]), peak.overshoot, swings,
                 max(times), envelope.settled_mean(time, waves["idd1"], CURRENT_WINDOW),
                 envelope.step_peak(time, waves["idd1"]), means, enable.largest(peaks), not unsettled,
-                unsettled.get(worst, found.deviation), settled_by=worst)
+                deviations[worst], settled_by=worst, change=changes[worst])
 
 
 def cross_check(loop, measured, cm):
@@ -284,9 +288,19 @@ def attack_time(time, pk, burst=BURST, window=ATTACK_WINDOW, fraction=ATTACK_FRA
 
 def misses(loop):
     found = []
+    figures = {"settled motional current": loop.im_settled, "peak motional current": loop.im_peak,
+               "overshoot": loop.overshoot, "time to 90 %": loop.t90, "device voltage": loop.gate.value,
+               **{f"{pin} swing": value for pin, value in loop.swings.items()},
+               **{f"{device} headroom": value for device, value in loop.headroom.items()}}
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            found.append(f"{name} is {value!r}, not a number that can be judged")
+    if found:
+        return found
     if not loop.settled:
         found.append(f"the {loop.settled_by} envelope has not settled, {loop.deviation:.2%} off its mean over the "
-                     f"last {WINDOW_CYCLES} cycles (band {BAND:.0%})")
+                     f"last {WINDOW_CYCLES} cycles (band {BAND:.0%}) and {loop.change:.2%} of change over the last "
+                     f"{envelope.CHANGE_CYCLES} (limit {envelope.CHANGE_LIMIT:.0%})")
     if loop.im_peak > TARGETS["im_peak_a"]:
         found.append(f"peak motional current {loop.im_peak * 1e3:.3f} mA, target {TARGETS['im_peak_a'] * 1e3:g} mA")
     pin, swing = loop.smaller
@@ -308,6 +322,9 @@ def misses(loop):
 def judged(loop, disagreements):
     """The misses of a run, with every disagreement of the cross-check among them."""
     return misses(loop) + [f"the waveform and ngspice disagree on the {text}" for text in disagreements]
+
+
+CHECK_KEY = "cross-check:"
 
 
 # runs
@@ -362,6 +379,7 @@ def simulate(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngs
     figures = echoed(folder / "bias", [f"headroom_{name.lower()}" for name, _ in devices])
     loop.headroom = {name: figures[f"headroom_{name.lower()}"] for name, _ in devices}
     loop.seconds = clock.monotonic() - start
+    loop.disagreements = disagreements
     loop.misses = judged(loop, disagreements)
     return loop
 
@@ -388,8 +406,12 @@ def key(loop):
 
 
 def checks(loops, attacks):
+    """One check per run and burst, and one per run that the cross-check judges, which no pending row can hold."""
     found = [pending.Check(key(loop), not loop.misses, f"{loop.label}: {'; '.join(loop.misses)}", loop.label)
              for loop in loops]
+    found += [pending.Check(f"{CHECK_KEY}{loop.label}", not loop.disagreements,
+                            f"{loop.label}: the waveform and ngspice disagree: {'; '.join(loop.disagreements)}",
+                            loop.label) for loop in loops]
     for corner, value in attacks.items():
         found.append(pending.Check(f"attack:{corner}", value <= TARGETS["attack_s"],
                                    f"{corner}: detector attack {value * 1e9:.2f} ns, "
@@ -439,7 +461,8 @@ def summary(loops, attacks, lines, failed, netlist):
             "overshoot": loop.overshoot, "swing_v": loop.swings, "t90_s": loop.t90, "idd1_a": loop.idd1,
             "idd1_peak_a": loop.idd1_peak, "means_v": loop.means, "headroom_v": loop.headroom,
             "gate_v": loop.gate.value, "gate_device": loop.gate.device, "gate_pair": loop.gate.pair,
-            "settled": loop.settled, "deviation": loop.deviation, "settled_by": loop.settled_by, "run_s": loop.seconds, "misses": loop.misses}
+            "settled": loop.settled, "deviation": loop.deviation, "settled_by": loop.settled_by,
+            "change": loop.change, "disagreements": loop.disagreements, "run_s": loop.seconds, "misses": loop.misses}
     return {"netlist": str(netlist), "targets": TARGETS, "window_cycles": WINDOW_CYCLES, "band": BAND,
             "runs": runs, "attack_s": attacks, "verdict": lines, "failed": failed}
 
