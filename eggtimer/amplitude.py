@@ -152,8 +152,7 @@ def headroom_lines(devices):
         inner = f"@n.xdut.{name.lower()}.{kit.INNER[model]}"
         key = f"headroom_{name.lower()}"
         lines += [f"let {key} = abs({inner}[vds]) - abs({inner}[vdss])", f'echo "{key} = $&{key}"']
-    source = f"@n.xdut.xmsrc.{kit.INNER[kit.PMOS]}"
-    return lines + [f"let isrc_ma = abs({source}[ids]) * 1e3", 'echo "isrc_ma = $&isrc_ma"']
+    return lines
 
 
 def bias_deck(bench, netlist, subckt, corner, vdd, vp, vg, devices, seed=None):
