@@ -400,14 +400,22 @@ def detector(netlist, subckt, corner, resonator, folder, amplitude=BURST_AMPLITU
 
 # verdict and report
 
-def key(loop):
-    return loop.label
-
-
 def checks(loops, attacks):
-    """One check per run and burst, and one per run that the cross-check judges, which no pending row can hold."""
-    found = [pending.Check(key(loop), not loop.misses, f"{loop.label}: {'; '.join(loop.misses)}", loop.label)
-             for loop in loops]
+    """Checks of the nominal runs, the samples of each corner as one, the bursts, and the cross-check.
+
+    The cross-check has a check for every run whose key no pending row can hold.
+    """
+    found = [pending.Check(loop.label, not loop.misses, f"{loop.label}: {'; '.join(loop.misses)}", loop.label)
+             for loop in loops if loop.seed is None]
+
+    # samples of a corner stand or fall together, with every failing seed named
+    for corner in dict.fromkeys(loop.corner for loop in loops if loop.seed is not None):
+        sampled = [loop for loop in loops if loop.seed is not None and loop.corner == corner]
+        failing = [loop for loop in sampled if loop.misses]
+        text = "; ".join(f"seed {loop.seed}: {', '.join(loop.misses)}" for loop in failing)
+        found.append(pending.Check(f"{corner}:samples", not failing,
+                                   f"{corner}: {len(failing)} of {len(sampled)} samples miss: {text}",
+                                   f"{corner} samples"))
     found += [pending.Check(f"{CHECK_KEY}{loop.label}", not loop.disagreements,
                             f"{loop.label}: the waveform and ngspice disagree: {'; '.join(loop.disagreements)}",
                             loop.label) for loop in loops]

@@ -477,3 +477,18 @@ def test_a_run_that_fails_the_change_rule_names_its_change():
     found = amplitude.loop_figures("typical", None, time, signals, peaks())
     text = [miss for miss in amplitude.misses(found) if "not settled" in miss][0]
     assert f"{found.change:.2%} of change over the last 20" in text
+
+
+def test_the_samples_of_a_corner_stand_or_fall_together():
+    good, bad, worse = loop(), loop(im_peak=1.36e-3), loop(t90=1.6e-6)
+    for number, found in enumerate((good, bad, worse), start=1):
+        found.corner, found.seed = "ff_wcs_hot", number
+        found.misses = amplitude.misses(found)
+    for order in ([good, bad, worse], [worse, good, bad]):
+        checks = {check.key: check for check in amplitude.checks(order, {})}
+        assert not checks["ff_wcs_hot:samples"].passes
+        assert checks["ff_wcs_hot:samples"].text.startswith("ff_wcs_hot: 2 of 3 samples miss: ")
+        assert "seed 2: peak motional current 1.360 mA" in checks["ff_wcs_hot:samples"].text
+        assert "seed 3: 90 % of the envelope 1.600 us" in checks["ff_wcs_hot:samples"].text
+    checks = {check.key: check for check in amplitude.checks([good], {})}
+    assert checks["ff_wcs_hot:samples"].passes and "ff_wcs_hot:1" not in checks
