@@ -379,4 +379,54 @@ eggtimer analyse models the source at its quiescent current. It takes the gate v
 Mismatch
 --------
 
-make amplitude-mismatch runs eggtimer amplitude over 40 mismatch samples (seeds 1 to 40, the MOS mismatch sections of the kit) at typical, ff_wcs_hot, ff_wcs_cold and ss_wcs_cold, and the nominal ff_bcs_hot. About 160 runs of 100 s each make it too long for CI. Its figures are in doc/design_review.rst, under Review of the amplitude control.
+make amplitude-mismatch runs eggtimer amplitude over 40 mismatch samples at typical, ff_wcs_hot, ff_wcs_cold, ss_wcs_cold and ff_bcs_hot. Each sample draws the MOS mismatch of the kit's mismatch sections at a fixed seed (1 to 40), and the MIM and resistor values stay at the corner's own. A seed draws the same mismatch at every corner. About 200 runs of 100 s each make it too long for CI. The table below gives the figures of the 40 samples of each corner from least to largest, for the design at commit 0e15c22. The first four corners come from make amplitude-mismatch before ff_bcs_hot was added to it, and ff_bcs_hot from eggtimer amplitude --sample-corners ff_bcs_hot with the same seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled mA (mean, sigma)
+     - peak mA
+     - smaller swing mVpp
+     - overshoot %
+     - t90 us
+     - samples missing a target
+   * - typical
+     - 1.126 to 1.306 (1.227, 0.043)
+     - 1.138 to 1.314
+     - 424 to 497
+     - 0.12 to 1.29
+     - 1.176 to 1.207
+     - 1 (M1 at the settled bias)
+   * - ff_wcs_hot
+     - 1.259 to 1.412 (1.346, 0.038)
+     - 1.259 to 1.412
+     - 467 to 533
+     - 0.01 to 0.05
+     - 1.398 to 1.431
+     - 40 (settled bias in all, peak above 1.35 mA in 18)
+   * - ff_wcs_cold
+     - 1.189 to 1.393 (1.291, 0.052)
+     - 1.191 to 1.393
+     - 455 to 538
+     - 0.00 to 0.73
+     - 1.092 to 1.160
+     - 36 (settled bias in 35, peak above 1.35 mA in 6)
+   * - ss_wcs_cold
+     - 0.992 to 1.181 (1.102, 0.046)
+     - 1.007 to 1.193
+     - 370 to 453
+     - 0.00 to 2.76
+     - 1.275 to 1.350
+     - 13 (settled bias in 11, not settled in 2)
+   * - ff_bcs_hot
+     - 1.337 to 1.488 (1.423, 0.039)
+     - 1.337 to 1.488
+     - 514 to 584
+     - 0.01 to 0.04
+     - 1.362 to 1.399
+     - 40 (settled bias in all, peak above 1.35 mA in 38)
+
+No sample passes the specification's 1.5 mA or falls below its 300 mVpp, and none overshoots by more than 5 % or takes longer than 1.5 us to 90 %. The largest device voltage over the samples is 1.312 V (ff_wcs_cold, seed 36). Seed 39 gives the highest settled current at every fast corner and seed 20 the lowest. At ff_wcs_cold seed 39 settles at 1.393 mA, which is the high extreme of the threshold for the start-up testbench (DR-24). At ss_wcs_cold two samples ring just outside the 1 % band (XI 1.10 % in seed 5, XO 1.38 % in seed 24), which is what is left of AR-1. At ff_bcs_hot the peak reaches 1.488 mA in seed 39, 0.8 % under the row, so the row has almost no room left for extraction at that corner.
+
+A larger coupling capacitor (10 um) that would move every corner about 6 % lower made ss_wcs_cold ring by 4.5 % and delayed 90 % of the envelope at ss_wcs_hot to 1.636 us (eggtimer amplitude on a netlist copy of commit 0e15c22), so it was not taken.
