@@ -853,3 +853,6 @@ The table below gives both runs on this machine, each on a clean clone with an e
      - 808
 
 The table sweep took 40 % less. Run on their own pairs of cores at the same time, while other runs shared the machine, the sweep of commit 342fd9c took 520 s and that of commit 331b98a 213 s. Every figure that make analyse prints for both cores at the 12 corners is unchanged to its last printed digit, except the bound, which is now the numeric bound of Device tables and the small-signal model (Nodal admittance matrix) on purpose. Tables swept both ways differ by at most 1.2e-7 of each field's full scale, which is the rounding of the text that the old sweep read. The check-prediction stage gained nothing from reusing the tool's figures, because the sizing searches and the ngspice benches take almost all of it. The run of 2873 s took more than twice as long as the before column with the same code, so the before column is the reference for the cut, not that run.
+
+The amplitude loop adds eggtimer amplitude to make cascode: the detector burst and the 2.2 us kicked transient with its settled-bias point at each of the 12 corners. For commit ad2ddea, .ci/run alone on the machine, on a clean clone with an empty HOME held to two cores, took 1342 s and passed: install 28 s, table sweep 209 s (282 ngspice runs), models, views and layout 6 s, 1005 unit tests 95 s, make analyse 33 s, make cascode 635 s (590 s of it eggtimer amplitude, about 95 s a transient on one core), make check-prediction 199 s and signoff 135 s (faults check 117 s). make amplitude-mismatch, about 200 transients, runs outside CI.
+
