@@ -280,7 +280,7 @@ The table below was printed by eggtimer amplitude at commit 0e15c22, at schemati
      - -0 -33 +51 +78 +280
      - 1.269
 
-The detector's attack time is 7.4 ns (ff_bcs_cold) to 16.9 ns (ss_wcs_hot), against 30 ns. The envelope settles at every corner, and the smaller swing, the overshoot, the time to 90 % and the device voltages meet their targets. Two targets are missed. The peak motional current is 1.419 mA at ff_bcs_hot, above the design's 1.35 mA and below the specification's 1.5 mA. The settled current rises with temperature and is highest with the small capacitors of the bcs corner. At the settled bias a device of the stack is out of saturation at 10 corners. M1C is 31 mV to 95 mV into triode at the cold fast corners (fs_cold, ff_wcs_cold, ff_bcs_cold), where VP settles near 0.66 V while the bias cell holds VBN near 0.54 V, and M1 is up to 12 mV into triode at the hot corners. The bias cell was sized for the quiescent point, and VBN does not follow the trip point down as VP falls under control. The source stays at least 135 mV beyond saturation.
+The detector's attack time is 7.4 ns (ff_bcs_cold) to 16.9 ns (ss_wcs_hot), against 30 ns. The envelope settles at every corner, and the smaller swing, the overshoot, the time to 90 % and the device voltages meet their targets. Two targets are missed. The peak motional current is 1.419 mA at ff_bcs_hot, above the design's 1.35 mA and below the specification's 1.5 mA. The settled current rises with temperature and is highest with the small capacitors of the bcs corner. At the settled bias a device of the stack is out of saturation at 9 corners. M1C is 69 mV to 95 mV into triode at the cold fast corners (ff_bcs_cold, ff_wcs_cold, fs_cold), where VP settles at 0.66 V to 0.72 V while the bias cell holds VBN at 0.54 V to 0.60 V. At 125 C M1 is up to 12 mV and M1C up to 37 mV into triode, and M2C is 31 mV and 13 mV into triode at sf_cold and sf_hot. The bias cell was sized for the quiescent point, and VBN does not follow the trip point down as VP falls under control. The source stays at least 135 mV beyond saturation.
 
 Quiescent point
 ---------------

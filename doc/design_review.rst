@@ -775,7 +775,7 @@ The fourth round of the architecture's review (DR-23 to DR-25) found three limit
    * - AR-4
      - Stack devices leave saturation in the settled state, and VBP falls to a few mV at -40 C.
      - medium
-     - Not fixed. The settled state is defined as the operating point with VP and the header gate held at their means over the final window, which leaves out the swing (benches/settled_bias.sp). There M1C is up to 95 mV into triode at the cold fast corners and M1 up to 12 mV at the hot corners. The bias cell would have to move VBN with the trip point as VP falls.
+     - Not fixed. The settled state is defined as the operating point with VP and the header gate held at their means over the final window, which leaves out the swing (benches/settled_bias.sp). There a stack device is out of saturation at 9 of the 12 corners, M1C by up to 95 mV at the cold fast corners and M1, M1C or M2C by up to 37 mV at the hot and sf corners. The bias cell would have to move VBN with the trip point as VP falls.
      - eggtimer amplitude, listed in signoff/pending corner by corner
    * - AR-5
      - Power-down at 125 C is 196 nA to 894 nA, 30 nA to 348 nA of it the source.
