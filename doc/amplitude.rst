@@ -67,7 +67,7 @@ eggtimer amplitude runs three decks at every locked corner, each in its own run 
      - how it is taken
      - target
    * - settled motional current
-     - the current of the kick source, amplitude of each cycle from the EN edge on, mean over the last 200 cycles
+     - the current of the kick source, amplitude of each cycle from the EN edge on, mean over the last 300 cycles (286 ns), which outlasts the 200 ns period of the limit cycle that the review found (AR-1)
      -
    * - peak motional current
      - largest absolute sample over the whole run
@@ -100,12 +100,12 @@ eggtimer amplitude runs three decks at every locked corner, each in its own run 
      - -Re(Z_in)/R_M at f_s with the control at rest
      - at least 4.0
 
-The figures of each run are checked against ngspice's own measures of the same run: the peak motional current against meas max and min, the settled motional current against omega C_m times half the peak-to-peak of the voltage across C_m, the swings against the peak-to-peak of the last period, and the VDD1 current against meas avg. A difference above 2 % fails the command under a check of its own, which no row of signoff/pending can hold, and a run that has not settled is a miss of its own. At typical, the time to 90 % agrees with a hand calculation within 16 %: the kick starts the motional current at 50 mV / sqrt(L_m/C_m) = 0.42 uA, the envelope grows with tau = 2 L_m / (R_M (m - 1)) = 124 ns at the quiescent margin m = 4.54, so 0.9 of 1.217 mA is reached 20 ns + 124 ns ln(2607) = 0.996 us after EN, against 1.184 us from the run, which also holds the bias settling and the last part of the growth under control.
+The figures of each run are checked against ngspice's own measures of the same run: the peak motional current against meas max and min, the settled motional current against omega C_m times half the peak-to-peak of the voltage across C_m, the swings against the peak-to-peak of the last period, and the VDD1 current against meas avg. A difference above 2 % fails the command under a check of its own, which no row of signoff/pending can hold, and a run that has not settled is a miss of its own. At typical, the time to 90 % agrees with a hand calculation within 16 %: the kick starts the motional current at 50 mV / sqrt(L_m/C_m) = 0.42 uA, the envelope grows with tau = 2 L_m / (R_M (m - 1)) = 124 ns at the quiescent margin m = 4.54, so 0.9 of 1.217 mA is reached 20 ns + 124 ns ln(2607) = 0.996 us after EN, against 1.185 us from the run, which also holds the bias settling and the last part of the growth under control.
 
 Figures at the 12 corners
 -------------------------
 
-The table below was printed by eggtimer amplitude at commit 0e15c22, at schematic level with V_DD1 = VDD = 1.2 V. Currents are in mA, the swing is the smaller pin in mVpp, the time to 90 % in us and the headroom in mV at the settled bias, for M1, M1C, M2, M2C and the source in that order.
+The table below was printed by eggtimer amplitude with its 300-cycle window, for the design at commit 0e15c22, at schematic level with V_DD1 = VDD = 1.2 V. Currents are in mA, the swing is the smaller pin in mVpp, the time to 90 % in us and the headroom in mV at the settled bias, for M1, M1C, M2, M2C and the source in that order.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +126,9 @@ The table below was printed by eggtimer amplitude at commit 0e15c22, at schemati
    * - typical
      - 1.217
      - 1.228
-     - 0.96
+     - 0.94
      - 459
-     - 1.184
+     - 1.185
      - 0.381
      - 0.828
      - 0.797
@@ -137,16 +137,16 @@ The table below was printed by eggtimer amplitude at commit 0e15c22, at schemati
      - +15 +93 +167 +29 +255
      - 1.259
    * - ss_wcs_cold
-     - 1.079
+     - 1.080
      - 1.104
-     - 2.30
-     - 402
+     - 2.22
+     - 401
      - 1.293
      - 0.331
      - 0.688
      - 0.945
      - 0.552
-     - 0.032
+     - 0.033
      - +23 +239 +277 +34 +135
      - 1.267
    * - ss_bcs_cold
@@ -165,7 +165,7 @@ The table below was printed by eggtimer amplitude at commit 0e15c22, at schemati
    * - ss_wcs_hot
      - 1.185
      - 1.186
-     - 0.05
+     - 0.03
      - 433
      - 1.475
      - 0.370
@@ -178,48 +178,48 @@ The table below was printed by eggtimer amplitude at commit 0e15c22, at schemati
    * - ff_bcs_cold
      - 1.312
      - 1.313
-     - 0.08
+     - 0.06
      - 519
      - 1.108
      - 0.400
      - 1.011
-     - 0.665
-     - 0.540
+     - 0.666
+     - 0.538
      - 0.018
-     - +143 -69 +175 +12 +411
+     - +143 -68 +175 +12 +411
      - 1.304
    * - ff_wcs_cold
      - 1.293
      - 1.293
-     - 0.04
+     - 0.03
      - 497
      - 1.118
      - 0.382
      - 0.936
      - 0.664
-     - 0.540
+     - 0.539
      - 0.017
-     - +145 -71 +175 +12 +413
+     - +144 -71 +175 +12 +413
      - 1.300
    * - ff_bcs_hot
+     - 1.418
      - 1.419
-     - 1.419
-     - 0.03
+     - 0.05
      - 549
-     - 1.378
+     - 1.377
      - 0.485
      - 0.948
      - 0.689
-     - 0.420
+     - 0.421
      - 0.142
      - -11 -31 +50 +11 +320
      - 1.280
    * - ff_wcs_hot
      - 1.342
      - 1.342
-     - 0.03
+     - 0.06
      - 501
-     - 1.410
+     - 1.409
      - 0.447
      - 0.897
      - 0.675
@@ -243,7 +243,7 @@ The table below was printed by eggtimer amplitude at commit 0e15c22, at schemati
    * - sf_hot
      - 1.335
      - 1.335
-     - 0.00
+     - 0.01
      - 497
      - 1.403
      - 0.432
@@ -254,28 +254,28 @@ The table below was printed by eggtimer amplitude at commit 0e15c22, at schemati
      - -12 +50 +78 -13 +270
      - 1.258
    * - fs_cold
-     - 1.178
+     - 1.179
      - 1.184
-     - 0.44
+     - 0.39
      - 454
      - 1.124
      - 0.354
      - 0.824
      - 0.724
-     - 0.599
+     - 0.598
      - 0.012
      - +179 -95 +170 +85 +356
      - 1.297
    * - fs_hot
      - 1.275
      - 1.276
-     - 0.01
+     - 0.03
      - 480
      - 1.387
      - 0.407
      - 0.797
      - 0.736
-     - 0.433
+     - 0.434
      - 0.123
      - -0 -33 +51 +78 +280
      - 1.269
@@ -379,7 +379,7 @@ eggtimer analyse models the source at its quiescent current. It takes the gate v
 Mismatch
 --------
 
-make amplitude-mismatch runs eggtimer amplitude over 40 mismatch samples at typical, ff_wcs_hot, ff_wcs_cold, ss_wcs_cold and ff_bcs_hot. Each sample draws the MOS mismatch of the kit's mismatch sections at a fixed seed (1 to 40), and the MIM and resistor values stay at the corner's own. A seed draws the same mismatch at every corner. About 200 runs of 100 s each make it too long for CI. The table below gives the figures of the 40 samples of each corner from least to largest, for the design at commit 0e15c22. The first four corners come from make amplitude-mismatch before ff_bcs_hot was added to it, and ff_bcs_hot from eggtimer amplitude --sample-corners ff_bcs_hot with the same seeds.
+make amplitude-mismatch runs eggtimer amplitude over 40 mismatch samples at typical, ff_wcs_hot, ff_wcs_cold, ss_wcs_cold and ff_bcs_hot. Each sample draws the MOS mismatch of the kit's mismatch sections at a fixed seed (1 to 40), and the MIM and resistor values stay at the corner's own. A seed draws the same mismatch at every corner. About 200 runs of 100 s each make it too long for CI. The table below gives the figures of the 40 samples of each corner from least to largest, for the design at commit 0e15c22. The first four corners come from make amplitude-mismatch before ff_bcs_hot was added to it, and ff_bcs_hot from eggtimer amplitude --sample-corners ff_bcs_hot with the same seeds. Those transients were run with a 200-cycle window, and their waveforms were judged again with the 300-cycle window and its settled-bias points, which the table gives, without a new transient.
 
 .. list-table::
    :header-rows: 1
@@ -395,38 +395,38 @@ make amplitude-mismatch runs eggtimer amplitude over 40 mismatch samples at typi
      - 1.126 to 1.306 (1.227, 0.043)
      - 1.138 to 1.314
      - 424 to 497
-     - 0.12 to 1.29
+     - 0.12 to 1.26
      - 1.176 to 1.207
      - 1 (M1 at the settled bias)
    * - ff_wcs_hot
-     - 1.259 to 1.412 (1.346, 0.038)
+     - 1.258 to 1.411 (1.345, 0.038)
      - 1.259 to 1.412
      - 467 to 533
-     - 0.01 to 0.05
+     - 0.03 to 0.09
      - 1.398 to 1.431
      - 40 (settled bias in all, peak above 1.35 mA in 18)
    * - ff_wcs_cold
      - 1.189 to 1.393 (1.291, 0.052)
      - 1.191 to 1.393
      - 455 to 538
-     - 0.00 to 0.73
+     - 0.00 to 0.72
      - 1.092 to 1.160
-     - 36 (settled bias in 35, peak above 1.35 mA in 6)
+     - 37 (settled bias in 35, peak above 1.35 mA in 6, not settled in 1)
    * - ss_wcs_cold
-     - 0.992 to 1.181 (1.102, 0.046)
+     - 0.993 to 1.180 (1.103, 0.046)
      - 1.007 to 1.193
-     - 370 to 453
-     - 0.00 to 2.76
+     - 369 to 453
+     - 0.00 to 2.61
      - 1.275 to 1.350
-     - 13 (settled bias in 11, not settled in 2)
+     - 14 (settled bias in 11, not settled in 3)
    * - ff_bcs_hot
-     - 1.337 to 1.488 (1.423, 0.039)
+     - 1.337 to 1.487 (1.422, 0.039)
      - 1.337 to 1.488
      - 514 to 584
-     - 0.01 to 0.04
-     - 1.362 to 1.399
+     - 0.03 to 0.08
+     - 1.362 to 1.398
      - 40 (settled bias in all, peak above 1.35 mA in 38)
 
-No sample passes the specification's 1.5 mA or falls below its 300 mVpp, and none overshoots by more than 5 % or takes longer than 1.5 us to 90 %. The largest device voltage over the samples is 1.312 V (ff_wcs_cold, seed 36). Seed 39 gives the highest settled current at every fast corner and seed 20 the lowest. At ff_wcs_cold seed 39 settles at 1.393 mA, which is the high extreme of the threshold for the start-up testbench (DR-24). At ss_wcs_cold two samples ring just outside the 1 % band (XI 1.10 % in seed 5, XO 1.38 % in seed 24), which is what is left of AR-1. At ff_bcs_hot the peak reaches 1.488 mA in seed 39, 0.8 % under the row, so the row has almost no room left for extraction at that corner.
+No sample passes the specification's 1.5 mA or falls below its 300 mVpp, and none overshoots by more than 5 % or takes longer than 1.5 us to 90 %. The largest device voltage over the samples is 1.312 V (ff_wcs_cold, seed 36). Seed 39 gives the highest settled current at every fast corner and seed 20 the lowest. At ff_wcs_cold seed 39 settles at 1.393 mA, which is the high extreme of the threshold for the start-up testbench (DR-24). Four samples ring outside the 1 % band, which is what is left of AR-1: at ss_wcs_cold XI by 1.30 % in seed 18 and XO by 2.25 % in seeds 5 and 24, and at ff_wcs_cold XO by 1.10 % in seed 9. At ff_bcs_hot the peak reaches 1.488 mA in seed 39, 0.8 % under the row, so the row has almost no room left for extraction at that corner.
 
 A larger coupling capacitor (10 um) that would move every corner about 6 % lower made ss_wcs_cold ring by 4.5 % and delayed 90 % of the envelope at ss_wcs_hot to 1.636 us (eggtimer amplitude on a netlist copy of commit 0e15c22), so it was not taken.

@@ -750,7 +750,7 @@ The fourth round of the architecture's review (DR-23 to DR-25) found three limit
    * - DR-24
      - A slow filter and a high threshold overshoot above 1.5 mA.
      - medium
-     - The detector's attack time is at most 16.9 ns (ss_wcs_hot), and the overshoot at most 2.30 % (ss_wcs_cold). The threshold is centred as far as the spread over corners lets it, which leaves ff_bcs_hot at 1.419 mA and ss_wcs_cold at 1.079 mA. The highest settled sample at ff_wcs_cold, seed 39 at 1.393 mA, is the high extreme of the threshold for the start-up testbench (doc/amplitude.rst, Mismatch). The start-up run at that threshold is not built yet.
+     - The detector's attack time is at most 16.9 ns (ss_wcs_hot), and the overshoot at most 2.22 % (ss_wcs_cold). The threshold is centred as far as the spread over corners lets it, which leaves ff_bcs_hot at 1.419 mA and ss_wcs_cold at 1.079 mA. The highest settled sample at ff_wcs_cold, seed 39 at 1.393 mA, is the high extreme of the threshold for the start-up testbench (doc/amplitude.rst, Mismatch). The start-up run at that threshold is not built yet.
      - eggtimer amplitude, benches/detector.sp and benches/amplitude.sp at 12 corners, and make amplitude-mismatch
    * - DR-25
      - A real pMOS source cannot force 0.55 mA at the cold corners.
@@ -760,17 +760,17 @@ The fourth round of the architecture's review (DR-23 to DR-25) found three limit
    * - AR-1
      - The loop limit-cycles at ss_wcs_cold: in mismatch sample 8 the XO envelope alternated between 276 and 490 mVpp with a period of about 200 ns until 2.6 us, the least XO swing reaching 267 mVpp, and the nominal corner was lightly damped.
      - high
-     - The pair runs in strong inversion (2 um by 0.7 um in place of 10 um by 0.3 um), which lowers the loop gain near balance. The settled check now covers XI and XO as well as the motional current, and the swing is the least cycle of the window.
-     - eggtimer amplitude at 12 corners: every envelope settles, and the motional current stays within 0.11 % of its mean over the window (fs_cold). On a copy with the old pair the envelope of XO wandered by 59 % to 69 % at ss_wcs_cold, nominal and in samples 2 and 8. make amplitude-mismatch at ss_wcs_cold: 38 of 40 samples settle, and two ring just outside the 1 % band (1.10 % and 1.38 %), listed in signoff/pending.
+     - The pair runs in strong inversion (2 um by 0.7 um in place of 10 um by 0.3 um), which lowers the loop gain near balance. The settled check now covers XI and XO as well as the motional current over a window of 300 cycles, longer than the 200 ns period of the limit cycle, and the swing is the least cycle of the window.
+     - eggtimer amplitude at 12 corners: every envelope settles, and the motional current stays within 0.31 % of its mean over the 300-cycle window (ss_wcs_cold). On a copy with the old pair the envelope of XO wandered by 59 % to 69 % at ss_wcs_cold, nominal and in samples 2 and 8. make amplitude-mismatch at ss_wcs_cold: 37 of 40 samples settle, and three ring outside the 1 % band (1.30 % to 2.25 %), listed in signoff/pending with one sample at ff_wcs_cold (1.10 %).
    * - AR-2
      - The settled motional current rises with temperature and is 1.431 mA at ff_bcs_hot, above 1.35 mA, and 1.386 mA to 1.479 mA over 10 samples there.
      - high
-     - Partly fixed. The middle leg of the divider is rhigh and the outer legs rppd, so the threshold falls with temperature, and the detector's coupling capacitor is larger. The nominal spread is 1.079 mA to 1.419 mA, still above 1.35 mA at ff_bcs_hot, and over 40 samples there the peak reaches 1.488 mA (seed 39), under the row's 1.5 mA. Making the replica see the detector's pulsed conduction was not tried.
+     - Partly fixed. The middle leg of the divider is rhigh and the outer legs rppd, so the threshold falls with temperature, and the detector's coupling capacitor is larger. The nominal spread is 1.080 mA to 1.418 mA, still above 1.35 mA at ff_bcs_hot, and over 40 samples there the peak reaches 1.488 mA (seed 39), under the row's 1.5 mA. Making the replica see the detector's pulsed conduction was not tried.
      - eggtimer amplitude at 12 corners, listed in signoff/pending as a missed target at ff_bcs_hot
    * - AR-3
      - The swing at ss_wcs_cold lies close to 350 mVpp (377.5 mVpp nominal, 339 mVpp least over 8 samples).
      - medium
-     - The smaller swing at ss_wcs_cold is now 402 mVpp nominal and at least 370 mVpp over 40 samples.
+     - The smaller swing at ss_wcs_cold is now 401 mVpp nominal and at least 369 mVpp over 40 samples.
      - eggtimer amplitude, and make amplitude-mismatch at ss_wcs_cold
    * - AR-4
      - Stack devices leave saturation in the settled state, and VBP falls to a few mV at -40 C.

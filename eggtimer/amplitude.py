@@ -26,8 +26,10 @@ EDGE = 10e-9
 STOP = 2210e-9
 PERIOD = 1 / 1.05e9
 
-# settled window: a count of cycles longer than the loop's slowest ringing
-WINDOW_CYCLES = 200
+# Settled window, a count of cycles that must outlast the slowest ringing of the
+# loop. The limit cycle of the review's AR-1 had a period of about 200 ns.
+WINDOW_CYCLES = 300
+RINGING = 200e-9
 BAND = 0.01
 CURRENT_WINDOW = 100e-9
 
@@ -212,7 +214,7 @@ def loop_figures(corner, seed, time, waves, peaks):
     """Settled and peak motional current, swings, time to 90 %, supply and bias of one run."""
     start = EDGE
     middles, current = envelope.cycle_amplitude(time, waves["im"], PERIOD, start)
-    found = envelope.settled_value(middles, current, WINDOW_CYCLES, BAND)
+    found = envelope.settled_value(middles, current, WINDOW_CYCLES, BAND, RINGING)
     peak = envelope.envelope_peak(middles, current, found.value)
 
     # swing of each pin and the later of their 90 % times
@@ -222,7 +224,7 @@ def loop_figures(corner, seed, time, waves, peaks):
         unsettled["Im"] = max(found.deviation, found.change)
     for pin in PINS:
         pin_middles, swing = envelope.cycle_envelope(time, waves[f"v({pin.lower()})"], PERIOD, start)
-        pin_found = envelope.settled_value(pin_middles, swing, WINDOW_CYCLES, BAND)
+        pin_found = envelope.settled_value(pin_middles, swing, WINDOW_CYCLES, BAND, RINGING)
         swings[pin] = pin_found.least
         times.append(envelope.time_to_fraction(pin_middles, swing, pin_found.value, EDGE))
         deviations[pin], changes[pin] = pin_found.deviation, pin_found.change

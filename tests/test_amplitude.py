@@ -492,3 +492,11 @@ def test_the_samples_of_a_corner_stand_or_fall_together():
         assert "seed 3: 90 % of the envelope 1.600 us" in checks["ff_wcs_hot:samples"].text
     checks = {check.key: check for check in amplitude.checks([good], {})}
     assert checks["ff_wcs_hot:samples"].passes and "ff_wcs_hot:1" not in checks
+
+
+def test_the_final_window_outlasts_the_loop_ringing():
+    assert amplitude.WINDOW_CYCLES * PERIOD > amplitude.RINGING
+    time, signals = waves()
+    signals["v(xi)"] = 0.5 + (signals["v(xi)"] - 0.5) * (1 + 0.012 * np.sin(2 * np.pi * time / amplitude.RINGING))
+    found = amplitude.loop_figures("typical", None, time, signals, peaks())
+    assert not found.settled and found.settled_by == "XI"
