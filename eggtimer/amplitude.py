@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from eggtimer import cellbench, enable, envelope, kit, pending, project, spice
-from eggtimer.netlist import NetlistError, read_subcircuit
+from eggtimer.netlist import NetlistError, bench_nets, read_subcircuit
 from eggtimer.text import print_table
 
 TRANSIENT_BENCH = "amplitude.sp"
@@ -148,6 +148,14 @@ def transient_deck(bench, netlist, bench_setup, corner, resonator, vdd, seed=Non
     return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
 
 
+def dut_line(netlist, subckt):
+    try:
+        nets = bench_nets(netlist, subckt)
+    except NetlistError as error:
+        raise AmplitudeError(str(error)) from None
+    return f"XDUT {' '.join(nets)} {subckt}"
+
+
 def headroom_lines(devices):
     lines = []
     for name, model in devices:
@@ -162,7 +170,7 @@ def bias_deck(bench, netlist, subckt, corner, vdd, vp, vg, devices, seed=None):
         VDD1_LINE: [*models(corner, seed), f".include {netlist}", f"VDD1 VDD1 0 {vdd:.10g}"],
         VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
         EN_HIGH_LINE: [f"VEN EN 0 {vdd:.10g}"],
-        DUT_LINE: [f"XDUT XI XO EN VDD1 VDD 0 {subckt}"],
+        DUT_LINE: [dut_line(netlist, subckt)],
         VP_LINE: [f"VPF xdut.vp 0 {vp:.10g}"],
         VG_LINE: [f"VGF xdut.vg 0 {vg:.10g}"],
         HEADROOM_LINE: headroom_lines(devices),
@@ -176,7 +184,7 @@ def detector_deck(bench, netlist, subckt, corner, resonator, vdd, amplitude, see
         VDD1_LINE: [f"VDD1 VDD1 0 {vdd:.10g}"],
         VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
         EN_HIGH_LINE: [f"VEN EN 0 {vdd:.10g}"],
-        DUT_LINE: [f"XDUT XI XO EN VDD1 VDD 0 {subckt}"],
+        DUT_LINE: [dut_line(netlist, subckt)],
         BURST_LINE: [f"VBURST DRIVE 0 sin(0 {amplitude:.10g} {{fs}} {BURST:.10g})"],
     }
     return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)

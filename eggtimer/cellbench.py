@@ -11,6 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from eggtimer import kit, pending, project, spice, zin
+from eggtimer.netlist import NetlistError, bench_nets
 from eggtimer.pending import Check
 from eggtimer.text import print_table
 
@@ -140,7 +141,10 @@ def op_deck(bench, netlist, subckt, corner, vdd, seed=None):
     if bench.name not in OP_LINES:
         raise CellBenchError(f"{bench}: no operating-point bench of eggtimer, which knows "
                              f"{' and '.join(OP_LINES)}")
-    nets = zin.core_nets(netlist, subckt, None)
+    try:
+        nets = bench_nets(netlist, subckt)
+    except NetlistError as error:
+        raise CellBenchError(str(error)) from None
     models = kit.model_lines(corner, mismatch=seed is not None)
     if seed is not None:
         models.append(f".option seed={seed}")

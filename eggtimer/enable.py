@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from eggtimer import kit, pending, project, spice
-from eggtimer.netlist import NetlistError, read_subcircuit
+from eggtimer.netlist import NetlistError, bench_nets, read_subcircuit
 from eggtimer.text import print_table
 
 BENCH = "enable.sp"
@@ -34,7 +34,6 @@ CURRENT_BAND = 0.02
 SETTLE_LIMIT = 0.5e-6
 GATE_LIMIT = 1.32
 
-PINS = ("XI", "XO", "EN", "VDD1", "VDD", "VSS")
 BIAS_NETS = ("VBN", "VBP")
 PAIRS = (("s", "g-s"), ("d", "g-d"), ("b", "g-b"))
 SUPPLY_VECTORS = {"VDD1": "i(vdd1)", "VDD": "i(vdd)"}
@@ -122,13 +121,10 @@ def setup(netlist, subckt):
     """Bench nets, gate probes of every MOS and the vectors to write."""
     try:
         core = read_subcircuit(netlist, subckt)
+        nets = bench_nets(netlist, subckt)
     except NetlistError as error:
         raise EnableError(str(error)) from None
     pins = [pin.upper() for pin in core.pins]
-    if sorted(pins) != sorted(PINS):
-        raise EnableError(f"{netlist}: {subckt} has pins {' '.join(core.pins)}, the enable bench needs "
-                          f"{' '.join(PINS)}")
-    nets = ["0" if pin == "VSS" else pin for pin in pins]
     top = dict(zip(pins, nets))
 
     # three probes on every MOS

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from eggtimer import kit, pierce, spice
+from eggtimer.netlist import NetlistError, bench_nets
 
 OUTPUT = "run.out"
 RAW = "header.raw"
@@ -65,11 +66,15 @@ def deck(netlist, subckt, corner, vdd=1.2, sweep=SWEEP):
     """DC sweep of V_DD1 with EN high and the resonator off the pins."""
     start, stop, step = sweep
     vectors = " ".join(VECTORS.values())
+    try:
+        nets = bench_nets(netlist, subckt)
+    except NetlistError as error:
+        raise HeaderError(str(error)) from None
     return "\n".join([
         f"header: header source and swing detector of {subckt} at {corner.name} over V_DD1",
         *kit.model_lines(corner), f".include {Path(netlist).resolve()}",
         f"VDD1 VDD1 0 {vdd:.10g}", f"VDD VDD 0 {vdd:.10g}", f"VEN EN 0 {vdd:.10g}",
-        f"XDUT XI XO EN VDD1 VDD 0 {subckt}",
+        f"XDUT {' '.join(nets)} {subckt}",
         ".option num_threads=1", ".control", f"save {vectors}", "set filetype=binary",
         # the sweep ends half a step past its last point, so rounding neither drops nor adds one
         f"dc VDD1 {start:.6g} {stop + step / 2:.6g} {step:.6g}",

@@ -25,6 +25,11 @@ DEVICE_SIZES = {
 # resistors are drawn straight, with b=0 written out
 STRAIGHT = ("rppd", "rhigh")
 
+# pins of a core in a testbench, with or without the buffered clock OUT
+PLAIN_PINS = ("XI", "XO", "EN", "VDD1", "VDD", "VSS")
+BUFFERED_PINS = ("XI", "XO", "OUT", "EN", "VDD1", "VDD", "VSS")
+CORE_PIN_SETS = (PLAIN_PINS, BUFFERED_PINS)
+
 SUFFIXES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
     "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
@@ -180,3 +185,45 @@ def read_subcircuit(path, name):
     if found is None:
         raise NetlistError(f"{where}: no subcircuit {name}")
     raise NetlistError(f"{where}:{found.line}: subcircuit {name} has no .ends")
+
+
+def pin_sets_text(allowed):
+    """The allowed pin sets in words, each named by what it adds to the first."""
+    base, *others = allowed
+    additions = [" ".join(pin for pin in pin_set if pin not in base) for pin_set in others]
+    if not additions:
+        return " ".join(base)
+    if len(additions) == 1:
+        return f"{' '.join(base)} with or without {additions[0]}"
+    return (f"{' '.join(base)} alone, " + ", ".join(f"with {pins}" for pins in additions[:-1]) +
+            f" or with {additions[-1]}")
+
+
+def pin_problems(pins, allowed):
+    """Differences of a pin list from the allowed set nearest to it, in words."""
+    nearest = min(allowed, key=lambda pin_set: (len(set(pin_set) ^ set(pins)), len(set(pins) - set(pin_set))))
+    known = {pin for pin_set in allowed for pin in pin_set}
+    problems = [f"no {pin}" for pin in nearest if pin not in pins]
+    for pin in dict.fromkeys(pins):
+        if pins.count(pin) > 1:
+            problems.append(f"{pin} given {pins.count(pin)} times")
+        elif pin not in known:
+            problems.append(f"an unknown pin {pin}")
+        elif pin not in nearest:
+            problems.append(f"an extra {pin}")
+    return problems
+
+
+def bench_nets(path, subckt, allowed=CORE_PIN_SETS):
+    """Testbench nets of a core in the order of its own pins.
+
+    VSS goes to node 0 and every other pin to a net of its own name, in capitals. The pins must be one of
+    the allowed sets in any order, or the core is refused with its differences from the nearest set.
+    """
+    core = read_subcircuit(path, subckt)
+    pins = [pin.upper() for pin in core.pins]
+    if not any(sorted(pins) == sorted(pin_set) for pin_set in allowed):
+        problems = ", ".join(pin_problems(pins, allowed))
+        raise NetlistError(f"{path}: {subckt} has pins {' '.join(core.pins)} ({problems}), but a testbench "
+                           f"takes {pin_sets_text(allowed)}")
+    return ["0" if pin == "VSS" else pin for pin in pins]

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eggtimer import benches, kit, project, sizing, xschem
+from eggtimer.netlist import BUFFERED_PINS
 from eggtimer.pierce import Size
 
 DESIGN = ("design", "pierce_core.toml")
@@ -124,9 +125,10 @@ def read_listed(path, text):
         refuse("topology", f"{topology!r} is not {' or '.join(sizing.SIZED)}")
     if isinstance(resonator, bool) or not isinstance(resonator, (str, int, float)) or not str(resonator):
         refuse("resonator", f"{resonator!r} is not a resonator name")
-    expected = list(sizing.PINS["plain"])
-    if pins != expected:
-        refuse("pins", f"{pins!r} differ from pierce_core's pins {' '.join(expected)}")
+    plain = list(sizing.PINS["plain"])
+    if pins not in (plain, list(BUFFERED_PINS)):
+        refuse("pins", f"{pins!r} differ from pierce_core's pins {' '.join(plain)}, with or without OUT right "
+                       f"after XO")
     if not isinstance(text["group"], list) or not text["group"]:
         refuse("group", "not a list of [[group]] entries")
 

@@ -5,15 +5,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from eggtimer import kit, project, spice
-from eggtimer.netlist import NetlistError, read_subcircuit
+from eggtimer.netlist import CORE_PIN_SETS, PLAIN_PINS, NetlistError, bench_nets
 
 BENCH = "zin.sp"
 TOLERANCE = 0.10
 TIMEOUT_S = 120
 OUTPUT = "run.out"
 
-PLAIN_PINS = ("XI", "XO", "EN", "VDD1", "VDD", "VSS")
 CASCODE_PINS = PLAIN_PINS + ("VBN", "VBP")
+PIN_SETS = (*CORE_PIN_SETS, CASCODE_PINS)
 FIGURES = ("idd_op_ma", "v_xi", "v_xo", "rezin_ohm", "imzin_ohm", "gain_margin")
 
 # lines of the signoff deck that a run of the tool replaces
@@ -63,20 +63,14 @@ class ZinRun:
 def core_nets(path, subckt, bias):
     """Testbench nets in the order of the core's pins."""
     try:
-        core = read_subcircuit(path, subckt)
+        nets = bench_nets(path, subckt, PIN_SETS)
     except NetlistError as error:
         raise ZinError(str(error)) from None
-    pins = [pin.upper() for pin in core.pins]
-    if sorted(pins) == sorted(PLAIN_PINS):
-        if bias is not None:
-            raise ZinError(f"{path}: {subckt} has no VBN and VBP pins, so it takes no gate bias")
-    elif sorted(pins) == sorted(CASCODE_PINS):
-        if bias is None:
-            raise ZinError(f"{path}: {subckt} is cascoded and needs a gate bias for VBN and VBP")
-    else:
-        raise ZinError(f"{path}: {subckt} has pins {' '.join(core.pins)}, "
-                       f"not {' '.join(PLAIN_PINS)} with or without VBN VBP")
-    return ["0" if pin == "VSS" else pin for pin in pins]
+    if "VBN" not in nets and bias is not None:
+        raise ZinError(f"{path}: {subckt} has no VBN and VBP pins, so it takes no gate bias")
+    if "VBN" in nets and bias is None:
+        raise ZinError(f"{path}: {subckt} is cascoded and needs a gate bias for VBN and VBP")
+    return nets
 
 
 def bias_lines(bias):

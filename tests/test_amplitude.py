@@ -13,6 +13,8 @@ from eggtimer import amplitude, cellbench, enable, kit, pending, project, spice
 
 PERIOD = amplitude.PERIOD
 ROOT = project.root()
+BUFFERED = Path(__file__).parent / "cases" / "cores" / "pierce_cascode_out.spice"
+BUFFERED_SUBCKT = ".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n"
 
 
 def carrier(envelope_of, stop=amplitude.STOP, samples=40, offset=0.0, phase=0.0):
@@ -320,6 +322,54 @@ def test_a_core_without_the_source_is_refused(tmp_path):
     netlist.write_text(text)
     with pytest.raises(amplitude.AmplitudeError, match="no MOS XMSRC"):
         amplitude.stack_devices(netlist, cellbench.SUBCKT)
+
+
+def with_pins(folder, pins):
+    """The buffered case core with its pin list replaced."""
+    path = folder / "core.spice"
+    path.write_text(BUFFERED.read_text().replace(BUFFERED_SUBCKT, f".subckt pierce_cascode {pins}\n", 1))
+    return path
+
+
+def dut_lines(netlist):
+    """The core's line in the bias, detector and transient decks."""
+    corner = kit.corner_named("typical")
+    benches, include = ROOT / "benches", ROOT / cellbench.INCLUDE
+    decks = [amplitude.bias_deck(benches / amplitude.BIAS_BENCH, netlist, cellbench.SUBCKT, corner, 1.2, 0.79, 0.7,
+                                 amplitude.stack_devices(netlist, cellbench.SUBCKT)),
+             amplitude.detector_deck(benches / amplitude.DETECTOR_BENCH, netlist, cellbench.SUBCKT, corner, include,
+                                     1.2, amplitude.BURST_AMPLITUDE),
+             amplitude.transient_deck(benches / amplitude.TRANSIENT_BENCH, netlist,
+                                      enable.setup(netlist, cellbench.SUBCKT), corner, include, 1.2)]
+    return [[line for line in deck.splitlines() if line.startswith("XDUT ")] for deck in decks]
+
+
+@pytest.mark.parametrize("pins, line", [
+    ("XI XO OUT EN VDD1 VDD VSS", "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode"),
+    ("XI XO EN VDD1 VDD VSS", "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"),
+    ("VDD1 VDD VSS EN XI XO OUT", "XDUT VDD1 VDD 0 EN XI XO OUT pierce_cascode"),
+])
+def test_every_deck_takes_the_pins_in_their_order(pins, line, tmp_path):
+    found = dut_lines(with_pins(tmp_path, pins))
+    print(f"{pins}: {found}")
+    assert found == [[line]] * 3
+
+
+@pytest.mark.parametrize("pins, words", [
+    ("XI OUT EN VDD1 VDD VSS", "(no XO)"),
+    ("XI XO OUT EN VDD1 VDD VSS TEST", "(an unknown pin TEST)"),
+])
+def test_bias_and_detector_decks_refuse_other_pins(pins, words, tmp_path):
+    netlist = with_pins(tmp_path, pins)
+    corner = kit.corner_named("typical")
+    for build in (lambda: amplitude.bias_deck(ROOT / "benches" / amplitude.BIAS_BENCH, netlist, cellbench.SUBCKT,
+                                              corner, 1.2, 0.79, 0.7, []),
+                  lambda: amplitude.detector_deck(ROOT / "benches" / amplitude.DETECTOR_BENCH, netlist,
+                                                  cellbench.SUBCKT, corner, ROOT / cellbench.INCLUDE, 1.2, 0.36)):
+        with pytest.raises(amplitude.AmplitudeError) as error:
+            build()
+        print(error.value)
+        assert f"has pins {pins} {words}, but a testbench takes" in str(error.value)
 
 
 # one run and the command, with ngspice and the runs stood in for

@@ -17,6 +17,8 @@ NETLIST = ROOT / "design" / "pierce_cascode.spice"
 SUBCKT = "pierce_cascode"
 RESONATOR = ROOT / "build" / "resonators" / "resonator_1p05.inc"
 LIMITS = ROOT / "signoff" / "pierce.limits.toml"
+BUFFERED = Path(__file__).parent / "cases" / "cores" / "pierce_cascode_out.spice"
+BUFFERED_SUBCKT = ".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n"
 
 
 def run_of(corner, figures, seed=None):
@@ -337,6 +339,75 @@ def test_headroom_of_m1_by_hand(tmp_path):
     print(f"XM1 headroom by hand {hand * 1e3:.4f} mV, bench {run.figures['headroom_xm1'] * 1e3:.4f} mV")
     assert run.figures["headroom_xm1"] == pytest.approx(hand, abs=2e-6, rel=0)
     assert run.figures["v_xi"] == pytest.approx(printed["gate"], abs=2e-6, rel=0)
+
+
+# a core with the buffered clock OUT
+
+def with_pins(folder, pins):
+    """The buffered case core with its pin list replaced."""
+    path = folder / "core.spice"
+    path.write_text(BUFFERED.read_text().replace(BUFFERED_SUBCKT, f".subckt pierce_cascode {pins}\n", 1))
+    return path
+
+
+@pytest.mark.parametrize("bench", [cellbench.HEADROOM_BENCH, cellbench.LEAKAGE_BENCH])
+@pytest.mark.parametrize("pins, line", [
+    ("XI XO OUT EN VDD1 VDD VSS", "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode"),
+    ("XI XO EN VDD1 VDD VSS", "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"),
+    ("OUT VSS VDD VDD1 EN XO XI", "XDUT OUT 0 VDD VDD1 EN XO XI pierce_cascode"),
+])
+def test_op_deck_takes_the_pins_in_their_order_and_leaves_out_unloaded(bench, pins, line, tmp_path):
+    deck = cellbench.op_deck(BENCHES / bench, with_pins(tmp_path, pins), SUBCKT, kit.corner_named("typical", LIMITS),
+                             cellbench.VDD).splitlines()
+    found = [text for text in deck if not text.startswith("*") and "OUT" in text.upper().split()]
+    print(f"{bench}, pins {pins}: {found}")
+    assert [text for text in deck if text.startswith("XDUT ")] == [line]
+    assert found == ([line] if "OUT" in pins else [])
+
+
+@pytest.mark.parametrize("pins, words", [
+    ("XI OUT EN VDD1 VDD VSS", "(no XO)"),
+    ("XI XO OUT EN VDD1 VDD VSS TEST", "(an unknown pin TEST)"),
+])
+def test_op_deck_refuses_other_pins(pins, words, tmp_path):
+    netlist = with_pins(tmp_path, pins)
+    with pytest.raises(cellbench.CellBenchError) as error:
+        cellbench.op_deck(BENCHES / cellbench.LEAKAGE_BENCH, netlist, SUBCKT, kit.corner_named("typical", LIMITS),
+                          cellbench.VDD)
+    print(error.value)
+    assert f"{netlist}: pierce_cascode has pins {pins} {words}, but a testbench takes" in str(error.value)
+
+
+def test_leakage_of_a_core_with_out_sums_vdd1_and_vdd(tmp_path):
+    corner = kit.corner_named("typical", LIMITS)
+    run = cellbench.op_run(BENCHES / cellbench.LEAKAGE_BENCH, cellbench.LEAKAGE_FIGURES, BUFFERED, SUBCKT, corner,
+                           tmp_path / "bench")
+
+    # every source current read apart, EN's own included
+    lines = [f"leakage by hand at {corner.name}", *kit.model_lines(corner), f".include {BUFFERED}",
+             "VDD1 VDD1 0 1.2", "VDD VDD 0 1.2", "VEN EN 0 0", f"XDUT XI XO OUT EN VDD1 VDD 0 {SUBCKT}",
+             ".option num_threads=1", ".control", "op", "option numdgt=10", "let one = i(vdd1)", "let two = i(vdd)",
+             "let enable = i(ven)", 'echo "one = $&one"', 'echo "two = $&two"', 'echo "enable = $&enable"', ".endc",
+             ".end", ""]
+    spice.run("\n".join(lines), tmp_path / "hand", init=kit.spiceinit())
+    found = {name: -value * 1e9 for name, value in
+             spice.echoed(tmp_path / "hand" / "run.out", ("one", "two", "enable")).items()}
+    print(f"bench {run.figures['ipd_na']:.4f} nA, by hand VDD1 {found['one']:.4f} nA, VDD {found['two']:.4f} nA, "
+          f"EN source {found['enable']:.4f} nA")
+    assert found["two"] > 0.01 * found["one"]
+    assert run.figures["ipd_na"] == pytest.approx(found["one"] + found["two"], rel=1e-4, abs=1e-4)
+
+
+def test_headroom_of_a_core_with_out_is_that_of_the_same_core_with_out_inside(tmp_path):
+    corner = kit.corner_named("typical", LIMITS)
+    bench = BENCHES / cellbench.HEADROOM_BENCH
+    pin = cellbench.op_run(bench, cellbench.HEADROOM_FIGURES, BUFFERED, SUBCKT, corner, tmp_path / "pin")
+    inside = cellbench.op_run(bench, cellbench.HEADROOM_FIGURES, with_pins(tmp_path, "XI XO EN VDD1 VDD VSS"), SUBCKT,
+                              corner, tmp_path / "inside")
+    print(f"OUT a pin: {pin.figures}")
+    print(f"OUT inside: {inside.figures}")
+    for name in cellbench.HEADROOM_FIGURES:
+        assert pin.figures[name] == pytest.approx(inside.figures[name], rel=1e-6, abs=1e-9), name
 
 
 # commands end to end

@@ -14,6 +14,8 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "enable"
 RESONATOR = ROOT / "build" / "resonators" / "resonator_1p05.inc"
 NETLIST = ROOT / "design" / "pierce_cascode.spice"
+BUFFERED = Path(__file__).parent / "cases" / "cores" / "pierce_cascode_out.spice"
+BUFFERED_PINS = "XI XO OUT EN VDD1 VDD VSS"
 BENCH = ROOT / "benches" / "enable.sp"
 VECTORS = ["v(xdut.vbn)", "v(xdut.vbp)", "i(vdd1)", "i(vdd)"]
 
@@ -347,7 +349,58 @@ def test_core_with_other_pins_fails(tmp_path):
     with pytest.raises(enable.EnableError) as error:
         enable.setup(netlist, "pierce_cascode")
     print(error.value)
-    assert "the enable bench needs XI XO EN VDD1 VDD VSS" in str(error.value)
+    assert "(an unknown pin VBN), but a testbench takes XI XO EN VDD1 VDD VSS with or without OUT" in str(error.value)
+
+
+def with_pins(folder, pins):
+    """The buffered case core with its pin list replaced."""
+    path = folder / "core.spice"
+    path.write_text(BUFFERED.read_text().replace(f".subckt pierce_cascode {BUFFERED_PINS}\n",
+                                                 f".subckt pierce_cascode {pins}\n", 1))
+    return path
+
+
+def dut_line(netlist):
+    setup = enable.setup(netlist, "pierce_cascode")
+    deck = enable.render_deck(BENCH, netlist, setup, kit.corner_named("typical"), Path("/r/res.inc"), 1.2)
+    [line] = [line for line in deck.splitlines() if line.startswith("XDUT ")]
+    return line
+
+
+@pytest.mark.parametrize("pins, line", [
+    (BUFFERED_PINS, "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode"),
+    ("XI XO EN VDD1 VDD VSS", "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"),
+    ("VSS OUT EN XO XI VDD1 VDD", "XDUT 0 OUT EN XO XI VDD1 VDD pierce_cascode"),
+    ("XI XO EN VDD1 VDD VSS OUT", "XDUT XI XO EN VDD1 VDD 0 OUT pierce_cascode"),
+])
+def test_dut_line_follows_the_pins(pins, line, tmp_path):
+    found = dut_line(with_pins(tmp_path, pins))
+    print(f"{pins}: {found}")
+    assert found == line
+
+
+def test_out_pin_changes_only_the_vector_of_out(tmp_path):
+    buffered = enable.setup(BUFFERED, "pierce_cascode")
+    plain = enable.setup(with_pins(tmp_path, "XI XO EN VDD1 VDD VSS"), "pierce_cascode")
+    print(f"{len(buffered.probes)} probes, {len(buffered.vectors)} vectors, OUT {'v(out)' in buffered.vectors}")
+    assert buffered.devices == plain.devices
+    assert buffered.vectors == [name.replace("v(xdut.out)", "v(out)") for name in plain.vectors]
+    assert buffered.probes == [enable.Probe(probe.device, probe.pair, probe.gate,
+                                            "v(out)" if probe.other == "v(xdut.out)" else probe.other)
+                               for probe in plain.probes]
+    assert [probe.other for probe in buffered.probes if probe.device == "XMOBP"] == ["v(vdd)", "v(out)", "v(vdd)"]
+
+
+@pytest.mark.parametrize("pins, words", [
+    ("XI OUT EN VDD1 VDD VSS", "(no XO)"),
+    ("XI XO OUT EN VDD1 VDD VSS TEST", "(an unknown pin TEST)"),
+])
+def test_core_with_out_but_other_pins_fails(pins, words, tmp_path):
+    with pytest.raises(enable.EnableError) as error:
+        enable.setup(with_pins(tmp_path, pins), "pierce_cascode")
+    print(error.value)
+    assert f"has pins {pins} {words}, but a testbench takes XI XO EN VDD1 VDD VSS with or without OUT" in \
+        str(error.value)
 
 
 def rendered(operating_point=False, bench=BENCH):

@@ -13,6 +13,8 @@ ROOT = Path(__file__).parents[1]
 NETLIST = ROOT / "design" / "pierce_cascode.spice"
 PLAIN = ROOT / "design" / "pierce_core.spice"
 SUBCKT = "pierce_cascode"
+BUFFERED = Path(__file__).parent / "cases" / "cores" / "pierce_cascode_out.spice"
+BUFFERED_SUBCKT = ".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n"
 CACHE = ROOT / "build" / "gmid"
 
 # The tables hold a two-finger device of 5 um fingers, scaled by width to the
@@ -138,6 +140,60 @@ def test_core_without_a_header_source_fails(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(header.HeaderError, match="nokit"):
         header.simulate(NETLIST, SUBCKT, "nokit", tmp_path / "nokit")
+
+
+# cores with and without the buffered clock OUT
+
+def with_pins(folder, pins):
+    """The buffered case core with its pin list replaced."""
+    path = folder / "core.spice"
+    path.write_text(BUFFERED.read_text().replace(BUFFERED_SUBCKT, f".subckt pierce_cascode {pins}\n", 1))
+    return path
+
+
+def dut_lines(netlist, subckt=SUBCKT):
+    return [line for line in header.deck(netlist, subckt, kit.corner_named("typical")).splitlines()
+            if line.startswith("XDUT ")]
+
+
+def test_plain_core_keeps_its_dut_line():
+    assert dut_lines(PLAIN, "pierce_core") == ["XDUT XI XO EN VDD1 VDD 0 pierce_core"]
+
+
+@pytest.mark.parametrize("pins, line", [
+    ("XI XO OUT EN VDD1 VDD VSS", "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode"),
+    ("XI XO EN VDD1 VDD VSS", "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"),
+    ("EN OUT XI XO VSS VDD VDD1", "XDUT EN OUT XI XO 0 VDD VDD1 pierce_cascode"),
+])
+def test_dut_line_follows_the_pins(pins, line, tmp_path):
+    found = dut_lines(with_pins(tmp_path, pins))
+    print(f"{pins}: {found}")
+    assert found == [line]
+
+
+@pytest.mark.parametrize("pins, words", [
+    ("XI OUT EN VDD1 VDD VSS", "(no XO)"),
+    ("XI XO OUT EN VDD1 VDD VSS TEST", "(an unknown pin TEST)"),
+])
+def test_other_pins_fail(pins, words, tmp_path):
+    with pytest.raises(header.HeaderError) as error:
+        header.deck(with_pins(tmp_path, pins), SUBCKT, kit.corner_named("typical"))
+    print(error.value)
+    assert f"has pins {pins} {words}, but a testbench takes" in str(error.value)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(header.HeaderError, match="no such netlist"):
+        header.deck(tmp_path / "absent.spice", SUBCKT, kit.corner_named("typical"))
+
+
+def test_sweep_of_a_core_with_out_is_that_of_the_same_core_with_out_inside(tmp_path):
+    print("header sweeps of the buffered case core at typical, with OUT a pin and with OUT inside")
+    pin = header.simulate(BUFFERED, SUBCKT, "typical", tmp_path / "pin")
+    inside = header.simulate(with_pins(tmp_path, "XI XO EN VDD1 VDD VSS"), SUBCKT, "typical", tmp_path / "inside")
+    print(f"V_G at 1.2 V: {pin.at('gate', 1.2):.6f} V and {inside.at('gate', 1.2):.6f} V")
+    for name in ("gate", "inner", "detector_gate", "detector_source", "source_current", "supply_current"):
+        assert getattr(pin, name) == pytest.approx(getattr(inside, name), rel=1e-6, abs=1e-12), name
 
 
 # header bias in the model

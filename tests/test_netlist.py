@@ -4,9 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from eggtimer.netlist import NetlistError, read_subcircuit, spice_number
+from eggtimer.netlist import (BUFFERED_PINS, CORE_PIN_SETS, PLAIN_PINS, NetlistError, bench_nets, pin_sets_text,
+                              read_subcircuit, spice_number)
 
 CASES = Path(__file__).parent / "cases" / "netlist"
+ROOT = Path(__file__).parents[1]
+BUFFERED = Path(__file__).parent / "cases" / "cores" / "pierce_cascode_out.spice"
 
 
 def test_reads_sizes_and_continuation():
@@ -109,3 +112,87 @@ def test_spice_numbers():
     assert spice_number("16.28u") == pytest.approx(16.28e-6, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         spice_number("4Ou")
+
+
+# testbench nets of a core
+
+def with_pins(folder, pins):
+    """The buffered case core with its pin list replaced."""
+    path = folder / "core.spice"
+    text = BUFFERED.read_text()
+    assert text.count(".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n") == 1
+    path.write_text(text.replace(".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n",
+                                 f".subckt pierce_cascode {pins}\n"))
+    return path
+
+
+def test_plain_core_gives_todays_nets():
+    nets = bench_nets(ROOT / "design" / "pierce_core.spice", "pierce_core")
+    print(f"pierce_core: {nets}")
+    assert nets == ["XI", "XO", "EN", "VDD1", "VDD", "0"]
+
+
+def test_buffered_core_gives_out_in_its_place():
+    nets = bench_nets(BUFFERED, "pierce_cascode")
+    print(f"{BUFFERED.name}: {nets}")
+    assert nets == ["XI", "XO", "OUT", "EN", "VDD1", "VDD", "0"]
+
+
+@pytest.mark.parametrize("pins, nets", [
+    ("VSS EN OUT XO XI VDD VDD1", ["0", "EN", "OUT", "XO", "XI", "VDD", "VDD1"]),
+    ("XI XO EN VDD1 VDD VSS OUT", ["XI", "XO", "EN", "VDD1", "VDD", "0", "OUT"]),
+    ("XO XI VDD VDD1 EN VSS", ["XO", "XI", "VDD", "VDD1", "EN", "0"]),
+    ("xi xo out en vdd1 vdd vss", ["XI", "XO", "OUT", "EN", "VDD1", "VDD", "0"]),
+])
+def test_pins_in_another_order_keep_their_order(pins, nets, tmp_path):
+    found = bench_nets(with_pins(tmp_path, pins), "pierce_cascode")
+    print(f"{pins}: {found}")
+    assert found == nets
+
+
+@pytest.mark.parametrize("pins, words", [
+    ("XI OUT EN VDD1 VDD VSS", "(no XO)"),
+    ("XI XO OUT EN VDD1 VDD VSS TEST", "(an unknown pin TEST)"),
+    ("XI XO TEST EN VDD1 VDD VSS", "(an unknown pin TEST)"),
+    ("XI XO OUT OUT EN VDD1 VDD VSS", "(OUT given 2 times)"),
+    ("XI XO OUT EN VDD1 VDD VSS VSS VSS", "(VSS given 3 times)"),
+    ("XI XO OUT EN VDD1 VDD", "(no VSS)"),
+    ("XI XO EN VDD1 VDD VSS VBN VBP", "(an unknown pin VBN, an unknown pin VBP)"),
+])
+def test_other_pin_sets_are_refused(pins, words, tmp_path):
+    path = with_pins(tmp_path, pins)
+    with pytest.raises(NetlistError) as error:
+        bench_nets(path, "pierce_cascode")
+    print(f"{pins}: {error.value}")
+    assert str(error.value) == (f"{path}: pierce_cascode has pins {pins} {words}, but a testbench takes "
+                                f"XI XO EN VDD1 VDD VSS with or without OUT")
+
+
+def test_gate_pins_pass_only_where_allowed(tmp_path):
+    cascode = PLAIN_PINS + ("VBN", "VBP")
+    allowed = (*CORE_PIN_SETS, cascode)
+    assert bench_nets(with_pins(tmp_path, " ".join(cascode)), "pierce_cascode", allowed)[-2:] == ["VBN", "VBP"]
+    with pytest.raises(NetlistError) as error:
+        bench_nets(with_pins(tmp_path, "XI XO EN VDD1 VDD VSS VBN"), "pierce_cascode", allowed)
+    print(error.value)
+    assert "(no VBP), but a testbench takes XI XO EN VDD1 VDD VSS alone, with OUT or with VBN VBP" in str(error.value)
+    with pytest.raises(NetlistError) as error:
+        bench_nets(with_pins(tmp_path, "XI XO OUT EN VDD1 VDD VSS VBN VBP"), "pierce_cascode", allowed)
+    print(error.value)
+    assert "VBP (an extra OUT), but" in str(error.value)
+
+
+def test_pin_sets_in_words():
+    assert pin_sets_text((PLAIN_PINS,)) == "XI XO EN VDD1 VDD VSS"
+    assert pin_sets_text((PLAIN_PINS, BUFFERED_PINS)) == "XI XO EN VDD1 VDD VSS with or without OUT"
+
+
+def test_bench_nets_of_a_missing_or_garbled_netlist_fail(tmp_path):
+    with pytest.raises(NetlistError, match="no such netlist"):
+        bench_nets(tmp_path / "absent.spice", "pierce_cascode")
+    with pytest.raises(NetlistError, match="no subcircuit other"):
+        bench_nets(BUFFERED, "other")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(BUFFERED.read_text().replace("w=2u l=0.13u", "w=2Ou l=0.13u", 1))
+    with pytest.raises(NetlistError, match="cannot read w=2Ou"):
+        bench_nets(garbled, "pierce_cascode")

@@ -12,6 +12,9 @@ from eggtimer.netlist import read_subcircuit
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "design"
 CASE = ROOT / "tests" / "cases" / "views" / "pierce_cascode.toml"
+BUFFERED_CASE = ROOT / "tests" / "cases" / "views" / "pierce_cascode_out.toml"
+BUFFERED_SPICE = ROOT / "tests" / "cases" / "cores" / "pierce_cascode_out.spice"
+BUFFERED_SOURCE = "views.spice_text from tests/cases/views/pierce_cascode_out.toml"
 SUBCKT = "pierce_cascode"
 MODELS = {"nmos": kit.NMOS, "pmos": kit.PMOS, "cmim": kit.CMIM}
 
@@ -170,6 +173,51 @@ def test_schematic_command_writes_the_listed_views(tmp_path):
     assert (tmp_path / "tool" / "pierce_cascode.spice").is_file()
 
 
+def test_buffered_design_reads_with_out_after_xo():
+    design, subckt, resonator = views.read_design(BUFFERED_CASE)
+    print(f"{subckt}: pins {' '.join(design.pins)}")
+    assert design.pins == ("XI", "XO", "OUT", "EN", "VDD1", "VDD", "VSS")
+    assert design.groups[-1].title == "clock buffer on VDD, two inverters from XO"
+
+
+def test_buffered_case_netlist_is_the_tool_spice_of_its_design():
+    design, subckt, resonator = views.read_design(BUFFERED_CASE)
+    print(f"{BUFFERED_SPICE.name} against the tool's SPICE of {BUFFERED_CASE.name}")
+    assert BUFFERED_SPICE.read_text() == views.spice_text(design, subckt, resonator, BUFFERED_SOURCE)
+
+
+def test_schematic_command_draws_a_core_with_out(tmp_path):
+    out = tmp_path / "views"
+    print(f"eggtimer schematic --design {BUFFERED_CASE} --out {out}")
+    assert cli.main(["schematic", "--design", str(BUFFERED_CASE), "--out", str(out),
+                     "--work", str(tmp_path / "tool")]) == 0
+
+    # xschem's netlist keeps the pin order and marks OUT an output
+    drawn = (out / f"{SUBCKT}.spice").read_text().splitlines()
+    assert drawn[2] == ".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS"
+    assert drawn[3] == "*.PININFO XI:B XO:B OUT:O EN:I VDD1:B VDD:B VSS:B"
+    assert xschem.differences(tmp_path / "tool" / f"{SUBCKT}.spice", out / f"{SUBCKT}.spice", SUBCKT) == []
+
+    # an output pin on the sheet and on the symbol, the other pins as before
+    sheet = (out / f"{SUBCKT}.sch").read_text()
+    symbol = (out / f"{SUBCKT}.sym").read_text()
+    pins = re.findall(r"^C \{(\w+)\.sym\} -200 \S+ 0 0 \{name=p\d+ lab=(\w+)\}", sheet, re.MULTILINE)
+    directions = re.findall(r"\{name=(\w+) dir=(\w+)\}", symbol)
+    print(f"sheet {pins}, symbol {directions}")
+    assert pins == [("iopin", "XI"), ("iopin", "XO"), ("opin", "OUT"), ("ipin", "EN"), ("iopin", "VDD1"),
+                    ("iopin", "VDD"), ("iopin", "VSS")]
+    assert directions == [("XI", "inout"), ("XO", "inout"), ("OUT", "out"), ("EN", "in"), ("VDD1", "inout"),
+                          ("VDD", "inout"), ("VSS", "inout")]
+
+    # a second build gives the same views, as signoff's rebuilt check needs
+    again = tmp_path / "again"
+    assert cli.main(["schematic", "--design", str(BUFFERED_CASE), "--out", str(again),
+                     "--work", str(tmp_path / "tool_again")]) == 0
+    for suffix in ("sch", "sym", "spice"):
+        print(f"{SUBCKT}.{suffix} built twice")
+        assert (again / f"{SUBCKT}.{suffix}").read_text() == (out / f"{SUBCKT}.{suffix}").read_text()
+
+
 @pytest.mark.parametrize("suffix", ["sch", "sym", "spice"])
 def test_committed_cascode_views_are_rebuilt_unchanged(suffix, tmp_path):
     print("eggtimer schematic --design design/pierce_cascode.toml")
@@ -297,6 +345,18 @@ PLAIN_DEVICES = "[devices]\nXM1 = { kind = 'nmos', w_um = 40, l_um = 0.13, finge
     ("gate pins added", on_text('"VDD", "VSS"]', '"VDD", "VSS", "VBN", "VBP"]'), "pins",
      "differ from pierce_core's pins"),
     ("pins in lower case", on_text('pins = ["XI"', 'pins = ["xi"'), "pins", "differ from pierce_core's pins"),
+    ("OUT before XO", on_text('pins = ["XI", "XO",', 'pins = ["XI", "OUT", "XO",'), "pins",
+     "differ from pierce_core's pins XI XO EN VDD1 VDD VSS, with or without OUT right after XO"),
+    ("OUT at the end", on_text('"VDD", "VSS"]', '"VDD", "VSS", "OUT"]'), "pins",
+     "with or without OUT right after XO"),
+    ("OUT in place of XO", on_text('pins = ["XI", "XO",', 'pins = ["XI", "OUT",'), "pins",
+     "with or without OUT right after XO"),
+    ("OUT twice", on_text('pins = ["XI", "XO",', 'pins = ["XI", "XO", "OUT", "OUT",'), "pins",
+     "with or without OUT right after XO"),
+    ("unknown pin beside OUT", on_text('pins = ["XI", "XO",', 'pins = ["XI", "XO", "OUT", "TEST",'), "pins",
+     "with or without OUT right after XO"),
+    ("out in lower case", on_text('pins = ["XI", "XO",', 'pins = ["XI", "XO", "out",'), "pins",
+     "with or without OUT right after XO"),
 
     # m= anywhere
     ("m on a device", on_device("XM1", r"fingers", "m = 2, fingers"), "XM1 in group 3", "m= is not allowed"),

@@ -9,6 +9,7 @@ from eggtimer import cli, sizing, views, xschem
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "design"
+BUFFERED = ROOT / "tests" / "cases" / "cores" / "pierce_cascode_out.spice"
 
 
 def tool_netlist(design, folder, subckt="pierce_core"):
@@ -113,6 +114,39 @@ def test_symbol_instance_netlists_without_m(signed_off, tmp_path):
     print(f"exit {done.returncode}: {line}")
     assert done.returncode == 0
     assert line.split() == ["XCORE", *nets, "pierce_core"]
+
+
+def test_instance_of_a_core_with_out_netlists_out_in_its_place(tmp_path):
+    schematic = xschem.write_views(BUFFERED, "pierce_cascode", tmp_path / "views", "a test", "a test")
+    symbol = schematic.with_suffix(".sym")
+    bench = tmp_path / "bench.sch"
+    nets = ["xi", "xo", "clock", "en", "vdd1", "vdd", "0"]
+    lines = [xschem.header("a test", "nothing"), "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"C {{{symbol}}} 0 0 0 0 {{name=XCORE}}"]
+    lines += [f"C {{lab_pin.sym}} -80 {20 * number} 0 0 {{name=l{number} lab={net}}}"
+              for number, net in enumerate(nets)]
+
+    # bench pins on every net, an output pin on the clock
+    kinds = {"en": "ipin", "clock": "opin"}
+    lines += [f"C {{{kinds.get(net, 'iopin')}.sym}} -300 {20 * number} 0 0 {{name=p{number} lab={net}}}"
+              for number, net in enumerate(nets)]
+    bench.write_text("\n".join(lines) + "\n")
+    done = xschem.run_xschem(["-n", "-s", "-o", str(tmp_path), "-N", "bench.spice", str(bench)], tmp_path)
+    text = (tmp_path / "bench.spice").read_text()
+    [line] = [line for line in text.splitlines() if line.startswith("XCORE")]
+    print(f"exit {done.returncode}: {line}")
+    assert done.returncode == 0 and not xschem.PROBLEMS.search(done.stdout + done.stderr)
+    assert line.split() == ["XCORE", *nets, "pierce_cascode"]
+
+
+def test_out_dropped_or_moved_is_a_port_difference(tmp_path):
+    for ports in ("XI XO EN VDD1 VDD VSS", "XI OUT XO EN VDD1 VDD VSS"):
+        edited = tmp_path / "edited.spice"
+        edited.write_text(BUFFERED.read_text().replace(".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n",
+                                                       f".subckt pierce_cascode {ports}\n"))
+        found = xschem.differences(BUFFERED, edited, "pierce_cascode")
+        print(f"{ports}: {found}")
+        assert found == [f"ports {ports}, the tool has XI XO OUT EN VDD1 VDD VSS"]
 
 
 @pytest.mark.parametrize("topology", ["plain", "cascode"])

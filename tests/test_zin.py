@@ -13,6 +13,7 @@ RESONATOR = ROOT / "build" / "resonators" / "resonator_1p05.inc"
 PLAIN = ROOT / "design" / "pierce_core.spice"
 CASCODE = ROOT / "design" / "cascode_reference.spice"
 BENCH = ROOT / "benches" / "zin.sp"
+BUFFERED = Path(__file__).parent / "cases" / "cores" / "pierce_cascode_out.spice"
 
 VDD1 = 1.2
 IDEAL = zin.GateBias(vbn=0.75, vbp=VDD1 - 0.85)
@@ -139,7 +140,7 @@ def test_core_with_other_pins_raises(tmp_path):
     with pytest.raises(zin.ZinError) as error:
         zin.simulate(netlist, "pierce_core", "typical", RESONATOR, tmp_path / "run")
     print(error.value)
-    assert "with or without VBN VBP" in str(error.value)
+    assert "(no VBP), but a testbench takes XI XO EN VDD1 VDD VSS alone, with OUT or with VBN VBP" in str(error.value)
 
 
 def rendered(bench=BENCH, netlist=CASCODE, subckt="pierce_cascode", bias=FILTERED, vdd1=1.1):
@@ -197,3 +198,51 @@ def test_missing_bench_fails(tmp_path):
         rendered(bench=tmp_path / "zin.sp")
     print(error.value)
     assert "zin.sp" in str(error.value)
+
+
+# a core with the buffered clock OUT
+
+def without_out(folder):
+    """The buffered case core with OUT left inside, so the core has six pins."""
+    path = folder / "six_pins.spice"
+    path.write_text(BUFFERED.read_text().replace(".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n",
+                                                 ".subckt pierce_cascode XI XO EN VDD1 VDD VSS\n", 1))
+    return path
+
+
+def test_buffered_deck_has_out_in_its_place_and_unloaded():
+    deck = rendered(netlist=BUFFERED, bias=None, vdd1=1.2).splitlines()
+    found = [line for line in deck if not line.startswith("*") and "OUT" in line.upper().split()]
+    print(f"lines on OUT: {found}")
+    assert found == ["XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode"]
+    assert "VBN" not in "\n".join(deck)
+
+
+@pytest.mark.parametrize("pins, words", [
+    ("XI OUT EN VDD1 VDD VSS", "(no XO)"),
+    ("XI XO OUT EN VDD1 VDD VSS TEST", "(an unknown pin TEST)"),
+    ("XI XO OUT EN VDD1 VDD VSS VBN VBP", "(an extra OUT)"),
+])
+def test_buffered_core_with_other_pins_raises(pins, words, tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(BUFFERED.read_text().replace(".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n",
+                                                    f".subckt pierce_cascode {pins}\n", 1))
+    with pytest.raises(zin.ZinError) as error:
+        zin.core_nets(netlist, "pierce_cascode", None)
+    print(error.value)
+    assert f"has pins {pins} {words}, but a testbench takes" in str(error.value)
+
+
+def test_buffered_core_takes_no_gate_bias():
+    with pytest.raises(zin.ZinError, match="takes no gate bias"):
+        zin.core_nets(BUFFERED, "pierce_cascode", IDEAL)
+
+
+def test_unloaded_out_pin_leaves_the_figures_as_they_are(tmp_path):
+    print("zin of the buffered case core at typical, with OUT a pin and with OUT inside")
+    pin = zin.simulate(BUFFERED, "pierce_cascode", "typical", RESONATOR, tmp_path / "pin")
+    inside = zin.simulate(without_out(tmp_path), "pierce_cascode", "typical", RESONATOR, tmp_path / "inside")
+    print(f"gain margin {pin.gain_margin} and {inside.gain_margin}, IDD1 {pin.idd1_ma} and {inside.idd1_ma} mA")
+    assert pin.gain_margin > 0
+    for name in ("rezin_ohm", "imzin_ohm", "gain_margin", "idd1_ma", "v_xi", "v_xo"):
+        assert getattr(pin, name) == pytest.approx(getattr(inside, name), rel=1e-6, abs=0), name
