@@ -28,7 +28,7 @@ It sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process a
    * - L and finger width
      - 0.13, 0.2, 0.35 and 0.5 um, each with 2, 5 and 10 um fingers
    * - further L and finger width
-     - 0.13 um with 1 um fingers, nMOS 4 um with one 0.15 um finger (M3), and pMOS 0.3 um with 5 um fingers (the header source XMSRC) or one 4 um finger (the swing detector XMD)
+     - 0.13 um with 1 um fingers, nMOS 4 um with one 0.15 um finger (M3), pMOS 0.3 um with 5 um fingers (the header source XMSRC) or one 4 um finger (the swing detector XMD), nMOS 2 um with one 0.15 um finger and pMOS 2 um with one 0.5 um finger (the buffer's transmission gate), and nMOS 0.13 um with one 0.5 um finger (the buffer's second inverter)
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,33 @@ The header of the drawn core is the current source XMSRC (VP, VG, VDD1, VDD1), n
 
 XCC loads XI in series with the detector's gate. At typical the margin is 4.558 without XCC, 4.547 with the series model and 4.528 with XCC to ground, and at ss_wcs_hot 4.110, 4.084 and 4.011. The zin bench on netlist copies with XCC removed or tied to ground moves by the same amounts within 0.1 of a percent, so the series model is kept.
 
-The holds (XMHN, XMHR, XMHPN, XMHPP), the followers (XMFN, XMFP) and the start-pulse logic are off, or on VDD away from the modelled nodes, once EN is high and the pulse is over. They are named in the tool and left out of the model, and their nets are checked as well. Any other device on a modelled node is refused.
+The output buffer on VDD loads XO through XCO. Its input is modelled in the same way as the detector's, with its operating point taken from the same ngspice sweep. The sweep holds VDD and EN at 1.2 V and also gives V(OI), V(OA), V(OS) and V(OB), which stay within 1 mV over the whole V_DD1 range because the buffer has no VDD1 device. Conditions with another VDD than the sweep's are refused, and so is a sweep without the buffer's nodes or with one of them outside VSS to VDD. The transmission gate carries no DC current, so OI and OA sit within a microvolt of each other at the first inverter's trip point. Its nMOS source is taken at the lower of the two and its pMOS source at the higher. The second inverter's output OB is taken as AC ground, so XMO2P and XMO2N load OA with their gate capacitances only. This leaves out their Miller effect, which moves the zin bench margin by 0.006 at typical when OB is tied to a large capacitor in a netlist copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - nets
+     - in the model
+   * - XCO (cap_cmim, 5 um)
+     - XO to OI
+     - cap_cmim table
+   * - XMO1P (pMOS 2/0.13 um), XMO1N (nMOS 1/0.13 um)
+     - OA, OI, VDD, VDD and OA, OI, OS, VSS
+     - the first inverter at the swept bias, with OI, OA and OS as nodes
+   * - XMO1E (nMOS 2/0.13 um)
+     - OS, EN, VSS, VSS
+     - the enable footer in triode, g_ds and capacitances on OS
+   * - XMOFN (nMOS 0.15/2 um), XMOFP (pMOS 0.5/2 um)
+     - OI, VDD, OA, VSS and OI, VSS, OA, VDD
+     - the transmission gate at V_DS = abs(V(OI) - V(OA)), gates at AC ground
+   * - XMO2P (pMOS 1/0.13 um), XMO2N (nMOS 0.5/0.13 um)
+     - OB, OA, VDD, VDD and OB, OA, VSS, VSS
+     - gate capacitances on OA, OB at AC ground
+
+The buffer takes 0.074 of margin in the tool at typical (4.481 without XCO, 4.407 with it), where the zin bench gives 0.022 (4.540 and 4.518). Note that the stamp of a MOS leaves out the intrinsic drain-source capacitances (cds and csd of PSP), which saturated devices do not need. The transmission gate is 2 um long and in triode, and at 1.05 GHz its channel capacitance carries as much current as its g_ds, so the stamp shows it as a lossier load than it is. With the full capacitance matrix of the two gate devices from an ngspice operating point, the admittance of the buffer's input at XO comes to 15.0 uS and -0.7 fF against 13.7 uS and -0.4 fF in an ngspice AC run, where the stamp gives 49.0 uS and 8.2 fF. The tool therefore reads the margin of the drawn core 2.5 % low at typical and 2.2 % low at ss_wcs_hot.
+
+The holds (XMHN, XMHR, XMHPN, XMHPP, and XMO1H on OA), the followers (XMFN, XMFP) and the start-pulse logic are off, or on VDD away from the modelled nodes, once EN is high and the pulse is over. They are named in the tool and left out of the model, and their nets are checked as well. Any other device on a modelled node is refused.
 
 The operating point is solved for all eleven node voltages together (VP, V_X, CN, CP, VR, CNR, CPR, VBN, CNB, VBP and CPB) by a damped Newton iteration on the table currents, with EN and VDD at 1.2 V. The header carries the core and the cell, so the current that the tool reports is their current. The reference, the divider and the detector draw VDD1 current of their own (about 74 uA at typical), which the tool does not report. The cell is self-biased and also balances with no current, with a replica cascode cut off (VBN at or below CNR, or VBP at or above CPR). The solver tries three starts near the biased state in turn and keeps the first biased solution. It never returns the state of no current. All three starts reach the same biased state, within 1 uV, at every locked corner from 0.4 V to 1.32 V (tests/test_bias_cell.py, test_every_start_reaches_one_biased_state), so the later starts are solved only where an earlier one fails or lands in the state of no current. Where no biased state is found, or its bias lies outside the tables, you get an error that names the corner and V_DD1.
 
@@ -143,7 +169,7 @@ The matrix is written once with sympy in eggtimer/pierce.py, turned into a numpy
    * - cascoded
      - XI, XO, VP, CN and CP (the cascode sources), VBN and VBP (the cascode gates)
    * - cascoded with its bias cell
-     - the cascoded nodes, and VR, CNR, CPR, CNB, CPB and DG (the swing detector's gate)
+     - the cascoded nodes, and VR, CNR, CPR, CNB, CPB, DG (the swing detector's gate), OI, OA and OS (the output buffer's input, its first inverter's output and that inverter's nMOS source)
 
 Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. With gate sources (design/cascode_reference.spice and the sizing tool), each cascode gate has a decoupling capacitor to its rail and a fixed source conductance, so the matrix shows what a small decap costs. With an ideal source the gate node is tied to its rail. With the bias cell, every cell device is stamped with its own table values at its bias, and XCBN and XCBP are taken from the cap_cmim tables at their drawn size. The cell nodes are inner nodes, which the reduction to the port eliminates like the others.
 
@@ -169,7 +195,7 @@ Z_in is the impedance between XI and XO that the motional branch sees, with C0 i
 
 C0' is read from the reverse admittance, so it holds only what couples XO back to XI. In the cascoded core the overlap current of M1 and M2 still reaches XO through the cascodes, but it no longer feeds back, and C0' falls to C0 plus wiring.
 
-The bound is found numerically on the core's own matrix. g_m and g_mb of every device that carries current, the bias cell included, are multiplied by one factor, while every capacitance and g_ds keeps its value at the corner. The transcapacitance cm is kept as well, because it is drain charge set by the device's geometry and bias and does not follow its current as g_m does. M3 and the holds carry no current, so their table g_m is numerical noise (M3 reads -0.7 nS at V_DS = 0 at ff_bcs_hot), and they keep their own values. Scaled a millionfold that noise would become a feedback path of its own, which gives the plain core a false peak of 4.5 near a factor of 10^6 at ff_bcs_hot.
+The bound is found numerically on the core's own matrix. g_m and g_mb of every device that carries current, the bias cell included, are multiplied by one factor, while every capacitance and g_ds keeps its value at the corner. The transcapacitance cm is kept as well, because it is drain charge set by the device's geometry and bias and does not follow its current as g_m does. M3, the holds and the buffer's transmission gate carry no current, so their table g_m is numerical noise (M3 reads -0.7 nS at V_DS = 0 at ff_bcs_hot), and they keep their own values. Scaled a millionfold that noise would become a feedback path of its own, which gives the plain core a false peak of 4.5 near a factor of 10^6 at ff_bcs_hot.
 
 The factor is scanned from 0 (the passive network) and then from 10^-6 to 10^6 in 5 % steps with 1 exactly on the grid, and the best step is refined between its neighbours by bounded minimisation. The bound can therefore never lie below the margin. A maximum at the end of the scan is an error, because the peak lies beyond it. A core that shows no negative resistance at any factor has no bound, and the report prints none. The bound is printed with the digits of the margin, so rounding never puts it below the margin.
 

@@ -154,7 +154,9 @@ DEFAULT_GRID = Grid(
                      for l_um in (0.13, 0.2, 0.35, 0.5) for finger_um in (2.0, 5.0, 10.0))
     + (Geometry("nmos", 0.13, 1.0, 1), Geometry("pmos", 0.13, 1.0, 1), Geometry("nmos", 4.0, 0.15, 1))
     # header source and swing detector of the drawn cascoded core
-    + (Geometry("pmos", 0.3, 5.0), Geometry("pmos", 0.3, 4.0, 1)),
+    + (Geometry("pmos", 0.3, 5.0), Geometry("pmos", 0.3, 4.0, 1))
+    # transmission gate and second inverter of the output buffer's input
+    + (Geometry("nmos", 2.0, 0.15, 1), Geometry("pmos", 2.0, 0.5, 1), Geometry("nmos", 0.13, 0.5, 1)),
 )
 
 # The current per um changes by several percent from one finger width to the

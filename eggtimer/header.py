@@ -19,8 +19,13 @@ SWEEP = (pierce.CRITICAL_START, pierce.SUPPLY_RANGE[1], pierce.SUPPLY_STEP)
 
 INNER = f"@n.xdut.xmsrc.{kit.INNER[kit.PMOS]}"
 VECTORS = {"gate": "v(xdut.vg)", "inner": "v(xdut.vp)", "detector_gate": "v(xdut.dg)",
-           "detector_source": "v(xdut.pk)", "source_current": f"{INNER}[ids]", "supply_current": "i(vdd1)"}
+           "detector_source": "v(xdut.pk)", "buffer_input": "v(xdut.oi)", "buffer_output": "v(xdut.oa)",
+           "buffer_source": "v(xdut.os)", "second_output": "v(xdut.ob)", "source_current": f"{INNER}[ids]",
+           "supply_current": "i(vdd1)"}
+
+# nodes on VDD1 and on VDD
 NODES = ("gate", "inner", "detector_gate", "detector_source")
+BUFFER_NODES = tuple(pierce.BUFFER_COLUMNS)
 
 # ngspice writes an @-vector of current type wrapped in i()
 WRITTEN = dict(VECTORS, source_current=f"i({INNER}[ids])")
@@ -32,17 +37,22 @@ class HeaderError(spice.SpiceError):
 
 @dataclass(frozen=True)
 class HeaderSweep:
-    """Node voltages around the header source and the swing detector of the enabled core over V_DD1."""
+    """Node voltages around the header source, the swing detector and the buffer input of the enabled core over V_DD1."""
     corner: str
     vdd1: tuple
     gate: tuple
     inner: tuple
     detector_gate: tuple
     detector_source: tuple
+    buffer_input: tuple
+    buffer_output: tuple
+    buffer_source: tuple
+    second_output: tuple
     # drain current of XMSRC as a magnitude, and the whole VDD1 current
     source_current: tuple
     supply_current: tuple
     folder: Path | None = None
+    vdd: float = 1.2
 
     def at(self, name, vdd1):
         """One figure at a V_DD1 of the sweep grid."""
@@ -53,17 +63,18 @@ class HeaderSweep:
 
     @property
     def bias(self):
-        """Gate drive of the header source and bias of XMD over V_DD1, for pierce.Conditions."""
+        """Gate drive of the header source and bias of XMD and the buffer over V_DD1, for pierce.Conditions."""
         return pierce.HeaderBias(
             self.vdd1, tuple(vdd1 - gate for vdd1, gate in zip(self.vdd1, self.gate)),
-            self.detector_gate, self.detector_source)
+            self.detector_gate, self.detector_source,
+            *(getattr(self, name) for name in BUFFER_NODES), vdd=self.vdd)
 
     def conditions(self, base=pierce.Conditions()):
         return replace(base, header=self.bias)
 
 
 def deck(netlist, subckt, corner, vdd=1.2, sweep=SWEEP):
-    """DC sweep of V_DD1 with EN high and the resonator off the pins."""
+    """DC sweep of V_DD1 with VDD and EN held and the resonator off the pins."""
     start, stop, step = sweep
     vectors = " ".join(VECTORS.values())
     try:
@@ -71,7 +82,7 @@ def deck(netlist, subckt, corner, vdd=1.2, sweep=SWEEP):
     except NetlistError as error:
         raise HeaderError(str(error)) from None
     return "\n".join([
-        f"header: header source and swing detector of {subckt} at {corner.name} over V_DD1",
+        f"header: header source, swing detector and buffer input of {subckt} at {corner.name} over V_DD1",
         *kit.model_lines(corner), f".include {Path(netlist).resolve()}",
         f"VDD1 VDD1 0 {vdd:.10g}", f"VDD VDD 0 {vdd:.10g}", f"VEN EN 0 {vdd:.10g}",
         f"XDUT {' '.join(nets)} {subckt}",
@@ -86,7 +97,7 @@ def grid(sweep=SWEEP):
     return tuple(round(start + number * step, 6) for number in range(int(round((stop - start) / step)) + 1))
 
 
-def read(folder, corner, sweep=SWEEP):
+def read(folder, corner, sweep=SWEEP, vdd=1.2):
     """Header sweep from a run folder; a missing, garbled or impossible figure fails."""
     folder = Path(folder)
     names, rows = spice.read_raw(folder / RAW, error=HeaderError)
@@ -107,9 +118,14 @@ def read(folder, corner, sweep=SWEEP):
             if not -1e-3 <= value <= vdd1 + 1e-3:
                 raise HeaderError(f"{folder / RAW}: {VECTORS[name]} = {value:g} V at V_DD1 = {vdd1:g} V lies "
                                   f"outside the rails")
-    return HeaderSweep(corner, supplies, figures["gate"], figures["inner"], figures["detector_gate"],
-                       figures["detector_source"], tuple(abs(value) for value in figures["source_current"]),
-                       tuple(-value for value in figures["supply_current"]), folder)
+    for name in BUFFER_NODES:
+        for vdd1, value in zip(supplies, figures[name]):
+            if not -1e-3 <= value <= vdd + 1e-3:
+                raise HeaderError(f"{folder / RAW}: {VECTORS[name]} = {value:g} V at V_DD1 = {vdd1:g} V lies "
+                                  f"outside the rails of VDD = {vdd:g} V")
+    return HeaderSweep(corner, supplies, *(figures[name] for name in (*NODES, *BUFFER_NODES)),
+                       tuple(abs(value) for value in figures["source_current"]),
+                       tuple(-value for value in figures["supply_current"]), folder, vdd)
 
 
 def simulate(netlist, subckt, corner, folder, vdd=1.2, ngspice="ngspice"):
@@ -126,7 +142,7 @@ def simulate(netlist, subckt, corner, folder, vdd=1.2, ngspice="ngspice"):
     except kit.KitError as error:
         raise HeaderError(str(error)) from None
     spice.run(text, folder, ngspice, TIMEOUT_S, init=init, error=HeaderError)
-    return read(folder, corner.name)
+    return read(folder, corner.name, vdd=vdd)
 
 
 def simulate_corners(netlist, subckt, corners, folder, workers, vdd1=1.2, ngspice="ngspice", log=print):
@@ -138,7 +154,8 @@ def simulate_corners(netlist, subckt, corners, folder, workers, vdd1=1.2, ngspic
     def run(corner):
         found = simulate(netlist, subckt, corner, folder / corner.name, ngspice=ngspice)
         log(f"{corner.name}: at V_DD1 = {vdd1:g} V V_G {found.at('gate', vdd1):.4f} V, "
-            f"V_P {found.at('inner', vdd1):.4f} V, XMSRC {found.at('source_current', vdd1) * 1e3:.4f} mA")
+            f"V_P {found.at('inner', vdd1):.4f} V, XMSRC {found.at('source_current', vdd1) * 1e3:.4f} mA, "
+            f"V_OI {found.at('buffer_input', vdd1):.4f} V")
         return found
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

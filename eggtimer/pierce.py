@@ -21,11 +21,13 @@ FORMS = TOPOLOGIES + ("cell",)
 # header, CN and CP the cascode sources, VBN and VBP the cascode gates.
 # VR is the replica's input and output, CNR and CPR its cascode sources, and
 # CNB and CPB the sources of the diodes in the two bias branches. DG is the
-# swing detector's gate, which XCC couples to XI.
+# swing detector's gate, which XCC couples to XI. OI is the output buffer's
+# input, which XCO couples to XO, OA its first inverter's output and OS that
+# inverter's nMOS source over the enable footer.
 NODES = {
     "plain": ("XI", "XO", "VP"),
     "cascode": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP"),
-    "cell": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP", "VR", "CNR", "CPR", "CNB", "CPB", "DG"),
+    "cell": ("XI", "XO", "VP", "CN", "CP", "VBN", "VBP", "VR", "CNR", "CPR", "CNB", "CPB", "DG", "OI", "OA", "OS"),
 }
 
 # The plain and reference cores have a header switch. The drawn cascoded core
@@ -94,6 +96,22 @@ HEADER_CAPACITORS = {"XCVP": ("VP", "VSS"), "XCC": ("XI", "DG")}
 DETECTOR = {"XMD": ("pmos", ("VSS", "DG", "PK", "PK"))}
 DETECTOR_RESISTOR = {"XRG": (kit.RHIGH, ("VB", "DG", "VSS"))}
 
+# Input of the output buffer on VDD, which loads XO through XCO. The
+# transmission gate XMOFN, XMOFP holds the first inverter at its trip point.
+# The second inverter's output OB counts as AC ground, so only the gate load
+# of XMO2P and XMO2N sits on OA. This leaves out their Miller effect, which is
+# second order for the load on XO.
+BUFFER_CAPACITORS = {"XCO": ("XO", "OI")}
+BUFFER = {
+    "XMO1P": ("pmos", ("OA", "OI", "VDD", "VDD")),
+    "XMO1N": ("nmos", ("OA", "OI", "OS", "VSS")),
+    "XMO1E": ("nmos", ("OS", "EN", "VSS", "VSS")),
+    "XMOFN": ("nmos", ("OI", "VDD", "OA", "VSS")),
+    "XMOFP": ("pmos", ("OI", "VSS", "OA", "VDD")),
+    "XMO2P": ("pmos", ("OB", "OA", "VDD", "VDD")),
+    "XMO2N": ("nmos", ("OB", "OA", "VSS", "VSS")),
+}
+
 # The holds and followers are off once EN is high and the start pulse is over,
 # and the pulse logic runs on VDD away from every modelled node, so all of them
 # stay out of the model. Each must sit on these nets, which keep it so.
@@ -113,14 +131,17 @@ OFF_IN_OPERATION = {
     "XMNN2": ("nmos", ("STP", "END", "VSS", "VSS")),
     "XMSIP": ("pmos", ("STPB", "STP", "VDD", "VDD")),
     "XMSIN": ("nmos", ("STPB", "STP", "VSS", "VSS")),
+    "XMO1H": ("pmos", ("OA", "EN", "VDD", "VDD")),
 }
+BUFFER_HOLDS = ("XMO1H",)
 
-# drain, gate, source of every device of the cell form in the small-signal circuit
-RAILS = ("VSS", "VDD1", "VDD", "EN", "ENB", "VG", "PK")
+# drain, gate, source of every device of the cell form in the small-signal circuit, OB at AC ground
+RAILS = ("VSS", "VDD1", "VDD", "EN", "ENB", "VG", "PK", "OB")
 TERMINALS["cell"] = {name: terminals for name, terminals in TERMINALS["cascode"].items() if name != "XMSW"}
 TERMINALS["cell"].update({
     name: tuple(None if net in RAILS else net for net in nets[:3])
-    for name, (_, nets) in dict(CELL_DEVICES, XMSRC=("pmos", NETLIST_NETS["XMSRC"]["cell"]), **DETECTOR).items()})
+    for name, (_, nets) in dict(CELL_DEVICES, XMSRC=("pmos", NETLIST_NETS["XMSRC"]["cell"]), **DETECTOR,
+                                **BUFFER).items()})
 
 # small-signal parameters of a device, in the order of gmid.Point
 DEVICE_SYMBOLS = ("gm", "gmb", "gds", "cm", "cgs", "cgd", "cgb", "cdb", "csb")
@@ -140,7 +161,7 @@ CRITICAL_SCAN = (1e-6, 1e3, 1.1)
 BOUND_SCAN = (1e-6, 1e6, 1.05)
 
 # devices without DC current in operation
-IDLE = ("XM3", "XMHI", "XMHO")
+IDLE = ("XM3", "XMHI", "XMHO", "XMOFN", "XMOFP")
 
 # V_DD1 searches
 SUPPLY_RANGE = (0.8, 1.32)
@@ -225,6 +246,10 @@ class Core:
             if missing:
                 raise PierceError(f"{path}: {subckt} has no {', '.join(missing)}, which the model of its "
                                   f"header source and swing detector needs")
+            missing = [name for name in (*BUFFER_CAPACITORS, *BUFFER) if name not in names]
+            if missing:
+                raise PierceError(f"{path}: {subckt} has no {', '.join(missing)}, which the model of its "
+                                  f"output buffer's input needs")
 
         # core devices and load capacitors
         devices, capacitors = {}, {}
@@ -246,18 +271,23 @@ class Core:
                 raise PierceError(f"{path}:{device.line}: {name} must be a {kit.CMIM} from {nets[0]} to {nets[1]}")
             capacitors[name] = (device.w_um, device.l_um)
 
-        # bias cell, decaps, detector input and the devices that are off in operation
+        # bias cell, decaps, detector and buffer inputs and the devices that are off in operation
         resistors = {}
         if cell:
             for name, (kind, nets) in dict(CELL_DEVICES, **DETECTOR).items():
                 devices[name] = Size(*cell_device(path, circuit.devices[name], kind, nets))
+            for name, (kind, nets) in BUFFER.items():
+                devices[name] = Size(*cell_device(path, circuit.devices[name], kind, nets, "output buffer"))
             for name, nets in dict(CELL_CAPACITORS, **HEADER_CAPACITORS).items():
                 capacitors[name] = cell_device(path, circuit.devices[name], "cmim", nets)
+            for name, nets in BUFFER_CAPACITORS.items():
+                capacitors[name] = cell_device(path, circuit.devices[name], "cmim", nets, "output buffer")
             for name, (kind, nets) in DETECTOR_RESISTOR.items():
                 resistors[name] = cell_device(path, circuit.devices[name], kind, nets)
             for name, (kind, nets) in OFF_IN_OPERATION.items():
                 if name in circuit.devices:
-                    cell_device(path, circuit.devices[name], kind, nets)
+                    cell_device(path, circuit.devices[name], kind, nets,
+                                "output buffer" if name in BUFFER_HOLDS else "bias cell")
         excused = set(OFF_IN_OPERATION) if cell else set()
 
         # the enable inverter may stay out of the model, nothing on its nodes may
@@ -271,13 +301,13 @@ class Core:
         return cls(topology, devices, capacitors, subckt, resistors)
 
 
-def cell_device(path, device, kind, nets):
-    """Kind and size of a bias cell device, which must sit on its own nets."""
+def cell_device(path, device, kind, nets, part="bias cell"):
+    """Kind and size of a device around the core, which must sit on its own nets."""
     found = KINDS.get(device.model, "cmim" if device.model == kit.CMIM else device.model)
     wired = tuple(device.nets.values())
     if found != kind or wired != nets:
         raise PierceError(f"{path}:{device.line}: {device.name} is a {found} on {' '.join(wired)}, "
-                          f"the bias cell has a {kind} on {' '.join(nets)}")
+                          f"the {part} has a {kind} on {' '.join(nets)}")
     if kind in ("cmim", kit.RHIGH):
         return device.w_um, device.l_um
     return kind, device.w_um, device.l_um, device.fingers
@@ -298,7 +328,7 @@ class Conditions:
     wiring_xo: float = 0.0
     # VDD, which is also the EN level on the start-up gates of a bias cell
     vdd: float = 1.2
-    # gate drive of a header source and bias of the swing detector over V_DD1 (HeaderBias)
+    # gate drive of a header source and bias of the swing detector and the output buffer over V_DD1 (HeaderBias)
     header: object = None
 
     @property
@@ -315,32 +345,81 @@ class Operating:
 
 @dataclass(frozen=True)
 class HeaderBias:
-    """V_DD1 - V_G of the header source and V(DG), V(PK) of the swing detector on a rising V_DD1 grid.
+    """V_DD1 - V_G of the header source, V(DG), V(PK) of the swing detector and
+    V(OI), V(OA), V(OS), V(OB) of the output buffer on a rising V_DD1 grid.
 
-    eggtimer.header takes them from an ngspice sweep of the drawn core, because
-    a kit resistor sets the source's reference. Between grid points they are
-    interpolated linearly.
+    eggtimer.header takes them from an ngspice sweep of the drawn core at a
+    fixed VDD, because a kit resistor sets the source's reference and the
+    buffer self-biases. Between grid points they are interpolated linearly.
     """
     vdd1: tuple
     drive: tuple
     detector_gate: tuple
     detector_source: tuple
+    buffer_input: tuple = ()
+    buffer_output: tuple = ()
+    buffer_source: tuple = ()
+    second_output: tuple = ()
+    # VDD and EN of the sweep
+    vdd: float = math.nan
+
+    def figures(self, vdd1):
+        """Every column at one V_DD1, by name."""
+        grid = self.vdd1
+        for name, label in BUFFER_COLUMNS.items():
+            if not len(getattr(self, name)):
+                raise PierceError(f"header bias has no {label} of the output buffer")
+        columns = {name: getattr(self, name) for name in HEADER_COLUMNS}
+        if not (len(grid) >= 2 and all(len(column) == len(grid) for column in columns.values())
+                and all(later > earlier for earlier, later in zip(grid, grid[1:]))):
+            raise PierceError("header bias needs one value of each figure at two or more rising V_DD1 points")
+        if not all(number(value) and math.isfinite(value) for column in (grid, *columns.values())
+                   for value in column):
+            raise PierceError("header bias holds a value that is not a number")
+        if not (number(self.vdd) and 0 < self.vdd < math.inf):
+            raise PierceError(f"header bias has VDD = {self.vdd!r}, which is not a supply")
+        if not grid[0] - 1e-9 <= vdd1 <= grid[-1] + 1e-9:
+            raise PierceError(f"V_DD1 = {vdd1:g} V lies outside the header sweep, {grid[0]:g} V to {grid[-1]:g} V")
+        return {name: float(np.interp(vdd1, grid, column)) for name, column in columns.items()}
 
     def at(self, vdd1):
         """Gate drive of the header source and the Operating of XMD at one V_DD1."""
-        grid = self.vdd1
-        columns = (self.drive, self.detector_gate, self.detector_source)
-        if not (len(grid) >= 2 and all(len(column) == len(grid) for column in columns)
-                and all(later > earlier for earlier, later in zip(grid, grid[1:]))):
-            raise PierceError("header bias needs one value of each figure at two or more rising V_DD1 points")
-        if not all(number(value) and math.isfinite(value) for column in (grid, *columns) for value in column):
-            raise PierceError("header bias holds a value that is not a number")
-        if not grid[0] - 1e-9 <= vdd1 <= grid[-1] + 1e-9:
-            raise PierceError(f"V_DD1 = {vdd1:g} V lies outside the header sweep, {grid[0]:g} V to {grid[-1]:g} V")
-        drive, gate, source = (float(np.interp(vdd1, grid, column)) for column in columns)
+        found = self.figures(vdd1)
+        drive, gate, source = found["drive"], found["detector_gate"], found["detector_source"]
         if not 0 < drive <= vdd1 + 1e-3:
             raise PierceError(f"header source gate drive {drive:g} V at V_DD1 = {vdd1:g} V is not between 0 and V_DD1")
         return min(drive, vdd1), Operating(source - gate, source, 0.0)
+
+    def buffer(self, vdd1):
+        """Operating of every modelled buffer device at one V_DD1, as magnitudes.
+
+        The transmission gate carries no DC current, so its two ends differ by
+        almost nothing. Its nMOS source is taken at the lower end and its pMOS
+        source at the higher.
+        """
+        found = self.figures(vdd1)
+        vdd = self.vdd
+        for name, label in BUFFER_COLUMNS.items():
+            if not -1e-3 <= found[name] <= vdd + 1e-3:
+                raise PierceError(f"{label} = {found[name]:g} V at V_DD1 = {vdd1:g} V lies outside VSS to VDD "
+                                  f"({vdd:g} V)")
+        v_in, v_out, v_source, v_next = (min(max(found[name], 0.0), vdd) for name in BUFFER_COLUMNS)
+        low, high = min(v_in, v_out), max(v_in, v_out)
+        return {
+            "XMO1P": Operating(vdd - v_in, vdd - v_out, 0.0),
+            "XMO1N": Operating(v_in - v_source, v_out - v_source, v_source),
+            "XMO1E": Operating(vdd, v_source, 0.0),
+            "XMOFN": Operating(vdd - low, high - low, low),
+            "XMOFP": Operating(high, high - low, vdd - high),
+            "XMO2P": Operating(vdd - v_out, vdd - v_next, 0.0),
+            "XMO2N": Operating(v_out, v_next, 0.0),
+        }
+
+
+# columns of the header bias, and the node of each buffer column
+BUFFER_COLUMNS = {"buffer_input": "V(OI)", "buffer_output": "V(OA)", "buffer_source": "V(OS)",
+                  "second_output": "V(OB)"}
+HEADER_COLUMNS = ("drive", "detector_gate", "detector_source", *BUFFER_COLUMNS)
 
 
 @dataclass
@@ -503,15 +582,16 @@ def admittance(topology):
         for node in ("VBN", "VBP"):
             branch(node, None, s * gates["CD"] + gates["GB"])
 
-    # decaps of the bias cell, VBN to VSS and VBP to VP, the VP decap and the detector's input
+    # decaps of the bias cell, VBN to VSS and VBP to VP, the VP decap, the detector's and the buffer's inputs
     if topology == "cell":
-        decaps = {name: sympy.Symbol(name) for name in ("CBN", "CBP", "CVP", "CC", "GRG")}
+        decaps = {name: sympy.Symbol(name) for name in ("CBN", "CBP", "CVP", "CC", "GRG", "CO")}
         symbols += list(decaps.values())
         branch("VBN", None, s * decaps["CBN"])
         branch("VBP", "VP", s * decaps["CBP"])
         branch("VP", None, s * decaps["CVP"])
         branch("XI", "DG", s * decaps["CC"])
         branch("DG", None, decaps["GRG"])
+        branch("XO", "OI", s * decaps["CO"])
     return nodes, symbols, matrix
 
 
@@ -816,6 +896,7 @@ def cell_bias_point(core, tables, conditions):
                 cell_current=current - core_current, header=HEADERS["cell"])
     bias.operating = dict(circuit.operating(unknowns), **idle_points(conditions.vdd1, bias.v_x))
     bias.operating.update({name: header_bias(conditions)[1] for name in DETECTOR})
+    bias.operating.update(conditions.header.buffer(conditions.vdd1))
     return bias
 
 
@@ -824,6 +905,11 @@ def header_bias(conditions):
     if not isinstance(conditions.header, HeaderBias):
         raise PierceError(f"no gate voltage of the header source {HEADERS['cell']} "
                           f"(got {conditions.header!r}; eggtimer.header sweeps it in ngspice)")
+
+    # the buffer's bias holds only at the VDD of the sweep
+    swept = conditions.header.vdd
+    if not (number(swept) and abs(swept - conditions.vdd) <= 1e-9):
+        raise PierceError(f"the header sweep ran at VDD = {swept!r} V, the conditions have VDD = {conditions.vdd:g} V")
     return conditions.header.at(conditions.vdd1)
 
 
@@ -908,6 +994,7 @@ def matrix_values(core, tables, conditions, resonator, points):
         values["CBP"] = tables.cmim(*core.capacitors["XCBP"])
         values["CVP"] = tables.cmim(*core.capacitors["XCVP"])
         values["CC"] = tables.cmim(*core.capacitors["XCC"])
+        values["CO"] = tables.cmim(*core.capacitors["XCO"])
         width, length = core.resistors["XRG"]
         values["GRG"] = 1 / kit.resistance(kit.RHIGH, width * 1e-6, length * 1e-6)
     else:

@@ -9,6 +9,7 @@ import pytest
 
 from eggtimer import gmid, header, kit, pierce, spice, zin
 from eggtimer import resonator as bvd
+from eggtimer.netlist import bench_nets
 
 ROOT = Path(__file__).parents[1]
 NETLIST = ROOT / "design" / "pierce_cascode.spice"
@@ -23,6 +24,8 @@ VOLTAGE_LIMIT = 0.005
 CURRENT_LIMIT = 0.03
 # gain margin and Re(Z_in) against the zin bench
 PREDICTION_LIMIT = 0.02
+# margin that the buffer's input takes, as a fraction of what the zin bench gives on a copy without XCO
+BUFFER_LOAD_LIMIT = 0.25
 
 
 @pytest.fixture(scope="module")
@@ -58,7 +61,8 @@ def at(sweeps, corner, vdd1=1.2):
 def operating_point(corner, vdd1, names, folder):
     """Figures of the enabled core from an ngspice operating point."""
     lines = [f"op: {SUBCKT} at {corner}", *kit.model_lines(kit.corner_named(corner)), f".include {NETLIST}",
-             f"VDD1 VDD1 0 {vdd1}", "VDD VDD 0 1.2", "VEN EN 0 1.2", f"XDUT XI XO EN VDD1 VDD 0 {SUBCKT}",
+             f"VDD1 VDD1 0 {vdd1}", "VDD VDD 0 1.2", "VEN EN 0 1.2",
+             f"XDUT {' '.join(bench_nets(NETLIST, SUBCKT))} {SUBCKT}",
              ".option num_threads=1", ".control", "op", "option numdgt=10"]
     for name, expression in names.items():
         lines += [f"let value = {expression}", f'echo "{name} = $&value"']
@@ -76,6 +80,9 @@ def test_core_reads_with_its_bias_cell(core):
     assert set(pierce.CELL_DEVICES) <= set(core.devices)
     assert set(pierce.CELL_CAPACITORS) <= set(core.capacitors)
     assert not set(pierce.OFF_IN_OPERATION) & set(core.devices)
+    print(f"buffer input {', '.join(pierce.BUFFER)} and XCO")
+    assert set(pierce.BUFFER) <= set(core.devices) and "XCO" in core.capacitors
+    assert "XMO1H" in pierce.OFF_IN_OPERATION
 
 
 def edited(tmp_path, change):
@@ -142,6 +149,28 @@ def added(line):
                  id="XRG from VB2"),
     pytest.param(rewired("XMD", 1, "VDD1"), "XMD is a pmos on VDD1 DG PK PK", id="XMD drain"),
     pytest.param(added("XCEXTRA DG VSS cap_cmim w=5u l=5u"), "XCEXTRA on DG is not in the model", id="cap on DG"),
+    pytest.param(without("XCO"), "has no XCO, which the model of its output buffer's input needs", id="no XCO"),
+    pytest.param(without("XMOFP"), "has no XMOFP, which the model of its output buffer's input needs",
+                 id="no XMOFP"),
+    pytest.param(rewired("XCO", 1, "XI"), "XCO is a cmim on XI OI, the output buffer has a cmim on XO OI",
+                 id="XCO on XI"),
+    pytest.param(rewired("XMO1N", 3, "VSS"),
+                 "XMO1N is a nmos on OA OI VSS VSS, the output buffer has a nmos on OA OI OS VSS", id="XMO1N source"),
+    pytest.param(rewired("XMO1P", 2, "OA"), "XMO1P is a pmos on OA OA VDD VDD", id="XMO1P gate"),
+    pytest.param(rewired("XMO1P", 3, "VDD1"), "XMO1P is a pmos on OA OI VDD1 VDD", id="XMO1P on VDD1"),
+    pytest.param(rewired("XMO1E", 2, "ENB"), "XMO1E is a nmos on OS ENB VSS VSS", id="XMO1E gate"),
+    pytest.param(rewired("XMOFN", 2, "VSS"),
+                 "XMOFN is a nmos on OI VSS OA VSS, the output buffer has a nmos on OI VDD OA VSS", id="XMOFN gate"),
+    pytest.param(rewired("XMOFP", 3, "OS"), "XMOFP is a pmos on OI VSS OS VDD", id="XMOFP source"),
+    pytest.param(rewired("XMOFP", 5, "sg13_lv_nmos"), "XMOFP is a nmos on OI VSS OA VDD, the output buffer has a pmos",
+                 id="XMOFP kind"),
+    pytest.param(rewired("XMO2N", 2, "OI"), "XMO2N is a nmos on OB OI VSS VSS", id="XMO2N gate"),
+    pytest.param(rewired("XMO2P", 1, "OA"), "XMO2P is a pmos on OA OA VDD VDD", id="XMO2P drain"),
+    pytest.param(rewired("XMO1H", 2, "ENB"),
+                 "XMO1H is a pmos on OA ENB VDD VDD, the output buffer has a pmos on OA EN VDD VDD", id="XMO1H gate"),
+    pytest.param(added("XCEXTRA OI VSS cap_cmim w=5u l=5u"), "XCEXTRA on OI is not in the model", id="cap on OI"),
+    pytest.param(added("XMLOAD OB OS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1"), "XMLOAD on OS is not in the model",
+                 id="load on OS"),
 ])
 def test_cell_the_model_cannot_describe_fails(change, words, tmp_path):
     path = edited(tmp_path, change)
@@ -195,6 +224,23 @@ def test_detector_coupling_loads_xi(core, tables, resonator, sweeps):
     print(", ".join(f"XCC {name}: margin {margin:.4f}" for name, margin in margins.items()))
     assert margins["drawn"] == pytest.approx(result.gain_margin, rel=1e-12, abs=0)
     assert margins["to ground"] < margins["drawn"] < margins["none"]
+
+
+@pytest.mark.parametrize("which", ["typical", "worst"])
+def test_buffer_input_takes_the_margin_that_ngspice_gives(which, core, tables, resonator, sweeps, tmp_path):
+    corner = "typical" if which == "typical" else worst_corner(core, tables, resonator, sweeps)
+    result = pierce.analyse(core, tables[corner], resonator, at(sweeps, corner))
+
+    # XCO enters the model only as its branch XO to OI, so CO = 0 is the model of a copy without it
+    bare = -pierce.impedance("cell", dict(result.values, CO=0.0), resonator.omega)[0].real / resonator.r_m
+    drawn_run = zin.simulate(NETLIST, SUBCKT, corner, RESONATOR_INCLUDE, tmp_path / "drawn")
+    bare_run = zin.simulate(edited(tmp_path, without("XCO")), SUBCKT, corner, RESONATOR_INCLUDE, tmp_path / "bare")
+    tool, bench = bare - result.gain_margin, bare_run.gain_margin - drawn_run.gain_margin
+    print(f"{which} corner {corner}: margin without and with XCO, tool {bare:.4f} and {result.gain_margin:.4f} "
+          f"(takes {tool:.4f}), zin bench {bare_run.gain_margin:.4f} and {drawn_run.gain_margin:.4f} "
+          f"(takes {bench:.4f})")
+    assert tool > 0 and bench > 0
+    assert abs(tool - bench) <= BUFFER_LOAD_LIMIT * bench
 
 
 @pytest.mark.parametrize("corner", ["typical", "ff_bcs_hot"])
@@ -300,8 +346,8 @@ def test_no_biased_state_fails(core, tables, sweeps, monkeypatch):
 def test_bias_beyond_the_tables_fails(core, tables, sweeps):
     # the header sweep ends at 1.32 V, so the header gate is put at VSS as the old switch had it
     sweep = at(sweeps, "typical", 1.32).header
-    held = pierce.HeaderBias((1.32, 1.5), (1.32, 1.5), (sweep.detector_gate[-1],) * 2,
-                             (sweep.detector_source[-1],) * 2)
+    held = pierce.HeaderBias((1.32, 1.5), (1.32, 1.5),
+                             *((getattr(sweep, name)[-1],) * 2 for name in pierce.HEADER_COLUMNS[1:]), vdd=sweep.vdd)
     print("V_DD1 = 1.5 V puts the start-up device beyond the tables' body bias")
     with pytest.raises(pierce.PierceError, match="outside the tables"):
         pierce.bias_point(core, tables["typical"], pierce.Conditions(vdd1=1.5, header=held))
