@@ -76,6 +76,7 @@ cascode: venv models
 	$(PY) -m eggtimer bench zin --samples 40 --workers $(WORKERS)
 	$(PY) -m eggtimer bench leakage --temps 27,125 --workers $(WORKERS)
 	$(PY) -m eggtimer bench headroom --samples 40 --workers $(WORKERS)
+	$(PY) -m eggtimer bench buffer --workers $(WORKERS)
 	$(PY) -m eggtimer enable --workers $(WORKERS)
 	$(PY) -m eggtimer amplitude --workers $(WORKERS)
 

@@ -5,14 +5,15 @@ amplitude: EN transient of the core with the 1.05 GHz resonator and a kick in it
 * left to numerical noise. The motional current is the current of VKICK.
 * eggtimer renders this deck for its own runs, with the include, the supplies,
 * the core and the peak of every device voltage in place, and reads the
-* waveforms that wrdata writes.
+* waveforms that wrdata writes. OUT carries the buffer's stated load of 50 fF.
 
 .include $ROOT/build/resonators/resonator_1p05.inc
 
 VDD1 VDD1 0 {vdd}
 VDD VDD 0 {vdd}
 VEN EN 0 pwl(0 0 10n 0 10.1n {vdd})
-XDUT XI XO EN VDD1 VDD 0 pierce_cascode
+XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode
+COUT OUT 0 50f
 
 LM XI MA {lm}
 CM MA MB {cm}

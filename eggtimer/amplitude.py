@@ -1,6 +1,7 @@
 """Amplitude loop of the cascoded core"""
 
 import json
+import math
 import sys
 import time as clock
 from dataclasses import dataclass, field
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eggtimer import cellbench, enable, envelope, kit, pending, project, spice
+from eggtimer import cellbench, enable, envelope, kit, outpin, pending, project, spice
 from eggtimer.netlist import NetlistError, bench_nets, read_subcircuit
 from eggtimer.text import print_table
 
@@ -42,15 +43,24 @@ ATTACK_FRACTION = 0.9
 
 # targets of the design
 TARGETS = {"im_peak_a": 1.35e-3, "swing_v": 0.350, "overshoot": 0.05, "t90_s": 1.5e-6, "gate_v": 1.32,
-           "attack_s": 30e-9}
+           "attack_s": 30e-9, "buffer_a": 0.3e-3}
 
 PINS = ("XI", "XO")
-CHECKS = ("check_im_max", "check_im_min", "check_cm_pp", "check_xi_pp", "check_xo_pp", "check_idd1")
+CHECKS = ("check_im_max", "check_im_min", "check_cm_pp", "check_xi_pp", "check_xo_pp", "check_idd1", "check_idd",
+          "check_out_avg", "check_out_rise", "check_out_fall")
 CHECK_TOLERANCE = 0.02
+
+# Edge times from ngspice's interpolation on its own steps scatter by a few
+# picoseconds from edge to edge, so the last edge is held to the largest more loosely.
+EDGE_TOLERANCE = 0.1
+EDGE_PERIODS = 20
+DUTY_TOLERANCE = 0.02
 HEADROOM_DEVICES = ("XM1", "XM1C", "XM2", "XM2C", "XMSRC")
 MEANS = {"VP": "v(xdut.vp)", "VG": "v(xdut.vg)", "VBN": "v(xdut.vbn)", "VBP": "v(xdut.vbp)"}
-WAVES = ("v(xi)", "v(xo)", "im", "idd1", "idd", *MEANS.values())
+WAVES = ("v(xi)", "v(xo)", "v(out)", "im", "idd1", "idd", *MEANS.values())
 PENDING_KEY = "project:cascode:amplitude:"
+OUT_KEY = "project:cascode:out:"
+OUT_MISS = "OUT miss"
 MISS = "amplitude miss"
 
 # lines of the benches that a run of the tool replaces
@@ -60,6 +70,7 @@ VDD_LINE = "VDD VDD 0 {vdd}"
 EN_EDGE_LINE = "VEN EN 0 pwl(0 0 10n 0 10.1n {vdd})"
 EN_HIGH_LINE = "VEN EN 0 {vdd}"
 DUT_LINE = "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"
+TRANSIENT_DUT_LINE = "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode"
 PROBE_LINE = "wrdata amplitude.txt {probes}"
 PEAKS_LINE = "{peaks}"
 MEASURES_LINE = "{measures}"
@@ -96,6 +107,9 @@ class Loop:
     disagreements: list = field(default_factory=list)
     seconds: float = 0.0
     misses: list = field(default_factory=list)
+    clock: outpin.Clock | None = None
+    buffer: float = math.nan
+    out_misses: list = field(default_factory=list)
 
     @property
     def label(self):
@@ -123,14 +137,26 @@ def peak_lines(probes):
     return lines
 
 
-def measure_lines():
+def measure_lines(vdd):
     """ngspice's own measures of the figures that the waveform gives, for the cross-check."""
     window = f"from={STOP - WINDOW_CYCLES * PERIOD:.10g} to={STOP:.10g}"
     cycle = f"from={STOP - PERIOD:.10g} to={STOP:.10g}"
     current = f"from={STOP - CURRENT_WINDOW:.10g} to={STOP:.10g}"
+    low, high = outpin.LOWER * vdd, outpin.UPPER * vdd
+
+    # The OUT edges are timed on the first rising and falling edge some periods
+    # before the end, each from its own start, so a run that ends inside an edge
+    # cannot pair the start of one edge with the end of another.
+    edges = STOP - EDGE_PERIODS * PERIOD
     lines = ["let vcm = v(ma) - v(mb)", "meas tran check_im_max max im", "meas tran check_im_min min im",
              f"meas tran check_cm_pp pp vcm {window}", f"meas tran check_xi_pp pp v(xi) {cycle}",
-             f"meas tran check_xo_pp pp v(xo) {cycle}", f"meas tran check_idd1 avg idd1 {current}"]
+             f"meas tran check_xo_pp pp v(xo) {cycle}", f"meas tran check_idd1 avg idd1 {current}",
+             f"meas tran check_idd avg idd {current}", f"meas tran check_out_avg avg v(out) {window}",
+             f"meas tran rise_start when v(out)={low:.10g} rise=1 td={edges:.10g}",
+             f"meas tran rise_end when v(out)={high:.10g} rise=1 td=$&rise_start",
+             f"meas tran fall_start when v(out)={high:.10g} fall=1 td={edges:.10g}",
+             f"meas tran fall_end when v(out)={low:.10g} fall=1 td=$&fall_start",
+             "let check_out_rise = rise_end - rise_start", "let check_out_fall = fall_end - fall_start"]
     return lines + [f'echo "{name} = $&{name}"' for name in CHECKS]
 
 
@@ -140,10 +166,10 @@ def transient_deck(bench, netlist, bench_setup, corner, resonator, vdd, seed=Non
         VDD1_LINE: [f"VDD1 VDD1 0 {vdd:.10g}"],
         VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
         EN_EDGE_LINE: [f"VEN EN 0 pwl(0 0 {EDGE:.10g} 0 {EDGE + enable.RISE:.10g} {vdd:.10g})"],
-        DUT_LINE: [f"XDUT {' '.join(bench_setup.nets)} {bench_setup.subckt}"],
+        TRANSIENT_DUT_LINE: [f"XDUT {' '.join(bench_setup.nets)} {bench_setup.subckt}"],
         PROBE_LINE: [f"wrdata {WAVEFORM} {' '.join(WAVES)}"],
         PEAKS_LINE: peak_lines(bench_setup.probes),
-        MEASURES_LINE: measure_lines(),
+        MEASURES_LINE: measure_lines(vdd),
     }
     return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
 
@@ -247,6 +273,24 @@ def loop_figures(corner, seed, time, waves, peaks):
                 deviations[worst], settled_by=worst, change=changes[worst])
 
 
+def out_figures(time, waves, vdd):
+    """The OUT clock over the settled window, the buffer's current and their misses.
+
+    A clock that cannot be measured, for example one that never toggles, is a
+    miss of its run rather than an error, so that its row can be listed.
+    """
+    buffer = envelope.settled_mean(time, waves["idd"], CURRENT_WINDOW)
+    try:
+        found = outpin.clock_figures(time, waves["v(out)"], waves["v(xo)"], vdd, EDGE,
+                                     STOP - WINDOW_CYCLES * PERIOD, STOP, PERIOD)
+    except outpin.OutpinError as error:
+        return None, buffer, [f"OUT cannot be measured: {error}"]
+    found_misses = outpin.misses(found)
+    if not buffer <= TARGETS["buffer_a"]:
+        found_misses.append(f"buffer current {buffer * 1e3:.4f} mA from VDD, target {TARGETS['buffer_a'] * 1e3:g} mA")
+    return found, buffer, found_misses
+
+
 def cross_check(loop, measured, cm):
     """Differences between the figures of the waveform and ngspice's own measures; a list of the ones too large.
 
@@ -263,13 +307,26 @@ def cross_check(loop, measured, cm):
              ("settled I(VDD1)", loop.idd1, measured["check_idd1"]))
     if not loop.settled:
         pairs = pairs[:1]
+    pairs = [(name, value, check, CHECK_TOLERANCE) for name, value, check in pairs]
+
+    # OUT: the buffer current, the duty cycle against the mean level, the last edges against the largest
+    if loop.clock is not None and loop.settled:
+        pairs += [("buffer current", loop.buffer, measured["check_idd"], CHECK_TOLERANCE),
+                  ("largest OUT rise time", loop.clock.rise, measured["check_out_rise"], EDGE_TOLERANCE),
+                  ("largest OUT fall time", loop.clock.fall, measured["check_out_fall"], EDGE_TOLERANCE)]
     found = []
-    for name, value, check in pairs:
+    for name, value, check, tolerance in pairs:
         if not (np.isfinite(check) and check != 0):
             found.append(f"{name}: ngspice measured {check!r}")
-        elif abs(value / check - 1) > CHECK_TOLERANCE:
+        elif abs(value / check - 1) > tolerance:
             found.append(f"{name}: {value:.5g} from the waveform, {check:.5g} from ngspice "
-                         f"({value / check - 1:+.2%}, at most {CHECK_TOLERANCE:.0%})")
+                         f"({value / check - 1:+.2%}, at most {tolerance:.0%})")
+    if loop.clock is not None and loop.settled:
+        duty = (loop.clock.duty_least + loop.clock.duty_greatest) / 2
+        level = measured["check_out_avg"] / loop.clock.vdd
+        if not (np.isfinite(level) and abs(duty - level) <= DUTY_TOLERANCE):
+            found.append(f"OUT duty cycle: {duty:.2%} from the edges, a mean level of {level:.2%} of VDD from "
+                         f"ngspice (at most {DUTY_TOLERANCE:.0%} apart)")
     return found
 
 
@@ -368,6 +425,8 @@ def simulate(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngs
     start = clock.monotonic()
 
     # transient with the resonator
+    if "OUT" not in bench_setup.nets:
+        raise AmplitudeError(f"{netlist}: {subckt} has no pin OUT, which the transient loads with the buffer's load")
     deck = transient_deck(benches / TRANSIENT_BENCH, netlist, bench_setup, corner, resonator, vdd, seed)
     spice.run(deck, folder / "transient", ngspice, init=init, error=AmplitudeError)
     time, waves = read(folder / "transient" / WAVEFORM, list(WAVES), STOP)
@@ -379,6 +438,7 @@ def simulate(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngs
         loop = loop_figures(corner.name, seed, time, waves, peaks)
     except envelope.EnvelopeError as error:
         raise AmplitudeError(f"{folder / 'transient'}: {error}") from None
+    loop.clock, loop.buffer, loop.out_misses = out_figures(time, waves, vdd)
     disagreements = cross_check(loop, values, motional_capacitance(resonator))
 
     # operating point at the settled VP and VG
@@ -436,6 +496,65 @@ def checks(loops, attacks):
     return found
 
 
+def out_checks(loops):
+    """OUT checks of the nominal runs, and of the samples of each corner as one."""
+    found = [pending.Check(loop.label, not loop.out_misses, f"{loop.label}: {'; '.join(loop.out_misses)}", loop.label)
+             for loop in loops if loop.seed is None]
+    for corner in dict.fromkeys(loop.corner for loop in loops if loop.seed is not None):
+        sampled = [loop for loop in loops if loop.seed is not None and loop.corner == corner]
+        failing = [loop for loop in sampled if loop.out_misses]
+        text = "; ".join(f"seed {loop.seed}: {', '.join(loop.out_misses)}" for loop in failing)
+        found.append(pending.Check(f"{corner}:samples", not failing,
+                                   f"{corner}: {len(failing)} of {len(sampled)} samples miss: {text}",
+                                   f"{corner} samples"))
+    return found
+
+
+OUT_HEAD = ("run", "high V", "low mV", "duty %", "rise ps", "fall ps", "periods", "odd", "f MHz", "first us",
+            "XO at first mVpp", "valid us", "buffer mA", "verdict")
+
+
+def out_row(loop):
+    found = loop.clock
+    if found is None:
+        return (loop.label, *("-" * 1 for _ in OUT_HEAD[1:-2]), f"{loop.buffer * 1e3:.4f}", "miss")
+    valid = "none" if found.delay is None else f"{found.delay * 1e6:.3f}"
+    return (loop.label, f"{found.high:.4f}", f"{found.low * 1e3:.1f}",
+            f"{found.duty_least * 100:.2f}-{found.duty_greatest * 100:.2f}", f"{found.rise * 1e12:.1f}",
+            f"{found.fall * 1e12:.1f}", str(found.resonator_periods), str(len(found.odd_periods)),
+            f"{found.out_frequency / 1e6:.3f}", f"{(found.first_edge - EDGE) * 1e6:.3f}",
+            f"{found.first_swing * 1e3:.1f}", valid, f"{loop.buffer * 1e3:.4f}",
+            "pass" if not loop.out_misses else "miss")
+
+
+def out_extremes(loops):
+    """Lines naming the run at each end of every OUT figure."""
+    measured = [loop for loop in loops if loop.clock is not None]
+    valid = [loop for loop in measured if loop.clock.delay is not None]
+    figures = (("OUT high level", measured, lambda loop: loop.clock.high, 1, "V"),
+               ("OUT low level", measured, lambda loop: loop.clock.low, 1e3, "mV"),
+               ("least duty cycle", measured, lambda loop: loop.clock.duty_least, 100, "%"),
+               ("greatest duty cycle", measured, lambda loop: loop.clock.duty_greatest, 100, "%"),
+               ("largest rise time", measured, lambda loop: loop.clock.rise, 1e12, "ps"),
+               ("largest fall time", measured, lambda loop: loop.clock.fall, 1e12, "ps"),
+               ("XO swing at the first OUT edge", measured, lambda loop: loop.clock.first_swing, 1e3, "mVpp"),
+               ("enable-to-valid delay", valid, lambda loop: loop.clock.delay, 1e6, "us"),
+               ("buffer current", loops, lambda loop: loop.buffer, 1e3, "mA"))
+    lines = []
+    for title, group, value, scale, unit in figures:
+        if not group:
+            lines.append(f"{title}: no run gives it")
+            continue
+        low = min(group, key=value)
+        high = max(group, key=value)
+        lines.append(f"{title}: {value(low) * scale:.4g} {unit} at {low.label} to {value(high) * scale:.4g} {unit} "
+                     f"at {high.label}")
+    lost = [loop.label for loop in loops if loop not in valid]
+    if lost:
+        lines.append(f"no valid OUT edge: {', '.join(lost)}")
+    return lines
+
+
 HEAD = ("run", "Im mA", "peak mA", "over %", "XI mVpp", "XO mVpp", "t90 us", "I(VDD1) mA", "peak I(VDD1) mA",
         "VP V", "VBN V", "VBP V", "M1 mV", "M1C mV", "M2 mV", "M2C mV", "source mV", "most V", "device", "verdict")
 
@@ -479,7 +598,10 @@ def summary(loops, attacks, lines, failed, netlist):
             "idd1_peak_a": loop.idd1_peak, "means_v": loop.means, "headroom_v": loop.headroom,
             "gate_v": loop.gate.value, "gate_device": loop.gate.device, "gate_pair": loop.gate.pair,
             "settled": loop.settled, "deviation": loop.deviation, "settled_by": loop.settled_by,
-            "change": loop.change, "disagreements": loop.disagreements, "run_s": loop.seconds, "misses": loop.misses}
+            "change": loop.change, "disagreements": loop.disagreements, "run_s": loop.seconds, "misses": loop.misses,
+            "out": None if loop.clock is None else {
+                key: value for key, value in vars(loop.clock).items()}, "buffer_a": loop.buffer,
+            "out_misses": loop.out_misses}
     return {"netlist": str(netlist), "targets": TARGETS, "window_cycles": WINDOW_CYCLES, "band": BAND,
             "runs": runs, "attack_s": attacks, "verdict": lines, "failed": failed}
 
@@ -490,6 +612,7 @@ def run(arguments):
         corners = kit.select_corners(arguments.corners)
         sampled = kit.select_corners(arguments.sample_corners) if arguments.samples else []
         listed = pending.rows(project.path((arguments.pending,)), PENDING_KEY, AmplitudeError)
+        listed_out = pending.rows(project.path((arguments.pending,)), OUT_KEY, AmplitudeError)
         netlist = project.file((arguments.netlist,))
         include = project.file((arguments.resonators, RESONATOR))
         folder = project.path((arguments.folder,))
@@ -525,7 +648,12 @@ def run(arguments):
         slowest = max(attacks, key=attacks.get)
         print(f"slowest detector attack: {attacks[slowest] * 1e9:.2f} ns at {slowest}, "
               f"target {TARGETS['attack_s'] * 1e9:g} ns")
+    print_table([OUT_HEAD] + [out_row(loop) for loop in loops])
+    for line in out_extremes(loops):
+        print(line)
     lines, failed = pending.verdict(checks(loops, attacks), listed, PENDING_KEY, MISS, uncovered_fails=False)
+    out_lines, out_failed = pending.verdict(out_checks(loops), listed_out, OUT_KEY, OUT_MISS, uncovered_fails=False)
+    lines, failed = lines + out_lines, failed or out_failed
     for line in lines:
         print(line)
     path = folder / SUMMARY

@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from eggtimer import kit, pending, project, spice, zin
-from eggtimer.netlist import NetlistError, bench_nets
+from eggtimer.netlist import NetlistError, bench_nets, read_subcircuit
 from eggtimer.pending import Check
 from eggtimer.text import print_table
 
@@ -37,8 +37,15 @@ POWERDOWN_ROW = "powerdown_current"
 LEAKAGE_KEY = "project:cascode:leakage:"
 HEADROOM_KEY = "project:cascode:headroom:"
 ZIN_KEY = "project:cascode:zin:"
+BUFFER_KEY = "project:cascode:buffer_cost:"
 # quiescent gain margin that the design holds at schematic level, above the row's 3 for extraction
 MARGIN_TARGET = 4.0
+
+# gain margin that the output buffer's load on XO may cost, and the nets where
+# the buffer meets the core
+BUFFER_COST = 0.1
+BUFFER_OUTPUT = "OUT"
+BUFFER_BORDER = ("ENB", "CD", "NBN")
 
 # lines of the operating-point benches that a run of the tool replaces, the core last
 VDD1_LINE = "VDD1 VDD1 0 {vdd}"
@@ -218,6 +225,115 @@ def verdict(checks, listed, prefix):
     run a subset of the corners.
     """
     return pending.verdict(checks, listed, prefix, uncovered_fails=False)
+
+
+# output buffer
+
+def buffer_devices(netlist, subckt):
+    """Devices reached from OUT over the buffer's own nets, which stop at the pins and at BUFFER_BORDER."""
+    try:
+        core = read_subcircuit(netlist, subckt)
+    except NetlistError as error:
+        raise CellBenchError(str(error)) from None
+    pins = {pin.upper() for pin in core.pins}
+    if BUFFER_OUTPUT not in pins:
+        raise CellBenchError(f"{netlist}: {subckt} has no pin {BUFFER_OUTPUT}, so it has no output buffer")
+    stops = (pins | set(BUFFER_BORDER)) - {BUFFER_OUTPUT}
+    reached, nets, queue = [], set(), [BUFFER_OUTPUT]
+    while queue:
+        net = queue.pop()
+        if net in nets:
+            continue
+        nets.add(net)
+        for device in core.devices.values():
+            touched = {value.upper() for value in device.nets.values()}
+            if net in touched and device.name not in reached:
+                reached.append(device.name)
+                queue += sorted(touched - stops - nets)
+    return core, reached
+
+
+def without_buffer(netlist, subckt, path):
+    """A copy of the netlist whose core has no output buffer and no pin OUT; the names of the devices left out."""
+    core, removed = buffer_devices(netlist, subckt)
+    lines = Path(netlist).read_text().splitlines()
+    drop = set()
+    for name in removed:
+        number = core.devices[name].line - 1
+        drop.add(number)
+        while number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
+            number += 1
+            drop.add(number)
+    kept = []
+    for number, line in enumerate(lines):
+        if number in drop:
+            continue
+        words = line.split()
+        if number == core.line - 1:
+            line = " ".join(word for word in words if word.upper() != BUFFER_OUTPUT)
+        elif words[:1] == ["*.PININFO"]:
+            line = " ".join(word for word in words if word.split(":")[0].upper() != BUFFER_OUTPUT)
+        kept.append(line)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(kept) + "\n")
+    return removed
+
+
+def buffer_checks(pairs, limit=BUFFER_COST):
+    """One check per corner of the margin that the buffer costs, from (corner, with, without) triples."""
+    checks = []
+    for corner, loaded, bare in pairs:
+        cost = bare - loaded
+        checks.append(Check(corner, cost <= limit,
+                            f"{corner}: the buffer costs {cost:.3f} of gain margin ({bare:.3f} without it, "
+                            f"{loaded:.3f} with it, target at most {limit:g})"))
+    return checks
+
+
+def dearest(pairs):
+    """The (corner, with, without) triple where the buffer costs the most margin."""
+    if not pairs:
+        raise CellBenchError("no corner to judge the buffer's cost at")
+    return max(pairs, key=lambda pair: pair[2] - pair[1])
+
+
+def buffer_command(arguments):
+    start = time.monotonic()
+    netlist, folder, pending_list = common(arguments)
+    include = project.path((arguments.include,))
+    corners = kit.select_corners(arguments.corners)
+    benches = bench_folder()
+
+    # the same core without its buffer
+    bare = folder / "without_buffer.spice"
+    removed = without_buffer(netlist, arguments.subckt, bare)
+    print(f"{arguments.subckt} without its buffer in {bare}: {len(removed)} devices left out, {', '.join(removed)}")
+
+    # zin of both at every corner
+    jobs = []
+    for corner in corners:
+        for title, path in (("with", netlist), ("without", bare)):
+            run_folder = folder / f"{corner.name}-{title}"
+            jobs.append((f"{corner.name} {title} the buffer",
+                         lambda corner=corner, path=path, run_folder=run_folder:
+                         zin_run(path, arguments.subckt, corner, include, run_folder, arguments.vdd, None,
+                                 arguments.ngspice, benches)))
+    runs = run_all(jobs, arguments.workers, lambda run: f"margin {run.figures['gain_margin']:.3f}",
+                   log=lambda line: print(line, flush=True))
+    pairs = [(corner.name, runs[2 * number].figures["gain_margin"], runs[2 * number + 1].figures["gain_margin"])
+             for number, corner in enumerate(corners)]
+
+    # table, the dearest corner, the verdict
+    print_table([("corner", "with buffer", "without", "cost")] +
+                [(name, f"{loaded:.3f}", f"{bare_margin:.3f}", f"{bare_margin - loaded:+.3f}")
+                 for name, loaded, bare_margin in pairs])
+    name, loaded, bare_margin = dearest(pairs)
+    print(f"largest cost of the buffer: {bare_margin - loaded:.3f} at {name}, target at most {BUFFER_COST:g}")
+    results = {"target": BUFFER_COST, "removed": removed,
+               "margins": {name: {"with": loaded, "without": bare} for name, loaded, bare in pairs}}
+    lines, failed = verdict(buffer_checks(pairs), listed_rows(pending_list, BUFFER_KEY), BUFFER_KEY)
+    return finish(arguments, netlist, folder, "buffer", runs, start, lines, failed, results)
 
 
 # leakage
@@ -514,7 +630,8 @@ def add_parser(commands):
             ("zin", "signoff zin deck at each corner and over mismatch samples", zin_command),
             ("leakage", "supply current with EN low at each corner and temperature", leakage_command),
             ("headroom", "cascode gate bias and V_DS - V_DSAT of the stack over corners and mismatch",
-             headroom_command)):
+             headroom_command),
+            ("buffer", "gain margin with and without the output buffer at each corner", buffer_command)):
         sub = benches.add_parser(name, help=help_text)
         sub.add_argument("--netlist", default=NETLIST)
         sub.add_argument("--subckt", default=SUBCKT)
@@ -523,12 +640,13 @@ def add_parser(commands):
         sub.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)
         sub.add_argument("--folder", default=f"build/benches/{name}", help="run folders and summary")
         sub.add_argument("--ngspice", default="ngspice")
-        if name == "zin":
+        if name in ("zin", "buffer"):
             sub.add_argument("--include", default=INCLUDE, help="resonator include")
+        if name == "zin":
             sub.add_argument("--sample-corner", default=ZIN_SAMPLE_CORNER, help="corner of the mismatch samples")
         if name == "leakage":
             sub.add_argument("--temps", default=TEMPS, help="comma-separated temperatures in C")
-        else:
+        elif name != "buffer":
             sub.add_argument("--samples", type=int, default=0, help="mismatch samples, seeds from --seed-base")
             sub.add_argument("--seed-base", type=int, default=SEED_BASE)
         if name == "headroom":

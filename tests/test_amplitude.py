@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -17,7 +18,7 @@ BUFFERED = Path(__file__).parent / "cases" / "cores" / "pierce_cascode_out.spice
 BUFFERED_SUBCKT = ".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n"
 
 
-def carrier(envelope_of, stop=amplitude.STOP, samples=40, offset=0.0, phase=0.0):
+def carrier(envelope_of, stop=amplitude.STOP, samples=80, offset=0.0, phase=0.0):
     """Time and a 1.05 GHz sine whose amplitude follows envelope_of(time), on uneven steps."""
     count = int(stop / PERIOD * samples)
     steps = np.full(count, stop / count) * (1 + 0.3 * np.sin(np.arange(count) * 0.7))
@@ -34,12 +35,22 @@ def rising(final, tau=100e-9, start=amplitude.EDGE + 20e-9, overshoot=0.0):
     return envelope_of
 
 
-def waves(im=1.1e-3, xi=0.38, xo=0.21, tau=100e-9, overshoot=0.0):
+def clock(time, start=700e-9, duty=0.5, rise=100e-12, fall=100e-12, vdd=1.2):
+    """A trapezoid clock at the resonator period from start, low before; rise and fall are full ramps."""
+    phase = np.mod(time - start, PERIOD)
+    high = duty * PERIOD
+    level = np.where(phase < rise, phase / rise,
+                     np.where(phase < high, 1.0, np.where(phase < high + fall, 1 - (phase - high) / fall, 0.0)))
+    return vdd * np.where(time < start, 0.0, level)
+
+
+def waves(im=1.1e-3, xi=0.38, xo=0.21, tau=100e-9, overshoot=0.0, **out):
     time, current = carrier(rising(im, tau, overshoot=overshoot))
     _, pin_i = carrier(rising(xi, tau, overshoot=overshoot), offset=0.5)
     _, pin_o = carrier(rising(xo, tau, overshoot=overshoot), offset=0.45, phase=np.pi)
     flat = np.ones_like(time)
-    return time, {"v(xi)": pin_i, "v(xo)": pin_o, "im": current, "idd1": 3.5e-4 * flat, "idd": 1e-6 * flat,
+    return time, {"v(xi)": pin_i, "v(xo)": pin_o, "v(out)": clock(time, **out), "im": current,
+                  "idd1": 3.5e-4 * flat, "idd": 1.2e-4 * flat,
                   "v(xdut.vp)": 0.79 * flat, "v(xdut.vg)": 0.7 * flat, "v(xdut.vbn)": 0.48 * flat,
                   "v(xdut.vbp)": 0.08 * flat}
 
@@ -242,7 +253,8 @@ def test_attack_refuses_a_rise_and_a_short_run():
 def measured(current=1.1e-3, swing_xi=0.77, swing_xo=0.425, idd1=3.5e-4, cm=1.2748e-15):
     omega = 2 * np.pi / PERIOD
     return {"check_im_max": 1.12e-3, "check_im_min": -1.119e-3, "check_cm_pp": 2 * current / (omega * cm),
-            "check_xi_pp": swing_xi, "check_xo_pp": swing_xo, "check_idd1": idd1}
+            "check_xi_pp": swing_xi, "check_xo_pp": swing_xo, "check_idd1": idd1, "check_idd": 1.2e-4,
+            "check_out_avg": 0.6, "check_out_rise": 80e-12, "check_out_fall": 80e-12}
 
 
 def test_cross_check_passes_a_consistent_run_and_catches_a_factor_of_two():
@@ -486,7 +498,7 @@ def test_settled_bias_at_the_quiescent_point_matches_the_headroom_bench(tmp_path
 
     # VP and VG of the same quiescent point, then the bias deck held there
     deck = "\n".join(["quiescent VP and VG", *kit.model_lines(corner), f".include {netlist}", "VDD1 VDD1 0 1.2",
-                      "VDD VDD 0 1.2", "VEN EN 0 1.2", f"XDUT XI XO EN VDD1 VDD 0 {cellbench.SUBCKT}",
+                      "VDD VDD 0 1.2", "VEN EN 0 1.2", f"XDUT XI XO OUT EN VDD1 VDD 0 {cellbench.SUBCKT}",
                       ".option num_threads=1", ".control", "op", "let vp = v(xdut.vp)", "let vg = v(xdut.vg)",
                       'echo "vp = $&vp"', 'echo "vg = $&vg"', ".endc", ".end"]) + "\n"
     spice.run(deck, tmp_path / "point", init=kit.spiceinit())
@@ -550,3 +562,123 @@ def test_the_final_window_outlasts_the_loop_ringing():
     signals["v(xi)"] = 0.5 + (signals["v(xi)"] - 0.5) * (1 + 0.012 * np.sin(2 * np.pi * time / amplitude.RINGING))
     found = amplitude.loop_figures("typical", None, time, signals, peaks())
     assert not found.settled and found.settled_by == "XI"
+
+
+# OUT clock and buffer current
+
+def clocked(**changes):
+    """A loop of the synthetic run with its OUT figures."""
+    time, signals = waves(**changes)
+    found = amplitude.loop_figures("typical", None, time, signals, peaks())
+    found.clock, found.buffer, found.out_misses = amplitude.out_figures(time, signals, 1.2)
+    return found
+
+
+def test_out_figures_give_back_the_synthetic_clock():
+    print("synthetic clock from 700 ns: 50 % duty, 100 ps ramps (80 ps from 10 % to 90 %), 0.12 mA from VDD")
+    found = clocked()
+    assert found.clock.duty_least == pytest.approx(0.5, abs=2e-3)
+    assert found.clock.duty_greatest == pytest.approx(0.5, abs=2e-3)
+    assert found.clock.rise == pytest.approx(80e-12, abs=2e-12)
+    assert found.clock.fall == pytest.approx(80e-12, abs=2e-12)
+
+    # the first edge crosses 50 % half way up its 100 ps ramp
+    assert found.clock.first_edge == pytest.approx(700.05e-9, abs=5e-12)
+    assert found.clock.delay == pytest.approx(690.05e-9, abs=5e-12)
+    assert found.buffer == pytest.approx(1.2e-4, rel=1e-9, abs=0)
+    assert found.out_misses == []
+    assert amplitude.cross_check(found, measured(), 1.2748e-15) == []
+
+
+def test_out_figures_catch_a_slow_rise_and_an_off_centre_duty():
+    found = clocked(rise=200e-12, duty=0.4)
+    print(found.out_misses)
+    assert any("largest rise time 160.0 ps" in text for text in found.out_misses)
+
+    # high from half way up the 200 ps rise to half way down the 100 ps fall
+    assert any("duty cycle 34.75% to 34.75%" in text for text in found.out_misses)
+    assert not any("fall time" in text for text in found.out_misses)
+
+
+@pytest.mark.parametrize("current, fails", [(3.001e-4, True), (2.999e-4, False)])
+def test_the_buffer_current_fails_just_past_0_3_ma(current, fails):
+    time, signals = waves()
+    signals["idd"] = np.full_like(time, current)
+    _, buffer, misses = amplitude.out_figures(time, signals, 1.2)
+    assert buffer == pytest.approx(current, rel=1e-9, abs=0)
+    assert any("buffer current 0.3001 mA" in text for text in misses) is fails
+    assert len(misses) == int(fails)
+
+
+def test_an_out_that_never_toggles_is_a_miss_of_its_run():
+    time, signals = waves()
+    signals["v(out)"] = np.zeros_like(time)
+    found, buffer, misses = amplitude.out_figures(time, signals, 1.2)
+    print(misses)
+    assert found is None and buffer == pytest.approx(1.2e-4, rel=1e-9, abs=0)
+    assert len(misses) == 1 and misses[0].startswith("OUT cannot be measured: the window from")
+
+
+@pytest.mark.parametrize("changes, name", [
+    ({"check_out_avg": 0.3}, "OUT duty cycle"),
+    ({"check_out_rise": 160e-12}, "largest OUT rise time"),
+    ({"check_out_fall": 40e-12}, "largest OUT fall time"),
+    ({"check_idd": 2.4e-4}, "buffer current"),
+    ({"check_out_rise": float("nan")}, "largest OUT rise time"),
+])
+def test_cross_check_catches_each_out_figure(changes, name):
+    found = amplitude.cross_check(clocked(), dict(measured(), **changes), 1.2748e-15)
+    print(found)
+    assert len(found) == 1 and found[0].startswith(name)
+
+
+def test_cross_check_takes_rise_and_fall_each_from_its_own_edge():
+    found = clocked(rise=150e-12)
+
+    # the slower ramp moves the 50 % crossing and the mean level alike, to 47.37 %
+    level = 1.2 * (0.5 - 25e-12 / PERIOD)
+    consistent = dict(measured(), check_out_rise=120e-12, check_out_avg=level)
+    assert amplitude.cross_check(found, consistent, 1.2748e-15) == []
+    swapped = amplitude.cross_check(found, dict(consistent, check_out_rise=80e-12, check_out_fall=120e-12),
+                                    1.2748e-15)
+    assert [text.split(":")[0] for text in swapped] == ["largest OUT rise time", "largest OUT fall time"]
+
+
+def test_out_extremes_pick_the_ends_in_both_orders():
+    early, late = clocked(), clocked(start=900e-9)
+    late.corner = "ss_wcs_hot"
+    for order in ((early, late), (late, early)):
+        lines = amplitude.out_extremes(list(order))
+        delay = [line for line in lines if line.startswith("enable-to-valid delay")]
+        print(delay)
+        assert len(delay) == 1
+        assert re.fullmatch(r"enable-to-valid delay: 0\.690?1? us at typical to 0\.890?1? us at ss_wcs_hot", delay[0])
+
+
+def test_out_extremes_name_a_run_without_a_valid_edge():
+    lost = clocked()
+    lost.clock, lost.out_misses = None, ["OUT cannot be measured: no edge"]
+    lost.corner = "sf_hot"
+    lines = amplitude.out_extremes([clocked(), lost])
+    assert lines[-1] == "no valid OUT edge: sf_hot"
+
+
+def test_out_samples_of_a_corner_stand_or_fall_together():
+    runs = [clocked(), clocked(), clocked()]
+    runs[1].seed, runs[2].seed = 1, 2
+    runs[2].out_misses = ["buffer current 0.3100 mA from VDD, target 0.3 mA"]
+    found = amplitude.out_checks(runs)
+    assert [(check.key, check.passes) for check in found] == [("typical", True), ("typical:samples", False)]
+    assert "1 of 2 samples miss: seed 2: buffer current" in found[1].text
+
+
+def test_the_transient_needs_the_out_pin(tmp_path):
+    netlist = tmp_path / "core.spice"
+    text = (ROOT / cellbench.NETLIST).read_text()
+    netlist.write_text(text.replace(".subckt pierce_cascode XI XO OUT EN VDD1 VDD VSS\n",
+                                    ".subckt pierce_cascode XI XO EN VDD1 VDD VSS\n", 1)
+                       .replace("XMOUN OUT NB VSS VSS", "XMOUN OUTX NB VSS VSS")
+                       .replace("XMOUP OUT NB VDD VDD", "XMOUP OUTX NB VDD VDD"))
+    with pytest.raises(amplitude.AmplitudeError, match="has no pin OUT"):
+        amplitude.simulate(netlist, cellbench.SUBCKT, kit.corner_named("typical"), ROOT / cellbench.INCLUDE,
+                           tmp_path / "run", benches=ROOT / "benches")

@@ -58,7 +58,7 @@ def at(sweeps, corner, vdd1=1.2):
 def operating_point(corner, vdd1, names, folder):
     """Figures of the enabled core from an ngspice operating point."""
     lines = [f"op: {SUBCKT} at {corner}", *kit.model_lines(kit.corner_named(corner)), f".include {NETLIST}",
-             f"VDD1 VDD1 0 {vdd1}", "VDD VDD 0 1.2", "VEN EN 0 1.2", f"XDUT XI XO EN VDD1 VDD 0 {SUBCKT}",
+             f"VDD1 VDD1 0 {vdd1}", "VDD VDD 0 1.2", "VEN EN 0 1.2", f"XDUT XI XO OUT EN VDD1 VDD 0 {SUBCKT}",
              ".option num_threads=1", ".control", "op", "option numdgt=10"]
     for name, expression in names.items():
         lines += [f"let value = {expression}", f'echo "{name} = $&value"']

@@ -1,14 +1,17 @@
 """Cascoded core bench tests"""
 
+import argparse
 import json
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy
 import pytest
 
 from eggtimer import cellbench, cli, kit, spice, zin
+from eggtimer.netlist import read_subcircuit
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "cellbench"
@@ -237,7 +240,7 @@ def test_op_deck_swaps_supplies_and_core(bench, seed):
     print("\n".join(deck[:len(models) + 8]))
     assert deck[0] == (BENCHES / bench).read_text().splitlines()[0]
     assert deck[1:len(models) + 2] == [*models, f".include {NETLIST}"]
-    for line in ("VDD1 VDD1 0 1.08", "VDD VDD 0 1.08", f"XDUT XI XO EN VDD1 VDD 0 {SUBCKT}"):
+    for line in ("VDD1 VDD1 0 1.08", "VDD VDD 0 1.08", f"XDUT XI XO OUT EN VDD1 VDD 0 {SUBCKT}"):
         assert deck.count(line) == 1, line
     assert ("VEN EN 0 1.08" in deck) is (bench == cellbench.HEADROOM_BENCH)
     assert not any("{vdd}" in line for line in deck)
@@ -456,7 +459,7 @@ def test_headroom_command_gives_each_run_its_own_folder(tmp_path, capsys):
 def hand_leakage(corner, folder):
     """Power-down current in nA from a deck written here, the two supply currents read apart."""
     lines = [f"leakage by hand at {corner.name}", *kit.model_lines(corner), f".include {NETLIST}",
-             "VDD1 VDD1 0 1.2", "VDD VDD 0 1.2", "VEN EN 0 0", f"XDUT XI XO EN VDD1 VDD 0 {SUBCKT}",
+             "VDD1 VDD1 0 1.2", "VDD VDD 0 1.2", "VEN EN 0 0", f"XDUT XI XO OUT EN VDD1 VDD 0 {SUBCKT}",
              ".option num_threads=1", ".control", "op", "option numdgt=10", "let one = i(vdd1)", "let two = i(vdd)",
              'echo "one = $&one"', 'echo "two = $&two"', ".endc", ".end", ""]
     spice.run("\n".join(lines), folder, init=kit.spiceinit())
@@ -491,3 +494,81 @@ def test_leakage_without_the_limit_temperature_fails(tmp_path, capsys):
     print(printed)
     assert "powerdown_current row is not checked" in printed
     assert code == 1 and "bench leakage: FAIL" in printed
+
+
+# output buffer and its cost in gain margin
+
+def buffer_groups():
+    """Device names of the design's groups that draw the output buffer, read from the design file."""
+    design = tomllib.loads((ROOT / "design" / "pierce_cascode.toml").read_text())
+    titles = ("output buffer input", "clock valid", "latch")
+    return [device["name"] for group in design["group"] if group["title"].startswith(titles)
+            for device in group["devices"]]
+
+
+def test_the_walk_from_out_finds_the_buffer_groups_of_the_design():
+    _, found = cellbench.buffer_devices(NETLIST, SUBCKT)
+    print(f"{len(found)} devices: {' '.join(found)}")
+    assert sorted(found) == sorted(buffer_groups())
+
+
+def test_the_core_without_its_buffer_keeps_every_other_line(tmp_path):
+    bare = tmp_path / "bare.spice"
+    removed = cellbench.without_buffer(NETLIST, SUBCKT, bare)
+    before, after = NETLIST.read_text().splitlines(), bare.read_text().splitlines()
+    assert len(before) - len(after) == len(removed) == len(buffer_groups())
+    assert ".subckt pierce_cascode XI XO EN VDD1 VDD VSS" in after
+    assert "*.PININFO XI:B XO:B EN:I VDD1:B VDD:B VSS:B" in after
+    kept = [line for line in before if line.split()[:1] not in ([name] for name in removed)]
+    changed = [(old, new) for old, new in zip(kept, after) if old != new]
+    assert len(changed) == 2 and all("OUT" in old and "OUT" not in new for old, new in changed)
+    core = read_subcircuit(bare, SUBCKT)
+    assert not {"OI", "OA", "OUT", "VLD", "LQ"} & {net for device in core.devices.values()
+                                                   for net in device.nets.values()}
+
+
+@pytest.mark.parametrize("cost, passes", [(0.1001, False), (0.0999, True)])
+def test_the_buffer_may_cost_at_most_0_1_of_margin(cost, passes):
+    check, = cellbench.buffer_checks([("ff_bcs_cold", 4.5 - cost, 4.5)])
+    print(check.text)
+    assert check.passes is passes and check.key == "ff_bcs_cold"
+    assert f"costs {cost:.3f} of gain margin" in check.text
+
+
+@pytest.mark.parametrize("pairs", [
+    [("typical", 4.50, 4.54), ("ff_bcs_cold", 4.66, 4.76)],
+    [("ff_bcs_cold", 4.66, 4.76), ("typical", 4.50, 4.54)],
+])
+def test_the_dearest_corner_is_picked_in_both_orders(pairs):
+    assert cellbench.dearest(pairs)[0] == "ff_bcs_cold"
+
+
+def test_a_core_without_out_or_a_garbled_netlist_is_refused(tmp_path):
+    plain = ROOT / "design" / "pierce_core.spice"
+    with pytest.raises(cellbench.CellBenchError, match="has no pin OUT"):
+        cellbench.buffer_devices(plain, "pierce_core")
+    garbled = tmp_path / "core.spice"
+    garbled.write_text(NETLIST.read_text().replace("XMOUN OUT NB VSS VSS sg13_lv_nmos w=2.5u", "XMOUN OUT NB VSS VSS sg13_lv_nmos w=2.5q"))
+    with pytest.raises(cellbench.CellBenchError):
+        cellbench.buffer_devices(garbled, SUBCKT)
+    with pytest.raises(cellbench.CellBenchError, match="no corner"):
+        cellbench.dearest([])
+
+
+def test_the_buffer_bench_runs_both_cores_at_a_corner(tmp_path, capsys):
+    print("zin of the core with and without its buffer at typical, two runs")
+    listed = tmp_path / "pending"
+    listed.write_text("")
+    parser = argparse.ArgumentParser()
+    cellbench.add_parser(parser.add_subparsers())
+    arguments = parser.parse_args(["bench", "buffer", "--corners", "typical", "--workers", "2",
+                                   "--folder", str(tmp_path / "out"), "--pending", str(listed),
+                                   "--netlist", str(NETLIST), "--include", str(RESONATOR)])
+    assert arguments.run(arguments) == 0
+    text = capsys.readouterr().out
+    summary = json.loads((tmp_path / "out" / "summary.json").read_text())
+    margins = summary["margins"]["typical"]
+    direct = cellbench.zin_run(NETLIST, SUBCKT, kit.corner_named("typical"), RESONATOR, tmp_path / "direct")
+    assert margins["with"] == pytest.approx(direct.figures["gain_margin"], rel=1e-9, abs=0)
+    assert abs(margins["without"] - margins["with"]) <= cellbench.BUFFER_COST
+    assert f"largest cost of the buffer: {margins['without'] - margins['with']:.3f} at typical" in text

@@ -345,7 +345,7 @@ def test_new_device_is_probed(tmp_path):
 
 def test_core_with_other_pins_fails(tmp_path):
     netlist = tmp_path / "core.spice"
-    netlist.write_text(NETLIST.read_text().replace("XI XO EN VDD1 VDD VSS\n", "XI XO EN VDD1 VDD VSS VBN\n", 1))
+    netlist.write_text(NETLIST.read_text().replace("XI XO OUT EN VDD1 VDD VSS\n", "XI XO OUT EN VDD1 VDD VSS VBN\n", 1))
     with pytest.raises(enable.EnableError) as error:
         enable.setup(netlist, "pierce_cascode")
     print(error.value)
@@ -423,7 +423,7 @@ def test_deck_is_the_bench():
     assert deck[0] == bench[0]
     assert ".option method=trap" in deck and ".option num_threads=1" in deck
     assert "VEN EN 0 pwl(0 0 1e-08 0 1.01e-08 1.2)" in deck
-    assert "XDUT XI XO EN VDD1 VDD 0 pierce_cascode" in deck
+    assert "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode" in deck
     assert f"wrdata enable.txt {' '.join(setup.vectors)}" in deck
 
     # fixed run length, maximum step at most 1 ns

@@ -12,9 +12,10 @@ When EN is low, the header switch MSW cuts the inverter from VDD1, and the hold 
 |---|---|---|---|
 | XI | analog | VDD1 | resonator terminal, inverter input |
 | XO | analog | VDD1 | resonator terminal, inverter output |
+| OUT | output | VDD | buffered clock, low while disabled (design/pierce_cascode only, until it is laid out as pierce_core) |
 | EN | input | VDD | enable, active high |
 | VDD1 | supply | | core supply, 1.2 V for the 1.05 GHz core |
-| VDD | supply | | enable logic, 1.2 V |
+| VDD | supply | | buffer and enable logic, 1.2 V |
 | VSS | ground | | substrate and ground |
 
 | device | kind | W (um) | L (um) | fingers |
@@ -37,15 +38,17 @@ To open the schematic in xschem with the kit's libraries, run from the project's
 
     PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 xschem --rcfile /opt/pdk/ihp-sg13g2/libs.tech/xschem/xschemrc design/pierce_core.sch
 
-make rebuilds the schematic, symbol and netlist from design/pierce_core.toml into build/views, and signoff's rebuilt check holds each committed view to the one just built, so after a change of the sizes you must run `make schematic` and commit the views. `eggtimer size` writes the same views of every sized core beside its netlist in build/cores, and xschem's netlist of each in build/cores/xschem. Both commands refuse a netlist from xschem whose devices, models, sizes or nets differ from the tool's own SPICE of the same core. The output buffer and the OUT pin are not built yet (see signoff/pending). The amplitude control is drawn in the cascoded core only.
+make rebuilds the schematic, symbol and netlist from design/pierce_core.toml into build/views, and signoff's rebuilt check holds each committed view to the one just built, so after a change of the sizes you must run `make schematic` and commit the views. `eggtimer size` writes the same views of every sized core beside its netlist in build/cores, and xschem's netlist of each in build/cores/xschem. Both commands refuse a netlist from xschem whose devices, models, sizes or nets differ from the tool's own SPICE of the same core. The amplitude control, the output buffer and the OUT pin are drawn in the cascoded core only.
 
 ## The cascoded core and its bias cell
 
-design/pierce_cascode is the core that the project will lay out next, drawn so far at schematic level. It has the pins of pierce_core. M1 drives XO through the cascode M1C and M2 through M2C, whose gates VBN and VBP come from a replica bias cell on VP, the inner supply below the header. The replica is the inverter stack at 2 of the 22 fingers of M1 with its input tied to its output, so its node VR follows the trip point. Two branches copy its current into a diode-connected copy of each cascode stacked on a triode copy of M1 or M2, so the gate voltages follow the trip point over process and temperature. Each gate has a 61 um square cap_cmim to its rail, VBN to VSS and VBP to VP.
+design/pierce_cascode is the core that the project will lay out next, drawn so far at schematic level. It has the pins of pierce_core and OUT, in the order XI, XO, OUT, EN, VDD1, VDD, VSS. M1 drives XO through the cascode M1C and M2 through M2C, whose gates VBN and VBP come from a replica bias cell on VP, the inner supply below the header. The replica is the inverter stack at 2 of the 22 fingers of M1 with its input tied to its output, so its node VR follows the trip point. Two branches copy its current into a diode-connected copy of each cascode stacked on a triode copy of M1 or M2, so the gate voltages follow the trip point over process and temperature. Each gate has a 61 um square cap_cmim to its rail, VBN to VSS and VBP to VP.
 
 The cell is self-biased. Two weak start-up devices, switched by EN, lead it out of its state without current, and a pulse from the EN edge drives two followers that charge the decaps. With EN low, the header cuts the core and the cell, XI, XO, VBN and VR are held at VSS, and VBP is held at VP.
 
-The header is a current source: a pMOS of 200 um by 0.3 um from VDD1 into VP, mirrored 1:40 from a diode whose current is set by one rppd resistor, with a 9.9 pF cap_cmim from VP to VSS. At the slow corners the core cannot take the mirrored current, so the source acts as a switch there. An amplitude control lowers the header current once the oscillation has grown: a pMOS follower whose gate is AC-coupled to XI pulls a 0.255 pF node down to the negative peaks, a replica follower at a lower tap of a resistor divider gives the threshold, and an nMOS pair steers its current into the mirror's diode node, so the diode and the source carry less. With EN low the reference, the divider and the control are off. doc/amplitude.rst describes the loop and its figures. Every device, its nets and its size are listed in design/pierce_cascode.toml, from which `make schematic` writes the schematic, the symbol, xschem's netlist and the drawing:
+The header is a current source: a pMOS of 200 um by 0.3 um from VDD1 into VP, mirrored 1:40 from a diode whose current is set by one rppd resistor, with a 9.9 pF cap_cmim from VP to VSS. At the slow corners the core cannot take the mirrored current, so the source acts as a switch there. An amplitude control lowers the header current once the oscillation has grown: a pMOS follower whose gate is AC-coupled to XI pulls a 0.255 pF node down to the negative peaks, a replica follower at a lower tap of a resistor divider gives the threshold, and an nMOS pair steers its current into the mirror's diode node, so the diode and the source carry less. With EN low the reference, the divider and the control are off. doc/amplitude.rst describes the loop and its figures.
+
+A small buffer on VDD drives OUT. A 5 um cap_cmim couples XO to a self-biased inverter, whose input and output are joined by a balanced transmission gate, and two inverters follow it. A latch opens the clock gate to OUT only once the amplitude control steers half its tail, so OUT stays low until the swing has grown and its first pulse is whole. With EN low the buffer draws no current and OUT is held low. doc/buffer.rst describes it and gives its figures with OUT loaded by 50 fF. Every device, its nets and its size are listed in design/pierce_cascode.toml, from which `make schematic` writes the schematic, the symbol, xschem's netlist and the drawing:
 
 ![pierce_cascode schematic](design/pierce_cascode.svg)
 
@@ -67,9 +70,10 @@ Its schematic testbenches run with `make cascode`, each ngspice run in its own f
 |---|---|---|
 | `eggtimer bench zin --samples 40` | benches/zin.sp at the 12 corners and at 40 mismatch samples at typical | the design's quiescent gain margin of at least 4.0 |
 | `eggtimer bench leakage --temps 27,125` | benches/leakage.sp at every corner, at 27 C and at 125 C | the power-down current at 27 C |
+| `eggtimer bench buffer` | benches/zin.sp at the 12 corners on the core and on a copy without its output buffer | the buffer costs at most 0.1 of gain margin |
 | `eggtimer bench headroom --samples 40` | benches/headroom.sp at the 12 corners and at 40 mismatch samples at ff_wcs_hot and sf_hot | V_DS - V_DSAT of M1, M1C, M2 and M2C at least 0, and it prints the start current and headroom of the header source |
 | `eggtimer enable` | benches/enable.sp, 2 us from the EN edge without the motional branch, at every corner | bias settled within 0.5 us, at most 1.32 V across any gate |
-| `eggtimer amplitude` | benches/amplitude.sp, 2.2 us from the EN edge with the 1.05 GHz resonator and a 50 mV kick, benches/settled_bias.sp at the settled VP and header gate, and benches/detector.sp, a burst on XI, at every corner | the targets of doc/amplitude.rst |
+| `eggtimer amplitude` | benches/amplitude.sp, 2.2 us from the EN edge with the 1.05 GHz resonator and a 50 mV kick, benches/settled_bias.sp at the settled VP and header gate, and benches/detector.sp, a burst on XI, at every corner, with OUT loaded by 50 fF | the targets of doc/amplitude.rst and the OUT targets of doc/buffer.rst |
 
 `make amplitude-mismatch` runs eggtimer amplitude over 40 mismatch samples at typical, ff_wcs_hot, ff_wcs_cold, ss_wcs_cold and ff_bcs_hot. It takes about 200 runs of 100 s each on one core, so it stays out of CI, and its figures are in doc/amplitude.rst.
 
