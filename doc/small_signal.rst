@@ -28,7 +28,7 @@ It sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process a
    * - L and finger width
      - 0.13, 0.2, 0.35 and 0.5 um, each with 2, 5 and 10 um fingers
    * - further L and finger width
-     - 0.13 um with 1 um fingers, nMOS 4 um with one 0.15 um finger (M3), pMOS 0.3 um with 5 um fingers (the header source XMSRC) or one 4 um finger (the swing detector XMD), nMOS 2 um with one 0.15 um finger and pMOS 2 um with one 0.5 um finger (the buffer's transmission gate), and nMOS 0.13 um with one 0.5 um finger (the buffer's second inverter)
+     - 0.13 um with 1 um fingers, nMOS 4 um with one 0.15 um finger (M3), pMOS 0.3 um with 5 um fingers (the header source XMSRC) or one 4 um finger (the swing detector XMD), pMOS 4 um with one 0.5 um finger (the pMOS of the buffer's transmission gate, whose nMOS shares the table of M3), and nMOS 0.13 um with one 0.5 um finger (the buffer's second inverter)
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +45,10 @@ It sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process a
      - cdb + cjd, csb + cjs
    * - cgsol, cgdol, cjs, cjd, cdg
      - kept apart for the corrections below
+   * - cds, csd
+     - cds, csd (intrinsic, read negative in triode)
+   * - csg
+     - csg + cgsol
    * - vdsat, vth
      - vdss, vth
 
@@ -62,7 +66,7 @@ PSP's cgd leaves out the gate-drain overlap, which is almost all of C_gd, so the
    * - cgdol
      - 18.2 fF
 
-Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread, and writes binary raw files that are read and then deleted. Corners that differ only in their MIM and resistor corners (ss_wcs_cold and ss_bcs_cold, for example) share one MOS sweep, because those sections of the model files set no MOS parameter. tests/test_gmid.py holds the shared tables equal, bit for bit, to a sweep of either corner alone. The 12 locked corners therefore need 9 MOS sweeps and 282 ngspice runs. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
+Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread, and writes binary raw files that are read and then deleted. Corners that differ only in their MIM and resistor corners (ss_wcs_cold and ss_bcs_cold, for example) share one MOS sweep, because those sections of the model files set no MOS parameter. tests/test_gmid.py holds the shared tables equal, bit for bit, to a sweep of either corner alone. The 12 locked corners therefore need 9 MOS sweeps and 300 ngspice runs. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
 
 Bias point
 ----------
@@ -124,7 +128,7 @@ The header of the drawn core is the current source XMSRC (VP, VG, VDD1, VDD1), n
 
 XCC loads XI in series with the detector's gate. At typical the margin is 4.558 without XCC, 4.547 with the series model and 4.528 with XCC to ground, and at ss_wcs_hot 4.110, 4.084 and 4.011. The zin bench on netlist copies with XCC removed or tied to ground moves by the same amounts within 0.1 of a percent, so the series model is kept.
 
-The output buffer on VDD loads XO through XCO. Its input is modelled in the same way as the detector's, with its operating point taken from the same ngspice sweep. The sweep holds VDD and EN at 1.2 V and also gives V(OI), V(OA), V(OS) and V(OB), which stay within 1 mV over the whole V_DD1 range because the buffer has no VDD1 device. Conditions with another VDD than the sweep's are refused, and so is a sweep without the buffer's nodes or with one of them outside VSS to VDD. The transmission gate carries no DC current, so OI and OA sit within a microvolt of each other at the first inverter's trip point. Its nMOS source is taken at the lower of the two and its pMOS source at the higher. The second inverter's output OB is taken as AC ground, so XMO2P and XMO2N load OA with their gate capacitances only. This leaves out their Miller effect, which moves the zin bench margin by 0.006 at typical when OB is tied to a large capacitor in a netlist copy.
+The output buffer on VDD loads XO through XCO. Its input is modelled in the same way as the detector's, with its operating point taken from the same ngspice sweep. The sweep holds VDD and EN at 1.2 V and also gives V(OI), V(OA), V(OS) and V(OB), which stay within 1 mV over the whole V_DD1 range because the buffer has no VDD1 device. Conditions with another VDD than the sweep's are refused, and so is a sweep without the buffer's nodes or with one of them outside VSS to VDD. The transmission gate carries no DC current, so OI and OA sit within a microvolt of each other at the first inverter's trip point. Its nMOS source is taken at the lower of the two and its pMOS source at the higher. The second inverter's output OB is taken as AC ground, so XMO2P and XMO2N load OA with their gate capacitances only. This leaves out their Miller effect. In a netlist copy with OB tied to a 200 um cap_cmim, the zin bench margin rises by 0.005 at typical and by 0.001 at ss_wcs_hot.
 
 .. list-table::
    :header-rows: 1
@@ -141,14 +145,16 @@ The output buffer on VDD loads XO through XCO. Its input is modelled in the same
    * - XMO1E (nMOS 2/0.13 um)
      - OS, EN, VSS, VSS
      - the enable footer in triode, g_ds and capacitances on OS
-   * - XMOFN (nMOS 0.15/2 um), XMOFP (pMOS 0.5/2 um)
+   * - XMOFN (nMOS 0.15/4 um), XMOFP (pMOS 0.5/4 um)
      - OI, VDD, OA, VSS and OI, VSS, OA, VDD
-     - the transmission gate at V_DS = abs(V(OI) - V(OA)), gates at AC ground
+     - the transmission gate at V_DS = abs(V(OI) - V(OA)) with its full charge matrix, gates at AC ground
    * - XMO2P (pMOS 1/0.13 um), XMO2N (nMOS 0.5/0.13 um)
      - OB, OA, VDD, VDD and OB, OA, VSS, VSS
      - gate capacitances on OA, OB at AC ground
 
-The buffer takes 0.074 of margin in the tool at typical (4.481 without XCO, 4.407 with it), where the zin bench gives 0.022 (4.540 and 4.518). Note that the stamp of a MOS leaves out the intrinsic drain-source capacitances (cds and csd of PSP), which saturated devices do not need. The transmission gate is 2 um long and in triode, and at 1.05 GHz its channel capacitance carries as much current as its g_ds, so the stamp shows it as a lossier load than it is. With the full capacitance matrix of the two gate devices from an ngspice operating point, the admittance of the buffer's input at XO comes to 15.0 uS and -0.7 fF against 13.7 uS and -0.4 fF in an ngspice AC run, where the stamp gives 49.0 uS and 8.2 fF. The tool therefore reads the margin of the drawn core 2.5 % low at typical and 2.2 % low at ss_wcs_hot.
+The transmission gate is 4 um long and sits in triode at V_DS = 0, where its channel charge moves straight between drain and source. At 1.05 GHz that charge carries more current than its g_ds, so XMOFN and XMOFP are stamped with their full charge matrix (see Nodal admittance matrix below). The buffer's input then presents -45.8 uS and 7.7 fF at XO at typical in the tool, against -44.4 uS and 7.8 fF in an ngspice AC run of the buffer alone with OB on a large capacitor, and -39.7 uS and 7.4 fF inside the zin bench with OB as drawn. At ss_wcs_hot the figures are -37.4 uS and 8.5 fF in the tool, -36.3 uS and 8.6 fF alone and -33.5 uS and 8.1 fF as drawn. The shorter stamp of the other devices would give 18.7 uS and 12.9 fF at typical.
+
+The conductance is negative in the tool and in ngspice alike, so the buffer adds margin rather than taking it. In the tool it adds 0.041 at typical (4.481 without XCO, 4.522 with it) and 0.006 at ss_wcs_hot (3.913 and 3.919). The zin bench gives 0.035 (4.540 and 4.575) and 0.004 (3.956 and 3.960). At ss_wcs_hot the conductance adds about 0.035 and the capacitance takes about 0.029, in the tool and in the zin bench alike, so the net figure is small and sensitive to both. With OB on a large capacitor, as the tool models it, the zin bench gives 0.039 and 0.005. The remaining 0.005 and 0.001 are the Miller effect of the second inverter, which the tool leaves out.
 
 The holds (XMHN, XMHR, XMHPN, XMHPP, and XMO1H on OA), the followers (XMFN, XMFP) and the start-pulse logic are off, or on VDD away from the modelled nodes, once EN is high and the pulse is over. They are named in the tool and left out of the model, and their nets are checked as well. Any other device on a modelled node is refused.
 
@@ -171,7 +177,7 @@ The matrix is written once with sympy in eggtimer/pierce.py, turned into a numpy
    * - cascoded with its bias cell
      - the cascoded nodes, and VR, CNR, CPR, CNB, CPB, DG (the swing detector's gate), OI, OA and OS (the output buffer's input, its first inverter's output and that inverter's nMOS source)
 
-Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. With gate sources (design/cascode_reference.spice and the sizing tool), each cascode gate has a decoupling capacitor to its rail and a fixed source conductance, so the matrix shows what a small decap costs. With an ideal source the gate node is tied to its rail. With the bias cell, every cell device is stamped with its own table values at its bias, and XCBN and XCBP are taken from the cap_cmim tables at their drawn size. The cell nodes are inner nodes, which the reduction to the port eliminates like the others.
+Every MOS contributes gm, gmb, gds, the capacitances gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk, and the part of its drain charge that follows the gate beyond C_gd (cdg - cgd). This stamp leaves out the charge that couples drain and source directly (cds and csd), which a saturated device does not need. The two devices of the buffer's transmission gate, XMOFN and XMOFP, are stamped with their full charge matrix over drain, gate and source instead, from cdg, cds, csd and csg of the tables, with the bulk on its rail. The other devices in triode or off (M3 at V_DS = 0, the header switch and the holds) keep the shorter stamp, so the figures of the plain and reference cores do not depend on the term. Given to M3 as well, it would raise the plain core's margin at typical from 2.577 to 2.599 (Re(Z_in) from -211.3 ohm to -213.1 ohm), measured on a patched copy of the model that was not kept. The header switch would add another 0.0003 and the holds nothing. C1, C2, the resonator's C0 and the wiring allowance across the port complete the matrix. With gate sources (design/cascode_reference.spice and the sizing tool), each cascode gate has a decoupling capacitor to its rail and a fixed source conductance, so the matrix shows what a small decap costs. With an ideal source the gate node is tied to its rail. With the bias cell, every cell device is stamped with its own table values at its bias, and XCBN and XCBP are taken from the cap_cmim tables at their drawn size. The cell nodes are inner nodes, which the reduction to the port eliminates like the others.
 
 Z_in is the impedance between XI and XO that the motional branch sees, with C0 in place. From it the tool gives:
 
@@ -199,7 +205,7 @@ The bound is found numerically on the core's own matrix. g_m and g_mb of every d
 
 The factor is scanned from 0 (the passive network) and then from 10^-6 to 10^6 in 5 % steps with 1 exactly on the grid, and the best step is refined between its neighbours by bounded minimisation. The bound can therefore never lie below the margin. A maximum at the end of the scan is an error, because the peak lies beyond it. A core that shows no negative resistance at any factor has no bound, and the report prints none. The bound is printed with the digits of the margin, so rounding never puts it below the margin.
 
-The two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) is the same maximum for the plain core only with g_ds = 0, no transcapacitance and VP at AC ground. It is kept in eggtimer/pierce.py as a hand check, and tests/test_pierce_model.py holds the numeric bound to it there within 1e-6. It is not printed, because g_ds and the inner nodes of a real core lie outside its assumptions. With its bias cell and header source the cascoded core reaches a margin of 4.423 at ff_bcs_hot where the formula gives 3.94.
+The two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) is the same maximum for the plain core only with g_ds = 0, no transcapacitance and VP at AC ground. It is kept in eggtimer/pierce.py as a hand check, and tests/test_pierce_model.py holds the numeric bound to it there within 1e-6. It is not printed, because g_ds and the inner nodes of a real core lie outside its assumptions. With its bias cell and header source the cascoded core reaches a margin of 4.371 at ff_bcs_hot where the formula gives 3.95.
 
 .. list-table::
    :header-rows: 1
@@ -213,15 +219,15 @@ The two-node formula 1 / (2 omega C0' (1 + C0'/C1' + C0'/C2')) is the same maxim
      - 2.385 to 3.224
      - 1.07 to 3.38
    * - cascoded with its bias cell (design/pierce_cascode.spice)
-     - 4.084 to 4.710
-     - 4.569 to 4.877
-     - 1.03 to 1.63
+     - 3.919 to 4.776
+     - 4.783 to 4.937
+     - 1.12 to 1.80
    * - reference (design/cascode_reference.spice, 20 kohm and 5 pF)
      - 3.718 to 4.811
      - 4.694 to 5.136
      - 1.16 to 2.22
 
-The figures cover the 12 locked corners as eggtimer analyse prints them with its defaults, with --topology reference for the last row. The margin of the cascoded core with its cell and header source lies 4.2 % below its bound at typical and 14.4 % below it at ss_wcs_hot, where the current source holds the current low, so more current would gain it more at the slow corners than at the fast ones.
+The figures cover the 12 locked corners as eggtimer analyse prints them with its defaults, with --topology reference for the last row. The margin of the cascoded core with its cell and header source lies 7.0 % below its bound at typical and 19.9 % below it at ss_wcs_hot, where the current source holds the current low, so more current would gain it more at the slow corners than at the fast ones.
 
 Corner report
 -------------
@@ -309,7 +315,7 @@ The cascoded core is the reference netlist design/cascode_reference.spice (M1 50
      - margin
      - 10 %
 
-The model reads -Re(Z_in) about 1 % low at all four points. The likely cause is the drain charge term, the only part of its capacitances that is not reciprocal, but it has not been separated out. Note that multilinear interpolation reads id and gm up to about 4 % high midway between points in weak inversion, where the cores never operate.
+The model reads -Re(Z_in) about 1 % low at all four points. For the plain core at typical, the drain-source charge of M3 accounts for most of it (-213.1 ohm with M3's full charge matrix, see Nodal admittance matrix above). The other three points have not been separated out. Note that multilinear interpolation reads id and gm up to about 4 % high midway between points in weak inversion, where the cores never operate.
 
 The core with its bias cell is held to ngspice in tests/test_bias_cell.py, on design/pierce_cascode.spice with its plain pins. The test prints the figures of every run.
 

@@ -16,16 +16,18 @@ import numpy as np
 from eggtimer import kit as pdk
 from eggtimer import spice
 
-FORMAT = 2
+FORMAT = 3
 FIELDS = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb",
-          "cgsol", "cgdol", "cjs", "cjd", "cdg", "vdsat", "vth")
-PER_UM = FIELDS[:14]
+          "cgsol", "cgdol", "cjs", "cjd", "cdg", "vdsat", "vth", "cds", "csd", "csg")
+PER_UM = tuple(name for name in FIELDS if name not in ("vdsat", "vth"))
 DEVICES = {"nmos": pdk.NMOS, "pmos": pdk.PMOS}
 AXES = {"nmos": ("V_GS", "V_DS", "V_SB"), "pmos": ("V_SG", "V_SD", "V_BS")}
 
 # PSP operating-point vectors summed into each field. The kit models carry no
 # cgbol (their gate-bulk overlap, lp_cgbov, is about 1e-28 F), so cgg is the
-# intrinsic value plus the source and drain overlaps.
+# intrinsic value plus the source and drain overlaps. PSP gives cdg, cds, csd
+# and csg as -dQ_x/dV_y. cds and csd are intrinsic only, because no overlap or
+# junction joins drain and source. Both read negative in triode.
 SUMS = {
     "gm": ("gm",),
     "gmb": ("gmb",),
@@ -42,6 +44,9 @@ SUMS = {
     "cdg": ("cdg",),
     "vdsat": ("vdss",),
     "vth": ("vth",),
+    "cds": ("cds",),
+    "csd": ("csd",),
+    "csg": ("csg", "cgsol"),
 }
 OP_NAMES = tuple(dict.fromkeys(name for names in SUMS.values() for name in names))
 VOLTAGES = ("v(g)", "v(d)", "v(b)", "i(vd)")
@@ -155,8 +160,8 @@ DEFAULT_GRID = Grid(
     + (Geometry("nmos", 0.13, 1.0, 1), Geometry("pmos", 0.13, 1.0, 1), Geometry("nmos", 4.0, 0.15, 1))
     # header source and swing detector of the drawn cascoded core
     + (Geometry("pmos", 0.3, 5.0), Geometry("pmos", 0.3, 4.0, 1))
-    # transmission gate and second inverter of the output buffer's input
-    + (Geometry("nmos", 2.0, 0.15, 1), Geometry("pmos", 2.0, 0.5, 1), Geometry("nmos", 0.13, 0.5, 1)),
+    # transmission gate pMOS and second inverter nMOS of the output buffer's input
+    + (Geometry("pmos", 4.0, 0.5, 1), Geometry("nmos", 0.13, 0.5, 1)),
 )
 
 # The current per um changes by several percent from one finger width to the
@@ -183,6 +188,9 @@ class Point:
     cdg: float
     vdsat: float
     vth: float
+    cds: float
+    csd: float
+    csg: float
 
     def scaled(self, w_um):
         return replace(self, **{name: getattr(self, name) * w_um for name in PER_UM})
@@ -438,7 +446,7 @@ def sweep_device(geometry, corner, grid, kit, folder, ngspice, init):
         path.unlink()
 
     # scale to one um of width
-    data[:len(PER_UM)] /= geometry.w_um
+    data[[FIELDS.index(name) for name in PER_UM]] /= geometry.w_um
     return data.astype(np.float32)
 
 

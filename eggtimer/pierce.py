@@ -146,6 +146,13 @@ TERMINALS["cell"].update({
 # small-signal parameters of a device, in the order of gmid.Point
 DEVICE_SYMBOLS = ("gm", "gmb", "gds", "cm", "cgs", "cgd", "cgb", "cdb", "csb")
 
+# The buffer's transmission gate sits in triode at V_DS = 0, where its channel
+# charge moves straight between drain and source. Its two devices are stamped
+# with their full charge matrix, which adds cds, csd and csg of PSP. Every other
+# device keeps the shorter stamp, so the plain and reference cores are unchanged.
+FULL_CHARGE = ("XMOFN", "XMOFP")
+CHARGE_SYMBOLS = ("cds", "csd", "csg")
+
 # Devices that must stay in saturation. The header switch, M3 and the hold
 # devices are in triode or off, and the header source is in triode at the slow
 # corners by design.
@@ -554,14 +561,31 @@ def admittance(topology):
                 if control is not None:
                     matrix[index[node], index[control]] += sign * polarity * value
 
+    def charge(rows):
+        # s dQ_row/dV_column for every pair of drain, gate and source
+        for row, entries in rows.items():
+            for column, value in entries.items():
+                if row is not None and column is not None:
+                    matrix[index[row], index[column]] += s * value
+
     # transistors: gm, gmb (bulk on a rail), gds and five capacitors
     for device, (drain, gate, source) in TERMINALS[topology].items():
-        p = {name: sympy.Symbol(f"{name}_{device}") for name in DEVICE_SYMBOLS}
-        symbols += [p[name] for name in DEVICE_SYMBOLS]
+        names = DEVICE_SYMBOLS + (CHARGE_SYMBOLS if device in FULL_CHARGE else ())
+        p = {name: sympy.Symbol(f"{name}_{device}") for name in names}
+        symbols += [p[name] for name in names]
         current(drain, source, gate, source, p["gm"])
         current(drain, source, None, source, p["gmb"])
-        current(drain, source, gate, source, -s * p["cm"])
         branch(drain, source, p["gds"])
+        if device in FULL_CHARGE:
+            # cm + cgd is the drain's whole charge against the gate, overlap included
+            drain_gate = p["cm"] + p["cgd"]
+            charge({
+                drain: {drain: drain_gate + p["cds"] + p["cdb"], gate: -drain_gate, source: -p["cds"]},
+                gate: {drain: -p["cgd"], gate: p["cgs"] + p["cgd"] + p["cgb"], source: -p["cgs"]},
+                source: {drain: -p["csd"], gate: -p["csg"], source: p["csg"] + p["csd"] + p["csb"]},
+            })
+            continue
+        current(drain, source, gate, source, -s * p["cm"])
         branch(gate, source, s * p["cgs"])
         branch(gate, drain, s * p["cgd"])
         branch(gate, None, s * p["cgb"])
@@ -963,6 +987,7 @@ def device_points(core, tables, bias):
         points[name] = replace(
             point,
             cgs=point.cgs - point.cgsol + cgsol, cgd=point.cgd - point.cgdol + cgdol,
+            csg=point.csg - point.cgsol + cgsol,
             cgg=point.cgg - point.cgsol - point.cgdol + cgsol + cgdol,
             csb=point.csb - point.cjs + cjs, cdb=point.cdb - point.cjd + cjd,
             cgsol=cgsol, cgdol=cgdol, cjs=cjs, cjd=cjd)
@@ -984,6 +1009,8 @@ def matrix_values(core, tables, conditions, resonator, points):
             f"cdb_{name}": point.cdb,
             f"csb_{name}": point.csb,
         })
+        if name in FULL_CHARGE:
+            values.update({f"{symbol}_{name}": getattr(point, symbol) for symbol in CHARGE_SYMBOLS})
     values["C1"] = tables.cmim(*core.capacitors["XC1"])
     values["C2"] = tables.cmim(*core.capacitors["XC2"])
     values["C0"] = resonator.c0 + conditions.wiring_xi_xo

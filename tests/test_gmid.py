@@ -294,6 +294,33 @@ def test_small_sweep_matches_an_operating_point_and_the_full_table(small_sweep, 
     assert again.cached and again.runs == 0 and again.path == tables.path
 
 
+@pytest.mark.parametrize("geometry, vgs, vsb", [
+    (gmid.Geometry("pmos", 4.0, 0.5, 1), 0.62, 0.6),
+    (gmid.Geometry("nmos", 4.0, 0.15, 1), 0.58, 0.6),
+], ids=["pmos", "nmos"])
+def test_drain_source_charge_matches_an_operating_point(typical_tables, tmp_path, geometry, vgs, vsb):
+    # take the transmission gate's bias at V_DS = 0, on the grid
+    table = typical_tables.device(geometry.kind, geometry.l_um, geometry.finger_um)
+    point = table.at(vgs, 0.0, vsb).scaled(geometry.w_um)
+    inner = f"@n.xm1.{kit.INNER[geometry.device]}"
+    parts = ("cds", "csd", "csg", "cgsol", "cdd", "css")
+    control = ["op"] + [f"let op_{name} = {inner}[{name}]" for name in parts]
+    found = simulate("op: drain-source charge", kit.corner_named("typical"), device_lines(geometry, vgs, 0.0, vsb),
+                     control, [f"op_{name}" for name in parts], tmp_path)
+    op = {name: found[f"op_{name}"] for name in parts}
+
+    # compare the stored fields, then rebuild PSP's cdd and css from them by row sums
+    pairs = {"cds": (point.cds, op["cds"]), "csd": (point.csd, op["csd"]),
+             "csg": (point.csg, op["csg"] + op["cgsol"]),
+             "cdd": (point.cdg + point.cds + point.cdb - point.cjd, op["cdd"]),
+             "css": (point.csg - point.cgsol + point.csd + point.csb - point.cjs, op["css"])}
+    for name, (swept, direct) in pairs.items():
+        print(f"  {geometry.label} {name}: table {swept * 1e15:.5f} fF, op {direct * 1e15:.5f} fF")
+    assert point.cds < 0 and point.csd < 0
+    for swept, direct in pairs.values():
+        assert swept == pytest.approx(direct, rel=1e-3, abs=0)
+
+
 def test_corners_of_one_process_and_temperature_share_their_mos_runs(tmp_path):
     names = ("ss_wcs_cold", "ss_bcs_cold")
     print(f"sweeping {SMALL_GEOMETRY.label} at {', '.join(names)} into {tmp_path / 'both'}")
@@ -434,3 +461,19 @@ def test_table_file_of_another_format_is_refused(tmp_path):
     print(f"loading {older}")
     with pytest.raises(gmid.TableError, match="older.npz: unreadable header \\(format 1 "):
         gmid.load(older)
+
+
+def test_table_file_without_the_drain_source_charge_is_refused(tmp_path):
+    # a cache written before cds, csd and csg were swept
+    fields = [name for name in gmid.FIELDS if name not in ("cds", "csd", "csg")]
+    older = with_header(CASES / "small_table.npz", tmp_path / "older.npz",
+                        lambda header: header.update(format=2, fields=fields))
+    print(f"loading {older} with fields {' '.join(fields)}")
+    with pytest.raises(gmid.TableError, match="older.npz: unreadable header \\(format 2 "):
+        gmid.load(older)
+
+    # the current format with those fields left out
+    partial = with_header(CASES / "small_table.npz", tmp_path / "partial.npz",
+                          lambda header: header.update(fields=fields))
+    with pytest.raises(gmid.TableError, match="partial.npz: unreadable header"):
+        gmid.load(partial)

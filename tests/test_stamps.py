@@ -148,3 +148,73 @@ def test_gm_crit_vittoz_closed_form(analysis, resonator):
     print(f"Vittoz g_m,crit tool {analysis.gm_crit_vittoz * 1e3:.5f} mS, by hand {hand * 1e3:.5f} mS "
           f"(omega {omega:.5g} rad/s, R_M {r_m:g} ohm)")
     assert analysis.gm_crit_vittoz == pytest.approx(hand, rel=1e-9, abs=0)
+
+
+# made-up small-signal values of XMOFN at V_DS = 0, drain OI and source OA, gate on VDD
+GATE_VALUES = {"gm": 2e-9, "gmb": 1e-9, "gds": 7.6e-6, "cm": -0.03e-15, "cgs": 1.85e-15, "cgd": 1.85e-15,
+               "cgb": 0.04e-15, "cdb": 0.23e-15, "csb": 0.23e-15, "cds": -0.63e-15, "csd": -0.63e-15,
+               "csg": 1.82e-15}
+
+
+def gate_matrix(values):
+    """Rows and columns OI and OA of the cell form with only XMOFN in it."""
+    _, names, _ = pierce.evaluator("cell")
+    arguments = {name: 0.0 for name in names if name != "s"}
+    arguments.update({f"{name}_XMOFN": value for name, value in values.items()})
+    nodes, matrix = pierce.numeric_matrix("cell", arguments, OMEGA)
+    pair = [nodes.index("OI"), nodes.index("OA")]
+    rest = [number for number in range(len(nodes)) if number not in pair]
+    return matrix[np.ix_(pair, pair)], matrix[np.ix_(rest, rest)]
+
+
+@pytest.mark.parametrize("edit", [{}, {"cds": -0.71e-15, "csd": -0.55e-15, "csg": 1.64e-15}],
+                         ids=["symmetric", "unequal"])
+def test_transmission_gate_stamp_by_hand(edit):
+    values = dict(GATE_VALUES, **edit)
+    found, rest = gate_matrix(values)
+
+    # write the drain and source rows of the charge matrix with the gate at AC ground
+    s = 1j * OMEGA
+    v = values
+    drain_gate = v["cm"] + v["cgd"]
+    through = v["gds"] + v["gm"] + v["gmb"]
+    hand = np.array([
+        [v["gds"] + s * (drain_gate + v["cds"] + v["cdb"]), -through - s * v["cds"]],
+        [-v["gds"] - s * v["csd"], through + s * (v["csg"] + v["csd"] + v["csb"])],
+    ])
+    for row, name in enumerate(("OI", "OA")):
+        print(f"{name} row: tool {found[row, 0]:.5g}, {found[row, 1]:.5g}; "
+              f"by hand {hand[row, 0]:.5g}, {hand[row, 1]:.5g}")
+    np.testing.assert_allclose(found, hand, rtol=1e-12, atol=1e-18)
+    assert not np.any(rest)
+
+
+def test_transmission_gate_stamp_holds_the_shorter_one():
+    # cds = -cm, csd = 0 and csg = cgs - cm is the charge that the shorter stamp implies
+    values = dict(GATE_VALUES, cds=-GATE_VALUES["cm"], csd=0.0, csg=GATE_VALUES["cgs"] - GATE_VALUES["cm"])
+    found, _ = gate_matrix(values)
+    s = 1j * OMEGA
+    v = values
+    through = v["gds"] + v["gm"] + v["gmb"]
+    shorter = np.array([
+        [v["gds"] + s * (v["cgd"] + v["cdb"]), -through + s * v["cm"]],
+        [-v["gds"], through + s * (v["cgs"] + v["csb"] - v["cm"])],
+    ])
+    print(f"shorter stamp: tool {found.ravel()}, by hand {shorter.ravel()}")
+    np.testing.assert_allclose(found, shorter, rtol=1e-12, atol=1e-18)
+
+
+def test_full_charge_only_on_the_transmission_gate():
+    for form in pierce.FORMS:
+        _, names, _ = pierce.evaluator(form)
+        carried = sorted(name for name in names if name.split("_")[0] in pierce.CHARGE_SYMBOLS)
+        print(f"{form}: {', '.join(carried) or 'none'}")
+        expected = [f"{symbol}_{device}" for symbol in pierce.CHARGE_SYMBOLS for device in pierce.FULL_CHARGE]
+        assert carried == (sorted(expected) if form == "cell" else [])
+
+
+def test_transmission_gate_without_its_charge_fails():
+    _, names, _ = pierce.evaluator("cell")
+    values = {name: 0.0 for name in names if name not in ("s", "csd_XMOFP")}
+    with pytest.raises(pierce.PierceError, match="no value for csd_XMOFP"):
+        pierce.numeric_matrix("cell", values, OMEGA)
