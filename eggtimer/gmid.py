@@ -160,8 +160,8 @@ DEFAULT_GRID = Grid(
     + (Geometry("nmos", 0.13, 1.0, 1), Geometry("pmos", 0.13, 1.0, 1), Geometry("nmos", 4.0, 0.15, 1))
     # header source and swing detector of the drawn cascoded core
     + (Geometry("pmos", 0.3, 5.0), Geometry("pmos", 0.3, 4.0, 1))
-    # transmission gate pMOS and second inverter nMOS of the output buffer's input
-    + (Geometry("pmos", 4.0, 0.5, 1), Geometry("nmos", 0.13, 0.5, 1)),
+    # transmission gate pMOS and second inverter of the output buffer's input
+    + (Geometry("pmos", 4.0, 0.5, 1), Geometry("nmos", 0.13, 0.5, 1), Geometry("pmos", 0.13, 0.9, 1)),
 )
 
 # The current per um changes by several percent from one finger width to the

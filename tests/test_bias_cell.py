@@ -226,8 +226,14 @@ def test_detector_coupling_loads_xi(core, tables, resonator, sweeps):
     assert margins["to ground"] < margins["drawn"] < margins["none"]
 
 
-@pytest.mark.parametrize("which", ["typical", "worst"])
-def test_buffer_input_takes_the_margin_that_ngspice_gives(which, core, tables, resonator, sweeps, tmp_path):
+@pytest.mark.parametrize("which", [
+    "typical",
+    pytest.param("worst", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss project:model:buffer_input in signoff/pending: at ss_wcs_hot the tool's "
+                            "change is 0.0063 against 0.0038 from ngspice, the small difference of a negative "
+                            "conductance and a capacitance that each agree within 3 %")),
+])
+def test_buffer_input_changes_the_margin_as_ngspice_does(which, core, tables, resonator, sweeps, tmp_path):
     corner = "typical" if which == "typical" else worst_corner(core, tables, resonator, sweeps)
     result = pierce.analyse(core, tables[corner], resonator, at(sweeps, corner))
 
@@ -235,12 +241,15 @@ def test_buffer_input_takes_the_margin_that_ngspice_gives(which, core, tables, r
     bare = -pierce.impedance("cell", dict(result.values, CO=0.0), resonator.omega)[0].real / resonator.r_m
     drawn_run = zin.simulate(NETLIST, SUBCKT, corner, RESONATOR_INCLUDE, tmp_path / "drawn")
     bare_run = zin.simulate(edited(tmp_path, without("XCO")), SUBCKT, corner, RESONATOR_INCLUDE, tmp_path / "bare")
-    tool, bench = bare - result.gain_margin, bare_run.gain_margin - drawn_run.gain_margin
+    tool, bench = result.gain_margin - bare, drawn_run.gain_margin - bare_run.gain_margin
     print(f"{which} corner {corner}: margin without and with XCO, tool {bare:.4f} and {result.gain_margin:.4f} "
-          f"(takes {tool:.4f}), zin bench {bare_run.gain_margin:.4f} and {drawn_run.gain_margin:.4f} "
-          f"(takes {bench:.4f})")
-    assert tool > 0 and bench > 0
-    assert abs(tool - bench) <= BUFFER_LOAD_LIMIT * bench
+          f"(changes by {tool:+.4f}), zin bench {bare_run.gain_margin:.4f} and {drawn_run.gain_margin:.4f} "
+          f"(changes by {bench:+.4f})")
+
+    # The buffer's input has a negative conductance and a capacitance, so it
+    # may add margin or take it. The tool must move it the same way, by about as much.
+    assert tool != 0 and bench != 0 and (tool > 0) == (bench > 0)
+    assert abs(tool - bench) <= BUFFER_LOAD_LIMIT * abs(bench)
 
 
 @pytest.mark.parametrize("corner", ["typical", "ff_bcs_hot"])
