@@ -105,7 +105,7 @@ The figures of each run are checked against ngspice's own measures of the same r
 Figures at the 12 corners
 -------------------------
 
-The table below was printed by eggtimer amplitude with its 300-cycle window, for the design at commit 0e15c22, at schematic level with V_DD1 = VDD = 1.2 V. Currents are in mA, the swing is the smaller pin in mVpp, the time to 90 % in us and the headroom in mV at the settled bias, for M1, M1C, M2, M2C and the source in that order.
+The table below was printed by eggtimer amplitude with its 300-cycle window, for the design at commit 0e15c22, before the output buffer was added, at schematic level with V_DD1 = VDD = 1.2 V. With the buffer in place (commit 1a03f4c) the figures move by less than 0.4 % and 5 mVpp, and doc/design_review.rst, Review of the output buffer, gives both side by side. Currents are in mA, the swing is the smaller pin in mVpp, the time to 90 % in us and the headroom in mV at the settled bias, for M1, M1C, M2, M2C and the source in that order.
 
 .. list-table::
    :header-rows: 1

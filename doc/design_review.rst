@@ -99,7 +99,7 @@ These cases came from a reading of the plan and the specification, without simul
      - No row checks that OUT delivers a clock, and its load is undefined. A weak or off-centre buffer at ss and -40 C with 300 mV on XO passes every row without a usable clock, and a model delay taken from the resonator envelope would call OUT valid too early.
      - medium
      - OUT gets a stated maximum load, high and low levels and duty cycle, checked in the startup testbench at every corner on the extracted netlist. The model's enable-to-valid delay is taken from OUT.
-     - Not built yet (the buffer, OUT and the model).
+     - OUT is loaded by 50 fF, and its levels, duty cycle, edges, edge count, quiet start and the buffer current are checked at the 12 corners at schematic level by eggtimer amplitude (doc/buffer.rst). The start-up testbench after extraction and the model are not built yet.
 
 Review of the first core
 ------------------------
@@ -796,6 +796,190 @@ The fourth round of the architecture's review (DR-23 to DR-25) found three limit
 Checked and found sound by the reviewer: the start from the held state (PK stays at least 90 mV above REF until the bias is valid), the overshoot and the time to 90 %, the attack time (13 ns to 19 ns with a forced sine), the largest device voltage (1.292 V), the settled VDD1 current and that the control acts only through VG. Not examined by the reviewer: more than 10 samples, a start from thermal noise, the EN falling edge, VDD1 other than 1.2 V and extraction.
 
 Three changes of the header were tried after the review, each at the worst corner of what it changed, on netlist copies at commit 0e15c22. A 300 um source with a 7.5 um diode gave a margin of 4.017 at ss_wcs_hot and 1.453 mA at ff_bcs_hot. A reference and tail of 25 uA gave 4.153 and 1.604 mA. A dead zone of 11 uA in the mirror with a 30 uA tail and a lower threshold gave 4.151 and 1.580 mA. The drawn design keeps the quiescent margin within 1 % of its target and the peak motional current 5 % above its target, because the specification's row of 1.5 mA is the one that the start-up testbench will judge after extraction.
+
+Review of the output buffer
+---------------------------
+
+The buffer of doc/buffer.rst loads XO through XCO. The first table gives the gain margin of the zin testbench with the buffer in place and on a copy of the netlist with every device reached from OUT left out (eggtimer bench buffer at commit 1a03f4c). The design allows the buffer to cost at most 0.1 at every corner. It costs at most 0.010, at ss_wcs_cold, and at the fast corners it adds margin, because its input presents a negative conductance at 1.05 GHz. With the self-bias gate at 2 um in place of 4 um the cost reached 0.095 at ff_bcs_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - without buffer
+     - with buffer
+     - cost
+   * - typical
+     - 4.540
+     - 4.575
+     - -0.035
+   * - ss_wcs_cold
+     - 4.235
+     - 4.225
+     - +0.010
+   * - ss_bcs_cold
+     - 4.368
+     - 4.363
+     - +0.006
+   * - ss_wcs_hot
+     - 3.956
+     - 3.960
+     - -0.004
+   * - ff_bcs_cold
+     - 4.756
+     - 4.821
+     - -0.065
+   * - ff_wcs_cold
+     - 4.769
+     - 4.830
+     - -0.061
+   * - ff_bcs_hot
+     - 4.355
+     - 4.410
+     - -0.055
+   * - ff_wcs_hot
+     - 4.233
+     - 4.282
+     - -0.049
+   * - sf_cold
+     - 4.700
+     - 4.734
+     - -0.034
+   * - sf_hot
+     - 4.247
+     - 4.280
+     - -0.033
+   * - fs_cold
+     - 4.666
+     - 4.695
+     - -0.029
+   * - fs_hot
+     - 4.187
+     - 4.215
+     - -0.028
+
+The second table gives the settled and peak motional current, the smaller pin swing and the time to 90 % of the envelope, without the buffer (eggtimer amplitude at commit 0e15c22, doc/amplitude.rst) and with it (eggtimer amplitude at commit 1a03f4c). The buffer lowers the motional current by at most 0.34 % and the smaller swing by at most 5 mVpp, and moves the time to 90 % by at most 23 ns. Every figure keeps its standing against the targets of doc/amplitude.rst: the peak at ff_bcs_hot stays above 1.35 mA (1.416 mA, listed in signoff/pending) and every other corner meets them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled mA, without
+     - with
+     - peak mA, without
+     - with
+     - smaller swing mVpp, without
+     - with
+     - t90 us, without
+     - with
+   * - typical
+     - 1.217
+     - 1.215
+     - 1.228
+     - 1.227
+     - 459
+     - 456
+     - 1.185
+     - 1.177
+   * - ss_wcs_cold
+     - 1.080
+     - 1.078
+     - 1.104
+     - 1.101
+     - 401
+     - 397
+     - 1.293
+     - 1.316
+   * - ss_bcs_cold
+     - 1.089
+     - 1.086
+     - 1.098
+     - 1.095
+     - 417
+     - 412
+     - 1.220
+     - 1.234
+   * - ss_wcs_hot
+     - 1.185
+     - 1.182
+     - 1.186
+     - 1.182
+     - 433
+     - 428
+     - 1.475
+     - 1.477
+   * - ff_bcs_cold
+     - 1.312
+     - 1.310
+     - 1.313
+     - 1.311
+     - 519
+     - 517
+     - 1.108
+     - 1.093
+   * - ff_wcs_cold
+     - 1.293
+     - 1.291
+     - 1.293
+     - 1.291
+     - 497
+     - 495
+     - 1.118
+     - 1.105
+   * - ff_bcs_hot
+     - 1.418
+     - 1.416
+     - 1.419
+     - 1.416
+     - 549
+     - 546
+     - 1.377
+     - 1.361
+   * - ff_wcs_hot
+     - 1.342
+     - 1.339
+     - 1.342
+     - 1.340
+     - 501
+     - 497
+     - 1.409
+     - 1.394
+   * - sf_cold
+     - 1.164
+     - 1.162
+     - 1.172
+     - 1.171
+     - 431
+     - 428
+     - 1.156
+     - 1.157
+   * - sf_hot
+     - 1.335
+     - 1.332
+     - 1.335
+     - 1.332
+     - 497
+     - 493
+     - 1.403
+     - 1.394
+   * - fs_cold
+     - 1.179
+     - 1.177
+     - 1.184
+     - 1.182
+     - 454
+     - 451
+     - 1.124
+     - 1.114
+   * - fs_hot
+     - 1.275
+     - 1.273
+     - 1.276
+     - 1.273
+     - 480
+     - 476
+     - 1.387
+     - 1.378
 
 CI time
 -------

@@ -47,12 +47,13 @@ TARGETS = {"im_peak_a": 1.35e-3, "swing_v": 0.350, "overshoot": 0.05, "t90_s": 1
 
 PINS = ("XI", "XO")
 CHECKS = ("check_im_max", "check_im_min", "check_cm_pp", "check_xi_pp", "check_xo_pp", "check_idd1", "check_idd",
-          "check_out_avg", "check_out_rise", "check_out_fall")
+          "check_out_avg", "check_out_rise", "check_out_fall", "check_out_first")
 CHECK_TOLERANCE = 0.02
 
 # Edge times from ngspice's interpolation on its own steps scatter by a few
 # picoseconds from edge to edge, so the last edge is held to the largest more loosely.
 EDGE_TOLERANCE = 0.1
+FIRST_TOLERANCE = 1e-4
 EDGE_PERIODS = 20
 DUTY_TOLERANCE = 0.02
 HEADROOM_DEVICES = ("XM1", "XM1C", "XM2", "XM2C", "XMSRC")
@@ -156,7 +157,8 @@ def measure_lines(vdd):
              f"meas tran rise_end when v(out)={high:.10g} rise=1 td=$&rise_start",
              f"meas tran fall_start when v(out)={high:.10g} fall=1 td={edges:.10g}",
              f"meas tran fall_end when v(out)={low:.10g} fall=1 td=$&fall_start",
-             "let check_out_rise = rise_end - rise_start", "let check_out_fall = fall_end - fall_start"]
+             "let check_out_rise = rise_end - rise_start", "let check_out_fall = fall_end - fall_start",
+             f"meas tran out_first when v(out)={outpin.MIDDLE * vdd:.10g} cross=1", "let check_out_first = out_first"]
     return lines + [f'echo "{name} = $&{name}"' for name in CHECKS]
 
 
@@ -312,6 +314,7 @@ def cross_check(loop, measured, cm):
     # OUT: the buffer current, the duty cycle against the mean level, the last edges against the largest
     if loop.clock is not None and loop.settled:
         pairs += [("buffer current", loop.buffer, measured["check_idd"], CHECK_TOLERANCE),
+                  ("first OUT edge", loop.clock.first_edge, measured["check_out_first"], FIRST_TOLERANCE),
                   ("largest OUT rise time", loop.clock.rise, measured["check_out_rise"], EDGE_TOLERANCE),
                   ("largest OUT fall time", loop.clock.fall, measured["check_out_fall"], EDGE_TOLERANCE)]
     found = []

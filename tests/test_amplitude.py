@@ -254,7 +254,7 @@ def measured(current=1.1e-3, swing_xi=0.77, swing_xo=0.425, idd1=3.5e-4, cm=1.27
     omega = 2 * np.pi / PERIOD
     return {"check_im_max": 1.12e-3, "check_im_min": -1.119e-3, "check_cm_pp": 2 * current / (omega * cm),
             "check_xi_pp": swing_xi, "check_xo_pp": swing_xo, "check_idd1": idd1, "check_idd": 1.2e-4,
-            "check_out_avg": 0.6, "check_out_rise": 80e-12, "check_out_fall": 80e-12}
+            "check_out_avg": 0.6, "check_out_rise": 80e-12, "check_out_fall": 80e-12, "check_out_first": 700.05e-9}
 
 
 def test_cross_check_passes_a_consistent_run_and_catches_a_factor_of_two():
@@ -624,6 +624,7 @@ def test_an_out_that_never_toggles_is_a_miss_of_its_run():
     ({"check_out_rise": 160e-12}, "largest OUT rise time"),
     ({"check_out_fall": 40e-12}, "largest OUT fall time"),
     ({"check_idd": 2.4e-4}, "buffer current"),
+    ({"check_out_first": 700.2e-9}, "first OUT edge"),
     ({"check_out_rise": float("nan")}, "largest OUT rise time"),
 ])
 def test_cross_check_catches_each_out_figure(changes, name):
