@@ -28,7 +28,7 @@ It sweeps sg13_lv_nmos and sg13_lv_pmos through cornerMOSlv.lib at the process a
    * - L and finger width
      - 0.13, 0.2, 0.35 and 0.5 um, each with 2, 5 and 10 um fingers
    * - further L and finger width
-     - 0.13 um with 1 um fingers, nMOS 4 um with one 0.15 um finger (M3), pMOS 0.3 um with 5 um fingers (the header source XMSRC) or one 4 um finger (the swing detector XMD), pMOS 4 um with one 0.5 um finger (the pMOS of the buffer's transmission gate, whose nMOS shares the table of M3), and nMOS 0.13 um with one 0.5 um finger (the buffer's second inverter)
+     - 0.13 um with 1 um fingers, nMOS 4 um with one 0.15 um finger (M3), pMOS 0.3 um with 5 um fingers (the header source XMSRC) or one 4 um finger (the swing detector XMD), pMOS 4 um with one 0.5 um finger (the pMOS of the buffer's transmission gate, whose nMOS shares the table of M3), and nMOS 0.13 um with one 0.5 um finger and pMOS 0.13 um with one 0.9 um finger (the buffer's second inverter)
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ PSP's cgd leaves out the gate-drain overlap, which is almost all of C_gd, so the
    * - cgdol
      - 18.2 fF
 
-Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread, and writes binary raw files that are read and then deleted. Corners that differ only in their MIM and resistor corners (ss_wcs_cold and ss_bcs_cold, for example) share one MOS sweep, because those sections of the model files set no MOS parameter. tests/test_gmid.py holds the shared tables equal, bit for bit, to a sweep of either corner alone. The 12 locked corners therefore need 9 MOS sweeps and 300 ngspice runs. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
+Every ngspice run has its own folder under build/gmid/ihp-sg13g2/runs and one thread, and writes binary raw files that are read and then deleted. Corners that differ only in their MIM and resistor corners (ss_wcs_cold and ss_bcs_cold, for example) share one MOS sweep, because those sections of the model files set no MOS parameter. tests/test_gmid.py holds the shared tables equal, bit for bit, to a sweep of either corner alone. The 12 locked corners therefore need 9 MOS sweeps and 309 ngspice runs. The tables of a corner are cached in one file, keyed by the kit, every field of the corner, the grid and the content of the kit's MOS, MIM and resistor model files that the decks load. A garbled or mismatched file is refused rather than swept over, so you must delete it before you sweep again.
 
 Bias point
 ----------

@@ -99,7 +99,7 @@ Every command reads the specification, the resonator table, the netlists and ben
     pip install .
     eggtimer analyse --corners typical --root /path/to/eggtimer-pierce
 
-Corners that differ only in their MIM and resistor corners share one MOS sweep, so the 12 locked corners need 300 ngspice runs. A full sweep from an empty cache took 217 s of wall time in a CI run held to two cores at commit bf0e5a0 (doc/design_review.rst, CI time), when the tables had 264 runs, before the two pMOS geometries at L = 0.3 um of the header source and the swing detector and the two geometries of the output buffer's input were added. `make bench-tables` repeats the sweep in build/gmid-bench to time it.
+Corners that differ only in their MIM and resistor corners share one MOS sweep, so the 12 locked corners need 309 ngspice runs. A full sweep from an empty cache took 217 s of wall time in a CI run held to two cores at commit bf0e5a0 (doc/design_review.rst, CI time), when the tables had 264 runs, before the two pMOS geometries at L = 0.3 um of the header source and the swing detector and the three geometries of the output buffer were added. `make bench-tables` repeats the sweep in build/gmid-bench to time it.
 
 ## Sizing each resonator's core
 
