@@ -34,6 +34,15 @@ RINGING = 200e-9
 BAND = 0.01
 CURRENT_WINDOW = 100e-9
 
+# resonator damped once OUT runs, so the clock must stop
+DAMP_AT = 1700e-9
+DAMP_RISE = 20e-9
+DAMP_FACTOR = 1000
+STOP_WITHIN = 100e-9
+STOP_CORNERS = "ss_wcs_cold"
+STOP_WAVES = ("v(xo)", "v(out)")
+STOP_WAVEFORM = "stop.txt"
+
 # detector burst
 BURST = 50e-9
 BURST_STOP = 350e-9
@@ -74,6 +83,7 @@ DUT_LINE = "XDUT XI XO EN VDD1 VDD 0 pierce_cascode"
 TRANSIENT_DUT_LINE = "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode"
 PROBE_LINE = "wrdata amplitude.txt {probes}"
 PEAKS_LINE = "{peaks}"
+RM_LINE = "RM MB MK {rm}"
 MEASURES_LINE = "{measures}"
 VP_LINE = "VPF xdut.vp 0 {vp}"
 VG_LINE = "VGF xdut.vg 0 {vg}"
@@ -172,6 +182,24 @@ def transient_deck(bench, netlist, bench_setup, corner, resonator, vdd, seed=Non
         PROBE_LINE: [f"wrdata {WAVEFORM} {' '.join(WAVES)}"],
         PEAKS_LINE: peak_lines(bench_setup.probes),
         MEASURES_LINE: measure_lines(vdd),
+    }
+    return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
+
+
+def stop_deck(bench, netlist, bench_setup, corner, resonator, vdd):
+    """The transient with R_M raised a thousandfold from DAMP_AT, which stops the oscillation."""
+    swaps = {
+        RESONATOR_LINE: [*models(corner, None), f".include {resonator}", f".include {netlist}"],
+        VDD1_LINE: [f"VDD1 VDD1 0 {vdd:.10g}"],
+        VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
+        EN_EDGE_LINE: [f"VEN EN 0 pwl(0 0 {EDGE:.10g} 0 {EDGE + enable.RISE:.10g} {vdd:.10g})"],
+        TRANSIENT_DUT_LINE: [f"XDUT {' '.join(bench_setup.nets)} {bench_setup.subckt}"],
+        RM_LINE: [f"VDAMP DAMP 0 pwl(0 0 {DAMP_AT:.10g} 0 {DAMP_AT + DAMP_RISE:.10g} 1)",
+                  f"BRM MB MK I = v(MB, MK) / ({{rm}} * (1 + {DAMP_FACTOR} * v(DAMP)))"],
+        PROBE_LINE: [f"wrdata {STOP_WAVEFORM} {' '.join(STOP_WAVES)}"],
+        PEAKS_LINE: [],
+        MEASURES_LINE: [f"meas tran out_last when v(out)={outpin.MIDDLE * vdd:.10g} cross=last",
+                        "let check_out_last = out_last", 'echo "check_out_last = $&check_out_last"'],
     }
     return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
 
@@ -291,6 +319,58 @@ def out_figures(time, waves, vdd):
     if not buffer <= TARGETS["buffer_a"]:
         found_misses.append(f"buffer current {buffer * 1e3:.4f} mA from VDD, target {TARGETS['buffer_a'] * 1e3:g} mA")
     return found, buffer, found_misses
+
+
+@dataclass
+class Stop:
+    """OUT after the resonator is damped."""
+    corner: str
+    before: int
+    quiet: float
+    last_edge: float
+    after: float
+    check: float = math.nan
+    misses: list = field(default_factory=list)
+
+
+def stop_figures(corner, time, out, xo, vdd, damp_at=DAMP_AT):
+    """OUT edges before the damping, the time XO falls below 100 mVpp, OUT's last edge, and its highest level
+    from STOP_WITHIN after that time to the end of the run."""
+    try:
+        time, out = envelope.checked(time, out)
+        _, xo = envelope.checked(time, xo)
+        middles, swing = envelope.cycle_envelope(time, xo, PERIOD, damp_at)
+    except envelope.EnvelopeError as error:
+        raise AmplitudeError(f"{corner}: {error}") from None
+    moments, _ = outpin.crossings(time, out, outpin.MIDDLE * vdd)
+    before = int(np.count_nonzero((moments > EDGE) & (moments < damp_at)))
+    low = np.flatnonzero(swing < outpin.TARGETS["first_swing_v"])
+    quiet = float(middles[low[0]] + PERIOD / 2) if low.size else math.nan
+    last = float(moments[-1]) if moments.size else math.nan
+    if low.size and quiet + STOP_WITHIN >= time[-1]:
+        raise AmplitudeError(f"{corner}: XO falls below 100 mVpp at {quiet:.6g} s, too late in a run that ends at "
+                             f"{time[-1]:.6g} s to judge OUT {STOP_WITHIN * 1e9:g} ns later")
+    after = outpin.highest(time, out, quiet + STOP_WITHIN, time[-1]) if low.size else math.nan
+    return Stop(corner, before, quiet, last, after)
+
+
+def stop_misses(stop, vdd):
+    """Texts of what the stopped run misses, empty for a pass."""
+    found = []
+    if stop.before < 2 * outpin.MIN_PERIODS:
+        found.append(f"OUT gives {stop.before} edges before the resonator is damped, so the stop proves nothing")
+    if not math.isfinite(stop.quiet):
+        found.append("XO still swings 100 mVpp or more at the end of the run")
+        return found
+    quiet = outpin.TARGETS["quiet_vdd"] * vdd
+    if stop.after > quiet:
+        found.append(f"OUT reaches {stop.after * 1e3:.1f} mV from {STOP_WITHIN * 1e9:g} ns after XO falls below "
+                     f"100 mVpp ({(stop.quiet - DAMP_AT) * 1e9:.1f} ns after the damping), target at most "
+                     f"{quiet * 1e3:.0f} mV")
+    if not (math.isfinite(stop.check) and abs(stop.last_edge / stop.check - 1) <= FIRST_TOLERANCE):
+        found.append(f"the waveform and ngspice disagree on the last OUT edge: {stop.last_edge:.6g} s and "
+                     f"{stop.check!r} s")
+    return found
 
 
 def cross_check(loop, measured, cm):
@@ -456,6 +536,26 @@ def simulate(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngs
     return loop
 
 
+def stopped(netlist, subckt, corner, resonator, folder, vdd=1.2, ngspice="ngspice", benches=None):
+    """The transient whose resonator is damped once OUT runs, and what OUT does then."""
+    benches = cellbench.bench_folder(benches)
+    netlist, resonator = Path(netlist).resolve(), Path(resonator).resolve()
+    try:
+        bench_setup = enable.setup(netlist, subckt)
+        init = kit.spiceinit()
+    except (enable.EnableError, kit.KitError) as error:
+        raise AmplitudeError(str(error)) from None
+    if "OUT" not in bench_setup.nets:
+        raise AmplitudeError(f"{netlist}: {subckt} has no pin OUT, which the transient loads with the buffer's load")
+    deck = stop_deck(benches / TRANSIENT_BENCH, netlist, bench_setup, corner, resonator, vdd)
+    spice.run(deck, folder, ngspice, init=init, error=AmplitudeError)
+    time, waves = read(Path(folder) / STOP_WAVEFORM, list(STOP_WAVES), STOP)
+    found = stop_figures(corner.name, time, waves["v(out)"], waves["v(xo)"], vdd)
+    found.check = echoed(folder, ["check_out_last"])["check_out_last"]
+    found.misses = stop_misses(found, vdd)
+    return found
+
+
 def detector(netlist, subckt, corner, resonator, folder, amplitude=BURST_AMPLITUDE, vdd=1.2, ngspice="ngspice",
              benches=None):
     """Attack time of the detector at one corner, in s."""
@@ -592,7 +692,7 @@ def extremes(loops):
     return lines
 
 
-def summary(loops, attacks, lines, failed, netlist):
+def summary(loops, attacks, lines, failed, netlist, stops=()):
     runs = {}
     for loop in loops:
         runs[loop.label] = {
@@ -606,7 +706,8 @@ def summary(loops, attacks, lines, failed, netlist):
                 key: value for key, value in vars(loop.clock).items()}, "buffer_a": loop.buffer,
             "out_misses": loop.out_misses}
     return {"netlist": str(netlist), "targets": TARGETS, "window_cycles": WINDOW_CYCLES, "band": BAND,
-            "runs": runs, "attack_s": attacks, "verdict": lines, "failed": failed}
+            "runs": runs, "attack_s": attacks, "stops": {stop.corner: vars(stop) for stop in stops},
+            "verdict": lines, "failed": failed}
 
 
 def run(arguments):
@@ -633,6 +734,9 @@ def run(arguments):
                       netlist, arguments.subckt, corner, include,
                       folder / (corner.name if seed is None else f"{corner.name}-seed{seed}"), seed))
                  for corner, seed in plan]
+        stops = kit.select_corners(arguments.stop_corners) if arguments.stop_corners else []
+        jobs += [(f"stop {corner.name}", lambda corner=corner: stopped(
+            netlist, arguments.subckt, corner, include, folder / f"stop-{corner.name}")) for corner in stops]
         done = cellbench.run_all(jobs, arguments.workers, describe, log=lambda line: print(line, flush=True))
     except (kit.KitError, AmplitudeError, cellbench.CellBenchError, project.ProjectError,
             pending.PendingError) as error:
@@ -640,7 +744,8 @@ def run(arguments):
         print("amplitude: FAIL")
         return 1
     attacks = {corner.name: value for corner, value in zip(corners if arguments.detector else [], done)}
-    loops = done[len(attacks):]
+    loops = done[len(attacks):len(done) - len(stops)]
+    stopped_runs = done[len(done) - len(stops):]
 
     # one row per run, the ends of every figure, the verdict
     print_table([HEAD] + [row(loop) for loop in loops])
@@ -655,19 +760,29 @@ def run(arguments):
     for line in out_extremes(loops):
         print(line)
     lines, failed = pending.verdict(checks(loops, attacks), listed, PENDING_KEY, MISS, uncovered_fails=False)
-    out_lines, out_failed = pending.verdict(out_checks(loops), listed_out, OUT_KEY, OUT_MISS, uncovered_fails=False)
+    for stop in stopped_runs:
+        print(f"stop at {stop.corner}: resonator damped at {DAMP_AT * 1e9:g} ns after {stop.before} OUT edges, XO below "
+              f"100 mVpp {(stop.quiet - DAMP_AT) * 1e9:.1f} ns later, last OUT edge "
+              f"{(stop.last_edge - DAMP_AT) * 1e9:.1f} ns after the damping, OUT at most {stop.after * 1e3:.1f} mV "
+              f"from {STOP_WITHIN * 1e9:g} ns after XO's fall")
+    stop_checks = [pending.Check(f"stop:{stop.corner}", not stop.misses, f"stop at {stop.corner}: {'; '.join(stop.misses)}",
+                                 f"stop at {stop.corner}") for stop in stopped_runs]
+    out_lines, out_failed = pending.verdict(out_checks(loops) + stop_checks, listed_out, OUT_KEY, OUT_MISS,
+                                            uncovered_fails=False)
     lines, failed = lines + out_lines, failed or out_failed
     for line in lines:
         print(line)
     path = folder / SUMMARY
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(summary(loops, attacks, lines, failed, netlist), indent=2) + "\n")
+    path.write_text(json.dumps(summary(loops, attacks, lines, failed, netlist, stopped_runs), indent=2) + "\n")
     print(f"summary written to {path}, {clock.monotonic() - start:.0f} s")
     print("amplitude: FAIL" if failed else "amplitude: PASS")
     return 1 if failed else 0
 
 
 def describe(result):
+    if isinstance(result, Stop):
+        return f"last OUT edge {(result.last_edge - DAMP_AT) * 1e9:.1f} ns after the damping"
     if isinstance(result, Loop):
         return (f"Im {result.im_settled * 1e3:.3f} mA, peak {result.im_peak * 1e3:.3f} mA, "
                 f"t90 {result.t90 * 1e6:.3f} us, {result.seconds:.0f} s")
@@ -682,6 +797,8 @@ def add_parser(commands):
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples at each sample corner")
     parser.add_argument("--sample-corners", default="typical,ff_wcs_hot")
     parser.add_argument("--seed-base", type=int, default=cellbench.SEED_BASE)
+    parser.add_argument("--stop-corners", default=STOP_CORNERS,
+                        help="corners of the run whose resonator is damped once OUT runs, none if empty")
     parser.add_argument("--no-detector", dest="detector", action="store_false",
                         help="leave out the detector bursts")
     parser.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)

@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -444,8 +443,13 @@ def test_the_command_runs_every_corner_sample_and_burst(tmp_path, monkeypatch, c
         calls.append(("detector", corner.name, None, folder))
         return 20e-9
 
+    def stopped(netlist, subckt, corner, resonator, folder):
+        calls.append(("stop", corner.name, None, folder))
+        return amplitude.Stop(corner.name, 1800, 1.73e-6, 1.72e-6, 0.0, 1.72e-6)
+
     monkeypatch.setattr(amplitude, "simulate", simulate)
     monkeypatch.setattr(amplitude, "detector", detector)
+    monkeypatch.setattr(amplitude, "stopped", stopped)
     (tmp_path / amplitude.RESONATOR).write_text(".param cm = 1.2748e-15\n")
     listed = tmp_path / "pending"
     listed.write_text(f"{amplitude.PENDING_KEY}ss_wcs_hot    target missed: swing\n")
@@ -461,15 +465,16 @@ def test_the_command_runs_every_corner_sample_and_burst(tmp_path, monkeypatch, c
         ("detector", "typical", None, out / "detector" / "typical"),
         ("detector", "ss_wcs_hot", None, out / "detector" / "ss_wcs_hot"),
         ("run", "typical", None, out / "typical"), ("run", "ss_wcs_hot", None, out / "ss_wcs_hot"),
-        ("run", "typical", 1, out / "typical-seed1"), ("run", "typical", 2, out / "typical-seed2")], key=str)
+        ("run", "typical", 1, out / "typical-seed1"), ("run", "typical", 2, out / "typical-seed2"),
+        ("stop", "ss_wcs_cold", None, out / "stop-ss_wcs_cold")], key=str)
     summary = json.loads((out / amplitude.SUMMARY).read_text())
     assert sorted(summary["runs"]) == ["ss_wcs_hot", "typical", "typical:1", "typical:2"]
     assert summary["attack_s"] == {"typical": 20e-9, "ss_wcs_hot": 20e-9} and not summary["failed"]
+    assert summary["stops"]["ss_wcs_cold"]["last_edge"] == 1.72e-6
 
 
 # one real burst, the attack time against the first sample past 90 %
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 def test_detector_attack_matches_the_first_sample_past_the_target(tmp_path):
     print("detector burst at typical, about 10 s")
     corner = kit.corner_named("typical")
@@ -488,7 +493,6 @@ def test_detector_attack_matches_the_first_sample_past_the_target(tmp_path):
 
 # the settled bias at the quiescent VP and VG against the headroom bench
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 def test_settled_bias_at_the_quiescent_point_matches_the_headroom_bench(tmp_path):
     print("headroom bench and settled bias at typical, a few seconds")
     corner = kit.corner_named("typical")
@@ -683,3 +687,102 @@ def test_the_transient_needs_the_out_pin(tmp_path):
     with pytest.raises(amplitude.AmplitudeError, match="has no pin OUT"):
         amplitude.simulate(netlist, cellbench.SUBCKT, kit.corner_named("typical"), ROOT / cellbench.INCLUDE,
                            tmp_path / "run", benches=ROOT / "benches")
+
+
+# the clock stops with the oscillation
+
+def stopping(hold=None, decay=True, start=700e-9):
+    """The synthetic run with the resonator damped at DAMP_AT: XO decays in 20 ns and OUT stops or holds."""
+    time, signals = waves(start=start)
+    damped = time > amplitude.DAMP_AT
+    if decay:
+        fade = np.exp(-np.clip(time - amplitude.DAMP_AT, 0, None) / 20e-9)
+        signals["v(xo)"] = 0.45 + (signals["v(xo)"] - 0.45) * np.where(damped, fade, 1.0)
+    out = signals["v(out)"]
+    cut = amplitude.DAMP_AT + 30e-9
+    signals["v(out)"] = np.where(time > cut, 0.0 if hold is None else hold, out)
+    if hold is not None:
+        signals["v(out)"] = np.where(time > cut + 100e-9, hold, signals["v(out)"])
+    return time, signals
+
+
+def test_a_clock_that_stops_with_the_oscillation_passes():
+    time, signals = stopping()
+    found = amplitude.stop_figures("ss_wcs_cold", time, signals["v(out)"], signals["v(xo)"], 1.2)
+    found.check = found.last_edge
+    print(vars(found))
+
+    # 0.21 V of amplitude fades below 50 mV, a swing of 100 mVpp, after 20 ns ln(4.2) = 28.7 ns
+    assert found.quiet - amplitude.DAMP_AT == pytest.approx(28.7e-9, abs=1.5 * PERIOD)
+    assert found.before > 2 * 900 and found.after <= 1e-12
+    assert amplitude.DAMP_AT < found.last_edge < amplitude.DAMP_AT + 30e-9
+    assert amplitude.stop_misses(found, 1.2) == []
+
+
+@pytest.mark.parametrize("hold, decay, start, text", [
+    (1.2, True, 700e-9, "OUT reaches 1200.0 mV from 100 ns after XO falls below 100 mVpp"),
+    (0.1201, True, 700e-9, "OUT reaches 120.1 mV"),
+    (None, False, 700e-9, "XO still swings 100 mVpp or more"),
+    (None, True, 1.693e-6, "OUT gives 15 edges before the resonator is damped"),
+])
+def test_a_clock_that_does_not_stop_misses(hold, decay, start, text):
+    time, signals = stopping(hold, decay, start)
+    found = amplitude.stop_figures("ss_wcs_cold", time, signals["v(out)"], signals["v(xo)"], 1.2)
+    found.check = found.last_edge
+    found_misses = amplitude.stop_misses(found, 1.2)
+    print(found_misses)
+    assert any(text in miss for miss in found_misses)
+
+
+def test_a_held_level_just_inside_passes_and_a_disagreement_misses():
+    time, signals = stopping(0.1199)
+    found = amplitude.stop_figures("ss_wcs_cold", time, signals["v(out)"], signals["v(xo)"], 1.2)
+    found.check = found.last_edge
+    assert amplitude.stop_misses(found, 1.2) == []
+    found.check = found.last_edge + 2e-9
+    assert [miss.split(":")[0] for miss in amplitude.stop_misses(found, 1.2)] == [
+        "the waveform and ngspice disagree on the last OUT edge"]
+
+
+def test_sixteen_edges_before_the_damping_are_enough():
+    time, signals = stopping(start=amplitude.DAMP_AT - 7.4e-9)
+    found = amplitude.stop_figures("ss_wcs_cold", time, signals["v(out)"], signals["v(xo)"], 1.2)
+    found.check = found.last_edge
+    assert found.before == 16 and amplitude.stop_misses(found, 1.2) == []
+
+
+def test_out_may_run_on_for_100_ns_after_xo_falls():
+    time, signals = stopping()
+    quiet = amplitude.DAMP_AT + 28.7e-9
+    for lag, passes in ((95e-9, True), (105e-9, False)):
+        late = signals["v(out)"].copy()
+        late[(time > quiet + lag - 0.2e-9) & (time < quiet + lag)] = 1.2
+        found = amplitude.stop_figures("ss_wcs_cold", time, late, signals["v(xo)"], 1.2)
+        found.check = found.last_edge
+        print(lag, found.after, amplitude.stop_misses(found, 1.2))
+        assert (amplitude.stop_misses(found, 1.2) == []) is passes
+
+
+def test_a_stop_too_late_in_the_run_fails():
+    time, signals = stopping()
+    end = time < amplitude.DAMP_AT + 120e-9
+    with pytest.raises(amplitude.AmplitudeError, match="too late in a run"):
+        amplitude.stop_figures("ss_wcs_cold", time[end], signals["v(out)"][end], signals["v(xo)"][end], 1.2)
+
+
+def test_a_garbled_stop_waveform_fails():
+    time, signals = stopping()
+    signals["v(out)"][100] = np.nan
+    with pytest.raises(amplitude.AmplitudeError, match="ss_wcs_cold: sample 100 of the waveform is not finite"):
+        amplitude.stop_figures("ss_wcs_cold", time, signals["v(out)"], signals["v(xo)"], 1.2)
+
+
+def test_the_stop_deck_damps_r_m_and_writes_out_and_xo():
+    setup = enable.setup(ROOT / cellbench.NETLIST, cellbench.SUBCKT)
+    deck = amplitude.stop_deck(ROOT / "benches" / amplitude.TRANSIENT_BENCH, ROOT / cellbench.NETLIST, setup,
+                               kit.corner_named("ss_wcs_cold"), ROOT / cellbench.INCLUDE, 1.2).splitlines()
+    assert "RM MB MK {rm}" not in deck
+    assert "VDAMP DAMP 0 pwl(0 0 1.7e-06 0 1.72e-06 1)" in deck
+    assert "BRM MB MK I = v(MB, MK) / ({rm} * (1 + 1000 * v(DAMP)))" in deck
+    assert "wrdata stop.txt v(xo) v(out)" in deck
+    assert "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode" in deck and "COUT OUT 0 50f" in deck
