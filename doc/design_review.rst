@@ -981,6 +981,55 @@ The second table gives the settled and peak motional current, the smaller pin sw
      - 1.387
      - 1.378
 
+A reviewer who had no part in the buffer got the statement of work, the architecture and the drawn design at commit 1a03f4c, and worked cases with edited copies of the rendered amplitude testbench (19 transients, one run of the buffer and latch alone, and the bench buffer and leakage commands). Its findings are BR-1 to BR-7. BR-1 and BR-2 were fixed at commit bfd06d9, and the fix column gives that design's figures (eggtimer amplitude at the 12 corners and its stop case, schematic level, V_DD1 = VDD = 1.2 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - BR-1
+     - With EN high, the resonator damped at 1.6 us at ss_wcs_cold in mismatch sample 3: VAL falls, but OB rests at 0.72 V, the latch never opens and OUT stays at 1.200 V for the 394 ns to the end of the run.
+     - high
+     - XMLR clears the latch while VAL is low, so OUT falls as soon as the control lets go of its tail. In the reviewer's case the last OUT edge now comes 18.8 ns after the damping and OUT stays low.
+     - eggtimer amplitude, its stop case at ss_wcs_cold sample 3 (R_M raised a thousandfold at 1.7 us; OUT must stay at most 0.1 VDD from 100 ns after XO falls below 100 mVpp), and the synthetic stop cases of tests/test_amplitude.py
+   * - BR-2
+     - The valid detector's copy of the steered current is only 1.12 to 1.19 times its sink in the settled state at ss_wcs_cold, ss_wcs_hot and ff_bcs_hot with VDD1 = 0.9 V, and VAL toggled three times within 0.6 ns there.
+     - medium
+     - The sink is 0.4 of the tail, and XMVSH adds 0.1 of it while VAL is low, so VAL rises at half the tail as before and falls only below 0.4 of it. A lower rising threshold was not taken, because at rest the pair already passes up to 0.32 of the tail at ff_bcs_hot.
+     - eggtimer amplitude at the 12 corners: one OUT edge each way in every period of the window. The case with VDD1 = 0.9 V was not rerun.
+   * - BR-3
+     - With VDD1 = 0.9 V and VDD = 1.2 V, VLD settles at 0.742 V and holds XMV1P partly on, and the buffer draws 0.178 mA at ff_bcs_hot.
+     - low
+     - None. It stays within the 0.3 mA target.
+     - Not covered by a testbench, which runs VDD1 = VDD = 1.2 V.
+   * - BR-4
+     - A VAL edge in a window of under 20 ps before OB rises gives a first OUT pulse of any width down to none (buffer and latch alone at ss_wcs_cold, VAL stepped at 48 phases).
+     - low
+     - None. A master-slave latch on the falling edge of OB would close the window. The hysteresis of BR-2 makes VAL's edge faster, which was not measured.
+     - Not covered.
+   * - BR-5
+     - The last OUT pulse is cut to 247 ps to 305 ps when EN falls inside it.
+     - low
+     - None. doc/buffer.rst says that the last pulse may be short.
+     - Not covered.
+   * - BR-6
+     - The duty cycle over four samples at ss_wcs_cold spans 51.55 % to 53.97 %, about 2.3 standard deviations below 55 %.
+     - low
+     - None. 20 samples at ss_bcs_cold and ff_wcs_cold are in doc/buffer.rst, and a second inverter of twice the width did not narrow the spread.
+     - eggtimer amplitude --samples 10 --sample-corners ss_bcs_cold,ff_wcs_cold, outside CI
+   * - BR-7
+     - doc/buffer.rst is cited but not in the tree.
+     - low
+     - The review ran before the document was committed. It is in the tree from commit b24a984.
+     - Reading
+
+Checked and found sound by the reviewer: the nominal OUT targets at ss_wcs_cold, ff_bcs_hot, ss_wcs_hot and fs_cold, OUT low until the swing has grown (the first edge with at least 466 mVpp on XO), VDD1 = 1.32 V at ff_bcs_hot, VDD1 = 0.9 V at typical (the core had not grown by 2.2 us and OUT stayed low), EN rising over 1 us, OUT held low after EN falls, the load on XO and the power-down current (at most 30.8 nA at 27 C with VDD1 from 0.8 V to 1.32 V). Not run by the reviewer: the buffer's inner nodes at the other eight corners, mismatch away from ss_wcs_cold, VDD1 = 0.8 V with the resonator, a start from thermal noise and extraction.
+
 CI time
 -------
 

@@ -39,7 +39,9 @@ DAMP_AT = 1700e-9
 DAMP_RISE = 20e-9
 DAMP_FACTOR = 1000
 STOP_WITHIN = 100e-9
-STOP_CORNERS = "ss_wcs_cold"
+# Mismatch sample 3 at ss_wcs_cold leaves OB resting at 0.72 V once the swing
+# has gone, which held OUT high when the latch was not cleared by VAL (review BR-1).
+STOP_CASES = "ss_wcs_cold:3"
 STOP_WAVES = ("v(xo)", "v(out)")
 STOP_WAVEFORM = "stop.txt"
 
@@ -172,35 +174,53 @@ def measure_lines(vdd):
     return lines + [f'echo "{name} = $&{name}"' for name in CHECKS]
 
 
-def transient_deck(bench, netlist, bench_setup, corner, resonator, vdd, seed=None):
-    swaps = {
+def core_swaps(netlist, bench_setup, corner, resonator, vdd, seed):
+    """Lines of the transient that set the models, the supplies, the EN edge and the core."""
+    return {
         RESONATOR_LINE: [*models(corner, seed), f".include {resonator}", f".include {netlist}"],
         VDD1_LINE: [f"VDD1 VDD1 0 {vdd:.10g}"],
         VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
         EN_EDGE_LINE: [f"VEN EN 0 pwl(0 0 {EDGE:.10g} 0 {EDGE + enable.RISE:.10g} {vdd:.10g})"],
         TRANSIENT_DUT_LINE: [f"XDUT {' '.join(bench_setup.nets)} {bench_setup.subckt}"],
+    }
+
+
+def transient_deck(bench, netlist, bench_setup, corner, resonator, vdd, seed=None):
+    swaps = core_swaps(netlist, bench_setup, corner, resonator, vdd, seed)
+    swaps.update({
         PROBE_LINE: [f"wrdata {WAVEFORM} {' '.join(WAVES)}"],
         PEAKS_LINE: peak_lines(bench_setup.probes),
         MEASURES_LINE: measure_lines(vdd),
-    }
+    })
     return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
 
 
-def stop_deck(bench, netlist, bench_setup, corner, resonator, vdd):
+def stop_cases(text):
+    """(corner, seed) pairs from CORNER or CORNER:SEED entries separated by commas."""
+    found = []
+    for entry in (word.strip() for word in text.split(",")):
+        if not entry:
+            continue
+        name, _, seed = entry.partition(":")
+        try:
+            number = int(seed) if seed else None
+        except ValueError:
+            raise AmplitudeError(f"--stop-cases {text}: {entry!r} is not CORNER or CORNER:SEED") from None
+        found.append((kit.select_corners(name)[0], number))
+    return found
+
+
+def stop_deck(bench, netlist, bench_setup, corner, resonator, vdd, seed=None):
     """The transient with R_M raised a thousandfold from DAMP_AT, which stops the oscillation."""
-    swaps = {
-        RESONATOR_LINE: [*models(corner, None), f".include {resonator}", f".include {netlist}"],
-        VDD1_LINE: [f"VDD1 VDD1 0 {vdd:.10g}"],
-        VDD_LINE: [f"VDD VDD 0 {vdd:.10g}"],
-        EN_EDGE_LINE: [f"VEN EN 0 pwl(0 0 {EDGE:.10g} 0 {EDGE + enable.RISE:.10g} {vdd:.10g})"],
-        TRANSIENT_DUT_LINE: [f"XDUT {' '.join(bench_setup.nets)} {bench_setup.subckt}"],
+    swaps = core_swaps(netlist, bench_setup, corner, resonator, vdd, seed)
+    swaps.update({
         RM_LINE: [f"VDAMP DAMP 0 pwl(0 0 {DAMP_AT:.10g} 0 {DAMP_AT + DAMP_RISE:.10g} 1)",
                   f"BRM MB MK I = v(MB, MK) / ({{rm}} * (1 + {DAMP_FACTOR} * v(DAMP)))"],
         PROBE_LINE: [f"wrdata {STOP_WAVEFORM} {' '.join(STOP_WAVES)}"],
         PEAKS_LINE: [],
         MEASURES_LINE: [f"meas tran out_last when v(out)={outpin.MIDDLE * vdd:.10g} cross=last",
                         "let check_out_last = out_last", 'echo "check_out_last = $&check_out_last"'],
-    }
+    })
     return spice.render(bench, swaps, AmplitudeError, PLACEHOLDERS)
 
 
@@ -536,7 +556,7 @@ def simulate(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngs
     return loop
 
 
-def stopped(netlist, subckt, corner, resonator, folder, vdd=1.2, ngspice="ngspice", benches=None):
+def stopped(netlist, subckt, corner, resonator, folder, seed=None, vdd=1.2, ngspice="ngspice", benches=None):
     """The transient whose resonator is damped once OUT runs, and what OUT does then."""
     benches = cellbench.bench_folder(benches)
     netlist, resonator = Path(netlist).resolve(), Path(resonator).resolve()
@@ -547,10 +567,11 @@ def stopped(netlist, subckt, corner, resonator, folder, vdd=1.2, ngspice="ngspic
         raise AmplitudeError(str(error)) from None
     if "OUT" not in bench_setup.nets:
         raise AmplitudeError(f"{netlist}: {subckt} has no pin OUT, which the transient loads with the buffer's load")
-    deck = stop_deck(benches / TRANSIENT_BENCH, netlist, bench_setup, corner, resonator, vdd)
+    deck = stop_deck(benches / TRANSIENT_BENCH, netlist, bench_setup, corner, resonator, vdd, seed)
     spice.run(deck, folder, ngspice, init=init, error=AmplitudeError)
     time, waves = read(Path(folder) / STOP_WAVEFORM, list(STOP_WAVES), STOP)
-    found = stop_figures(corner.name, time, waves["v(out)"], waves["v(xo)"], vdd)
+    label = corner.name if seed is None else f"{corner.name}:{seed}"
+    found = stop_figures(label, time, waves["v(out)"], waves["v(xo)"], vdd)
     found.check = echoed(folder, ["check_out_last"])["check_out_last"]
     found.misses = stop_misses(found, vdd)
     return found
@@ -573,22 +594,26 @@ def detector(netlist, subckt, corner, resonator, folder, amplitude=BURST_AMPLITU
 
 # verdict and report
 
+def grouped(loops, misses_of):
+    """One check per nominal run, and one for the samples of each corner, which stand or fall together."""
+    found = [pending.Check(loop.label, not misses_of(loop), f"{loop.label}: {'; '.join(misses_of(loop))}", loop.label)
+             for loop in loops if loop.seed is None]
+    for corner in dict.fromkeys(loop.corner for loop in loops if loop.seed is not None):
+        sampled = [loop for loop in loops if loop.seed is not None and loop.corner == corner]
+        failing = [loop for loop in sampled if misses_of(loop)]
+        text = "; ".join(f"seed {loop.seed}: {', '.join(misses_of(loop))}" for loop in failing)
+        found.append(pending.Check(f"{corner}:samples", not failing,
+                                   f"{corner}: {len(failing)} of {len(sampled)} samples miss: {text}",
+                                   f"{corner} samples"))
+    return found
+
+
 def checks(loops, attacks):
     """Checks of the nominal runs, the samples of each corner as one, the bursts, and the cross-check.
 
     The cross-check has a check for every run whose key no pending row can hold.
     """
-    found = [pending.Check(loop.label, not loop.misses, f"{loop.label}: {'; '.join(loop.misses)}", loop.label)
-             for loop in loops if loop.seed is None]
-
-    # samples of a corner stand or fall together, with every failing seed named
-    for corner in dict.fromkeys(loop.corner for loop in loops if loop.seed is not None):
-        sampled = [loop for loop in loops if loop.seed is not None and loop.corner == corner]
-        failing = [loop for loop in sampled if loop.misses]
-        text = "; ".join(f"seed {loop.seed}: {', '.join(loop.misses)}" for loop in failing)
-        found.append(pending.Check(f"{corner}:samples", not failing,
-                                   f"{corner}: {len(failing)} of {len(sampled)} samples miss: {text}",
-                                   f"{corner} samples"))
+    found = grouped(loops, lambda loop: loop.misses)
     found += [pending.Check(f"{CHECK_KEY}{loop.label}", not loop.disagreements,
                             f"{loop.label}: the waveform and ngspice disagree: {'; '.join(loop.disagreements)}",
                             loop.label) for loop in loops]
@@ -601,16 +626,7 @@ def checks(loops, attacks):
 
 def out_checks(loops):
     """OUT checks of the nominal runs, and of the samples of each corner as one."""
-    found = [pending.Check(loop.label, not loop.out_misses, f"{loop.label}: {'; '.join(loop.out_misses)}", loop.label)
-             for loop in loops if loop.seed is None]
-    for corner in dict.fromkeys(loop.corner for loop in loops if loop.seed is not None):
-        sampled = [loop for loop in loops if loop.seed is not None and loop.corner == corner]
-        failing = [loop for loop in sampled if loop.out_misses]
-        text = "; ".join(f"seed {loop.seed}: {', '.join(loop.out_misses)}" for loop in failing)
-        found.append(pending.Check(f"{corner}:samples", not failing,
-                                   f"{corner}: {len(failing)} of {len(sampled)} samples miss: {text}",
-                                   f"{corner} samples"))
-    return found
+    return grouped(loops, lambda loop: loop.out_misses)
 
 
 OUT_HEAD = ("run", "high V", "low mV", "duty %", "rise ps", "fall ps", "periods", "odd", "f MHz", "first us",
@@ -734,9 +750,12 @@ def run(arguments):
                       netlist, arguments.subckt, corner, include,
                       folder / (corner.name if seed is None else f"{corner.name}-seed{seed}"), seed))
                  for corner, seed in plan]
-        stops = kit.select_corners(arguments.stop_corners) if arguments.stop_corners else []
-        jobs += [(f"stop {corner.name}", lambda corner=corner: stopped(
-            netlist, arguments.subckt, corner, include, folder / f"stop-{corner.name}")) for corner in stops]
+        stops = stop_cases(arguments.stop_cases)
+        jobs += [(f"stop {corner.name}" + ("" if seed is None else f" seed {seed}"),
+                  lambda corner=corner, seed=seed: stopped(
+                      netlist, arguments.subckt, corner, include,
+                      folder / (f"stop-{corner.name}" + ("" if seed is None else f"-seed{seed}")), seed))
+                 for corner, seed in stops]
         done = cellbench.run_all(jobs, arguments.workers, describe, log=lambda line: print(line, flush=True))
     except (kit.KitError, AmplitudeError, cellbench.CellBenchError, project.ProjectError,
             pending.PendingError) as error:
@@ -797,8 +816,8 @@ def add_parser(commands):
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples at each sample corner")
     parser.add_argument("--sample-corners", default="typical,ff_wcs_hot")
     parser.add_argument("--seed-base", type=int, default=cellbench.SEED_BASE)
-    parser.add_argument("--stop-corners", default=STOP_CORNERS,
-                        help="corners of the run whose resonator is damped once OUT runs, none if empty")
+    parser.add_argument("--stop-cases", default=STOP_CASES,
+                        help="CORNER or CORNER:SEED of the runs whose resonator is damped once OUT runs, none if empty")
     parser.add_argument("--no-detector", dest="detector", action="store_false",
                         help="leave out the detector bursts")
     parser.add_argument("--workers", type=int, default=spice.cores(), help=spice.WORKERS_HELP)

@@ -443,9 +443,9 @@ def test_the_command_runs_every_corner_sample_and_burst(tmp_path, monkeypatch, c
         calls.append(("detector", corner.name, None, folder))
         return 20e-9
 
-    def stopped(netlist, subckt, corner, resonator, folder):
-        calls.append(("stop", corner.name, None, folder))
-        return amplitude.Stop(corner.name, 1800, 1.73e-6, 1.72e-6, 0.0, 1.72e-6)
+    def stopped(netlist, subckt, corner, resonator, folder, seed):
+        calls.append(("stop", corner.name, seed, folder))
+        return amplitude.Stop(f"{corner.name}:{seed}", 1800, 1.73e-6, 1.72e-6, 0.0, 1.72e-6)
 
     monkeypatch.setattr(amplitude, "simulate", simulate)
     monkeypatch.setattr(amplitude, "detector", detector)
@@ -466,11 +466,11 @@ def test_the_command_runs_every_corner_sample_and_burst(tmp_path, monkeypatch, c
         ("detector", "ss_wcs_hot", None, out / "detector" / "ss_wcs_hot"),
         ("run", "typical", None, out / "typical"), ("run", "ss_wcs_hot", None, out / "ss_wcs_hot"),
         ("run", "typical", 1, out / "typical-seed1"), ("run", "typical", 2, out / "typical-seed2"),
-        ("stop", "ss_wcs_cold", None, out / "stop-ss_wcs_cold")], key=str)
+        ("stop", "ss_wcs_cold", 3, out / "stop-ss_wcs_cold-seed3")], key=str)
     summary = json.loads((out / amplitude.SUMMARY).read_text())
     assert sorted(summary["runs"]) == ["ss_wcs_hot", "typical", "typical:1", "typical:2"]
     assert summary["attack_s"] == {"typical": 20e-9, "ss_wcs_hot": 20e-9} and not summary["failed"]
-    assert summary["stops"]["ss_wcs_cold"]["last_edge"] == 1.72e-6
+    assert summary["stops"]["ss_wcs_cold:3"]["last_edge"] == 1.72e-6
 
 
 # one real burst, the attack time against the first sample past 90 %
@@ -786,3 +786,20 @@ def test_the_stop_deck_damps_r_m_and_writes_out_and_xo():
     assert "BRM MB MK I = v(MB, MK) / ({rm} * (1 + 1000 * v(DAMP)))" in deck
     assert "wrdata stop.txt v(xo) v(out)" in deck
     assert "XDUT XI XO OUT EN VDD1 VDD 0 pierce_cascode" in deck and "COUT OUT 0 50f" in deck
+
+
+def test_stop_cases_read_corners_and_seeds():
+    found = amplitude.stop_cases("ss_wcs_cold:3, typical,")
+    assert [(corner.name, seed) for corner, seed in found] == [("ss_wcs_cold", 3), ("typical", None)]
+    assert amplitude.stop_cases("") == []
+    with pytest.raises(amplitude.AmplitudeError, match="is not CORNER or CORNER:SEED"):
+        amplitude.stop_cases("ss_wcs_cold:three")
+    with pytest.raises(kit.KitError):
+        amplitude.stop_cases("nokit_corner")
+
+
+def test_the_stop_deck_of_a_sample_loads_the_mismatch_models():
+    setup = enable.setup(ROOT / cellbench.NETLIST, cellbench.SUBCKT)
+    deck = amplitude.stop_deck(ROOT / "benches" / amplitude.TRANSIENT_BENCH, ROOT / cellbench.NETLIST, setup,
+                               kit.corner_named("ss_wcs_cold"), ROOT / cellbench.INCLUDE, 1.2, 3).splitlines()
+    assert any(line.endswith(" mos_ss_mismatch") for line in deck) and ".option seed=3" in deck

@@ -73,7 +73,7 @@ Its schematic testbenches run with `make cascode`, each ngspice run in its own f
 | `eggtimer bench buffer` | benches/zin.sp at the 12 corners on the core and on a copy without its output buffer | the buffer costs at most 0.1 of gain margin |
 | `eggtimer bench headroom --samples 40` | benches/headroom.sp at the 12 corners and at 40 mismatch samples at ff_wcs_hot and sf_hot | V_DS - V_DSAT of M1, M1C, M2 and M2C at least 0, and it prints the start current and headroom of the header source |
 | `eggtimer enable` | benches/enable.sp, 2 us from the EN edge without the motional branch, at every corner | bias settled within 0.5 us, at most 1.32 V across any gate |
-| `eggtimer amplitude` | benches/amplitude.sp, 2.2 us from the EN edge with the 1.05 GHz resonator and a 50 mV kick, benches/settled_bias.sp at the settled VP and header gate, and benches/detector.sp, a burst on XI, at every corner, with OUT loaded by 50 fF | the targets of doc/amplitude.rst and the OUT targets of doc/buffer.rst |
+| `eggtimer amplitude` | benches/amplitude.sp, 2.2 us from the EN edge with the 1.05 GHz resonator and a 50 mV kick, benches/settled_bias.sp at the settled VP and header gate, and benches/detector.sp, a burst on XI, at every corner, with OUT loaded by 50 fF, and a run at ss_wcs_cold sample 3 whose resonator is damped at 1.7 us | the targets of doc/amplitude.rst, the OUT targets of doc/buffer.rst, and OUT low once the oscillation has stopped |
 
 `make amplitude-mismatch` runs eggtimer amplitude over 40 mismatch samples at typical, ff_wcs_hot, ff_wcs_cold, ss_wcs_cold and ff_bcs_hot. It takes about 200 runs of 100 s each on one core, so it stays out of CI, and its figures are in doc/amplitude.rst.
 
