@@ -387,10 +387,14 @@ def stop_misses(stop, vdd):
         found.append(f"OUT reaches {stop.after * 1e3:.1f} mV from {STOP_WITHIN * 1e9:g} ns after XO falls below "
                      f"100 mVpp ({(stop.quiet - DAMP_AT) * 1e9:.1f} ns after the damping), target at most "
                      f"{quiet * 1e3:.0f} mV")
-    if not (math.isfinite(stop.check) and abs(stop.last_edge / stop.check - 1) <= FIRST_TOLERANCE):
-        found.append(f"the waveform and ngspice disagree on the last OUT edge: {stop.last_edge:.6g} s and "
-                     f"{stop.check!r} s")
     return found
+
+
+def stop_disagreement(stop):
+    """Text of a disagreement between the waveform and ngspice on the last OUT edge, empty where they agree."""
+    if math.isfinite(stop.check) and abs(stop.last_edge / stop.check - 1) <= FIRST_TOLERANCE:
+        return ""
+    return f"the waveform and ngspice disagree on the last OUT edge: {stop.last_edge:.6g} s and {stop.check!r} s"
 
 
 def cross_check(loop, measured, cm):
@@ -786,6 +790,9 @@ def run(arguments):
               f"from {STOP_WITHIN * 1e9:g} ns after XO's fall")
     stop_checks = [pending.Check(f"stop:{stop.corner}", not stop.misses, f"stop at {stop.corner}: {'; '.join(stop.misses)}",
                                  f"stop at {stop.corner}") for stop in stopped_runs]
+    stop_checks += [pending.Check(f"{CHECK_KEY}stop:{stop.corner}", not stop_disagreement(stop),
+                                  f"stop at {stop.corner}: {stop_disagreement(stop)}", f"stop at {stop.corner}")
+                    for stop in stopped_runs]
     out_lines, out_failed = pending.verdict(out_checks(loops) + stop_checks, listed_out, OUT_KEY, OUT_MISS,
                                             uncovered_fails=False)
     lines, failed = lines + out_lines, failed or out_failed

@@ -331,7 +331,7 @@ def buffer_command(arguments):
     name, loaded, bare_margin = dearest(pairs)
     print(f"largest cost of the buffer: {bare_margin - loaded:.3f} at {name}, target at most {BUFFER_COST:g}")
     results = {"target": BUFFER_COST, "removed": removed,
-               "margins": {name: {"with": loaded, "without": bare} for name, loaded, bare in pairs}}
+               "margins": {corner: {"with": margin, "without": unloaded} for corner, margin, unloaded in pairs}}
     lines, failed = verdict(buffer_checks(pairs), listed_rows(pending_list, BUFFER_KEY), BUFFER_KEY)
     return finish(arguments, netlist, folder, "buffer", runs, start, lines, failed, results)
 

@@ -738,10 +738,13 @@ def test_a_held_level_just_inside_passes_and_a_disagreement_misses():
     time, signals = stopping(0.1199)
     found = amplitude.stop_figures("ss_wcs_cold", time, signals["v(out)"], signals["v(xo)"], 1.2)
     found.check = found.last_edge
-    assert amplitude.stop_misses(found, 1.2) == []
-    found.check = found.last_edge + 2e-9
-    assert [miss.split(":")[0] for miss in amplitude.stop_misses(found, 1.2)] == [
-        "the waveform and ngspice disagree on the last OUT edge"]
+    assert amplitude.stop_misses(found, 1.2) == [] and amplitude.stop_disagreement(found) == ""
+
+    # a disagreement stands apart from the misses, so that a listed stop row cannot hold it
+    for check in (found.last_edge + 2e-9, float("nan")):
+        found.check = check
+        assert amplitude.stop_misses(found, 1.2) == []
+        assert amplitude.stop_disagreement(found).startswith("the waveform and ngspice disagree on the last OUT edge")
 
 
 def test_sixteen_edges_before_the_damping_are_enough():
