@@ -116,4 +116,4 @@ XCO in series with the first inverter's input loads XO with a capacitance and a 
 What is not covered
 -------------------
 
-The figures are at schematic level. The start-up testbench, which will measure OUT after extraction from a thermal-level start, is not built yet, so none of them is a sign-off goal, and signoff/pending lists each. MOS mismatch was run at the two corners where the duty cycle lies furthest from 50 %, 10 samples each (eggtimer amplitude --samples 10 --sample-corners ss_bcs_cold,ff_wcs_cold at commit 1a03f4c). Every OUT target holds in all 20 samples. The duty cycle spans 50.23 % to 54.10 % at ss_bcs_cold, with a mean of 52.31 % and a standard deviation of 1.38 %, and 46.94 % to 48.29 % at ff_wcs_cold (0.37 %). At ss_bcs_cold the 55 % limit therefore lies only about two standard deviations from the mean. The second inverter's offset is not what spreads it: a copy with that inverter at twice the width (1.8 um and 1 um in two fingers) gave 49.31 % to 54.47 % over the same seeds, with a standard deviation of 1.36 %. The XO swing at the first OUT edge was at least 513.1 mVpp and the enable-to-valid delay 1.022 us to 1.214 us over the samples. More samples and the other corners were not run.
+The figures are at schematic level. The start-up testbench, which will measure OUT after extraction from a thermal-level start, is not built yet, so none of them is a sign-off goal, and signoff/pending lists each. MOS mismatch was run at the two corners where the duty cycle lies furthest from 50 %, 10 samples each (eggtimer amplitude --samples 10 --sample-corners ss_bcs_cold,ff_wcs_cold at commit 1a03f4c). Every OUT target holds in all 20 samples. The duty cycle spans 50.23 % to 54.10 % at ss_bcs_cold, with a mean of 52.31 % and a standard deviation of 1.38 %, and 46.94 % to 48.29 % at ff_wcs_cold (0.37 %). At ss_bcs_cold the 55 % limit therefore lies only about two standard deviations from the mean. The second inverter's offset is not what spreads it: a copy with that inverter at twice the width (1.8 um and 1 um in two fingers) gave 49.31 % to 54.47 % over the same seeds, with a standard deviation of 1.36 %. The XO swing at the first OUT edge was at least 513.1 mVpp and the enable-to-valid delay 1.022 us to 1.214 us over the samples. With the design at commit bfd06d9, 10 samples each at fs_cold and typical (the same command with those corners) also meet every OUT target: the duty cycle spans 47.31 % to 49.45 % at fs_cold (standard deviation 0.59 %) and 49.59 % to 51.43 % at typical (0.49 %). The other corners were not sampled.
