@@ -1089,3 +1089,5 @@ The table sweep took 40 % less. Run on their own pairs of cores at the same time
 
 The amplitude loop adds eggtimer amplitude to make cascode: the detector burst and the 2.2 us kicked transient with its settled-bias point at each of the 12 corners. For commit ad2ddea, .ci/run alone on the machine, on a clean clone with an empty HOME held to two cores, took 1342 s and passed: install 28 s, table sweep 209 s (282 ngspice runs), models, views and layout 6 s, 1005 unit tests 95 s, make analyse 33 s, make cascode 635 s (590 s of it eggtimer amplitude, about 95 s a transient on one core), make check-prediction 199 s and signoff 135 s (faults check 117 s). make amplitude-mismatch, about 200 transients, runs outside CI.
 
+The output buffer adds eggtimer bench buffer (24 zin runs) and a stop case to make cascode, and makes each transient of eggtimer amplitude slower, because OUT switches at 1.05 GHz. For commit 98af469, .ci/run on a clean clone with an empty HOME held to two cores took 2361 s and passed: install 30 s, table sweep 306 s (309 ngspice runs), models, views and layout 5 s, 1242 unit tests and one listed miss 139 s, make analyse 41 s, make cascode 1455 s (1371 s of it eggtimer amplitude, 12 transients and the stop case at 165 s to 190 s each on one core), make check-prediction 234 s and signoff 150 s. For its first 18 minutes mismatch runs of eggtimer amplitude shared the machine on six other cores, which slowed the transients by about a tenth against 150 s alone. The start-up testbench will need room beside the amplitude transients, whose 13 runs now take about 35 minutes on one core.
+

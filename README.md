@@ -142,7 +142,7 @@ On a fresh machine, two commands build and test everything:
 
 Every command that runs ngspice or tests side by side takes `--workers` (WORKERS in make), which defaults to the cores that the process may use (its CPU affinity, so taskset limits it too). Each ngspice run has one thread and its own folder, and the unit tests run in that many pytest-xdist processes.
 
-CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending. On an empty cache the whole run took 1342 s on two cores at commit ad2ddea, of which the device tables took 209 s and the amplitude loop's transients 590 s (doc/design_review.rst, CI time).
+CI runs .ci/run. It installs the Debian packages make, patch and python3-venv, checks that ngspice, Magic, Netgen, KLayout, `signoff` and the PDK are present (they come with the machine and have no Debian package), and stops with a message naming whatever is missing. It then calls `make test` and prints signoff/pending. On an empty cache the whole run took 2361 s on two cores at commit 98af469, of which the device tables took 306 s and the amplitude loop's transients with the output buffer 1371 s (doc/design_review.rst, CI time).
 
 ## Layout
 
