@@ -36,11 +36,11 @@ Circuit
 
 All devices but the self-bias gate have L = 0.13 um.
 
-The transmission gate sets the DC level of OI and OA equal, which is the trip point of the first inverter, so a symmetric swing at OI crosses it at equal intervals and the duty cycle of OA stays near 50 %. Because the gate carries no DC current, the mean of its current over a cycle must be zero. A single nMOS conducts more when its terminals are low, so with a large swing the bias slides. The pMOS is therefore sized for the same conductance as the nMOS, and their square terms cancel. With this balance OI stays at 0.620 V, 0.616 V and 0.613 V for 0.2 Vpp, 0.4 Vpp and 0.6 Vpp at XO at typical (a probe of the buffer alone driven by a sine, with the gate at 2 um). With a pMOS as narrow as the nMOS it fell by 47 mV over the same range, and the duty cycle at OUT was 41 % to 43 %. The gate length of 4 um halves the gate's conductance against 2 um, and with it the loss that the buffer puts on XO (see Load on XO).
+The transmission gate sets the DC level of OI and OA equal, which is the trip point of the first inverter, so a symmetric swing at OI crosses it at equal intervals and the duty cycle of OA stays near 50 %. Because the gate carries no DC current, the mean of its current over a cycle must be zero. A single nMOS conducts more when its terminals are low, so with a large swing the bias slides. The pMOS is therefore sized for the same conductance as the nMOS, and their square terms cancel. With this balance OI stays at 0.620 V, 0.616 V and 0.613 V for 0.2 Vpp, 0.4 Vpp and 0.6 Vpp at XO at typical (a probe of the buffer alone driven by a sine, with the gate at 2 um). With a pMOS as narrow as the nMOS it fell by 47 mV over the same range, and the duty cycle at OUT was 41 % to 43 %. The gate length of 4 um halves the gate's conductance against 2 um, and the loss that the buffer puts on XO falls with it (see Load on XO).
 
 The valid detector reads the transconductor of the amplitude control (doc/amplitude.rst). XMVC copies the current of the mirror's diode XMCD 1:1, and XMVS with XMVSH sinks the current of XMNB, which is half the tail of XMCT, while VAL is low. Once VAL is high XMVSH is switched off, so VAL falls only when the steered current drops below 0.4 of the tail. The hysteresis keeps VAL from dithering where the settled share lies close to the threshold (review BR-2). At rest the pair passes part of its tail to the REF side, and this share grows with temperature. A schematic probe of the core, with an earlier buffer whose control was the same, read 0.068 of the tail at rest at ss_wcs_cold and 0.320 at ff_bcs_hot, and 0.680 to 0.752 in the settled state, over typical, ss_wcs_cold, ss_wcs_hot, ff_bcs_hot, sf_hot and fs_cold. Half the tail lies between the two with room on both sides. A threshold at a quarter of the tail made VAL rise at rest at the hot corners, and OUT gave its first edge with 1 mVpp on XO at ss_wcs_hot and sf_hot.
 
-VLD moves slowly, so the latch keeps it away from OUT while OB is high. It is open while OB is low and holds LQ while OB is high, and the NAND gates OB with LQ, so LQ can rise only while the gate's output is low. Only a VAL edge within about 20 ps before OB rises can still shorten the first pulse (review BR-4). XMLR clears the latch as soon as VAL falls. Without it, OUT stayed high when the oscillation stopped with EN high and OB came to rest above the NAND's threshold (review BR-1). A latch of clocked inverters was tried first. The clock edges raised its floating inner nodes above VDD, to 1.327 V in the amplitude testbench at ss_wcs_cold and 1.446 V in the enable testbench at typical, against the 1.32 V of the thin-oxide devices. With the latch of transmission gates of least width, the largest voltage across any device of the core is 1.305 V in the amplitude testbench and 1.295 V in the enable testbench (commit 1a03f4c).
+VLD moves slowly, so the latch keeps it away from OUT while OB is high. It is open while OB is low and holds LQ while OB is high, and the NAND gates OB with LQ, so LQ can rise only while the gate's output is low. Only a VAL edge within about 20 ps before OB rises can still shorten the first pulse (review BR-4). XMLR clears the latch as soon as VAL falls. Without it, OUT stayed high when the oscillation stopped with EN high and OB came to rest above the NAND's threshold (review BR-1). A latch of clocked inverters was tried first. The clock edges raised its floating inner nodes above VDD, to 1.327 V in the amplitude testbench at ss_wcs_cold and 1.446 V in the enable testbench at typical, against the 1.32 V of the thin-oxide devices. With the latch of transmission gates of least width, the largest voltage across any device of the core is 1.305 V in the amplitude testbench and 1.296 V in the enable testbench (commit bfd06d9).
 
 Sleep and enable
 ----------------
@@ -52,7 +52,7 @@ After the EN edge the first inverter starts from OA at VDD and the transmission 
 Figures
 -------
 
-eggtimer amplitude runs the kicked transient of doc/amplitude.rst with OUT loaded by 50 fF, and eggtimer/outpin.py measures OUT over the same settled window of 300 cycles. The levels are the least high and the greatest low level of any period, the duty cycle and the edge times are taken at 50 %, 10 % and 90 % of VDD, and every resonator period in the window must hold exactly one rising and one falling OUT edge. The first edge is judged against the swing of XO over the resonator period before it, and the enable-to-valid delay runs from the EN edge to the first rising OUT edge after which every period of the run lies within 1 % of the resonator period. The buffer current is the mean VDD current over the last 100 ns, which also holds the static current of the enable inverter and the start pulse logic. ngspice measures the mean OUT level, the last rising and falling edge and the VDD current its own way, and a disagreement fails the run.
+eggtimer amplitude runs the kicked transient of doc/amplitude.rst with OUT loaded by 50 fF, and eggtimer/outpin.py measures OUT over the same settled window of 300 cycles. The levels are the least high and the greatest low level of any period, the duty cycle and the edge times are taken at 50 %, 10 % and 90 % of VDD, and every resonator period in the window must hold exactly one rising and one falling OUT edge. The first edge is judged against the swing of XO over the resonator period before it, and the enable-to-valid delay runs from the EN edge to the first rising OUT edge after which every period of the run lies within 1 % of the resonator period. The buffer current is the mean VDD current over the last 100 ns, which also holds the static current of the enable inverter and the start pulse logic. ngspice measures the mean OUT level, one rising and one falling edge 20 periods before the end, the first OUT edge and the VDD current its own way, and a disagreement fails the run.
 
 The table was printed by eggtimer amplitude at the 12 corners for the design at commit bfd06d9, at schematic level with V_DD1 = VDD = 1.2 V. Every corner meets every target.
 
