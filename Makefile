@@ -80,7 +80,7 @@ cascode: venv models
 	$(PY) -m eggtimer enable --workers $(WORKERS)
 	$(PY) -m eggtimer amplitude --workers $(WORKERS)
 
-# the amplitude loop over 40 mismatch samples at five corners, outside CI (about 200 runs of 100 s)
+# the amplitude loop over 40 mismatch samples at five corners, outside CI (about 200 runs of 150 s with the output buffer)
 amplitude-mismatch: venv models
 	$(PY) -m eggtimer amplitude --corners ff_bcs_hot --samples 40 --no-detector \
 		--sample-corners typical,ff_wcs_hot,ff_wcs_cold,ss_wcs_cold,ff_bcs_hot --workers $(WORKERS) --folder build/benches/amplitude-mismatch

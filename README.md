@@ -75,7 +75,7 @@ Its schematic testbenches run with `make cascode`, each ngspice run in its own f
 | `eggtimer enable` | benches/enable.sp, 2 us from the EN edge without the motional branch, at every corner | bias settled within 0.5 us, at most 1.32 V across any gate |
 | `eggtimer amplitude` | benches/amplitude.sp, 2.2 us from the EN edge with the 1.05 GHz resonator and a 50 mV kick, benches/settled_bias.sp at the settled VP and header gate, and benches/detector.sp, a burst on XI, at every corner, with OUT loaded by 50 fF, and a run at ss_wcs_cold sample 3 whose resonator is damped at 1.7 us | the targets of doc/amplitude.rst, the OUT targets of doc/buffer.rst, and OUT low once the oscillation has stopped |
 
-`make amplitude-mismatch` runs eggtimer amplitude over 40 mismatch samples at typical, ff_wcs_hot, ff_wcs_cold, ss_wcs_cold and ff_bcs_hot. It takes about 200 runs of 100 s each on one core, so it stays out of CI, and its figures are in doc/amplitude.rst.
+`make amplitude-mismatch` runs eggtimer amplitude over 40 mismatch samples at typical, ff_wcs_hot, ff_wcs_cold, ss_wcs_cold and ff_bcs_hot. It takes about 200 runs of 150 s each on one core with the output buffer, so it stays out of CI, and its figures are in doc/amplitude.rst.
 
 A miss fails the command unless its row stands in signoff/pending, and a listed row that passes fails it too. `eggtimer analyse --topology cascode` predicts the same core from the device tables, with the cell's own devices and decaps in the small-signal matrix. The figures of both, corner by corner, are in doc/design_review.rst, section Review of the replica bias cell.
 
