@@ -96,45 +96,35 @@ def test_schematic_places_every_device_on_kit_symbols(signed_off):
     assert "name=M2 model=sg13_lv_pmos w=70u l=0.13u ng=14 m=1" in text
 
 
-def test_symbol_instance_netlists_without_m(signed_off, tmp_path):
-    bench = tmp_path / "bench.sch"
-    nets = ["xi", "xo", "en", "vdd1", "vdd", "0"]
+def instance_line(symbol, nets, kinds, folder):
+    """The netlist line of one instance of a symbol in a bench whose pins drive every net."""
+    bench = folder / "bench.sch"
     lines = [xschem.header("a test", "nothing"), "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"C {{{signed_off / 'pierce_core.sym'}}} 0 0 0 0 {{name=XCORE}}"]
+             f"C {{{symbol}}} 0 0 0 0 {{name=XCORE}}"]
     lines += [f"C {{lab_pin.sym}} -80 {20 * number} 0 0 {{name=l{number} lab={net}}}"
               for number, net in enumerate(nets)]
-
-    # bench pins drive every net, so that the input EN is not left undriven
-    lines += [f"C {{{'ipin' if net == 'en' else 'iopin'}.sym}} -300 {20 * number} 0 0 {{name=p{number} lab={net}}}"
+    lines += [f"C {{{kinds.get(net, 'iopin')}.sym}} -300 {20 * number} 0 0 {{name=p{number} lab={net}}}"
               for number, net in enumerate(nets)]
     bench.write_text("\n".join(lines) + "\n")
-    done = xschem.run_xschem(["-n", "-s", "-o", str(tmp_path), "-N", "bench.spice", str(bench)], tmp_path)
-    text = (tmp_path / "bench.spice").read_text()
+    done = xschem.run_xschem(["-n", "-s", "-o", str(folder), "-N", "bench.spice", str(bench)], folder)
+    text = (folder / "bench.spice").read_text()
     [line] = [line for line in text.splitlines() if line.startswith("XCORE")]
     print(f"exit {done.returncode}: {line}")
+    return done, line
+
+
+def test_symbol_instance_netlists_without_m(signed_off, tmp_path):
+    # bench pins drive every net, so that the input EN is not left undriven
+    nets = ["xi", "xo", "en", "vdd1", "vdd", "0"]
+    done, line = instance_line(signed_off / "pierce_core.sym", nets, {"en": "ipin"}, tmp_path)
     assert done.returncode == 0
     assert line.split() == ["XCORE", *nets, "pierce_core"]
 
 
 def test_instance_of_a_core_with_out_netlists_out_in_its_place(tmp_path):
     schematic = xschem.write_views(BUFFERED, "pierce_cascode", tmp_path / "views", "a test", "a test")
-    symbol = schematic.with_suffix(".sym")
-    bench = tmp_path / "bench.sch"
     nets = ["xi", "xo", "clock", "en", "vdd1", "vdd", "0"]
-    lines = [xschem.header("a test", "nothing"), "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"C {{{symbol}}} 0 0 0 0 {{name=XCORE}}"]
-    lines += [f"C {{lab_pin.sym}} -80 {20 * number} 0 0 {{name=l{number} lab={net}}}"
-              for number, net in enumerate(nets)]
-
-    # bench pins on every net, an output pin on the clock
-    kinds = {"en": "ipin", "clock": "opin"}
-    lines += [f"C {{{kinds.get(net, 'iopin')}.sym}} -300 {20 * number} 0 0 {{name=p{number} lab={net}}}"
-              for number, net in enumerate(nets)]
-    bench.write_text("\n".join(lines) + "\n")
-    done = xschem.run_xschem(["-n", "-s", "-o", str(tmp_path), "-N", "bench.spice", str(bench)], tmp_path)
-    text = (tmp_path / "bench.spice").read_text()
-    [line] = [line for line in text.splitlines() if line.startswith("XCORE")]
-    print(f"exit {done.returncode}: {line}")
+    done, line = instance_line(schematic.with_suffix(".sym"), nets, {"en": "ipin", "clock": "opin"}, tmp_path)
     assert done.returncode == 0 and not xschem.PROBLEMS.search(done.stdout + done.stderr)
     assert line.split() == ["XCORE", *nets, "pierce_cascode"]
 
