@@ -170,6 +170,11 @@ The first core was reviewed after it landed, by running signoff in a copy, runni
      - medium
      - The tests probe the net under every terminal and measure every finger, strap and plate of the current path for narrow places and cuts. Twelve such mutants were run once in a clone, outside the project, and each now fails a test.
      - tests/test_core_layout.py
+   * - FC-12
+     - An extracted start-up transient outside the project showed that the plain core, having no amplitude control, fails the peak motional current row, which signoff/pending called unmeasured.
+     - medium
+     - signoff/pending and README say so.
+     - Reading
 
 Review of the cascoded core
 ---------------------------
