@@ -30,7 +30,7 @@ When EN is low, the header switch MSW cuts the inverter from VDD1, and the hold 
 | XC1 | cap_cmim | 16.28 | 16.28 | |
 | XC2 | cap_cmim | 23.04 | 23.04 | |
 
-These are the sizes of the first core, which stays the signed-off core until the cascoded core with its bias cell is laid out. It has no amplitude control and fails the specification's peak motional current row. They are kept in design/pierce_core.toml. `eggtimer schematic` (or `make schematic`) writes the xschem schematic design/pierce_core.sch and symbol design/pierce_core.sym from them, on the kit's own symbols, and xschem writes design/pierce_core.spice from the schematic. The layout, the small-signal model and signoff read that netlist. Every device is placed with net labels on its pins instead of wires:
+These are the sizes of the first core, which stays the signed-off core until the cascoded core with its bias cell is laid out. It has no amplitude control and fails the specification's peak motional current row. Its sizes are kept in design/pierce_core.toml. `eggtimer schematic` (or `make schematic`) writes the xschem schematic design/pierce_core.sch and symbol design/pierce_core.sym from them, on the kit's own symbols, and xschem writes design/pierce_core.spice from the schematic. The layout, the small-signal model and signoff read that netlist. Every device is placed with net labels on its pins instead of wires:
 
 ![pierce_core schematic](design/pierce_core.svg)
 
